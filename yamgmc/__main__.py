@@ -1,0 +1,112 @@
+# ----------------------------------------------------------------------------
+# __main__.py  bench figures from raw files, printed as name = value
+# ----------------------------------------------------------------------------
+"""python -m yamgmc FIGURE RAW [options]; prints `name = value` lines for the bench."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import measure
+from .raw import RawError, read
+
+# Ripple is read up to the ripple edge, which lies 1.1551 times below the -3 dB edge of the prototype.
+EDGE_TO_RIPPLE = 1.1551
+
+
+def differential(data, pair):
+    positive = data[f"v({pair[0]})".lower()]
+    return positive - data[f"v({pair[1]})".lower()] if len(pair) > 1 else positive
+
+
+def traces(pairs):
+    return [f"v({node})" for pair in pairs for node in pair]
+
+
+def run_ac(args):
+    data = read(args.raw, traces([args.out, args.ref]))
+    freq = data["axis"]
+    response = differential(data, args.out) / differential(data, args.ref)
+    edge = measure.edge(freq, response)
+    return {"edge_mhz": edge / 1e6,
+            "stopband_db": measure.stopband(freq, response, args.stop_low, args.stop_high),
+            "ripple_db": measure.ripple(freq, response, edge / EDGE_TO_RIPPLE),
+            "dc_gain_db": 20 * np.log10(abs(response[0]))}
+
+
+def run_tone(args):
+    data = read(args.raw, traces([args.out, args.ref]))
+    start = args.stop - args.cycles / args.freq
+    return {"gain_db": measure.gain_db(data["axis"], differential(data, args.ref), differential(data, args.out),
+                                       args.freq, start, args.stop)}
+
+
+def run_twotone(args):
+    data = read(args.raw, traces([args.out]))
+    start = args.stop - args.window
+    output = differential(data, args.out)
+    return {"im3_dbc": measure.im3(data["axis"], output, args.f1, args.f2, start, args.stop),
+            "sfdr_db": measure.sfdr(data["axis"], output, args.f1, args.f2, start, args.stop)}
+
+
+def run_settle(args):
+    names = args.traces
+    data = read(args.raw, names)
+    worst = 0.0
+    for name in names:
+        worst = max(worst, measure.settle_time(data["axis"], data[name.lower()], args.start, args.tolerance))
+    return {args.name: worst * 1e6}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m yamgmc", description=__doc__)
+    figures = parser.add_subparsers(dest="figure", required=True)
+
+    ac = figures.add_parser("ac", help="edge, stopband and ripple of a differential .ac run")
+    ac.add_argument("raw")
+    ac.add_argument("--out", nargs="+", default=["outp", "outn"])
+    ac.add_argument("--ref", nargs="+", default=["sp", "sn"])
+    ac.add_argument("--stop-low", type=float, default=15e6)
+    ac.add_argument("--stop-high", type=float, default=100e6)
+    ac.set_defaults(run=run_ac)
+
+    tone = figures.add_parser("tone", help="gain at one tone of a transient run")
+    tone.add_argument("raw")
+    tone.add_argument("--out", nargs="+", default=["outp", "outn"])
+    tone.add_argument("--ref", nargs="+", default=["sp", "sn"])
+    tone.add_argument("--freq", type=float, default=1e6)
+    tone.add_argument("--stop", type=float, required=True)
+    tone.add_argument("--cycles", type=int, default=5)
+    tone.set_defaults(run=run_tone)
+
+    twotone = figures.add_parser("twotone", help="IM3 and SFDR of a two-tone transient run")
+    twotone.add_argument("raw")
+    twotone.add_argument("--out", nargs="+", default=["outp", "outn"])
+    twotone.add_argument("--f1", type=float, default=1.0e6)
+    twotone.add_argument("--f2", type=float, default=1.2e6)
+    twotone.add_argument("--stop", type=float, required=True)
+    twotone.add_argument("--window", type=float, default=10e-6)
+    twotone.set_defaults(run=run_twotone)
+
+    settle = figures.add_parser("settle", help="longest settling time of several traces after a start time")
+    settle.add_argument("raw")
+    settle.add_argument("--traces", nargs="+", required=True)
+    settle.add_argument("--start", type=float, required=True)
+    settle.add_argument("--tolerance", type=float, default=5e-3)
+    settle.add_argument("--name", default="settle_us")
+    settle.set_defaults(run=run_settle)
+
+    args = parser.parse_args(argv)
+    try:
+        values = args.run(args)
+    except (RawError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

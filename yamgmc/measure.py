@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# measure.py  edge, stopband, ripple, tones, IM3 and settling
+# ----------------------------------------------------------------------------
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A figure that the data cannot give."""
+
+
+# ----------------------------------------------------------------------------
+# Frequency response
+# ----------------------------------------------------------------------------
+
+def _db(response):
+    magnitude = np.abs(np.asarray(response))
+    if np.any(magnitude <= 0):
+        raise MeasureError("the response is zero somewhere, so it has no level in dB")
+    return 20 * np.log10(magnitude)
+
+
+def _reference(freq, response):
+    """Gain in dB at the lowest frequency, taken as the DC gain."""
+    if len(freq) < 3 or len(freq) != len(response):
+        raise MeasureError("a response needs three or more points, as many as frequencies")
+    return _db(response)[0]
+
+
+def edge(freq, response, drop_db=3.0):
+    """First frequency at which the gain falls drop_db below its low-frequency value (log interpolation)."""
+    freq = np.asarray(freq, float)
+    level = _db(response) - _reference(freq, response)
+    below = np.nonzero(level <= -drop_db)[0]
+    if below.size == 0:
+        raise MeasureError(f"the gain never falls {drop_db} dB below its low-frequency value")
+    k = below[0]
+    if k == 0:
+        raise MeasureError("the gain is already below the edge at the first point")
+    x0, x1 = np.log10(freq[k - 1]), np.log10(freq[k])
+    y0, y1 = level[k - 1], level[k]
+    return float(10 ** (x0 + (-drop_db - y0) * (x1 - x0) / (y1 - y0)))
+
+
+def stopband(freq, response, low, high):
+    """Least attenuation in dB from low to high, against the low-frequency gain."""
+    freq = np.asarray(freq, float)
+    if freq[0] > low or freq[-1] < high:
+        raise MeasureError(f"the sweep {freq[0]:g} to {freq[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    attenuation = _reference(freq, response) - _db(response)
+    inside = (freq >= low) & (freq <= high)
+    if inside.sum() < 2:
+        raise MeasureError("fewer than two points lie in the stopband")
+    return float(attenuation[inside].min())
+
+
+def ripple(freq, response, high):
+    """Peak-to-peak gain in dB from the first point up to high."""
+    freq = np.asarray(freq, float)
+    if freq[-1] < high:
+        raise MeasureError(f"the sweep ends at {freq[-1]:g} Hz, below {high:g} Hz")
+    level = _db(response)
+    inside = freq <= high
+    if inside.sum() < 2:
+        raise MeasureError("fewer than two points lie in the passband")
+    return float(level[inside].max() - level[inside].min())
+
+
+# ----------------------------------------------------------------------------
+# Tones
+# ----------------------------------------------------------------------------
+
+def _window(time, value, start, stop, step):
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run {time[0]:g} to {time[-1]:g} s")
+    count = int(round((stop - start) / step))
+    grid = start + step * np.arange(count)
+    return grid, np.interp(grid, time, value)
+
+
+def tone_amplitudes(time, value, freqs, start, stop, points=8192):
+    """Peak amplitude of each tone over a window that holds whole cycles of every tone."""
+    length = stop - start
+    for freq in freqs:
+        cycles = freq * length
+        if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles) or round(cycles) < 1:
+            raise MeasureError(f"the window of {length:g} s holds {cycles:g} cycles of {freq:g} Hz, not a whole number")
+    grid, samples = _window(time, value, start, stop, length / points)
+    samples = samples - samples.mean()
+    phase = np.exp(-2j * np.pi * np.outer(freqs, grid - start))
+    return np.abs(phase @ samples) * 2 / len(samples)
+
+
+def gain_db(time, vin, vout, freq, start, stop):
+    """Gain in dB from vin to vout at one tone."""
+    amp_in = tone_amplitudes(time, vin, [freq], start, stop)[0]
+    amp_out = tone_amplitudes(time, vout, [freq], start, stop)[0]
+    if amp_in <= 0:
+        raise MeasureError("the input carries no tone")
+    return float(20 * np.log10(amp_out / amp_in))
+
+
+def im3(time, value, f1, f2, start, stop):
+    """Worst third-order product against its nearer fundamental, in dBc (2f1 - f2 against f1, 2f2 - f1 against f2)."""
+    a1, a2, low, high = tone_amplitudes(time, value, [f1, f2, 2 * f1 - f2, 2 * f2 - f1], start, stop)
+    if min(a1, a2) <= 0:
+        raise MeasureError("a fundamental is missing")
+    return float(20 * np.log10(max(low / a1, high / a2)))
+
+
+def sfdr(time, value, f1, f2, start, stop, top=None):
+    """Smaller fundamental over the largest other bin up to top (default 5 times the higher tone), in dB."""
+    length = stop - start
+    top = top or 5 * max(f1, f2)
+    grid, samples = _window(time, value, start, stop, length / 8192)
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / len(samples)
+    bins = np.fft.rfftfreq(len(samples), length / len(samples))
+    fundamentals = [int(round(f * length)) for f in (f1, f2)]
+    if any(abs(f * length - round(f * length)) > 1e-6 * f * length for f in (f1, f2)):
+        raise MeasureError("the window does not hold whole cycles of both tones")
+    carrier = min(spectrum[k] for k in fundamentals)
+    others = [spectrum[k] for k in range(1, len(bins)) if k not in fundamentals and bins[k] <= top]
+    if carrier <= 0 or not others:
+        raise MeasureError("no carrier or no spur bins")
+    return float(20 * np.log10(carrier / max(others)))
+
+
+# ----------------------------------------------------------------------------
+# DC and settling
+# ----------------------------------------------------------------------------
+
+def gm(voltage, current):
+    """Transconductance as the slope of current against voltage at the middle of a sweep (quadratic fit)."""
+    voltage, current = np.asarray(voltage, float), np.asarray(current, float)
+    if len(voltage) < 3 or len(voltage) != len(current):
+        raise MeasureError("gm needs three or more points, as many currents as voltages")
+    middle = 0.5 * (voltage[0] + voltage[-1])
+    fit = np.polyfit(voltage - middle, current, 2)
+    return float(fit[1])
+
+
+def settle_time(time, value, start, tolerance, final=None):
+    """Time from start until value stays within tolerance of its final value (the last sample by default)."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if start < time[0] or start >= time[-1]:
+        raise MeasureError(f"the start {start:g} s is outside the run")
+    final = value[-1] if final is None else final
+    outside = np.nonzero((time >= start) & (np.abs(value - final) > tolerance))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError("the value has not settled by the end of the run")
+    return float(time[last + 1] - start)
