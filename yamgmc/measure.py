@@ -50,7 +50,8 @@ def stopband(freq, response, low, high):
     inside = (freq >= low) & (freq <= high)
     if inside.sum() < 2:
         raise MeasureError("fewer than two points lie in the stopband")
-    return float(attenuation[inside].min())
+    ends = np.interp(np.log10([low, high]), np.log10(freq), attenuation)
+    return float(min(attenuation[inside].min(), ends.min()))
 
 
 def ripple(freq, response, high):
@@ -71,7 +72,9 @@ def ripple(freq, response, high):
 
 def _window(time, value, start, stop, step):
     time, value = np.asarray(time, float), np.asarray(value, float)
-    if start < time[0] or stop > time[-1] or stop <= start:
+    # A run that ends a rounding error short of its stop time still covers the window.
+    slack = 1e-6 * (stop - start)
+    if start < time[0] - slack or stop > time[-1] + slack or stop <= start:
         raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run {time[0]:g} to {time[-1]:g} s")
     count = int(round((stop - start) / step))
     grid = start + step * np.arange(count)
@@ -139,8 +142,12 @@ def gm(voltage, current):
     return float(fit[1])
 
 
-def settle_time(time, value, start, tolerance, final=None):
-    """Time from start until value stays within tolerance of its final value (the last sample by default)."""
+def settle_time(time, value, start, tolerance, final=None, hold=0.2):
+    """Time from start until value stays within tolerance of its final value (the last sample by default).
+
+    The value must then stay settled for the last `hold` part of the run after start, so that a
+    slow drift is not read as settled just because it ends on its own last sample.
+    """
     time, value = np.asarray(time, float), np.asarray(value, float)
     if start < time[0] or start >= time[-1]:
         raise MeasureError(f"the start {start:g} s is outside the run")
@@ -148,7 +155,7 @@ def settle_time(time, value, start, tolerance, final=None):
     outside = np.nonzero((time >= start) & (np.abs(value - final) > tolerance))[0]
     if outside.size == 0:
         return 0.0
-    last = outside[-1]
-    if last == len(time) - 1:
-        raise MeasureError("the value has not settled by the end of the run")
-    return float(time[last + 1] - start)
+    settled = time[min(outside[-1] + 1, len(time) - 1)]
+    if outside[-1] == len(time) - 1 or time[-1] - settled < hold * (time[-1] - start):
+        raise MeasureError("the value has not settled well before the end of the run")
+    return float(settled - start)

@@ -1,0 +1,171 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  known-answer tests of the bench figures
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from yamgmc import measure
+
+F1, F2 = 1.0e6, 1.2e6
+WINDOW = 10e-6
+
+
+def two_tone(amplitude, a1=1.0, a3=0.0, step=5e-9):
+    time = np.arange(0, 2 * WINDOW + step / 2, step)
+    x = amplitude * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time))
+    return time, a1 * x + a3 * x ** 3
+
+
+# ----------------------------------------------------------------------------
+# Intermodulation
+# ----------------------------------------------------------------------------
+
+def test_im3_of_ideal_cubic():
+    amplitude, a3 = 0.1, -0.2
+    time, y = two_tone(amplitude, a3=a3)
+    product = 0.75 * abs(a3) * amplitude ** 3
+    fundamental = amplitude + 2.25 * a3 * amplitude ** 3
+    expected = 20 * np.log10(product / fundamental)
+    assert measure.im3(time, y, F1, F2, WINDOW, 2 * WINDOW) == pytest.approx(expected, abs=0.05)
+
+
+def test_im3_doubles_by_18_db_for_twice_the_drive():
+    time, small = two_tone(0.05, a3=-0.2)
+    _, large = two_tone(0.1, a3=-0.2)
+    rise = measure.im3(time, large, F1, F2, WINDOW, 2 * WINDOW) - measure.im3(time, small, F1, F2, WINDOW, 2 * WINDOW)
+    assert rise == pytest.approx(20 * np.log10(4), abs=0.1)
+
+
+@pytest.mark.parametrize("lower, upper", [(1e-3, 3e-3), (3e-3, 1e-3)])
+def test_im3_takes_the_worse_product_in_both_orders(lower, upper):
+    time = np.arange(0, 2 * WINDOW, 5e-9)
+    y = (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time)
+         + lower * np.cos(2 * np.pi * (2 * F1 - F2) * time) + upper * np.cos(2 * np.pi * (2 * F2 - F1) * time))
+    assert measure.im3(time, y, F1, F2, WINDOW, 2 * WINDOW) == pytest.approx(20 * np.log10(3e-3), abs=0.01)
+
+
+def test_im3_refers_each_product_to_its_own_fundamental():
+    time = np.arange(0, 2 * WINDOW, 5e-9)
+    y = (np.cos(2 * np.pi * F1 * time) + 0.5 * np.cos(2 * np.pi * F2 * time)
+         + 1e-3 * np.cos(2 * np.pi * (2 * F1 - F2) * time) + 1e-3 * np.cos(2 * np.pi * (2 * F2 - F1) * time))
+    assert measure.im3(time, y, F1, F2, WINDOW, 2 * WINDOW) == pytest.approx(20 * np.log10(2e-3), abs=0.01)
+
+
+def test_sfdr_sees_a_spur_away_from_the_products():
+    time = np.arange(0, 2 * WINDOW, 5e-9)
+    y = np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time) + 0.01 * np.cos(2 * np.pi * 3e6 * time)
+    assert measure.sfdr(time, y, F1, F2, WINDOW, 2 * WINDOW) == pytest.approx(40.0, abs=0.05)
+
+
+def test_window_of_partial_cycles_is_refused():
+    time, y = two_tone(0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.im3(time, y, F1, F2, WINDOW, WINDOW + 3.3e-6)
+
+
+def test_window_outside_the_run_is_refused():
+    time, y = two_tone(0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.im3(time, y, F1, F2, 2 * WINDOW, 3 * WINDOW)
+
+
+# ----------------------------------------------------------------------------
+# Tone gain
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("scale, expected", [(0.5, -6.0206), (2.0, 6.0206), (-1.0, 0.0)])
+def test_gain_of_a_scaled_tone(scale, expected):
+    time = np.linspace(0, 10e-6, 5001)
+    vin = 0.1 * np.sin(2 * np.pi * 1e6 * time)
+    gain = measure.gain_db(time, vin, scale * vin, 1e6, 5e-6, 10e-6)
+    assert gain == pytest.approx(expected, abs=1e-3)
+
+
+def test_gain_without_an_input_tone_fails():
+    time = np.linspace(0, 10e-6, 5001)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_db(time, np.zeros_like(time), np.sin(2 * np.pi * 1e6 * time), 1e6, 5e-6, 10e-6)
+
+
+# ----------------------------------------------------------------------------
+# Frequency response
+# ----------------------------------------------------------------------------
+
+FREQ = np.logspace(4, 8.3, 2000)
+
+
+def first_order(corner):
+    return 1 / (1 + 1j * FREQ / corner)
+
+
+# A first-order pole is 3.0103 dB down at its corner, so its 3 dB point lies 0.24% below it.
+THREE_DB = np.sqrt(10 ** 0.3 - 1)
+
+
+def test_edge_of_a_first_order_low_pass():
+    assert measure.edge(FREQ, first_order(5e6)) == pytest.approx(5e6 * THREE_DB, rel=2e-4)
+
+
+def test_edge_ignores_a_flat_gain():
+    assert measure.edge(FREQ, 0.5 * first_order(5e6)) == pytest.approx(5e6 * THREE_DB, rel=2e-4)
+
+
+def test_edge_of_a_high_pass_is_refused():
+    with pytest.raises(measure.MeasureError):
+        measure.edge(FREQ, 1 - first_order(5e6))
+
+
+def test_stopband_of_a_first_order_low_pass():
+    expected = 10 * np.log10(1 + (15e6 / 1e6) ** 2)
+    assert measure.stopband(FREQ, first_order(1e6), 15e6, 100e6) == pytest.approx(expected, abs=0.02)
+
+
+@pytest.mark.parametrize("near, far", [(0.05, 0.01), (0.01, 0.05)])
+def test_stopband_takes_the_least_attenuation_in_both_orders(near, far):
+    response = np.where(FREQ < 30e6, near, far) + 0j
+    response[FREQ < 1e6] = 1.0
+    assert measure.stopband(FREQ, response, 15e6, 100e6) == pytest.approx(-20 * np.log10(max(near, far)), abs=1e-6)
+
+
+def test_stopband_beyond_the_sweep_is_refused():
+    with pytest.raises(measure.MeasureError):
+        measure.stopband(FREQ, first_order(1e6), 15e6, 1e9)
+
+
+def test_ripple_of_a_known_dip():
+    response = np.ones_like(FREQ) + 0j
+    response[(FREQ > 1e6) & (FREQ < 2e6)] = 10 ** (-0.5 / 20)
+    response[FREQ > 5e6] = 0.1
+    assert measure.ripple(FREQ, response, 4.329e6) == pytest.approx(0.5, abs=1e-6)
+    assert measure.ripple(FREQ, response, 6e6) == pytest.approx(20.0, abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# DC and settling
+# ----------------------------------------------------------------------------
+
+def test_gm_is_the_slope_at_the_middle():
+    voltage = np.linspace(0.775, 0.975, 21)
+    current = 130e-6 * (voltage - 0.875) + 400e-6 * (voltage - 0.875) ** 2 + 20e-6
+    assert measure.gm(voltage, current) == pytest.approx(130e-6, rel=1e-9)
+    assert measure.gm(voltage, -current) == pytest.approx(-130e-6, rel=1e-9)
+
+
+def test_settling_of_an_exponential():
+    time = np.linspace(0, 20e-6, 20001)
+    tau = 1e-6
+    value = 1 - np.exp(-np.clip(time - 2e-6, 0, None) / tau)
+    expected = tau * np.log(1 / 1e-3)
+    assert measure.settle_time(time, value, 2e-6, 1e-3) == pytest.approx(expected, abs=2e-9)
+
+
+def test_unsettled_run_fails():
+    time = np.linspace(0, 5e-6, 501)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, np.sin(2 * np.pi * 1e6 * time), 0.0, 1e-3, final=0.0)
+
+
+def test_slow_drift_is_not_settled():
+    time = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, 1e3 * time, 2e-6, 1e-3)
