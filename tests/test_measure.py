@@ -169,3 +169,15 @@ def test_slow_drift_is_not_settled():
     time = np.linspace(0, 20e-6, 2001)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(time, 1e3 * time, 2e-6, 1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_startup_settling_takes_the_slower_output_in_both_orders(first, second):
+    from yamgmc.__main__ import settle_within
+
+    time = np.linspace(0, 40e-6, 40001)
+    data = {"axis": time,
+            "v(a)": 1 - np.exp(-time / first),
+            "v(b)": 1 - np.exp(-time / second)}
+    expected = 3e-6 * np.log(1 / 1e-3)
+    assert settle_within(data, ["v(a)", "v(b)"], 0.0, 40e-6, 1e-3) == pytest.approx(expected, rel=1e-3)

@@ -59,6 +59,24 @@ def run_settle(args):
     return {args.name: worst * 1e6}
 
 
+def settle_within(data, names, start, stop, tolerance):
+    """Longest settling time of the traces from start, each held to its value at stop."""
+    time = data["axis"]
+    inside = time <= stop
+    return max(measure.settle_time(time[inside], data[name.lower()][inside], start, tolerance) for name in names)
+
+
+def run_startup(args):
+    main_pair = traces([args.out])
+    latch_pair = traces([args.latch_out])
+    data = read(args.raw, main_pair + latch_pair)
+    ramp = settle_within(data, main_pair, args.ramp_end, args.step_start, args.tolerance)
+    step = settle_within(data, main_pair, args.step_end, data["axis"][-1], args.tolerance)
+    latch = settle_within(data, latch_pair, data["axis"][0], args.step_start, args.tolerance)
+    return {"ramp_us": ramp * 1e6, "step_us": step * 1e6, "settle_us": max(ramp, step) * 1e6,
+            "latch_us": latch * 1e6}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yamgmc", description=__doc__)
     figures = parser.add_subparsers(dest="figure", required=True)
@@ -96,6 +114,16 @@ def main(argv=None):
     settle.add_argument("--tolerance", type=float, default=5e-3)
     settle.add_argument("--name", default="settle_us")
     settle.set_defaults(run=run_settle)
+
+    startup = figures.add_parser("startup", help="settling after the supply ramp, a common-mode step and a latched start")
+    startup.add_argument("raw")
+    startup.add_argument("--out", nargs=2, default=["outp", "outn"])
+    startup.add_argument("--latch-out", nargs=2, default=["outpl", "outnl"])
+    startup.add_argument("--ramp-end", type=float, default=1e-6)
+    startup.add_argument("--step-start", type=float, default=20e-6)
+    startup.add_argument("--step-end", type=float, default=22e-6)
+    startup.add_argument("--tolerance", type=float, default=5e-3)
+    startup.set_defaults(run=run_startup)
 
     args = parser.parse_args(argv)
     try:

@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# Makefile  set-up, simulation and tests of yamgmc
+# ----------------------------------------------------------------------------
+PYTHON   ?= python3
+VENV     := build/venv
+VPY      := $(VENV)/bin/python
+CONFIG   := signoff/yamgmc.toml
+CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
+
+.PHONY: all venv gmid code run test sweep clean
+
+all: test
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Design data
+# ----------------------------------------------------------------------------
+gmid: venv
+	$(VPY) design/gmid_sweep.py $(CORNERS)
+
+# Chooses the capacitor code at tt and rewrites benches/code.sp.
+code: venv
+	$(VPY) design/code_search.py
+
+# ----------------------------------------------------------------------------
+# Simulation and tests
+# ----------------------------------------------------------------------------
+run: venv
+	signoff sim $(CONFIG) ac tone twotone noise power --corner tt
+
+test: venv
+	$(VPY) -m pytest -q tests
+	signoff run $(CONFIG)
+
+# Every filter bench at every corner, outside CI.
+sweep: venv
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) ac twotone noise tone startup cmloop vcloop --corner $$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,287 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# ladder.py  elliptic ladder synthesis and node capacitances
+# ----------------------------------------------------------------------------
+"""Derive the doubly terminated ladder from scipy's ellip(3, 0.5, 43), check
+the Gm-C simulation of it, and print the MIM that each node must draw.
+
+    build/venv/bin/python design/ladder.py
+"""
+
+import math
+
+import numpy as np
+from scipy import optimize, signal
+
+# ----------------------------------------------------------------------------
+# Filter and unit
+# ----------------------------------------------------------------------------
+ORDER       = 3
+RIPPLE_DB   = 0.5
+STOP_DB     = 43.0
+GM          = 130e-6        # unit gm after tuning (S)
+EDGE_HZ     = 5.0e6         # -3 dB edge
+LOAD_PF     = 0.5           # bench load on each output
+STOP_BAND   = (15e6, 100e6)
+
+TABLE = {"C1": 1.5331, "L2": 1.0300, "C2": 0.08098}
+
+# ----------------------------------------------------------------------------
+# Parasitic estimates per side (pF)
+# ----------------------------------------------------------------------------
+# Replace these with the real cells' figures once tcell_gm and capbank have run.
+UNIT_OUTPUT_PF = 0.20       # load drains, N1 drain, Rcm bypass capacitor
+UNIT_INPUT_PF  = 0.05       # N1 gate
+WIRE_PF        = 0.05       # routing of one node
+
+# From benches/capbank.sp: code-0 capacitance and measured step, each over the drawn LSB MIM.
+BANK_ZERO_RATIO = 0.30
+BANK_STEP_RATIO = 1.02
+
+# Unit outputs and inputs on each node (Gin is two units).
+NODE_PINS = {1: (4, 2), 2: (2, 2), 3: (2, 2)}
+
+# Bank span, 16 codes of 2% from 0.85 of the nominal MIM.
+BANK_FLOOR = 0.85
+BANK_STEP  = 0.02
+BANK_CODES = 16
+
+# cap_mim_m3_1 in the kit: C = ca * (w + dw) * (l + dw)
+MIM_FF_PER_UM2 = 2.0
+MIM_DW_UM      = 0.15
+
+
+# ----------------------------------------------------------------------------
+# Prototype and ladder
+# ----------------------------------------------------------------------------
+def prototype():
+    zeros, poles, gain = signal.ellip(ORDER, RIPPLE_DB, STOP_DB, 1.0, analog=True, output="zpk")
+    numerator = np.real(np.poly(zeros)) * gain
+    denominator = np.real(np.poly(poles))
+    return numerator, denominator
+
+
+def synthesise():
+    """Element values of the symmetric ladder C1, L2 || C2, C3 = C1 with Rs = RL = 1.
+
+    With C1 = C3 = C the ladder's V3/Vs is
+        L2 C2 (s^2 + 1/(L2 C2)) / [L2 C (C + 2 C2) s^3 + 2 L2 (C + C2) s^2 + (L2 + 2 C) s + 2]
+    so the monic denominator d2, d1, d0 and the zero wz give
+        L2 C = d2/d0 - 1/wz^2,  L2 + 2 C = 2 d1/d0,  C2 = 1/(wz^2 L2).
+    The last coefficient and the gain of 1/2 are left over as checks.
+    """
+    numerator, denominator = prototype()
+    wz2 = numerator[-1] / numerator[0]
+    _, d2, d1, d0 = denominator / denominator[0]
+    product = d2 / d0 - 1 / wz2
+    total = 2 * d1 / d0
+    roots = np.roots([1, -total, 2 * product])
+    if np.any(np.abs(np.imag(roots)) > 1e-9):
+        raise ValueError("the prototype has no real ladder")
+
+    best = None
+    for l2, two_c in (roots.real, roots.real[::-1]):
+        c = two_c / 2
+        c2 = 1 / (wz2 * l2)
+        error = abs(2 / (l2 * c * (c + 2 * c2)) - d0) / d0
+        if best is None or error < best[-1]:
+            best = (c, l2, c2, error)
+    c, l2, c2, error = best
+
+    gain_error = abs(c2 / (c * (c + 2 * c2)) - 0.5 * numerator[0] / denominator[0])
+    if error > 1e-9 or gain_error > 1e-9:
+        raise ValueError(f"ladder does not reproduce the prototype ({error:.1e}, {gain_error:.1e})")
+    return {"C1": c, "L2": l2, "C2": c2, "C3": c, "wz": math.sqrt(wz2)}
+
+
+def prototype_edge():
+    numerator, denominator = prototype()
+    level = 10 ** (-3 / 20) * abs(np.polyval(numerator, 0) / np.polyval(denominator, 0))
+    magnitude = lambda w: abs(np.polyval(numerator, 1j * w) / np.polyval(denominator, 1j * w)) - level
+    return optimize.brentq(magnitude, 1.0, 1.5)
+
+
+# ----------------------------------------------------------------------------
+# Gm-C half circuit
+# ----------------------------------------------------------------------------
+def unit(s, gm, lead_deg, share):
+    """Unit gm with a phase lead at 5 MHz.
+
+    A capacitance across a share of the unit's series resistance 1/gm
+    (1/gmP1 at z) gives 1/gm(s) = (1 - share)/gm + (share/gm)/(1 + s tau).
+    """
+    if lead_deg == 0:
+        return gm * np.ones_like(s)
+    w5 = 2 * np.pi * 5e6
+
+    def phase(tau):
+        z = (1 - share) + share / (1 + 1j * w5 * tau)
+        return -math.degrees(np.angle(z)) - lead_deg
+
+    tau = optimize.brentq(phase, 1e-15, 1 / (w5 * math.sqrt(1 - share)))
+    return gm / ((1 - share) + share / (1 + s * tau))
+
+
+def response(freq, caps, gm=GM, gain=math.inf, lead_deg=0.0, share=0.3):
+    """V3/Vin of the ladder with per-side caps (F) c1, cl, c3, c2."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    g = unit(s, gm, lead_deg, share)
+    go = gm / gain
+    c1, cl, c3, c2 = caps
+    matrix = np.zeros((len(s), 3, 3), dtype=complex)
+    matrix[:, 0] = np.stack([s * (c1 + c2) + g + go, g, -s * c2], axis=1)
+    matrix[:, 1] = np.stack([-g, s * cl + go, g], axis=1)
+    matrix[:, 2] = np.stack([-s * c2, -g, s * (c3 + c2) + g + go], axis=1)
+    drive = np.zeros((len(s), 3, 1), dtype=complex)
+    drive[:, 0, 0] = 2 * g
+    return np.linalg.solve(matrix, drive)[:, 2, 0]
+
+
+def figures(caps, ripple_hz, **unit_options):
+    """-3 dB edge, passband ripple, worst stopband attenuation and DC gain in dB."""
+    reference = 20 * np.log10(abs(response([1e3], caps, **unit_options)[0]))
+
+    def drop(f):
+        return 20 * np.log10(abs(response([f], caps, **unit_options)[0])) - reference + 3
+
+    grid = np.linspace(1e5, 14e6, 300)
+    level = 20 * np.log10(np.abs(response(grid, caps, **unit_options))) - reference + 3
+    crossing = np.nonzero(level < 0)[0][0]
+    edge = optimize.brentq(drop, grid[crossing - 1], grid[crossing], xtol=1.0)
+
+    passband = 20 * np.log10(np.abs(response(np.linspace(1e3, ripple_hz, 400), caps, **unit_options)))
+    stopband = 20 * np.log10(np.abs(response(np.geomspace(*STOP_BAND, 600), caps, **unit_options)))
+    return {"edge": edge, "ripple": passband.max() - passband.min(),
+            "stop": reference - stopband.max(), "dc": reference}
+
+
+def retune(caps, ripple_hz, **unit_options):
+    """Scale gm for a 5.0 MHz edge, as Vc does."""
+    def error(scale):
+        return figures(caps, ripple_hz, gm=GM * scale, **unit_options)["edge"] - EDGE_HZ
+
+    scale = optimize.brentq(error, 0.5, 2.0, xtol=1e-6)
+    return scale, figures(caps, ripple_hz, gm=GM * scale, **unit_options)
+
+
+def predistort(caps, ripple_hz, ideal_db, check_freq, limit=0.15, **unit_options):
+    """Scale C1 = C3, CL and C2 by at most limit so that the passband follows the ideal one."""
+    def scaled(factors):
+        return (caps[0] * factors[0], caps[1] * factors[1], caps[2] * factors[0], caps[3] * factors[2])
+
+    def residual(x):
+        level = 20 * np.log10(np.abs(response(check_freq, scaled(x[:3]), gm=GM * x[3], **unit_options)))
+        return (level - level[0]) - ideal_db
+
+    result = optimize.least_squares(residual, [1.0, 1.0, 1.0, 1.0],
+                                    bounds=([1 - limit] * 3 + [0.5], [1 + limit] * 3 + [2.0]))
+    factors = result.x[:3]
+    scale, result_figures = retune(scaled(factors), ripple_hz, **unit_options)
+    return factors, scale, result_figures
+
+
+# ----------------------------------------------------------------------------
+# Drawn capacitors
+# ----------------------------------------------------------------------------
+def mim_side(cap_pf):
+    """Side of a square cap_mim_m3_1 of the given value, on a 0.01 um grid."""
+    return round(math.sqrt(cap_pf * 1e3 / MIM_FF_PER_UM2) - MIM_DW_UM, 2)
+
+
+def mim_value(side_um):
+    return MIM_FF_PER_UM2 * (side_um + MIM_DW_UM) ** 2 / 1e3
+
+
+def drawn(node_pf):
+    rows = {}
+    for node, total in node_pf.items():
+        outputs, inputs = NODE_PINS[node]
+        cells = outputs * UNIT_OUTPUT_PF + inputs * UNIT_INPUT_PF + WIRE_PF
+        if node == 3:
+            cells += LOAD_PF
+        nominal = total - cells
+        lsb_drawn = BANK_STEP * nominal / BANK_STEP_RATIO
+        lsb_side = mim_side(lsb_drawn)
+        fixed = BANK_FLOOR * nominal - BANK_ZERO_RATIO * mim_value(lsb_side)
+        rows[node] = {"total": total, "cells": cells, "nominal": nominal, "fixed": fixed,
+                      "fixed_side": mim_side(fixed), "lsb": lsb_drawn, "lsb_side": lsb_side}
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+def main():
+    ladder = synthesise()
+    w3 = prototype_edge()
+    w0 = 2 * np.pi * EDGE_HZ / w3
+    ripple_hz = w0 / (2 * np.pi)
+    scale_pf = GM / w0 * 1e12
+
+    print("Prototype ladder (Rs = RL = 1, ripple edge 1 rad/s)")
+    print(f"  {'element':8s} {'derived':>9s} {'table':>9s}")
+    for name in ("C1", "L2", "C2"):
+        print(f"  {name:8s} {ladder[name]:9.5f} {TABLE[name]:9.5f}")
+        if abs(ladder[name] / TABLE[name] - 1) > 5e-4:
+            raise SystemExit(f"{name} disagrees with the architecture table")
+    print(f"  -3 dB at {w3:.4f} rad/s, zero at {ladder['wz']:.4f} rad/s")
+    print(f"  1 rad/s = 2 pi x {ripple_hz / 1e6:.3f} MHz for a {EDGE_HZ / 1e6:.1f} MHz edge")
+    print()
+
+    c1 = ladder["C1"] * scale_pf
+    cl = ladder["L2"] * scale_pf
+    c2 = ladder["C2"] * scale_pf
+    caps = (c1 * 1e-12, cl * 1e-12, c1 * 1e-12, c2 * 1e-12)
+    print(f"Per-side capacitance at gm = {GM * 1e6:.0f} uS (pF)")
+    print(f"  node 1   {c1:6.3f}")
+    print(f"  node 2   {cl:6.3f}")
+    print(f"  node 3   {c1:6.3f}  ({c1 - LOAD_PF:.3f} plus the {LOAD_PF} pF load)")
+    print(f"  C2       {c2:6.3f}  floating, 1p to 3p and 1n to 3n")
+    print(f"  zero at {ladder['wz'] * ripple_hz / 1e6:.2f} MHz")
+    print()
+
+    ideal = figures(caps, ripple_hz)
+    print("Ideal Gm-C ladder")
+    print(f"  edge {ideal['edge'] / 1e6:.3f} MHz  ripple {ideal['ripple']:.3f} dB  "
+          f"stopband {ideal['stop']:.2f} dB  dc {ideal['dc']:+.3f} dB")
+    print()
+
+    check_freq = np.linspace(1e3, EDGE_HZ, 120)
+    ideal_level = 20 * np.log10(np.abs(response(check_freq, caps)))
+    ideal_db = ideal_level - ideal_level[0]
+    cases = [("lead 1.5 deg", {"lead_deg": 1.5}),
+             ("lead 6 deg", {"lead_deg": 6.0}),
+             ("gm*Rout 30", {"gain": 30.0}),
+             ("lead 1.5 deg, gm*Rout 30", {"lead_deg": 1.5, "gain": 30.0})]
+    print("Non-ideal units, gm retuned for a 5.0 MHz edge")
+    print(f"  {'case':26s} {'gm':>6s} {'ripple':>7s} {'stop':>6s} {'dc':>7s}   "
+          f"{'predistorted C1,3':>17s} {'CL':>6s} {'C2':>6s} {'ripple':>7s} {'stop':>6s}")
+    for label, options in cases:
+        scale, result = retune(caps, ripple_hz, **options)
+        factors, _, fixed = predistort(caps, ripple_hz, ideal_db, check_freq, **options)
+        print(f"  {label:26s} {scale:6.3f} {result['ripple']:7.3f} {result['stop']:6.2f} "
+              f"{result['dc']:+7.3f}   {factors[0]:17.3f} {factors[1]:6.3f} {factors[2]:6.3f} "
+              f"{fixed['ripple']:7.3f} {fixed['stop']:6.2f}")
+    print()
+
+    rows = drawn({1: c1, 2: cl, 3: c1})
+    print("Drawn per side (pF), fixed MIM at 0.85 of the nominal, 4-bit bank of 2% steps")
+    print(f"  cell parasitics per side: output {UNIT_OUTPUT_PF}, input {UNIT_INPUT_PF}, wire {WIRE_PF}")
+    print(f"  bank: code-0 capacitance {BANK_ZERO_RATIO} LSB, step {BANK_STEP_RATIO} of the drawn LSB")
+    print(f"  {'node':5s} {'total':>7s} {'cells':>7s} {'nominal':>8s} {'fixed':>7s} {'side um':>8s} "
+          f"{'LSB':>7s} {'side um':>8s}")
+    for node, row in rows.items():
+        print(f"  {node:<5d} {row['total']:7.3f} {row['cells']:7.3f} {row['nominal']:8.3f} "
+              f"{row['fixed']:7.3f} {row['fixed_side']:8.2f} {row['lsb']:7.4f} {row['lsb_side']:8.2f}")
+    c2_side = mim_side(c2)
+    print(f"  C2    {c2:7.3f} {'':7s} {'':8s} {c2:7.3f} {c2_side:8.2f}")
+    print()
+
+    print("SPICE parameters")
+    for node, row in rows.items():
+        print(f".param c{node}_fixed_w = {row['fixed_side']:<7.2f}  c{node}_lsb_w = {row['lsb_side']:.2f}")
+    print(f".param c2_w = {c2_side:.2f}")
+
+
+if __name__ == "__main__":
+    main()
