@@ -181,3 +181,19 @@ def test_startup_settling_takes_the_slower_output_in_both_orders(first, second):
             "v(b)": 1 - np.exp(-time / second)}
     expected = 3e-6 * np.log(1 / 1e-3)
     assert settle_within(data, ["v(a)", "v(b)"], 0.0, 40e-6, 1e-3) == pytest.approx(expected, rel=1e-3)
+
+
+def test_common_mode_is_the_mean_of_each_pair():
+    from yamgmc.__main__ import common_modes
+
+    data = {"v(ap)": np.array([1.0, 0.2]), "v(an)": np.array([0.6, 0.0])}
+    names = common_modes(data, ["ap", "an"], "")
+    assert names == ["cm(ap,an)"]
+    assert data["cm(ap,an)"] == pytest.approx([0.8, 0.1])
+
+
+def test_common_mode_needs_pairs():
+    from yamgmc.__main__ import common_modes
+
+    with pytest.raises(measure.MeasureError):
+        common_modes({"v(a)": np.zeros(2)}, ["a"], "")

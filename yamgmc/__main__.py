@@ -66,13 +66,26 @@ def settle_within(data, names, start, stop, tolerance):
     return max(measure.settle_time(time[inside], data[name.lower()][inside], start, tolerance) for name in names)
 
 
+def common_modes(data, nodes, prefix):
+    """Adds the common mode of each p/n pair of nodes to data, and returns the names of the new traces."""
+    if len(nodes) % 2:
+        raise measure.MeasureError("common-mode nodes come in p/n pairs")
+    names = []
+    for positive, negative in zip(nodes[0::2], nodes[1::2]):
+        name = f"{prefix}cm({positive},{negative})"
+        data[name] = 0.5 * (data[f"v({positive})"] + data[f"v({negative})"])
+        names.append(name)
+    return names
+
+
 def run_startup(args):
-    main_pair = traces([args.out])
-    latch_pair = traces([args.latch_out])
-    data = read(args.raw, main_pair + latch_pair)
-    ramp = settle_within(data, main_pair, args.ramp_end, args.step_start, args.tolerance)
-    step = settle_within(data, main_pair, args.step_end, data["axis"][-1], args.tolerance)
-    latch = settle_within(data, latch_pair, data["axis"][0], args.step_start, args.tolerance)
+    wanted = traces([args.cm, args.single, args.latch_cm])
+    data = read(args.raw, wanted)
+    main = common_modes(data, args.cm, "") + [f"v({node})".lower() for node in args.single]
+    latched = common_modes(data, args.latch_cm, "latch ")
+    ramp = settle_within(data, main, args.ramp_end, args.step_start, args.tolerance)
+    step = settle_within(data, main, args.step_end, data["axis"][-1], args.tolerance)
+    latch = settle_within(data, latched, data["axis"][0], args.step_start, args.tolerance)
     return {"ramp_us": ramp * 1e6, "step_us": step * 1e6, "settle_us": max(ramp, step) * 1e6,
             "latch_us": latch * 1e6}
 
@@ -117,8 +130,9 @@ def main(argv=None):
 
     startup = figures.add_parser("startup", help="settling after the supply ramp, a common-mode step and a latched start")
     startup.add_argument("raw")
-    startup.add_argument("--out", nargs=2, default=["outp", "outn"])
-    startup.add_argument("--latch-out", nargs=2, default=["outpl", "outnl"])
+    startup.add_argument("--cm", nargs="+", required=True, help="p/n node pairs of the filter started by the ramp")
+    startup.add_argument("--single", nargs="*", default=[], help="single nodes of that filter, such as vcb")
+    startup.add_argument("--latch-cm", nargs="+", required=True, help="p/n node pairs of the latched filter")
     startup.add_argument("--ramp-end", type=float, default=1e-6)
     startup.add_argument("--step-start", type=float, default=20e-6)
     startup.add_argument("--step-end", type=float, default=22e-6)
