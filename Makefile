@@ -7,7 +7,7 @@ VPY      := $(VENV)/bin/python
 CONFIG   := signoff/yamgmc.toml
 CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all venv gmid code run test sweep clean
+.PHONY: all venv gmid code decks run test sweep clean
 
 all: test
 
@@ -30,6 +30,10 @@ gmid: venv
 # Chooses the capacitor code at tt and rewrites benches/code.sp.
 code: venv
 	$(VPY) design/code_search.py
+
+# Regenerates the common-mode loop bench from the cells.
+decks: venv
+	$(VPY) design/cmloop_deck.py
 
 # ----------------------------------------------------------------------------
 # Simulation and tests

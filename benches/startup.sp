@@ -57,7 +57,8 @@ cloadpl  outpl  vss  0.5p
 cloadnl  outnl  vss  0.5p
 .ic v(xlatch.n2p)={vdd} v(xlatch.n2n)={vdd} v(xlatch.n1p)=0.45 v(xlatch.n1n)=0.45 v(outpl)=0.45 v(outnl)=0.45
 
-.save v(outp) v(outn) v(sp) v(sn) v(outpl) v(outnl)
+.save v(outp) v(outn) v(sp) v(sn) v(xdut.n1p) v(xdut.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.vcb)
++ v(outpl) v(outnl) v(xlatch.n1p) v(xlatch.n1n) v(xlatch.n2p) v(xlatch.n2n)
 
 .control
 set num_threads=1
@@ -125,6 +126,6 @@ end
 
 * Start-up transient
 tran 10n 45u 0 10n
-write startup.raw v(outp) v(outn) v(outpl) v(outnl)
+write startup.raw v(outp) v(outn) v(xdut.n1p) v(xdut.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.vcb) v(outpl) v(outnl) v(xlatch.n1p) v(xlatch.n1n) v(xlatch.n2p) v(xlatch.n2n)
 .endc
 .end

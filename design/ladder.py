@@ -3,7 +3,8 @@
 # ladder.py  elliptic ladder synthesis and node capacitances
 # ----------------------------------------------------------------------------
 """Derive the doubly terminated ladder from scipy's ellip(3, 0.5, 43), check
-the Gm-C simulation of it, and print the MIM that each node must draw.
+the Gm-C simulation of it with non-ideal units, and print the MIM that each
+node must draw as the .param lines of cells/yamgmc.spice.
 
     build/venv/bin/python design/ladder.py
 """
@@ -29,17 +30,23 @@ TABLE = {"C1": 1.5331, "L2": 1.0300, "C2": 0.08098}
 # ----------------------------------------------------------------------------
 # Parasitic estimates per side (pF)
 # ----------------------------------------------------------------------------
-# Replace these with the real cells' figures once tcell_gm and capbank have run.
+# Unit pin loads are estimates until benches/tcell_gm.sp reports them.
 UNIT_OUTPUT_PF = 0.20       # load drains, N1 drain, Rcm bypass capacitor
 UNIT_INPUT_PF  = 0.05       # N1 gate
 WIRE_PF        = 0.05       # routing of one node
 
-# From benches/capbank.sp: code-0 capacitance and measured step, each over the drawn LSB MIM.
-BANK_ZERO_RATIO = 0.30
-BANK_STEP_RATIO = 1.02
+# From benches/capbank.sp at tt: code-0 capacitance and mean step, each over the drawn LSB.
+BANK_ZERO_RATIO = 0.363
+BANK_STEP_RATIO = 1.045
 
 # Unit outputs and inputs on each node (Gin is two units).
 NODE_PINS = {1: (4, 2), 2: (2, 2), 3: (2, 2)}
+
+# Lag network studied against the unit's phase lead (pF per side).
+LAG_PF = 0.25
+
+# Fixed MIM of a node, drawn as equal squares in alternating orientation.
+FIXED_PIECES = 4
 
 # Bank span, 16 codes of 2% from 0.85 of the nominal MIM.
 BANK_FLOOR = 0.85
@@ -122,17 +129,29 @@ def unit(s, gm, lead_deg, share):
     return gm / ((1 - share) + share / (1 + s * tau))
 
 
-def response(freq, caps, gm=GM, gain=math.inf, lead_deg=0.0, share=0.3):
-    """V3/Vin of the ladder with per-side caps (F) c1, cl, c3, c2."""
+def response(freq, caps, gm=GM, gain=math.inf, lead_deg=0.0, share=0.3, lag=None):
+    """V3/Vin of the ladder with per-side caps (F) c1, cl, c3, c2.
+
+    lag = (R, C) puts R from node 2 to a node 2' with C to ground, and feeds
+    G21 and G23 from node 2'.
+    """
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     g = unit(s, gm, lead_deg, share)
     go = gm / gain
+    zero = np.zeros_like(s)
     c1, cl, c3, c2 = caps
-    matrix = np.zeros((len(s), 3, 3), dtype=complex)
-    matrix[:, 0] = np.stack([s * (c1 + c2) + g + go, g, -s * c2], axis=1)
-    matrix[:, 1] = np.stack([-g, s * cl + go, g], axis=1)
-    matrix[:, 2] = np.stack([-s * c2, -g, s * (c3 + c2) + g + go], axis=1)
-    drive = np.zeros((len(s), 3, 1), dtype=complex)
+    if lag is None:
+        rows = [[s * (c1 + c2) + g + go, g, -s * c2],
+                [-g, s * cl + go, g],
+                [-s * c2, -g, s * (c3 + c2) + g + go]]
+    else:
+        gr = 1 / lag[0] + zero
+        rows = [[s * (c1 + c2) + g + go, zero, -s * c2, g],
+                [-g, s * cl + go + gr, g, -gr],
+                [-s * c2, zero, s * (c3 + c2) + g + go, -g],
+                [zero, -gr, zero, gr + s * lag[1]]]
+    matrix = np.stack([np.stack(row, axis=1) for row in rows], axis=1)
+    drive = np.zeros((len(s), len(rows), 1), dtype=complex)
     drive[:, 0, 0] = 2 * g
     return np.linalg.solve(matrix, drive)[:, 2, 0]
 
@@ -164,20 +183,46 @@ def retune(caps, ripple_hz, **unit_options):
     return scale, figures(caps, ripple_hz, gm=GM * scale, **unit_options)
 
 
-def predistort(caps, ripple_hz, ideal_db, check_freq, limit=0.15, **unit_options):
-    """Scale C1 = C3, CL and C2 by at most limit so that the passband follows the ideal one."""
-    def scaled(factors):
-        return (caps[0] * factors[0], caps[1] * factors[1], caps[2] * factors[0], caps[3] * factors[2])
+def passband_cost(caps, gm, ripple_hz, stop_floor, **unit_options):
+    """Ripple plus penalties for an edge off 5.0 MHz and a stopband under the floor."""
+    passband = 20 * np.log10(np.abs(response(np.linspace(1e3, ripple_hz, 120), caps, gm=gm, **unit_options)))
+    stopband = 20 * np.log10(np.abs(response(np.geomspace(*STOP_BAND, 80), caps, gm=gm, **unit_options)))
+    edge = 20 * np.log10(abs(response([EDGE_HZ], caps, gm=gm, **unit_options)[0])) - passband[0]
+    stop = passband[0] - stopband.max()
+    return passband.max() - passband.min() + 100 * (edge + 3) ** 2 + max(0.0, stop_floor - stop)
 
-    def residual(x):
-        level = 20 * np.log10(np.abs(response(check_freq, scaled(x[:3]), gm=GM * x[3], **unit_options)))
-        return (level - level[0]) - ideal_db
 
-    result = optimize.least_squares(residual, [1.0, 1.0, 1.0, 1.0],
-                                    bounds=([1 - limit] * 3 + [0.5], [1 + limit] * 3 + [2.0]))
-    factors = result.x[:3]
+def predistort(caps, ripple_hz, stop_floor=40.0, **unit_options):
+    """C1 = C3, CL and C2 factors and gm that give the least ripple."""
+    def scaled(x):
+        return (caps[0] * x[0], caps[1] * x[1], caps[2] * x[0], caps[3] * x[2])
+
+    def cost(x):
+        return passband_cost(scaled(x), GM * x[3], ripple_hz, stop_floor, **unit_options)
+
+    best = None
+    for start in ([1, 1, 1, 1], [0.9, 0.9, 1.2, 1.05], [1.1, 0.9, 1.4, 1.0]):
+        result = optimize.minimize(cost, start, method="Nelder-Mead",
+                                   options={"maxiter": 4000, "xatol": 1e-6, "fatol": 1e-8})
+        if best is None or result.fun < best.fun:
+            best = result
+    factors = best.x[:3]
     scale, result_figures = retune(scaled(factors), ripple_hz, **unit_options)
     return factors, scale, result_figures
+
+
+def lag_network(caps, ripple_hz, lag_c, stop_floor=40.0, **unit_options):
+    """R of the node 2 lag network that gives the least ripple at C = lag_c per side."""
+    reduced = (caps[0], caps[1] - lag_c, caps[2], caps[3])
+
+    def cost(x):
+        return passband_cost(reduced, GM * x[1], ripple_hz, stop_floor, lag=(x[0] * 1e3, lag_c), **unit_options)
+
+    best = optimize.minimize(cost, [2.0, 1.0], method="Nelder-Mead",
+                             options={"maxiter": 2000, "xatol": 1e-6, "fatol": 1e-8})
+    resistance = best.x[0] * 1e3
+    scale, result_figures = retune(reduced, ripple_hz, lag=(resistance, lag_c), **unit_options)
+    return resistance, scale, result_figures
 
 
 # ----------------------------------------------------------------------------
@@ -193,18 +238,23 @@ def mim_value(side_um):
 
 
 def drawn(node_pf):
+    """Split each node into cell parasitics and the MIM drawn from p to n.
+
+    A p-to-n capacitance counts twice per side, so the drawn MIM is half of
+    what the cells leave. The bank's LSB branch is two mirrored MIMs of lsb_w.
+    """
     rows = {}
     for node, total in node_pf.items():
         outputs, inputs = NODE_PINS[node]
         cells = outputs * UNIT_OUTPUT_PF + inputs * UNIT_INPUT_PF + WIRE_PF
         if node == 3:
             cells += LOAD_PF
-        nominal = total - cells
-        lsb_drawn = BANK_STEP * nominal / BANK_STEP_RATIO
-        lsb_side = mim_side(lsb_drawn)
-        fixed = BANK_FLOOR * nominal - BANK_ZERO_RATIO * mim_value(lsb_side)
+        nominal = (total - cells) / 2
+        lsb_side = mim_side(BANK_STEP * nominal / BANK_STEP_RATIO / 2)
+        lsb = 2 * mim_value(lsb_side)
+        fixed = BANK_FLOOR * nominal - BANK_ZERO_RATIO * lsb
         rows[node] = {"total": total, "cells": cells, "nominal": nominal, "fixed": fixed,
-                      "fixed_side": mim_side(fixed), "lsb": lsb_drawn, "lsb_side": lsb_side}
+                      "fixed_side": mim_side(fixed / FIXED_PIECES), "lsb": lsb, "lsb_side": lsb_side}
     return rows
 
 
@@ -246,42 +296,55 @@ def main():
           f"stopband {ideal['stop']:.2f} dB  dc {ideal['dc']:+.3f} dB")
     print()
 
-    check_freq = np.linspace(1e3, EDGE_HZ, 120)
-    ideal_level = 20 * np.log10(np.abs(response(check_freq, caps)))
-    ideal_db = ideal_level - ideal_level[0]
     cases = [("lead 1.5 deg", {"lead_deg": 1.5}),
              ("lead 6 deg", {"lead_deg": 6.0}),
              ("gm*Rout 30", {"gain": 30.0}),
              ("lead 1.5 deg, gm*Rout 30", {"lead_deg": 1.5, "gain": 30.0})]
     print("Non-ideal units, gm retuned for a 5.0 MHz edge")
-    print(f"  {'case':26s} {'gm':>6s} {'ripple':>7s} {'stop':>6s} {'dc':>7s}   "
-          f"{'predistorted C1,3':>17s} {'CL':>6s} {'C2':>6s} {'ripple':>7s} {'stop':>6s}")
+    print(f"  {'case':26s} {'gm':>6s} {'ripple':>7s} {'stop':>6s} {'dc':>7s}")
     for label, options in cases:
         scale, result = retune(caps, ripple_hz, **options)
-        factors, _, fixed = predistort(caps, ripple_hz, ideal_db, check_freq, **options)
-        print(f"  {label:26s} {scale:6.3f} {result['ripple']:7.3f} {result['stop']:6.2f} "
-              f"{result['dc']:+7.3f}   {factors[0]:17.3f} {factors[1]:6.3f} {factors[2]:6.3f} "
-              f"{fixed['ripple']:7.3f} {fixed['stop']:6.2f}")
+        print(f"  {label:26s} {scale:6.3f} {result['ripple']:7.3f} {result['stop']:6.2f} {result['dc']:+7.3f}")
+    print()
+
+    # A lead makes the gyrator inductor lossy, which no set of node capacitors
+    # can undo, so the capacitor predistortion is shown beside a lag network.
+    print("Capacitor predistortion, least ripple with the stopband held at 40 dB")
+    print(f"  {'case':26s} {'C1,3':>6s} {'CL':>6s} {'C2':>6s} {'gm':>6s} {'ripple':>7s} {'stop':>6s}")
+    for label, options in cases:
+        factors, scale, result = predistort(caps, ripple_hz, **options)
+        print(f"  {label:26s} {factors[0]:6.3f} {factors[1]:6.3f} {factors[2]:6.3f} {scale:6.3f} "
+              f"{result['ripple']:7.3f} {result['stop']:6.2f}")
+    print()
+
+    print(f"Lag network on node 2: R per side to node 2', {LAG_PF} pF per side to ground there,")
+    print("G21 and G23 fed from node 2', CL reduced by the same capacitance")
+    print(f"  {'case':26s} {'R kohm':>7s} {'gm':>6s} {'ripple':>7s} {'stop':>6s}")
+    for label, options in cases:
+        resistance, scale, result = lag_network(caps, ripple_hz, LAG_PF * 1e-12, **options)
+        print(f"  {label:26s} {resistance / 1e3:7.2f} {scale:6.3f} {result['ripple']:7.3f} {result['stop']:6.2f}")
     print()
 
     rows = drawn({1: c1, 2: cl, 3: c1})
-    print("Drawn per side (pF), fixed MIM at 0.85 of the nominal, 4-bit bank of 2% steps")
+    print("Drawn capacitance (pF), per side to ground and p to n")
     print(f"  cell parasitics per side: output {UNIT_OUTPUT_PF}, input {UNIT_INPUT_PF}, wire {WIRE_PF}")
     print(f"  bank: code-0 capacitance {BANK_ZERO_RATIO} LSB, step {BANK_STEP_RATIO} of the drawn LSB")
-    print(f"  {'node':5s} {'total':>7s} {'cells':>7s} {'nominal':>8s} {'fixed':>7s} {'side um':>8s} "
-          f"{'LSB':>7s} {'side um':>8s}")
+    print(f"  {'node':5s} {'side':>7s} {'cells':>7s} {'MIM p-n':>8s} {'fixed':>7s} "
+          f"{FIXED_PIECES} x side um  {'LSB':>7s} {'side um':>8s}")
     for node, row in rows.items():
         print(f"  {node:<5d} {row['total']:7.3f} {row['cells']:7.3f} {row['nominal']:8.3f} "
-              f"{row['fixed']:7.3f} {row['fixed_side']:8.2f} {row['lsb']:7.4f} {row['lsb_side']:8.2f}")
+              f"{row['fixed']:7.3f} {row['fixed_side']:13.2f}  {row['lsb']:7.4f} {row['lsb_side']:8.2f}")
     c2_side = mim_side(c2)
-    print(f"  C2    {c2:7.3f} {'':7s} {'':8s} {c2:7.3f} {c2_side:8.2f}")
+    print(f"  C2    {c2:7.3f}  floating MIM of side {c2_side:.2f} um on each side")
     print()
 
-    print("SPICE parameters")
+    print("SPICE parameters of cells/yamgmc.spice")
+    names = {1: "c1", 2: "cl", 3: "c3"}
     for node, row in rows.items():
-        print(f".param c{node}_fixed_w = {row['fixed_side']:<7.2f}  c{node}_lsb_w = {row['lsb_side']:.2f}")
-    print(f".param c2_w = {c2_side:.2f}")
-
+        name = names[node]
+        print(f".param {name}_fixed_w = {row['fixed_side']:<6.2f} {name}_lsb_w = {row['lsb_side']:<5.2f} "
+              f"{name}_nominal = {row['nominal']:.4f}p")
+    print(f".param c2_w       = {c2_side:.2f}")
 
 if __name__ == "__main__":
     main()

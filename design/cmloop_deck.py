@@ -1,0 +1,215 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# cmloop_deck.py  writes the common-mode loop-gain bench
+# ----------------------------------------------------------------------------
+"""Write benches/cmloop.sp from cells/gm_core.spice and cells/yamgmc.spice.
+
+Every CMFB loop of one node is opened at once, at the amplifier input, with
+one common injection, so the return ratio is that of the whole node.  Node k
+uses a copy of the top in which each unit driving node k is a gm_core whose
+cmfb input is fed from its own tap through 1 GH and from the injection
+through 1 F.  The deck tunes Vc on an unbroken copy first.
+
+    build/venv/bin/python design/cmloop_deck.py [--check]
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+DECK = ROOT / "benches" / "cmloop.sp"
+SEARCH_SOURCE = ROOT / "benches" / "ac.sp"
+
+# Outputs of each node, as nets of the top
+NODES = {1: ("n1p", "n1n"), 2: ("n2p", "n2n"), 3: ("outp", "outn")}
+
+BREAK_HENRY = "1g"
+INJECT_FARAD = "1"
+
+
+# ----------------------------------------------------------------------------
+# Netlist text
+# ----------------------------------------------------------------------------
+def logical_lines(text):
+    """Lines with '+' continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuit(text, name):
+    """Header tokens and body lines of one .subckt."""
+    lines = logical_lines(text)
+    for start, line in enumerate(lines):
+        tokens = line.split()
+        if tokens[0].lower() == ".subckt" and tokens[1].lower() == name:
+            for stop in range(start + 1, len(lines)):
+                if lines[stop].split()[0].lower() == ".ends":
+                    return tokens, lines[start + 1:stop]
+    raise SystemExit(f"error: no .subckt {name} in the cells")
+
+
+def instance(line):
+    """Name, nets, cell and parameters of an X line."""
+    tokens = line.split()
+    plain = [t for t in tokens[1:] if "=" not in t]
+    params = [t for t in tokens[1:] if "=" in t]
+    return tokens[0], plain[:-1], plain[-1], params
+
+
+# ----------------------------------------------------------------------------
+# Opened unit and opened tops
+# ----------------------------------------------------------------------------
+def open_core(core_text):
+    header, body = subcircuit(core_text, "gm_core")
+    ports = header[2:]
+    out = [f".subckt gm_core_open {' '.join(ports)} tap vinj"]
+    opened = 0
+    for line in body:
+        if line.lower().startswith(".include"):
+            continue
+        if line[0].lower() == "x":
+            name, nets, cell, params = instance(line)
+            if cell.lower() == "cmfb":
+                if nets[2] != nets[3]:
+                    raise SystemExit("error: the cmfb tap and amplifier input are not one net in gm_core")
+                tap = nets[2]
+                nets = nets[:3] + ["cmopen"] + nets[4:]
+                line = " ".join([name] + nets + [cell] + params)
+                out.append(line)
+                out.append(f"lbreak {tap} cmopen {BREAK_HENRY}")
+                out.append(f"cinject cmopen vinj {INJECT_FARAD}")
+                if tap != "tap":
+                    out.append(f"vtap tap {tap} 0")
+                opened += 1
+                continue
+        out.append(line)
+    if opened != 1:
+        raise SystemExit(f"error: gm_core holds {opened} cmfb instances, expected one")
+    out.append(".ends gm_core_open")
+    return out
+
+
+def open_top(top_text, node):
+    header, body = subcircuit(top_text, "yamgmc")
+    positive, negative = NODES[node]
+    out = [f".subckt yamgmc_cm{node} {' '.join(header[2:])} vinj tap"]
+    opened = []
+    for line in body:
+        if line[0].lower() == "x":
+            name, nets, cell, params = instance(line)
+            if cell.lower() == "gm_core" and {nets[2], nets[3]} == {positive, negative}:
+                tap = "tap" if not opened else f"tap_{name}"
+                line = " ".join([name] + nets + [tap, "vinj", "gm_core_open"] + params)
+                opened.append(name)
+        out.append(line)
+    if not opened:
+        raise SystemExit(f"error: no unit drives node {node} in the top")
+    out.append(f".ends yamgmc_cm{node}")
+    return out, opened
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def vc_search(text):
+    """The Vc search and operating-point check of the ac bench, which every deck repeats."""
+    match = re.search(r"^\* Vc search\n.*?(?=^\* Tuned response)", text, re.S | re.M)
+    if not match:
+        raise SystemExit("error: no Vc search in benches/ac.sp")
+    return match.group(0).rstrip("\n")
+
+
+def deck():
+    core_text = (CELLS / "gm_core.spice").read_text()
+    top_text = (CELLS / "yamgmc.spice").read_text()
+    search = vc_search(SEARCH_SOURCE.read_text())
+
+    lines = ["yamgmc common-mode loop gain of nodes 1, 2 and 3",
+             "* " + "-" * 76,
+             "* cmloop.sp  CMFB return ratio, every loop of a node opened",
+             "* " + "-" * 76,
+             "* Written by design/cmloop_deck.py from cells/gm_core.spice, cells/yamgmc.spice",
+             "* and the Vc search of benches/ac.sp;",
+             "* edit the generator, not this file.",
+             ".include testbench.inc",
+             "",
+             "* Differential drive of the tuned copy",
+             "vsp  sp  vcmsrc  dc 0  ac 0.5",
+             "vsn  sn  vcmsrc  dc 0  ac 0.5 180",
+             "",
+             "* " + "-" * 76,
+             "* Opened unit",
+             "* " + "-" * 76]
+    lines += open_core(core_text)
+    saves = ["v(outp)", "v(outn)", "v(sp)", "v(sn)"]
+    for node in NODES:
+        body, opened = open_top(top_text, node)
+        lines += ["", "* " + "-" * 76,
+                  f"* Node {node} opened at {', '.join(opened)}",
+                  "* " + "-" * 76]
+        lines += body
+        lines += [f"iiref{node}  vdd  iref{node}  10u",
+                  f"riref{node}  vdd  iref{node}  20meg",
+                  f"rinp{node}   vcmsrc  inp{node}  500",
+                  f"rinn{node}   vcmsrc  inn{node}  500",
+                  f"cload{node}p outp{node} vss 0.5p",
+                  f"cload{node}n outn{node} vss 0.5p",
+                  f"vinj{node}   inj{node}  vcmsrc  dc 0  ac 1",
+                  f"xopen{node} inp{node} inn{node} outp{node} outn{node} vc vcm iref{node} "
+                  f"code3 code2 code1 code0 vdd vss inj{node} tap{node} yamgmc_cm{node}"]
+        saves += [f"v(tap{node})", f"v(inj{node})"]
+
+    lines += ["", f".save {' '.join(saves)}", "", ".control", "set num_threads=1", ""]
+    lines += search.splitlines()
+    lines += ["", "* Return ratio of each node",
+              "ac dec 50 10k 1g"]
+    for node in NODES:
+        lines += [f"let loop{node} = -v(tap{node}) / v(inj{node})",
+                  f"let loop{node}_db = db(loop{node})",
+                  f"let loop{node}_ph = 180 / pi * cph(loop{node})",
+                  f"meas ac ugf{node} when loop{node}_db=0 fall=1",
+                  f"meas ac phase{node} find loop{node}_ph at=ugf{node}",
+                  f"let pm{node} = 180 + phase{node}",
+                  f"let ugf{node}_mhz = ugf{node} / 1e6",
+                  f"print pm{node} ugf{node}_mhz"]
+    lines += ["let pm_deg = pm1",
+              "if pm2 < pm_deg",
+              "  let pm_deg = pm2",
+              "end",
+              "if pm3 < pm_deg",
+              "  let pm_deg = pm3",
+              "end",
+              "print pm_deg",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--check", action="store_true", help="fail if the committed deck differs")
+    args = parser.parse_args()
+    text = deck()
+    if args.check:
+        if DECK.read_text() != text:
+            print(f"error: {DECK.relative_to(ROOT)} is stale; run design/cmloop_deck.py", file=sys.stderr)
+            return 1
+        return 0
+    DECK.write_text(text)
+    print(f"wrote {DECK.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# code_search.py  capacitor code that centres the tuned Vc
+# ----------------------------------------------------------------------------
+"""Pick the bank code at tt whose tuned Vc lies nearest the middle of 0.4 to 1.2 V.
+
+A larger code adds capacitance, so the edge needs more gm and the tuned Vc
+falls: Vc is monotonic in the code, and a bisection over the sixteen codes
+runs the ac bench four or five times.  The result is written to
+benches/code.sp together with the run that chose it.
+
+    build/venv/bin/python design/code_search.py
+"""
+
+import re
+import subprocess
+import sys
+from datetime import date
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CODE_FILE = ROOT / "benches" / "code.sp"
+CONFIG = "signoff/yamgmc.toml"
+CORNER = "tt"
+VC_TARGET = 0.8
+
+BANNER = """* ----------------------------------------------------------------------------
+* code.sp  capacitor code of the filter
+* ----------------------------------------------------------------------------
+* Written by design/code_search.py (make code); do not edit by hand.
+"""
+
+
+def write_code(code, note=""):
+    bits = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in (3, 2, 1, 0))
+    CODE_FILE.write_text(BANNER + note + f".param {bits}\n")
+
+
+def tuned_vc(code):
+    write_code(code)
+    result = subprocess.run(["signoff", "sim", CONFIG, "ac", "--corner", CORNER],
+                            cwd=ROOT, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    below = "cannot reach 5 MHz" in output and "vc = 0.4 V" in output
+    above = "cannot reach 5 MHz" in output and "vc = 1.2 V" in output
+    match = re.findall(r"^\s*vc_v\s*=\s*([-+0-9.eE]+)", output, re.M)
+    if match and result.returncode == 0:
+        return float(match[-1]), output
+    if below:
+        return 0.4, output
+    if above:
+        return 1.2, output
+    raise SystemExit(f"error: the ac bench failed at code {code}:\n{output[-3000:]}")
+
+
+def main():
+    original = CODE_FILE.read_text()
+    tried = {}
+    try:
+        low, high = 0, 15
+        while low <= high:
+            code = (low + high) // 2
+            vc, _ = tuned_vc(code)
+            tried[code] = vc
+            print(f"code {code:2d}  vc_v = {vc:.4f}", flush=True)
+            if vc > VC_TARGET:
+                low = code + 1
+            else:
+                high = code - 1
+    except BaseException:
+        CODE_FILE.write_text(original)
+        raise
+
+    best = min(tried, key=lambda code: abs(tried[code] - VC_TARGET))
+    note = (f"* Chosen on {date.today().isoformat()} by `signoff sim {CONFIG} ac --corner {CORNER}` at each\n"
+            f"* code of a bisection: code {best} tunes at vc_v = {tried[best]:.4f} V, nearest {VC_TARGET} V.\n")
+    write_code(best, note)
+    print(f"chose code {best} (vc_v = {tried[best]:.4f} V), wrote {CODE_FILE.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
