@@ -76,8 +76,9 @@ if abs(out_cm_v - 0.875) > 0.1
 end
 
 * Noise
+* A .save list leaves .noise with nothing to store, so the list is widened here.
+save all
 noise v(outp,outn) vin dec 20 10k 5meg
-setplot noise2
 let noise_uvrms = inoise_total * 1e6
 print noise_uvrms
 .endc

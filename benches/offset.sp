@@ -4,9 +4,6 @@ yamgmc input-referred offset
 * ----------------------------------------------------------------------------
 .include testbench.inc
 
-* Kit mismatch
-.param mc_mm_switch=1
-
 * Inputs held at vcm, a small signal only for the Vc search
 vsp  sp  vcmsrc  dc 0  ac 0.5
 vsn  sn  vcmsrc  dc 0  ac 0.5 180

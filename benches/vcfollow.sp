@@ -4,7 +4,8 @@
 * ----------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- load size
-* One P1 of a transconductor half, 16 of them on vcb
+* Sixteen P1-like gates sized to the 60 pF vcb budget, about eight times the
+* load that vcloop reads from the real units, so this is the harder case.
 .param p1w  = 440
 .param p1l  = 3
 .param p1nf = 22

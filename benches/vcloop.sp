@@ -5,24 +5,16 @@
 
 .param vcset = 0.8
 
-* ---------------------------------------------------------------- load size
-* One P1 of a transconductor half, 16 of them on vcb
-.param p1w  = 440
-.param p1l  = 3
-.param p1nf = 22
-.param p1ad = {0.29*p1w*(p1nf+1)/(2*p1nf)}
-.param p1pd = {(0.29+p1w/p1nf)*(p1nf+1)}
-.param i1   = 20u
-
 * ---------------------------------------------------------------- supplies
 vdd    vdd  0    {vdd}
 vss    vss  0    0
 
-* ---------------------------------------------------------------- bias feed
-* PMOS mirror in place of the bias block output
-iref   pref vss  10u
-xpref  pref pref vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-xpib   ib   pref vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+* ---------------------------------------------------------------- references
+.param vcm = 0.875
+vref   vcmsrc 0    {vcm}
+rref   vcmsrc vcm  1k
+iiref  vdd  iref   10u
+riref  vdd  iref   20meg
 
 * ---------------------------------------------------------------- buffer
 vvc    vcsrc vss dc {vcset}
@@ -34,27 +26,20 @@ xbuf   vc   fb   vcb  ib   vdd  vss  vcbuf
 vinj   fb   vcb  dc 0 ac 1
 
 * ---------------------------------------------------------------- vcb load
-* vsense carries the load current for load_pf. z is held at AC ground,
-* which puts the whole P1 gate capacitance on vcb.
+* The bias block and the eight gm_core of the filter, each unit with its
+* outputs crossed onto its own inputs as Gs is, so that every P1 gate and its
+* moving source z load vcb as in the filter. vsense carries the load current
+* for load_pf.
 vsense vcb  line dc 0
-iz     vdd  z    {16*i1}
-cz     z    vss  1u
-xp1_1  vss  line z    z    sky130_fd_pr__pfet_01v8_lvt w={p1w} l={p1l} nf={p1nf} ad={p1ad} as={p1ad} pd={p1pd} ps={p1pd}
-xp1_2  vss  line z    z    sky130_fd_pr__pfet_01v8_lvt w={p1w} l={p1l} nf={p1nf} ad={p1ad} as={p1ad} pd={p1pd} ps={p1pd}
-xp1_3  vss  line z    z    sky130_fd_pr__pfet_01v8_lvt w={p1w} l={p1l} nf={p1nf} ad={p1ad} as={p1ad} pd={p1pd} ps={p1pd}
-xp1_4  vss  line z    z    sky130_fd_pr__pfet_01v8_lvt w={p1w} l={p1l} nf={p1nf} ad={p1ad} as={p1ad} pd={p1pd} ps={p1pd}
-xp1_5  vss  line z    z    sky130_fd_pr__pfet_01v8_lvt w={p1w} l={p1l} nf={p1nf} ad={p1ad} as={p1ad} pd={p1pd} ps={p1pd}
-xp1_6  vss  line z    z    sky130_fd_pr__pfet_01v8_lvt w={p1w} l={p1l} nf={p1nf} ad={p1ad} as={p1ad} pd={p1pd} ps={p1pd}
-xp1_7  vss  line z    z    sky130_fd_pr__pfet_01v8_lvt w={p1w} l={p1l} nf={p1nf} ad={p1ad} as={p1ad} pd={p1pd} ps={p1pd}
-xp1_8  vss  line z    z    sky130_fd_pr__pfet_01v8_lvt w={p1w} l={p1l} nf={p1nf} ad={p1ad} as={p1ad} pd={p1pd} ps={p1pd}
-xp1_9  vss  line z    z    sky130_fd_pr__pfet_01v8_lvt w={p1w} l={p1l} nf={p1nf} ad={p1ad} as={p1ad} pd={p1pd} ps={p1pd}
-xp1_10 vss  line z    z    sky130_fd_pr__pfet_01v8_lvt w={p1w} l={p1l} nf={p1nf} ad={p1ad} as={p1ad} pd={p1pd} ps={p1pd}
-xp1_11 vss  line z    z    sky130_fd_pr__pfet_01v8_lvt w={p1w} l={p1l} nf={p1nf} ad={p1ad} as={p1ad} pd={p1pd} ps={p1pd}
-xp1_12 vss  line z    z    sky130_fd_pr__pfet_01v8_lvt w={p1w} l={p1l} nf={p1nf} ad={p1ad} as={p1ad} pd={p1pd} ps={p1pd}
-xp1_13 vss  line z    z    sky130_fd_pr__pfet_01v8_lvt w={p1w} l={p1l} nf={p1nf} ad={p1ad} as={p1ad} pd={p1pd} ps={p1pd}
-xp1_14 vss  line z    z    sky130_fd_pr__pfet_01v8_lvt w={p1w} l={p1l} nf={p1nf} ad={p1ad} as={p1ad} pd={p1pd} ps={p1pd}
-xp1_15 vss  line z    z    sky130_fd_pr__pfet_01v8_lvt w={p1w} l={p1l} nf={p1nf} ad={p1ad} as={p1ad} pd={p1pd} ps={p1pd}
-xp1_16 vss  line z    z    sky130_fd_pr__pfet_01v8_lvt w={p1w} l={p1l} nf={p1nf} ad={p1ad} as={p1ad} pd={p1pd} ps={p1pd}
+xbias  iref vcm  line bn   bp   bl   bc   ib   vdd  vss  bias
+xu1    a1   b1   b1   a1   line vcm  bn   bp   bl   bc   vdd  vss  gm_core
+xu2    a2   b2   b2   a2   line vcm  bn   bp   bl   bc   vdd  vss  gm_core
+xu3    a3   b3   b3   a3   line vcm  bn   bp   bl   bc   vdd  vss  gm_core
+xu4    a4   b4   b4   a4   line vcm  bn   bp   bl   bc   vdd  vss  gm_core
+xu5    a5   b5   b5   a5   line vcm  bn   bp   bl   bc   vdd  vss  gm_core
+xu6    a6   b6   b6   a6   line vcm  bn   bp   bl   bc   vdd  vss  gm_core
+xu7    a7   b7   b7   a7   line vcm  bn   bp   bl   bc   vdd  vss  gm_core
+xu8    a8   b8   b8   a8   line vcm  bn   bp   bl   bc   vdd  vss  gm_core
 
 * estimated wire load of the vcb line across the eight units
 cwire  line vss  3p

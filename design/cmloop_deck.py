@@ -172,25 +172,9 @@ def deck():
 
     lines += ["", f".save {' '.join(saves)}", "", ".control", "set num_threads=1", ""]
     lines += search.splitlines()
-    lines += ["", "* Return ratio of each node",
-              "ac dec 50 10k 1g"]
-    for node in NODES:
-        lines += [f"let loop{node} = -v(tap{node}) / v(inj{node})",
-                  f"let loop{node}_db = db(loop{node})",
-                  f"let loop{node}_ph = 180 / pi * cph(loop{node})",
-                  f"meas ac ugf{node} when loop{node}_db=0 fall=1",
-                  f"meas ac phase{node} find loop{node}_ph at=ugf{node}",
-                  f"let pm{node} = 180 + phase{node}",
-                  f"let ugf{node}_mhz = ugf{node} / 1e6",
-                  f"print pm{node} ugf{node}_mhz"]
-    lines += ["let pm_deg = pm1",
-              "if pm2 < pm_deg",
-              "  let pm_deg = pm2",
-              "end",
-              "if pm3 < pm_deg",
-              "  let pm_deg = pm3",
-              "end",
-              "print pm_deg",
+    lines += ["", "* Return ratio of each node, read by python -m yamgmc loop",
+              "ac dec 50 10k 1g",
+              "write cmloop.raw " + " ".join(f"v(tap{node}) v(inj{node})" for node in NODES),
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"

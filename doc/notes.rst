@@ -10,49 +10,90 @@ Each note records a design failure that simulation showed, its cause and the fix
 The runs named are ``signoff sim signoff/yamgmc.toml BENCH --corner CORNER`` unless a note
 says otherwise.
 
-1. Vc buffer
+1. Transconductor and common mode
+=================================
+
+1.1 gm peak inside the tuning range
+-----------------------------------
+The first tcell (N2 100/0.5, P2 200/0.35) had its gm peak at vcb = 0.53 to 0.60 V, so gm at
+0.4 V was 128 µS at ff_cold and the tcell_gm search could not bracket 130 µS. Wider diodes
+(N2 400/0.5, P2 600/0.35) lower |VTeq| and move the peak to 0.30 to 0.39 V at every corner.
+
+1.2 Phase lead from a large P1
+------------------------------
+A P1 of 240/2 also moved the peak but gave a lead of 1.8 to 2.5° at 5 MHz, because its gate
+capacitance sits on z. P1 of 120/1 with the wide diodes gives 0.5 to 1.2° (tcell_gm bench).
+
+1.3 Clamp limit cycle
+---------------------
+A comparator node driving the clamp gates directly oscillated by ±0.2 V around its threshold
+with 5 pF per output. A diode at the clamp gate node that takes only the excess over the
+reference makes each clamp a transconductance with a dead zone, and cmnode shows no ripple.
+
+1.4 Clamp mirror ratio lost
+---------------------------
+A 0.6 µm wide PMOS diode scaled to a 60 µm pull-up gave a ratio of 29, not 100, so the low
+clamp stopped at 25 µA. Equal finger widths on both sides restore the ratio.
+
+1.5 Replica N1 in triode
+------------------------
+A plain diode at the replica N1 drain sits one load VSG below vdd, about 0.36 V at ss_cold,
+which puts N1 in triode. A source follower from the replica drain to bl lifts the drain one
+VGS above bl.
+
+1.6 Weak CMFB, common mode latched
+----------------------------------
+The first trim amplifier used only the tap side of its pair, with diode loads, and gave about
+45 µS of CM transconductance per output. Every unit inverts common mode with its full gm of
+130 µS, so the two gyrators form positive CM loops with a DC loop gain of
+gm²/(G1·G2) + gm²/(G2·G3) of about 1.45, where Gk is the CM conductance at node k. The
+operating point at tt had the node common modes at 0.903, 0.764 and 0.926 V with the trim
+lines saturated, the DC gain was -1.23 dB, and cmloop found no crossover at node 2. The
+startup bench showed node 2 swinging from 0.25 to 1.7 V with a period near 10 µs.
+
+2. Vc buffer
 ============
 
-1.1 The vcb load was half the budget
+2.1 The vcb load was half the budget
 ------------------------------------
 Sixteen P1 devices of 360/2 µm loaded vcb with only 32 pF, not the 60 pF of the budget,
 because a wide P1 at 20 µA sits in weak inversion, where Cgg is well below Cox·W·L. The
 vcloop bench now prints the load it drives (load_pf, from the AC current into the load at
 100 kHz), and its load is sized by that figure rather than by area.
 
-1.2 Settling was lost under mismatch
+2.2 Settling was lost under mismatch
 ------------------------------------
 The vcfollow settling measure found no settling in 4 of 10 mismatch samples, because a
 buffer offset above 1 mV keeps the difference between vcb and vc above the 1 mV tolerance.
 Settling is now measured against the final vcb of each step.
 
-1.3 The native pair lies outside the gm/ID tables
+2.3 The native pair lies outside the gm/ID tables
 -------------------------------------------------
 The nfet_03v3_nvt input pair runs at VGS of about −0.05 to 0.15 V, and the gm/ID sweep
 starts at VGS = 0. design/size_vcbuf.py sizes the pair density from the table peak and
 takes its gm/ID of 22 from the operating point at tt.
 
-2. Capacitor bank and ladder
+3. Capacitor bank and ladder
 ============================
 
-2.1 Node capacitors twice too large
+3.1 Node capacitors twice too large
 -----------------------------------
 The first ladder script sized each node MIM for the whole per-side capacitance. A MIM drawn
 from p to n counts twice per side, so every MIM came out twice too large and the edge fell
 near 2.5 MHz. The script now halves what the cells leave of the per-side value.
 
-2.2 Binary steps lost at the capacitor corners
+3.2 Binary steps lost at the capacitor corners
 ----------------------------------------------
 With one rectangle per bit, the kit's edge correction dw moves with the corner and the steps
 spread from 1.90 to 2.09%. Each bit is now made of 2\ :sup:`k` unit squares, which keeps the
 steps within 1.95 to 2.06% at every corner (capbank bench).
 
-2.3 Switch corner below 200 MHz at ss_cold
+3.3 Switch corner below 200 MHz at ss_cold
 ------------------------------------------
 The first transmission gates gave a branch corner of 169 MHz at ss_cold, below the
 1/(2π·200 MHz) bound on Ron·C. Every gate was widened twice, to 398 MHz at ss_cold.
 
-2.4 Unit phase lead and passband ripple
+3.4 Unit phase lead and passband ripple
 ---------------------------------------
 A phase lead in the units makes the simulated inductor lossy, with a series loss that grows
 as f². In design/ladder.py no choice of C1, C3, CL, C2 and gm brings the ripple back: 0.86 dB

@@ -197,3 +197,48 @@ def test_common_mode_needs_pairs():
 
     with pytest.raises(measure.MeasureError):
         common_modes({"v(a)": np.zeros(2)}, ["a"], "")
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def two_pole_loop(freq, gain, first, second):
+    s = 2j * np.pi * freq
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    freq = np.geomspace(1e3, 1e9, 4001)
+    loop = two_pole_loop(freq, 1000.0, 10e3, 20e6)
+    expected_ugf = freq[np.argmin(np.abs(np.abs(loop) - 1))]
+    margin, crossing = measure.phase_margin(freq, loop)
+    expected = 180 + np.degrees(np.angle(two_pole_loop(np.array([crossing]), 1000.0, 10e3, 20e6)))[0]
+    assert crossing == pytest.approx(expected_ugf, rel=5e-3)
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert 60 < margin < 70
+
+
+def test_phase_margin_reads_a_loop_that_starts_at_180_degrees():
+    freq = np.geomspace(1e3, 1e9, 4001)
+    loop = -two_pole_loop(freq, 9.0, 1e6, 40e6)
+    margin, _ = measure.phase_margin(freq, loop)
+    normal, _ = measure.phase_margin(freq, -loop)
+    assert margin == pytest.approx(180 - normal, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_phase_margin_takes_the_worst_crossing_in_both_orders(order):
+    freq = np.geomspace(1e3, 1e9, 8001)
+    good = two_pole_loop(freq, 100.0, 100e3, 1e9)
+    poor = two_pole_loop(freq, 100.0, 100e3, 1e6)
+    loops = [good, poor] if order == 0 else [poor, good]
+    margins = [measure.phase_margin(freq, loop)[0] for loop in loops]
+    assert min(margins) == pytest.approx(measure.phase_margin(freq, poor)[0])
+    assert measure.phase_margin(freq, poor)[0] < 30 < measure.phase_margin(freq, good)[0]
+
+
+def test_loop_without_crossover_fails():
+    freq = np.geomspace(1e3, 1e9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, 0.5 * np.ones_like(freq))

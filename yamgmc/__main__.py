@@ -90,6 +90,22 @@ def run_startup(args):
             "latch_us": latch * 1e6}
 
 
+def run_loop(args):
+    """Phase margin of each loop, -v(return)/v(injection), and the worst of them."""
+    names = [name for pair in args.pair for name in pair]
+    data = read(args.raw, [f"v({name})" for name in names])
+    values = {}
+    worst = None
+    for index, (returned, injected) in enumerate(args.pair, start=1):
+        loop = -data[f"v({returned})".lower()] / data[f"v({injected})".lower()]
+        margin, crossing = measure.phase_margin(data["axis"], loop)
+        values[f"pm{index}"] = margin
+        values[f"ugf{index}_mhz"] = crossing / 1e6
+        worst = margin if worst is None else min(worst, margin)
+    values["pm_deg"] = worst
+    return values
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yamgmc", description=__doc__)
     figures = parser.add_subparsers(dest="figure", required=True)
@@ -138,6 +154,12 @@ def main(argv=None):
     startup.add_argument("--step-end", type=float, default=22e-6)
     startup.add_argument("--tolerance", type=float, default=5e-3)
     startup.set_defaults(run=run_startup)
+
+    loop = figures.add_parser("loop", help="worst phase margin of one or more broken loops of a .ac run")
+    loop.add_argument("raw")
+    loop.add_argument("--pair", nargs=2, action="append", required=True, metavar=("RETURN", "INJECT"),
+                      help="node that returns the loop and node that injects it; repeat for each loop")
+    loop.set_defaults(run=run_loop)
 
     args = parser.parse_args(argv)
     try:

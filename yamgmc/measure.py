@@ -159,3 +159,42 @@ def settle_time(time, value, start, tolerance, final=None, hold=0.2):
     if outside[-1] == len(time) - 1 or time[-1] - settled < hold * (time[-1] - start):
         raise MeasureError("the value has not settled well before the end of the run")
     return float(settled - start)
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def crossings(freq, loop):
+    """Every frequency at which |loop| passes through 1, with the loop's phase there in degrees.
+
+    The phase is unwrapped from the first point and interpolated in log frequency.
+    """
+    freq = np.asarray(freq, float)
+    loop = np.asarray(loop)
+    if len(freq) < 3 or len(freq) != len(loop):
+        raise MeasureError("a loop gain needs three or more points, as many as frequencies")
+    level = _db(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    found = []
+    for k in np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]:
+        x0, x1 = np.log10(freq[k]), np.log10(freq[k + 1])
+        share = level[k] / (level[k] - level[k + 1])
+        found.append((float(10 ** (x0 + share * (x1 - x0))), float(phase[k] + share * (phase[k + 1] - phase[k]))))
+    if not found:
+        raise MeasureError("the loop gain never crosses 0 dB in the sweep")
+    return found
+
+
+def phase_margin(freq, loop):
+    """Least distance in degrees from -180 of the loop's phase at any 0 dB crossing, and that crossing.
+
+    The distance is taken to the nearest odd multiple of 180, so a loop whose open-loop
+    phase starts at 180 (a right-half-plane pole from positive feedback) is read the same way.
+    """
+    worst = None
+    for crossing, phase in crossings(freq, loop):
+        margin = abs((phase % 360.0) - 180.0)
+        if worst is None or margin < worst[0]:
+            worst = (margin, crossing)
+    return worst

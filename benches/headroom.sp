@@ -1,0 +1,108 @@
+tcell headroom at the two-tone peak
+* ----------------------------------------------------------------------------
+* headroom.sp  x and z margins at vcm +/- 105 mV
+* ----------------------------------------------------------------------------
+
+.param vcm=0.875
+
+* ---------------------------------------------------------------- supplies
+vsupply  vdd     0      {vdd}
+vground  vss     0      0
+vref     vcmsrc  0      {vcm}
+rref     vcmsrc  vcm    1k
+iiref    vdd     iref   10u
+riref    vdd     iref   20meg
+vvcb     vcb     0      0.7
+rivc     ivc     vss    60k
+
+* ---------------------------------------------------------------- unit
+xbias    iref  vcm  vcb  bn  bp  bl  bc  ivc  vdd  vss  bias
+vip      inp   vcm  dc 0  ac 0.5
+vin      inn   vcm  dc 0  ac 0.5 180
+xcore    inp   inn  outp  outn  vcb  vcm  bn  bp  bl  bc  vdd  vss  gm_core
+
+* The short holds the differential output at zero for DC and AC, and the
+* CMFB holds the common mode, so the short carries the unit output current.
+vshort   outp  outn  dc 0  ac 0
+
+.control
+set num_threads=1
+
+* ---------------------------------------------------------------- vcb search
+* gm falls as vcb rises. The unit gm is the current of one output per volt
+* on one input, twice the short current per volt of differential input.
+setplot const
+let gm_try = 0
+let gm_goal = 130e-6
+let vc_lo = 0.4
+let vc_hi = 1.2
+let search = 0
+while search < 16
+  setplot const
+  let vc_try = (vc_lo + vc_hi) / 2
+  if search = 0
+    let vc_try = vc_lo
+  end
+  if search = 1
+    let vc_try = vc_hi
+  end
+  alter vvcb dc = vc_try
+  ac lin 1 100k 100k
+  let gm_try = 2 * mag(i(vshort))
+  let const.gm_try = gm_try
+  setplot const
+  if search = 0
+    if gm_try < gm_goal
+      echo "error: gm is $&gm_try S at vcb = 0.4 V, below 130 uS"
+      quit 1
+    end
+  end
+  if search = 1
+    if gm_try > gm_goal
+      echo "error: gm is $&gm_try S at vcb = 1.2 V, above 130 uS"
+      quit 1
+    end
+  end
+  if search > 1
+    if gm_try > gm_goal
+      let vc_lo = vc_try
+    else
+      let vc_hi = vc_try
+    end
+  end
+  let search = search + 1
+end
+let vc_v = (vc_lo + vc_hi) / 2
+alter vvcb dc = vc_v
+print vc_v
+
+* ---------------------------------------------------------------- two-tone peak
+* Margin is the voltage across an IB device less its own vdsat. Half a takes
+* the high input, which lifts z, and half b the low one, which drops x.
+alter vip dc = 0.105
+alter vin dc = -0.105
+save xcore.xtcell.xa xcore.xtcell.xb xcore.xtcell.za xcore.xtcell.zb vdd
+save @m.xcore.xtcell.xmsnka.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcore.xtcell.xmsnkb.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcore.xtcell.xmsrca.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xcore.xtcell.xmsrcb.msky130_fd_pr__pfet_01v8[vdsat]
+tran 10n 4u
+meas tran xa_v   find v(xcore.xtcell.xa) at=4u
+meas tran xb_v   find v(xcore.xtcell.xb) at=4u
+meas tran za_v   find v(xcore.xtcell.za) at=4u
+meas tran zb_v   find v(xcore.xtcell.zb) at=4u
+meas tran vdd_v  find v(vdd) at=4u
+meas tran sat_na find @m.xcore.xtcell.xmsnka.msky130_fd_pr__nfet_01v8[vdsat] at=4u
+meas tran sat_nb find @m.xcore.xtcell.xmsnkb.msky130_fd_pr__nfet_01v8[vdsat] at=4u
+meas tran sat_pa find @m.xcore.xtcell.xmsrca.msky130_fd_pr__pfet_01v8[vdsat] at=4u
+meas tran sat_pb find @m.xcore.xtcell.xmsrcb.msky130_fd_pr__pfet_01v8[vdsat] at=4u
+let x_margin_v = min(xa_v - sat_na, xb_v - sat_nb)
+let z_margin_v = min(vdd_v - za_v - abs(sat_pa), vdd_v - zb_v - abs(sat_pb))
+let x_low_v = min(xa_v, xb_v)
+let z_high_v = max(za_v, zb_v)
+print x_low_v
+print z_high_v
+print x_margin_v
+print z_margin_v
+.endc
+.end
