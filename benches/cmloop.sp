@@ -73,6 +73,14 @@ xc2n    n1n   outn  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
 xbank1  n1p   n1n   code3 code2 code1 code0 vdd vss  capbank lsb_w={c1_lsb_w}
 xbank2  n2p   n2n   code3 code2 code1 code0 vdd vss  capbank lsb_w={cl_lsb_w}
 xbank3  outp  outn  code3 code2 code1 code0 vdd vss  capbank lsb_w={c3_lsb_w}
+xcg1pa  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
+xcg1pb  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
+xcg1na  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
+xcg1nb  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
+xcg2p   n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
+xcg2n   n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
+xcg3p   outp  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
+xcg3n   outn  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
 cw1p    n1p   vss   50f
 cw1n    n1n   vss   50f
 cw2p    n2p   vss   50f
@@ -120,6 +128,14 @@ xc2n    n1n   outn  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
 xbank1  n1p   n1n   code3 code2 code1 code0 vdd vss  capbank lsb_w={c1_lsb_w}
 xbank2  n2p   n2n   code3 code2 code1 code0 vdd vss  capbank lsb_w={cl_lsb_w}
 xbank3  outp  outn  code3 code2 code1 code0 vdd vss  capbank lsb_w={c3_lsb_w}
+xcg1pa  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
+xcg1pb  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
+xcg1na  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
+xcg1nb  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
+xcg2p   n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
+xcg2n   n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
+xcg3p   outp  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
+xcg3n   outn  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
 cw1p    n1p   vss   50f
 cw1n    n1n   vss   50f
 cw2p    n2p   vss   50f
@@ -167,6 +183,14 @@ xc2n    n1n   outn  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
 xbank1  n1p   n1n   code3 code2 code1 code0 vdd vss  capbank lsb_w={c1_lsb_w}
 xbank2  n2p   n2n   code3 code2 code1 code0 vdd vss  capbank lsb_w={cl_lsb_w}
 xbank3  outp  outn  code3 code2 code1 code0 vdd vss  capbank lsb_w={c3_lsb_w}
+xcg1pa  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
+xcg1pb  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
+xcg1na  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
+xcg1nb  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
+xcg2p   n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
+xcg2n   n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
+xcg3p   outp  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
+xcg3n   outn  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
 cw1p    n1p   vss   50f
 cw1n    n1n   vss   50f
 cw2p    n2p   vss   50f

@@ -39,7 +39,7 @@ xmrld   rc    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=20  l=4    nf=5  a
 xmrcas  rn    bc    rc    vdd   sky130_fd_pr__pfet_01v8     w=5   l=0.5  nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ half of xmcasa
 xmsf    vdd   rn    bl    vss   sky130_fd_pr__nfet_01v8_lvt w=4   l=1    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ follower, rn one VGS above bl
 xmsfn   bl    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 5 uA follower sink
-xcrn    rn    vss             sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                   $ 0.2 pF, dominant pole of the load loop
+xcrn    rn    vss             sky130_fd_pr__cap_mim_m3_1 w=141 l=141                                                 $ 40 pF, dominant pole of the load loop below the bl pole
 
 * estimated wire loads
 cwbn    bn    vss   200f

@@ -14,28 +14,29 @@ xrcmn   outn  tap   vss         sky130_fd_pr__res_high_po_0p35 l=1000           
 xccmp   outp  tap                sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                $ 0.2 pF against about 0.1 pF at the tap
 xccmn   outn  tap                sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                $ 0.2 pF
 
-* ---------------------------------------------------------------- tail
-* Nine load units copy 0.9 I1 from bl, so the trim range follows I1.
-xmtref  tc    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=36  l=4    nf=9  ad=5.8   as=5.8   pd=42.9  ps=42.9  $ nine load units, 0.9 I1
-xmtcas  tg    bc    tc    vdd   sky130_fd_pr__pfet_01v8     w=7.5 l=0.5  nf=1  ad=2.175 as=2.175 pd=15.58 ps=15.58 $ cascode, as in tcell
-xmtd    tg    tg    vss   vss   sky130_fd_pr__nfet_01v8     w=12  l=2    nf=4  ad=2.175 as=2.175 pd=16.45 ps=16.45 $ tail mirror diode
-xmtail  tail  tg    vss   vss   sky130_fd_pr__nfet_01v8     w=12  l=2    nf=4  ad=2.175 as=2.175 pd=16.45 ps=16.45 $ 0.9 I1 tail
+* ---------------------------------------------------------------- tail and top
+xmtref  tc    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=8   l=4    nf=2  ad=1.74  as=1.74  pd=12.87 ps=12.87 $ two load units, 0.2 I1
+xmtcas  tg    bc    tc    vdd   sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode at tcell density
+xmtd    tg    tg    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ mirror diode
+xmtail  tail  tg    vss   vss   sky130_fd_pr__nfet_01v8     w=12  l=2    nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16 $ 0.6 I1 tail
+xmtop   trim  tg    vss   vss   sky130_fd_pr__nfet_01v8     w=12  l=2    nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16 $ 0.6 I1, top of the trim range
 
 * ---------------------------------------------------------------- amplifier
-* Each diode carries a cross-coupled half-size device, which raises the CM
-* gain threefold while the trim current stays within 0 to 0.6 I1 around its
-* 0.3 I1 nominal. Each tcell half copies the trim diode onto its fixed 0.7 I1.
-* A high tap starves the trim line. A plain diode load gave about 50 uS per
-* output, too little to hold the positive CM loop of the gyrator.
-xmin1   sd    cm    tail  vss   sky130_fd_pr__nfet_01v8_lvt w=18  l=1    nf=4  ad=3.263 as=3.263 pd=23.95 ps=23.95 $ gm/ID near 20 for CM gain
-xmin2   trim  vcm   tail  vss   sky130_fd_pr__nfet_01v8_lvt w=18  l=1    nf=4  ad=3.263 as=3.263 pd=23.95 ps=23.95 $ matches xmin1
-xmsd    sd    sd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=8   l=2    nf=2  ad=1.74  as=1.74  pd=12.87 ps=12.87 $ balances the drains of the pair
-xmxa    sd    trim  vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ half a diode, cross-coupled
-xmtrd   trim  trim  vdd   vdd   sky130_fd_pr__pfet_01v8     w=8   l=2    nf=2  ad=1.74  as=1.74  pd=12.87 ps=12.87 $ as xmtrma
-xmxb    trim  sd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ matches xmxa
+* xmoff takes the first 0.225 I1 of the tap side, and xmcp returns four times
+* the rest against xmtop. The trim diode then spans 0 to 0.6 I1 while the tap
+* moves about 20 mV, four times the gain of a plain pair of that span. The
+* gm_core clamps take over beyond about 0.1 V.
+xmin1   sd    cm    tail  vss   sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5  nf=6  ad=5.075 as=5.075 pd=37.03 ps=37.03 $ weak inversion, gm/ID near 23
+xmin2   sb    vcm   tail  vss   sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5  nf=6  ad=5.075 as=5.075 pd=37.03 ps=37.03 $ matches xmin1
+xmoff   sd    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=9   l=4    nf=1  ad=2.61  as=2.61  pd=18.58 ps=18.58 $ 2.25 load units, dead zone of 0.225 I1
+xmsd    sd    sd    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=4   l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ LVT keeps the pair out of triode at ss_cold
+xmcp    trim  sd    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=16  l=0.5  nf=4  ad=2.9   as=2.9   pd=21.45 ps=21.45 $ four times xmsd
+xmsb    sb    sb    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5  nf=2  ad=1.74  as=1.74  pd=12.87 ps=12.87 $ balances the drains of the pair
+xmtrd   trim  trim  vdd   vdd   sky130_fd_pr__pfet_01v8     w=3   l=1    nf=3  ad=0.58  as=0.58  pd=5.16  ps=5.16  $ matches xmtrma, short L for the trim pole
 
 * estimated wire loads
 cwtap   tap   vss   10f
+cwsd    sd    vss   5f
 cwtrim  trim  vss   20f
 
 .ends cmfb

@@ -5,10 +5,11 @@
 * ============================================================================
 * Capacitor sizes from design/ladder.py
 * ============================================================================
-.param c1_fixed_w = 18.18  c1_lsb_w = 3.76  c1_nominal = 3.1891p
-.param cl_fixed_w = 15.03  cl_lsb_w = 3.08  cl_nominal = 2.1865p
-.param c3_fixed_w = 18.04  c3_lsb_w = 3.73  c3_nominal = 3.1391p
+.param c1_fixed_w = 9.41   c1_lsb_w = 1.89  c1_nominal = 0.8671p
+.param cl_fixed_w = 6.73   cl_lsb_w = 1.31  cl_nominal = 0.4485p
+.param c3_fixed_w = 15.76  c3_lsb_w = 3.24  c3_nominal = 2.4011p
 .param c2_w       = 13.76
+.param cg1_w = 31.47  cg2_w = 38.58  cg3_w = 22.21
 
 .subckt yamgmc inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss
 
@@ -57,6 +58,17 @@ xc2n    n1n   outn  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
 xbank1  n1p   n1n   code3 code2 code1 code0 vdd vss  capbank lsb_w={c1_lsb_w}
 xbank2  n2p   n2n   code3 code2 code1 code0 vdd vss  capbank lsb_w={cl_lsb_w}
 xbank3  outp  outn  code3 code2 code1 code0 vdd vss  capbank lsb_w={c3_lsb_w}
+
+* Common-mode capacitance to vss, taken from the p-n MIMs above, slows the
+* CMFB loops to a 20 MHz crossover.
+xcg1pa  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
+xcg1pb  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
+xcg1na  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
+xcg1nb  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
+xcg2p   n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
+xcg2n   n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
+xcg3p   outp  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
+xcg3n   outn  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
 
 * estimated wire loads
 cw1p    n1p   vss   50f

@@ -30,10 +30,15 @@ TABLE = {"C1": 1.5331, "L2": 1.0300, "C2": 0.08098}
 # ----------------------------------------------------------------------------
 # Parasitic estimates per side (pF)
 # ----------------------------------------------------------------------------
-# Unit pin loads are estimates until benches/tcell_gm.sp reports them.
-UNIT_OUTPUT_PF = 0.20       # load drains, N1 drain, Rcm bypass capacitor
-UNIT_INPUT_PF  = 0.05       # N1 gate
+# Unit pin loads from design/unit_caps.py at tt, vcb = 0.475 V, 5 MHz.
+UNIT_OUTPUT_PF = 0.284      # load drains, N1 drain, clamps, Rcm bypass capacitor
+UNIT_INPUT_PF  = 0.204      # N1 gate
 WIRE_PF        = 0.05       # routing of one node
+
+# Common-mode capacitance drawn from each side to vss, which slows the CMFB
+# loops to a crossover near 20 MHz, and its pieces per side.
+CM_PF     = {1: 4.0, 2: 3.0, 3: 1.0}
+CM_PIECES = {1: 2, 2: 1, 3: 1}
 
 # From benches/capbank.sp at tt: code-0 capacitance and mean step, each over the drawn LSB.
 BANK_ZERO_RATIO = 0.363
@@ -246,7 +251,7 @@ def drawn(node_pf):
     rows = {}
     for node, total in node_pf.items():
         outputs, inputs = NODE_PINS[node]
-        cells = outputs * UNIT_OUTPUT_PF + inputs * UNIT_INPUT_PF + WIRE_PF
+        cells = outputs * UNIT_OUTPUT_PF + inputs * UNIT_INPUT_PF + WIRE_PF + CM_PF[node]
         if node == 3:
             cells += LOAD_PF
         nominal = (total - cells) / 2
@@ -254,6 +259,7 @@ def drawn(node_pf):
         lsb = 2 * mim_value(lsb_side)
         fixed = BANK_FLOOR * nominal - BANK_ZERO_RATIO * lsb
         rows[node] = {"total": total, "cells": cells, "nominal": nominal, "fixed": fixed,
+                      "cm_side": mim_side(CM_PF[node] / CM_PIECES[node]),
                       "fixed_side": mim_side(fixed / FIXED_PIECES), "lsb": lsb, "lsb_side": lsb_side}
     return rows
 
@@ -345,6 +351,8 @@ def main():
         print(f".param {name}_fixed_w = {row['fixed_side']:<6.2f} {name}_lsb_w = {row['lsb_side']:<5.2f} "
               f"{name}_nominal = {row['nominal']:.4f}p")
     print(f".param c2_w       = {c2_side:.2f}")
+    print(".param " + "  ".join(f"cg{node}_w = {row['cm_side']:.2f}" for node, row in rows.items()))
+
 
 if __name__ == "__main__":
     main()

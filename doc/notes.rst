@@ -51,6 +51,32 @@ operating point at tt had the node common modes at 0.903, 0.764 and 0.926 V with
 lines saturated, the DC gain was -1.23 dB, and cmloop found no crossover at node 2. The
 startup bench showed node 2 swinging from 0.25 to 1.7 V with a period near 10 µs.
 
+1.7 Fast CMFB and the common-mode capacitance
+---------------------------------------------
+The fix for note 1.6 is a trim amplifier whose tap-side current passes a dead zone of
+0.225 I1 and returns four times the rest to the trim line against a 0.6 I1 sink. The trim
+then spans its ±30% of I1 within about 20 mV of the tap, with about 400 µS of CM
+transconductance per output, and the common-mode clamps take over beyond 0.1 V. The trim
+loads were shortened to 3/1 µm to put the trim-line pole near 100 MHz. So fast a loop needs
+capacitance on the common mode, so 4, 3 and 1 pF per side are drawn from nodes 1, 2 and 3 to
+vss and taken out of the p-n MIMs. At tt the node common modes sit within 8 mV of vcm, a
+50 mV input common-mode step settles in about 0.2 µs, and the DC gain is -0.38 dB.
+
+1.8 Bias load loop oscillation
+------------------------------
+The replica loop that sets bl (replica N1 drain, follower, load mirror) oscillated near
+5 MHz with 30 mV peak to peak on bl, which no operating point or AC run shows. Its dominant
+pole at the replica drain was raised from 0.2 pF to 40 pF.
+
+1.9 Passband ripple of 0.92 dB
+------------------------------
+With the unit's lead of about 0.8° at 5 MHz and a node gain near 60, the ac bench gave
+0.92 dB of ripple against 0.5 dB at tt. A resistor in series with each N1 gate forms a lag
+with the gate capacitance that cancels the lead. Three lengths of res_high_po_0p35 were run
+at tt around the estimate, 3.5, 4.7 and 5.5 µm, with 8.5 µm to see the trend, and gave
+0.517, 0.461, 0.513 and 0.787 dB. The cell uses 4.7 µm (5.6 kΩ). Note that the elliptic
+prototype itself has 0.5 dB of ripple, so this row has little margin at any corner.
+
 2. Vc buffer
 ============
 
@@ -100,3 +126,17 @@ as f². In design/ladder.py no choice of C1, C3, CL, C2 and gm brings the ripple
 at best for a 1.5° lead and 2.2 dB for 6°, against 0.5 dB. A small RC lag on node 2, feeding
 the inputs of G21 and G23, recovers it in the script (0.52 dB with 7 kΩ and 0.25 pF per side
 for the 1.5° lead).
+
+3.5 Unit pin capacitance above the estimate
+-------------------------------------------
+The ladder script first assumed 0.20 pF per side on each unit output and 0.05 pF on each
+input. design/unit_caps.py measures 0.284 and 0.204 pF at tt, so the nodes held about 10% more
+capacitance than the ladder, and the tuned Vc fell to 0.43 V, near the end of its range. The
+measured values now size the MIMs.
+
+3.6 Bank span after the common-mode capacitors
+----------------------------------------------
+The bank switches a p-n MIM, which after note 1.7 is a smaller part of each node. Its 0.85 to
+1.15 span of the node's p-n MIM moves the whole node capacitance by about ±3.5% (node 1),
+±2.7% (node 2) and ±10% (node 3), so the code now centres Vc over a narrower range and moves
+the three nodes unequally.
