@@ -1,4 +1,7 @@
 * ----------------------------------------------------------------------------
-* code.sp  capacitor code of the filter, placeholder before the search
+* code.sp  capacitor code of the filter
 * ----------------------------------------------------------------------------
-.param code3=1 code2=0 code1=0 code0=0
+* Written by design/code_search.py (make code); do not edit by hand.
+* Chosen on 2026-12-23 by `signoff sim signoff/yamgmc.toml ac --corner tt` at each
+* code of a bisection: code 0 tunes at vc_v = 0.5284 V, nearest 0.8 V.
+.param code3=0 code2=0 code1=0 code0=0

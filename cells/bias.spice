@@ -12,8 +12,8 @@ xmref   bn    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=8   l=2    nf=1  a
 
 * ---------------------------------------------------------------- source line
 xmbpn   bp    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=8.8 l=2    nf=1  ad=2.552 as=2.552 pd=18.18 ps=18.18 $ 11 uA into the bp diode
-xmbpd   bp    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=10  l=1    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ one tenth of a source, 110 uA each
-xmivc   ivc   bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=9   l=1    nf=1  ad=2.61  as=2.61  pd=18.58 ps=18.58 $ 10 uA into the Vc buffer
+xmbpd   bp    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ one tenth of a source, 110 uA each
+xmivc   ivc   bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=9   l=2    nf=1  ad=2.61  as=2.61  pd=18.58 ps=18.58 $ 10 uA into the Vc buffer
 
 * ---------------------------------------------------------------- cascode line
 * bc sits one cascode VSG and 0.35 V (5 uA in xrbc) below vdd, which sets the
@@ -25,7 +25,7 @@ xmbcn   bc    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  a
 * ---------------------------------------------------------------- replica half
 * Half-scale copy of a tcell half with N1 at vcm and P1 at vcb. Its N1 current
 * sets bl through five load units.
-xmrsrc  rz    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=50  l=1    nf=5  ad=8.7   as=8.7   pd=61.74 ps=61.74 $ half of xmsrca
+xmrsrc  rz    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=50  l=2    nf=5  ad=8.7   as=8.7   pd=61.74 ps=61.74 $ half of xmsrca
 xmrp2   ry    ry    rz    rz    sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=44.95 as=44.95 pd=319   ps=319   $ half of xmp2a
 xmrn2   ry    ry    rx    vss   sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5  nf=20 ad=30.45 as=30.45 pd=216.1 ps=216.1 $ half of xmn2a
 xmrsnk  rx    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=44  l=2    nf=4  ad=7.975 as=7.975 pd=56.45 ps=56.45 $ half of xmsnka

@@ -29,13 +29,13 @@ xmdnn   outn  qa    vss   vss   sky130_fd_pr__nfet_01v8     w=25  l=0.5  nf=5  a
 * ---------------------------------------------------------------- low clamp
 * Complement of the high clamp with a PMOS pair. Its tail starves near vdd at
 * the slow cold corner only while the tap is high, where this clamp is off.
-xmlt    lt    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=9   l=1    nf=1  ad=2.61  as=2.61  pd=18.58 ps=18.58 $ 10 uA tail
+xmlt    lt    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=9   l=2    nf=1  ad=2.61  as=2.61  pd=18.58 ps=18.58 $ 10 uA tail
 xml1    ld1   cm    lt    lt    sky130_fd_pr__pfet_01v8_lvt w=16  l=0.5  nf=4  ad=2.9   as=2.9   pd=21.45 ps=21.45 $ own well, dead zone near 0.1 V, small tap load
 xml2    ld2   vcm   lt    lt    sky130_fd_pr__pfet_01v8_lvt w=16  l=0.5  nf=4  ad=2.9   as=2.9   pd=21.45 ps=21.45 $ matches xml1
 xmld1   ld1   ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ mirror diode
 xmld2   ld2   ld2   vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ balances the drains of the pair
 xmlc1   qd    ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ copy of the tap side
-xmlr1   qd    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=7.2 l=1    nf=1  ad=2.088 as=2.088 pd=14.98 ps=14.98 $ 8 uA, 0.8 of the tail
+xmlr1   qd    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=7.2 l=2    nf=1  ad=2.088 as=2.088 pd=14.98 ps=14.98 $ 8 uA, 0.8 of the tail
 xmlq    qd    qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ takes the excess, up to 2 uA
 xmupp   outp  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=60  l=0.5  nf=30 ad=8.99  as=8.99  pd=70.99 ps=70.99 $ 30 fingers of xmlq, above a full IB sink
 xmupn   outn  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=60  l=0.5  nf=30 ad=8.99  as=8.99  pd=70.99 ps=70.99 $ matches xmupp

@@ -43,8 +43,8 @@ def tuned_vc(code):
     output = result.stdout + result.stderr
     below = "cannot reach 5 MHz" in output and "vc = 0.4 V" in output
     above = "cannot reach 5 MHz" in output and "vc = 1.2 V" in output
-    match = re.findall(r"^\s*vc_v\s*=\s*([-+0-9.eE]+)", output, re.M)
-    if match and result.returncode == 0:
+    match = re.findall(rf"^ac {CORNER}:.*\bvc_v=([-+0-9.eE]+)", output, re.M)
+    if match:
         return float(match[-1]), output
     if below:
         return 0.4, output

@@ -30,9 +30,9 @@ TABLE = {"C1": 1.5331, "L2": 1.0300, "C2": 0.08098}
 # ----------------------------------------------------------------------------
 # Parasitic estimates per side (pF)
 # ----------------------------------------------------------------------------
-# Unit pin loads from design/unit_caps.py at tt, vcb = 0.475 V, 5 MHz.
-UNIT_OUTPUT_PF = 0.284      # load drains, N1 drain, clamps, Rcm bypass capacitor
-UNIT_INPUT_PF  = 0.204      # N1 gate
+# Unit pin loads from design/unit_caps.py at tt, vcb = 0.5 V, 5 MHz.
+UNIT_OUTPUT_PF = 0.289      # load drains, N1 drain, clamps, Rcm bypass capacitor
+UNIT_INPUT_PF  = 0.204      # N1 gate behind its lag resistor
 WIRE_PF        = 0.05       # routing of one node
 
 # Common-mode capacitance drawn from each side to vss, which slows the CMFB
