@@ -209,18 +209,22 @@ cload3n outn3 vss 0.5p
 vinj3   inj3  vcmsrc  dc 0  ac 1
 xopen3 inp3 inn3 outp3 outn3 vc vcm iref3 code3 code2 code1 code0 vdd vss inj3 tap3 yamgmc_cm3
 
+.nodeset v(xopen1.n1p)=0.875 v(xopen1.n1n)=0.875 v(xopen1.n2p)=0.875 v(xopen1.n2n)=0.875 v(outp1)=0.875 v(outn1)=0.875
++ v(xopen2.n1p)=0.875 v(xopen2.n1n)=0.875 v(xopen2.n2p)=0.875 v(xopen2.n2n)=0.875 v(outp2)=0.875 v(outn2)=0.875
++ v(xopen3.n1p)=0.875 v(xopen3.n1n)=0.875 v(xopen3.n2p)=0.875 v(xopen3.n2n)=0.875 v(outp3)=0.875 v(outn3)=0.875
+
 .save v(outp) v(outn) v(sp) v(sn) v(tap1) v(inj1) v(tap2) v(inj2) v(tap3) v(inj3)
 
 .control
 set num_threads=1
 
-* Vc search
+* Vc search, six bisections after the two end checks
 setplot const
 let vc_lo = 0.4
 let vc_hi = 1.2
 let edge_goal = 5e6
 let search = 0
-while search < 14
+while search < 8
   setplot const
   let vc_try = (vc_lo + vc_hi) / 2
   if search = 0

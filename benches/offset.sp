@@ -74,7 +74,9 @@ if abs(out_cm_v - 0.875) > 0.1
   quit 1
 end
 
-* DC gain
+* DC gain, into a const vector made first so that the plot change keeps it
+setplot const
+let dc_gain = 1
 ac lin 1 1k 1k
 let dc_gain = mag(v(outp) - v(outn)) / mag(v(sp) - v(sn))
 let const.dc_gain = dc_gain
@@ -82,7 +84,8 @@ setplot const
 
 * Offset from a transient
 tran 10n 10u
-meas tran out_offset avg v(outp,outn) from=8u to=10u
+let out_diff = v(outp) - v(outn)
+meas tran out_offset avg out_diff from=8u to=10u
 let offset_mv = out_offset / const.dc_gain * 1000
 print offset_mv
 .endc

@@ -1,26 +1,27 @@
-yamgmc start-up, common-mode step and latched start
+yamgmc start-up and common-mode step
 * ----------------------------------------------------------------------------
-* startup.sp  settling after supply ramp, CM pulse and latched start
+* startup.sp  settling after a supply ramp and an input CM pulse
 * ----------------------------------------------------------------------------
 .include ../cells/yamgmc.spice
 .include code.sp
 
 .param vcm=0.875 vc_start=0.8
 
-* Ramped supply for the main filter, steady supply for the latched one
-vsupply  vdd     0  dc {vdd}  pwl(0 0 1u {vdd})
-vsteady  vddl    0  {vdd}
+* The ramp starts at vstart, which is the supply during the Vc search so that
+* a transient operating point there sees a powered filter, and 0 V for the start-up.
+.param vstart={vdd}
+
+* Ramped supply
+vsupply  vdd     0  dc {vdd}  pwl(0 {vstart} 1u {vdd})
 vground  vss     0  0
 vref     vcmsrc  0  {vcm}
 rref     vcmsrc  vcm  1k
 iiref    vdd     iref   10u
 riref    vdd     iref   20meg
-iirefl   vddl    irefl  10u
-rirefl   vddl    irefl  20meg
 vvc      vcsrc   0  {vc_start}
 rvc      vcsrc   vc  1k
 
-* Capacitor code, following each supply
+* Capacitor code, following the supply
 ecode3   c3src  0  vdd 0  {code3}
 ecode2   c2src  0  vdd 0  {code2}
 ecode1   c1src  0  vdd 0  {code1}
@@ -29,14 +30,6 @@ rcode3   c3src  code3  1k
 rcode2   c2src  code2  1k
 rcode1   c1src  code1  1k
 rcode0   c0src  code0  1k
-ecodel3  l3src  0  vddl 0  {code3}
-ecodel2  l2src  0  vddl 0  {code2}
-ecodel1  l1src  0  vddl 0  {code1}
-ecodel0  l0src  0  vddl 0  {code0}
-rcodel3  l3src  codel3  1k
-rcodel2  l2src  codel2  1k
-rcodel1  l1src  codel1  1k
-rcodel0  l0src  codel0  1k
 
 * Input common-mode pulse of +0.3 V from 20 to 22 us, 10 ns edges
 vsp  sp  vcmsrc  dc 0  ac 0.5      pwl(0 0 20u 0 20.01u 0.3 22u 0.3 22.01u 0)
@@ -49,16 +42,12 @@ rsn      sn    inn  500
 cloadp   outp  vss  0.5p
 cloadn   outn  vss  0.5p
 
-* Filter started with node 2 at the supply and nodes 1 and 3 low
-xlatch inpl innl outpl outnl vc vcm irefl codel3 codel2 codel1 codel0 vddl vss yamgmc
-rspl     sp     inpl  500
-rsnl     sn     innl  500
-cloadpl  outpl  vss  0.5p
-cloadnl  outnl  vss  0.5p
-.ic v(xlatch.n2p)={vdd} v(xlatch.n2n)={vdd} v(xlatch.n1p)=0.45 v(xlatch.n1n)=0.45 v(outpl)=0.45 v(outnl)=0.45
+* Node common modes as the starting guess of every operating point, since the
+* ladder's common mode has more than one DC solution
+.nodeset v(xdut.n1p)={vcm} v(xdut.n1n)={vcm} v(xdut.n2p)={vcm} v(xdut.n2n)={vcm} v(outp)={vcm} v(outn)={vcm}
+
 
 .save v(outp) v(outn) v(sp) v(sn) v(xdut.n1p) v(xdut.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.vcb)
-+ v(outpl) v(outnl) v(xlatch.n1p) v(xlatch.n1n) v(xlatch.n2p) v(xlatch.n2n)
 
 .control
 set num_threads=1
@@ -124,8 +113,11 @@ if abs(out_cm_v - 0.875) > 0.1
   quit 1
 end
 
-* Start-up transient
+* Start-up transient from a supply at 0 V
+alterparam vstart = 0
+reset
+alter vvc dc = vc_v
 tran 10n 45u 0 10n
-write startup.raw v(outp) v(outn) v(xdut.n1p) v(xdut.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.vcb) v(outpl) v(outnl) v(xlatch.n1p) v(xlatch.n1n) v(xlatch.n2p) v(xlatch.n2n)
+write startup.raw v(outp) v(outn) v(xdut.n1p) v(xdut.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.vcb)
 .endc
 .end

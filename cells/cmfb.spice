@@ -22,15 +22,15 @@ xmtail  tail  tg    vss   vss   sky130_fd_pr__nfet_01v8     w=12  l=2    nf=3  a
 xmtop   trim  tg    vss   vss   sky130_fd_pr__nfet_01v8     w=12  l=2    nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16 $ 0.6 I1, top of the trim range
 
 * ---------------------------------------------------------------- amplifier
-* xmoff takes the first 0.225 I1 of the tap side, and xmcp returns four times
+* xmoff takes the first 0.2 I1 of the tap side, and xmcp returns three times
 * the rest against xmtop. The trim diode then spans 0 to 0.6 I1 while the tap
-* moves about 20 mV, four times the gain of a plain pair of that span. The
+* moves about 30 mV, three times the gain of a plain pair of that span. The
 * gm_core clamps take over beyond about 0.1 V.
 xmin1   sd    cm    tail  vss   sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5  nf=6  ad=5.075 as=5.075 pd=37.03 ps=37.03 $ weak inversion, gm/ID near 23
 xmin2   sb    vcm   tail  vss   sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5  nf=6  ad=5.075 as=5.075 pd=37.03 ps=37.03 $ matches xmin1
-xmoff   sd    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=9   l=4    nf=1  ad=2.61  as=2.61  pd=18.58 ps=18.58 $ 2.25 load units, dead zone of 0.225 I1
+xmoff   sd    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=8   l=4    nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58 $ two load units, dead zone of 0.2 I1
 xmsd    sd    sd    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=4   l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ LVT keeps the pair out of triode at ss_cold
-xmcp    trim  sd    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=16  l=0.5  nf=4  ad=2.9   as=2.9   pd=21.45 ps=21.45 $ four times xmsd
+xmcp    trim  sd    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.5  nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16 $ three times xmsd, crossover below the sd pole
 xmsb    sb    sb    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5  nf=2  ad=1.74  as=1.74  pd=12.87 ps=12.87 $ balances the drains of the pair
 xmtrd   trim  trim  vdd   vdd   sky130_fd_pr__pfet_01v8     w=3   l=1    nf=3  ad=0.58  as=0.58  pd=5.16  ps=5.16  $ matches xmtrma, short L for the trim pole
 

@@ -5,11 +5,11 @@
 * ============================================================================
 * Capacitor sizes from design/ladder.py
 * ============================================================================
-.param c1_fixed_w = 9.35   c1_lsb_w = 1.88  c1_nominal = 0.8571p
-.param cl_fixed_w = 6.69   cl_lsb_w = 1.31  cl_nominal = 0.4435p
+.param c1_fixed_w = 5.98   c1_lsb_w = 1.16  c1_nominal = 0.3571p
+.param cl_fixed_w = 3.74   cl_lsb_w = 0.68  cl_nominal = 0.1435p
 .param c3_fixed_w = 15.74  c3_lsb_w = 3.24  c3_nominal = 2.3961p
 .param c2_w       = 13.76
-.param cg1_w = 31.47  cg2_w = 38.58  cg3_w = 22.21
+.param cg1_w = 35.21  cg2_w = 42.28  cg3_w = 22.21
 
 .subckt yamgmc inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss
 

@@ -134,6 +134,12 @@ def deck():
     core_text = (CELLS / "gm_core.spice").read_text()
     top_text = (CELLS / "yamgmc.spice").read_text()
     search = vc_search(SEARCH_SOURCE.read_text())
+    if "while search < 14" not in search:
+        raise SystemExit("error: the Vc search of benches/ac.sp has changed its step count")
+    # Each operating point of the four copies is slow, and six bisections
+    # (12.5 mV) are plenty for a loop gain.
+    search = search.replace("while search < 14", "while search < 8").replace(
+        "* Vc search", "* Vc search, six bisections after the two end checks", 1)
 
     lines = ["yamgmc common-mode loop gain of nodes 1, 2 and 3",
              "* " + "-" * 76,
@@ -170,6 +176,16 @@ def deck():
                   f"code3 code2 code1 code0 vdd vss inj{node} tap{node} yamgmc_cm{node}"]
         saves += [f"v(tap{node})", f"v(inj{node})"]
 
+    # The four copies together often miss the operating point, and a transient
+    # operating point through the 1 GH breaks takes many minutes, so every node
+    # of the opened copies is given its common mode as a starting guess, as
+    # testbench.inc does for the tuned copy.
+    guesses = []
+    for prefix, out in [(f"xopen{node}", (f"outp{node}", f"outn{node}")) for node in NODES]:
+        guesses += [f"v({prefix}.{net})=0.875" for net in ("n1p", "n1n", "n2p", "n2n")]
+        guesses += [f"v({net})=0.875" for net in out]
+    lines += ["", ".nodeset " + " ".join(guesses[:6])]
+    lines += ["+ " + " ".join(guesses[k:k + 6]) for k in range(6, len(guesses), 6)]
     lines += ["", f".save {' '.join(saves)}", "", ".control", "set num_threads=1", ""]
     lines += search.splitlines()
     lines += ["", "* Return ratio of each node, read by python -m yamgmc loop",

@@ -37,7 +37,7 @@ WIRE_PF        = 0.05       # routing of one node
 
 # Common-mode capacitance drawn from each side to vss, which slows the CMFB
 # loops to a crossover near 20 MHz, and its pieces per side.
-CM_PF     = {1: 4.0, 2: 3.0, 3: 1.0}
+CM_PF     = {1: 5.0, 2: 3.6, 3: 1.0}
 CM_PIECES = {1: 2, 2: 1, 3: 1}
 
 # From benches/capbank.sp at tt: code-0 capacitance and mean step, each over the drawn LSB.

@@ -36,8 +36,9 @@ covers it. Findings R9 and R10 came from a second reading of the revised plan.
        positive common-mode loops with a right-half-plane pole near 3.7 MHz that only a
        transient shows.
      - serious
-     - Capacitor across each Rcm, node capacitance drawn per side to vss, a fast CMFB in
-       every unit, loads set by a replica and trimmed by only about ±30%.
+     - Capacitor across each Rcm, node capacitance drawn per side to vss (4, 3 and 1 pF),
+       a CMFB of about 400 µS per output in every unit, loads set by a replica and
+       trimmed by only about ±30%.
      - cmloop bench on nodes 1, 2 and 3, common-mode step in the startup bench.
    * - R3
      - Breaking one of the four CMFB loops of node 1 leaves three closed, so the return
@@ -58,7 +59,8 @@ covers it. Findings R9 and R10 came from a second reading of the revised plan.
        budget, and a 30-sample sigma spreads by 13%.
      - serious
      - Unit offset budget of 1.5 mV, regular-threshold IB devices and loads, vcb load
-       budget of 60 pF with the Vc buffer sized for it.
+       budget of 60 pF with the Vc buffer sized for it. P1 came out at 120/1 µm for
+       phase, so the real load is 7.3 pF (vcloop), and vcfollow keeps the 60 pF case.
      - offset bench with 30 samples, vcloop bench with the full vcb load.
    * - R6
      - Capacitance at z and x leads the unit by about 5° at 5 MHz, which droops the
@@ -90,5 +92,6 @@ covers it. Findings R9 and R10 came from a second reading of the revised plan.
      - Section 2 already allows 0.8 dB of ripple at gm·Rout = 30, and a 6° unit lead from
        the vcb load brings it to 1.7 dB while every locked row still passes.
      - serious
-     - P1 sized for phase as well as offset, and ripple measured up to the ripple edge.
+     - P1 sized for phase as well as offset (120/1 µm), a lag resistor in series with
+       each N1 gate, and ripple measured up to the ripple edge.
      - ac bench, project row ripple (0.5 dB at every corner).

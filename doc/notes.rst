@@ -77,6 +77,28 @@ at tt around the estimate, 3.5, 4.7 and 5.5 µm, with 8.5 µm to see the trend, 
 0.517, 0.461, 0.513 and 0.787 dB. The cell uses 4.7 µm (5.6 kΩ). Note that the elliptic
 prototype itself has 0.5 dB of ripple, so this row has little margin at any corner.
 
+1.10 Operating point in a latched common mode
+----------------------------------------------
+At ss_cold the startup bench's Vc search found no -3 dB edge at vc = 0.5 V, because the
+operating point of the AC step had converged to another DC solution of the ladder's common
+mode, while the same search in the ac bench did not. Every filter deck now gives the node
+common modes to ngspice as a .nodeset at vcm. The starting transients and the latch bench,
+which starts from node 2 at vdd, still show how the common mode really settles.
+
+1.11 cmloop operating point fell back to a transient
+----------------------------------------------------
+With the tuned copy and three opened copies in one deck, the operating point at ss_hot failed
+gmin and source stepping and fell back to a transient operating point through the 1 GH
+breaks, which ran for more than 15 minutes. The generator now gives every opened node its
+common mode as a .nodeset and searches Vc with six bisections (12.5 mV) instead of twelve.
+
+1.12 Common-mode loop margin
+----------------------------
+With 4, 3 and 1 pF per side drawn to vss, cmloop read 48.5° at tt (node 2), 42.2° at ff_cold
+(node 1) and 46.8° at ff_hot (node 2) against 50°. More capacitance was drawn to vss on the
+two slow nodes (5.0 and 3.6 pF per side), which leaves node 1 and node 2 with p-n MIMs of only
+0.36 and 0.14 pF, and bank LSB squares below a micron.
+
 2. Vc buffer
 ============
 

@@ -79,15 +79,20 @@ def common_modes(data, nodes, prefix):
 
 
 def run_startup(args):
-    wanted = traces([args.cm, args.single, args.latch_cm])
+    if not args.cm and not args.latch_cm:
+        raise measure.MeasureError("give the node pairs of a ramped start (--cm), of a latched start (--latch-cm), or both")
+    wanted = traces([args.cm or [], args.single, args.latch_cm or []])
     data = read(args.raw, wanted)
-    main = common_modes(data, args.cm, "") + [f"v({node})".lower() for node in args.single]
-    latched = common_modes(data, args.latch_cm, "latch ")
-    ramp = settle_within(data, main, args.ramp_end, args.step_start, args.tolerance)
-    step = settle_within(data, main, args.step_end, data["axis"][-1], args.tolerance)
-    latch = settle_within(data, latched, data["axis"][0], args.step_start, args.tolerance)
-    return {"ramp_us": ramp * 1e6, "step_us": step * 1e6, "settle_us": max(ramp, step) * 1e6,
-            "latch_us": latch * 1e6}
+    values = {}
+    if args.cm:
+        main = common_modes(data, args.cm, "") + [f"v({node})".lower() for node in args.single]
+        ramp = settle_within(data, main, args.ramp_end, args.step_start, args.tolerance)
+        step = settle_within(data, main, args.step_end, data["axis"][-1], args.tolerance)
+        values.update({"ramp_us": ramp * 1e6, "step_us": step * 1e6, "settle_us": max(ramp, step) * 1e6})
+    if args.latch_cm:
+        latched = common_modes(data, args.latch_cm, "latch ")
+        values["latch_us"] = settle_within(data, latched, data["axis"][0], data["axis"][-1], args.tolerance) * 1e6
+    return values
 
 
 def run_loop(args):
@@ -146,9 +151,9 @@ def main(argv=None):
 
     startup = figures.add_parser("startup", help="settling after the supply ramp, a common-mode step and a latched start")
     startup.add_argument("raw")
-    startup.add_argument("--cm", nargs="+", required=True, help="p/n node pairs of the filter started by the ramp")
+    startup.add_argument("--cm", nargs="+", help="p/n node pairs of a filter started by a supply ramp")
     startup.add_argument("--single", nargs="*", default=[], help="single nodes of that filter, such as vcb")
-    startup.add_argument("--latch-cm", nargs="+", required=True, help="p/n node pairs of the latched filter")
+    startup.add_argument("--latch-cm", nargs="+", help="p/n node pairs of a filter started latched")
     startup.add_argument("--ramp-end", type=float, default=1e-6)
     startup.add_argument("--step-start", type=float, default=20e-6)
     startup.add_argument("--step-end", type=float, default=22e-6)
