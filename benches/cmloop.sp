@@ -17,8 +17,8 @@ vsn  sn  vcmsrc  dc 0  ac 0.5 180
 .subckt gm_core_open inp inn outp outn vcb vcm bn bp bl bc vdd vss tap vinj
 xtcell  inp   inn   outp  outn  vcb   trim  bn    bp    bl    bc    vdd   vss   tcell
 xcmfb outp outn cm cmopen vcm trim bn bp bl bc vdd vss cmfb
-lbreak cm cmopen 1g
-cinject cmopen vinj 1
+lbreak cm cmopen 1
+cinject cmopen vinj 1n
 vtap tap cm 0
 xmkt    kt    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmk1    kd1   cm    kt    vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -280,7 +280,7 @@ if abs(out_cm_v - 0.875) > 0.1
 end
 
 * Return ratio of each node, read by python -m yamgmc loop
-ac dec 50 10k 1g
+ac dec 50 1meg 1g
 write cmloop.raw v(tap1) v(inj1) v(tap2) v(inj2) v(tap3) v(inj3)
 .endc
 .end

@@ -7,8 +7,8 @@
 Every CMFB loop of one node is opened at once, at the amplifier input, with
 one common injection, so the return ratio is that of the whole node.  Node k
 uses a copy of the top in which each unit driving node k is a gm_core whose
-cmfb input is fed from its own tap through 1 GH and from the injection
-through 1 F.  The deck tunes Vc on an unbroken copy first.
+cmfb input is fed from its own tap through 1 H and from the injection
+through 1 nF.  The deck tunes Vc on an unbroken copy first.
 
     build/venv/bin/python design/cmloop_deck.py [--check]
 """
@@ -26,8 +26,13 @@ SEARCH_SOURCE = ROOT / "benches" / "ac.sp"
 # Outputs of each node, as nets of the top
 NODES = {1: ("n1p", "n1n"), 2: ("n2p", "n2n"), 3: ("outp", "outn")}
 
-BREAK_HENRY = "1g"
-INJECT_FARAD = "1"
+# The break must stand far above the tap (about 200 kOhm at 1 MHz) and the
+# injection far below the amplifier gate over the sweep, and its RC with Rcm
+# must stay short: a 1 F injection made ngspice's transient operating point
+# run for half an hour.
+BREAK_HENRY = "1"
+INJECT_FARAD = "1n"
+SWEEP = "ac dec 50 1meg 1g"
 
 
 # ----------------------------------------------------------------------------
@@ -177,7 +182,7 @@ def deck():
         saves += [f"v(tap{node})", f"v(inj{node})"]
 
     # The four copies together often miss the operating point, and a transient
-    # operating point through the 1 GH breaks takes many minutes, so every node
+    # operating point is slow even with short breaks, so every node
     # of the opened copies is given its common mode as a starting guess, as
     # testbench.inc does for the tuned copy.
     guesses = []
@@ -189,7 +194,7 @@ def deck():
     lines += ["", f".save {' '.join(saves)}", "", ".control", "set num_threads=1", ""]
     lines += search.splitlines()
     lines += ["", "* Return ratio of each node, read by python -m yamgmc loop",
-              "ac dec 50 10k 1g",
+              SWEEP,
               "write cmloop.raw " + " ".join(f"v(tap{node}) v(inj{node})" for node in NODES),
               ".endc",
               ".end"]

@@ -95,9 +95,38 @@ common mode as a .nodeset and searches Vc with six bisections (12.5 mV) instead 
 1.12 Common-mode loop margin
 ----------------------------
 With 4, 3 and 1 pF per side drawn to vss, cmloop read 48.5° at tt (node 2), 42.2° at ff_cold
-(node 1) and 46.8° at ff_hot (node 2) against 50°. More capacitance was drawn to vss on the
-two slow nodes (5.0 and 3.6 pF per side), which leaves node 1 and node 2 with p-n MIMs of only
-0.36 and 0.14 pF, and bank LSB squares below a micron.
+(node 1) and 46.8° at ff_hot (node 2) against 50°. Three attempts were run. More capacitance
+to vss on the two slow nodes (5.0 and 3.6 pF per side) gave 53.2° at tt but 48.5° at ff_cold,
+and leaves nodes 1 and 2 with p-n MIMs of only 0.36 and 0.14 pF. The limit was the pole at the
+amplifier's mirror node (sd), so the mirror was cut from four to three times, with the dead
+zone moved to 0.2 I1 to keep the trim span. That gave 62.1° at tt and 59.4° at ff_cold, with
+crossovers of 12 to 19 MHz.
+
+1.13 cmloop break too slow for a transient operating point
+----------------------------------------------------------
+The first cmloop break (1 GH from the tap, 1 F from the injection) gave an RC of about
+5·10\ :sup:`5` s with Rcm, so whenever the operating point fell back to ngspice's transient
+one, a run took more than 30 minutes and timed out at ss_hot. The break is now 1 H and
+1 nF, swept from 1 MHz, where 1 H still stands about thirty times above the tap impedance.
+
+1.14 Integrated noise over 200 µVrms at the fast corners
+--------------------------------------------------------
+The noise bench gives 190 µVrms at tt, 202 at ff_cold and 213 at ff_hot against 200. The N1
+gate resistors of note 1.9 raised the figure at tt from 161 to 184 µVrms (code 8), and the
+move to code 0 added about 5% more (181.8 against 190.5 µVrms with the same cells). Two
+attempts were run. Halving the gate resistance and doubling the gate capacitance with a
+0.2 pF MIM, which keeps the lag, gave 189 µVrms at tt and 210 at ff_hot, no better, and was
+taken out. Running the source IB at gm/ID 7.5 instead of 10 (L = 2) left 190 and 213 µVrms,
+so the source devices do not dominate; the longer source was kept for matching and flicker.
+The row stays open.
+
+1.15 Offset over its budget
+---------------------------
+One mismatch sample at tt (seed 1) gives -6.6 mV at the input. The unit offset estimate is
+about 2.1 mV from N1, P1, N2 and P2, 0.7 and 0.8 mV from the fixed and trim loads, and about
+1.6 mV from the short trim loads of note 1.7, against the 1.5 mV budget, so the filter sigma
+lies above 3 mV. The row stays open until the composite devices and the loads are resized
+for matching.
 
 2. Vc buffer
 ============
