@@ -14,12 +14,10 @@ vsn  sn  vcmsrc  dc 0  ac 0.5 180
 * ----------------------------------------------------------------------------
 * Opened unit
 * ----------------------------------------------------------------------------
-.subckt gm_core_open inp inn outp outn vcb vcm bn bp bl bc vdd vss tap vinj
-xtcell  inp   inn   outp  outn  vcb   trim  bn    bp    bl    bc    vdd   vss   tcell
-xcmfb outp outn cm cmopen vcm trim bn bp bl bc vdd vss cmfb
-lbreak cm cmopen 1
-cinject cmopen vinj 1n
-vtap tap cm 0
+.subckt gm_core_open inp inn outp outn vcb vcm bn bp bl bc vdd vss trim gates
+xtcell inp inn outp outn vcb gates bn bp bl bc vdd vss tcell
+vinject gates trim dc 0 ac 1
+xcmfb   outp  outn  cm    cm    vcm   trim  bn    bp    bl    bc    vdd   vss   cmfb
 xmkt    kt    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmk1    kd1   cm    kt    vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmk2    kd2   vcm   kt    vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -47,13 +45,13 @@ cwqd    qd    vss   5f
 * ----------------------------------------------------------------------------
 * Node 1 opened at xgina, xginb, xgs, x21
 * ----------------------------------------------------------------------------
-.subckt yamgmc_cm1 inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss vinj tap
-xgina inp inn n1p n1n vcb vcm bn bp bl bc vdd vss tap vinj gm_core_open
-xginb inp inn n1p n1n vcb vcm bn bp bl bc vdd vss tap_xginb vinj gm_core_open
-xgs n1p n1n n1n n1p vcb vcm bn bp bl bc vdd vss tap_xgs vinj gm_core_open
+.subckt yamgmc_cm1 inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss trim gates
+xgina inp inn n1p n1n vcb vcm bn bp bl bc vdd vss trim gates gm_core_open
+xginb inp inn n1p n1n vcb vcm bn bp bl bc vdd vss trim_xginb gates_xginb gm_core_open
+xgs n1p n1n n1n n1p vcb vcm bn bp bl bc vdd vss trim_xgs gates_xgs gm_core_open
 xgl     outp  outn  outn  outp  vcb vcm bn bp bl bc vdd vss  gm_core
 x12     n1p   n1n   n2p   n2n   vcb vcm bn bp bl bc vdd vss  gm_core
-x21 n2p n2n n1n n1p vcb vcm bn bp bl bc vdd vss tap_x21 vinj gm_core_open
+x21 n2p n2n n1n n1p vcb vcm bn bp bl bc vdd vss trim_x21 gates_x21 gm_core_open
 x23     n2p   n2n   outp  outn  vcb vcm bn bp bl bc vdd vss  gm_core
 x32     outp  outn  n2n   n2p   vcb vcm bn bp bl bc vdd vss  gm_core
 xc1a    n1p   n1n   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
@@ -96,21 +94,20 @@ rinp1   vcmsrc  inp1  500
 rinn1   vcmsrc  inn1  500
 cload1p outp1 vss 0.5p
 cload1n outn1 vss 0.5p
-vinj1   inj1  vcmsrc  dc 0  ac 1
-xopen1 inp1 inn1 outp1 outn1 vc vcm iref1 code3 code2 code1 code0 vdd vss inj1 tap1 yamgmc_cm1
+xopen1 inp1 inn1 outp1 outn1 vc vcm iref1 code3 code2 code1 code0 vdd vss trim1 gates1 yamgmc_cm1
 
 * ----------------------------------------------------------------------------
 * Node 2 opened at x12, x32
 * ----------------------------------------------------------------------------
-.subckt yamgmc_cm2 inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss vinj tap
+.subckt yamgmc_cm2 inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss trim gates
 xgina   inp   inn   n1p   n1n   vcb vcm bn bp bl bc vdd vss  gm_core
 xginb   inp   inn   n1p   n1n   vcb vcm bn bp bl bc vdd vss  gm_core
 xgs     n1p   n1n   n1n   n1p   vcb vcm bn bp bl bc vdd vss  gm_core
 xgl     outp  outn  outn  outp  vcb vcm bn bp bl bc vdd vss  gm_core
-x12 n1p n1n n2p n2n vcb vcm bn bp bl bc vdd vss tap vinj gm_core_open
+x12 n1p n1n n2p n2n vcb vcm bn bp bl bc vdd vss trim gates gm_core_open
 x21     n2p   n2n   n1n   n1p   vcb vcm bn bp bl bc vdd vss  gm_core
 x23     n2p   n2n   outp  outn  vcb vcm bn bp bl bc vdd vss  gm_core
-x32 outp outn n2n n2p vcb vcm bn bp bl bc vdd vss tap_x32 vinj gm_core_open
+x32 outp outn n2n n2p vcb vcm bn bp bl bc vdd vss trim_x32 gates_x32 gm_core_open
 xc1a    n1p   n1n   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
 xc1b    n1n   n1p   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
 xc1c    n1p   n1n   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
@@ -151,20 +148,19 @@ rinp2   vcmsrc  inp2  500
 rinn2   vcmsrc  inn2  500
 cload2p outp2 vss 0.5p
 cload2n outn2 vss 0.5p
-vinj2   inj2  vcmsrc  dc 0  ac 1
-xopen2 inp2 inn2 outp2 outn2 vc vcm iref2 code3 code2 code1 code0 vdd vss inj2 tap2 yamgmc_cm2
+xopen2 inp2 inn2 outp2 outn2 vc vcm iref2 code3 code2 code1 code0 vdd vss trim2 gates2 yamgmc_cm2
 
 * ----------------------------------------------------------------------------
 * Node 3 opened at xgl, x23
 * ----------------------------------------------------------------------------
-.subckt yamgmc_cm3 inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss vinj tap
+.subckt yamgmc_cm3 inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss trim gates
 xgina   inp   inn   n1p   n1n   vcb vcm bn bp bl bc vdd vss  gm_core
 xginb   inp   inn   n1p   n1n   vcb vcm bn bp bl bc vdd vss  gm_core
 xgs     n1p   n1n   n1n   n1p   vcb vcm bn bp bl bc vdd vss  gm_core
-xgl outp outn outn outp vcb vcm bn bp bl bc vdd vss tap vinj gm_core_open
+xgl outp outn outn outp vcb vcm bn bp bl bc vdd vss trim gates gm_core_open
 x12     n1p   n1n   n2p   n2n   vcb vcm bn bp bl bc vdd vss  gm_core
 x21     n2p   n2n   n1n   n1p   vcb vcm bn bp bl bc vdd vss  gm_core
-x23 n2p n2n outp outn vcb vcm bn bp bl bc vdd vss tap_x23 vinj gm_core_open
+x23 n2p n2n outp outn vcb vcm bn bp bl bc vdd vss trim_x23 gates_x23 gm_core_open
 x32     outp  outn  n2n   n2p   vcb vcm bn bp bl bc vdd vss  gm_core
 xc1a    n1p   n1n   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
 xc1b    n1n   n1p   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
@@ -206,14 +202,13 @@ rinp3   vcmsrc  inp3  500
 rinn3   vcmsrc  inn3  500
 cload3p outp3 vss 0.5p
 cload3n outn3 vss 0.5p
-vinj3   inj3  vcmsrc  dc 0  ac 1
-xopen3 inp3 inn3 outp3 outn3 vc vcm iref3 code3 code2 code1 code0 vdd vss inj3 tap3 yamgmc_cm3
+xopen3 inp3 inn3 outp3 outn3 vc vcm iref3 code3 code2 code1 code0 vdd vss trim3 gates3 yamgmc_cm3
 
 .nodeset v(xopen1.n1p)=0.875 v(xopen1.n1n)=0.875 v(xopen1.n2p)=0.875 v(xopen1.n2n)=0.875 v(outp1)=0.875 v(outn1)=0.875
 + v(xopen2.n1p)=0.875 v(xopen2.n1n)=0.875 v(xopen2.n2p)=0.875 v(xopen2.n2n)=0.875 v(outp2)=0.875 v(outn2)=0.875
 + v(xopen3.n1p)=0.875 v(xopen3.n1n)=0.875 v(xopen3.n2p)=0.875 v(xopen3.n2n)=0.875 v(outp3)=0.875 v(outn3)=0.875
 
-.save v(outp) v(outn) v(sp) v(sn) v(tap1) v(inj1) v(tap2) v(inj2) v(tap3) v(inj3)
+.save v(outp) v(outn) v(sp) v(sn) v(trim1) v(gates1) v(trim2) v(gates2) v(trim3) v(gates3)
 
 .control
 set num_threads=1
@@ -280,7 +275,7 @@ if abs(out_cm_v - 0.875) > 0.1
 end
 
 * Return ratio of each node, read by python -m yamgmc loop
-ac dec 50 1meg 1g
-write cmloop.raw v(tap1) v(inj1) v(tap2) v(inj2) v(tap3) v(inj3)
+ac dec 50 10k 1g
+write cmloop.raw v(trim1) v(gates1) v(trim2) v(gates2) v(trim3) v(gates3)
 .endc
 .end

@@ -4,11 +4,15 @@
 # ----------------------------------------------------------------------------
 """Write benches/cmloop.sp from cells/gm_core.spice and cells/yamgmc.spice.
 
-Every CMFB loop of one node is opened at once, at the amplifier input, with
-one common injection, so the return ratio is that of the whole node.  Node k
-uses a copy of the top in which each unit driving node k is a gm_core whose
-cmfb input is fed from its own tap through 1 H and from the injection
-through 1 nF.  The deck tunes Vc on an unbroken copy first.
+Every CMFB loop of one node is opened at once, on the trim line, with one
+common injection, so the return ratio is that of the whole node.  Node k uses
+a copy of the top in which each unit driving node k is a gm_core with a series
+source of AC 1 V between the cmfb's trim output and the trim gates of its
+tcell, and the return ratio is -v(trim)/v(gates).  The trim output is a diode
+of about 16 kOhm and the gates a few tens of fF, so the single voltage
+injection is close to exact, and the sources hold no DC, so the operating
+point is that of the closed filter.  The deck tunes Vc on an unbroken copy
+first.
 
     build/venv/bin/python design/cmloop_deck.py [--check]
 """
@@ -26,13 +30,7 @@ SEARCH_SOURCE = ROOT / "benches" / "ac.sp"
 # Outputs of each node, as nets of the top
 NODES = {1: ("n1p", "n1n"), 2: ("n2p", "n2n"), 3: ("outp", "outn")}
 
-# The break must stand far above the tap (about 200 kOhm at 1 MHz) and the
-# injection far below the amplifier gate over the sweep, and its RC with Rcm
-# must stay short: a 1 F injection made ngspice's transient operating point
-# run for half an hour.
-BREAK_HENRY = "1"
-INJECT_FARAD = "1n"
-SWEEP = "ac dec 50 1meg 1g"
+SWEEP = "ac dec 50 10k 1g"
 
 
 # ----------------------------------------------------------------------------
@@ -78,29 +76,25 @@ def instance(line):
 def open_core(core_text):
     header, body = subcircuit(core_text, "gm_core")
     ports = header[2:]
-    out = [f".subckt gm_core_open {' '.join(ports)} tap vinj"]
+    out = [f".subckt gm_core_open {' '.join(ports)} trim gates"]
     opened = 0
     for line in body:
         if line.lower().startswith(".include"):
             continue
         if line[0].lower() == "x":
             name, nets, cell, params = instance(line)
-            if cell.lower() == "cmfb":
-                if nets[2] != nets[3]:
-                    raise SystemExit("error: the cmfb tap and amplifier input are not one net in gm_core")
-                tap = nets[2]
-                nets = nets[:3] + ["cmopen"] + nets[4:]
-                line = " ".join([name] + nets + [cell] + params)
-                out.append(line)
-                out.append(f"lbreak {tap} cmopen {BREAK_HENRY}")
-                out.append(f"cinject cmopen vinj {INJECT_FARAD}")
-                if tap != "tap":
-                    out.append(f"vtap tap {tap} 0")
+            if cell.lower() == "tcell":
+                trim = nets[5]
+                nets = nets[:5] + ["gates"] + nets[6:]
+                out.append(" ".join([name] + nets + [cell] + params))
+                out.append(f"vinject gates {trim} dc 0 ac 1")
+                if trim != "trim":
+                    out.append(f"vtrim trim {trim} 0")
                 opened += 1
                 continue
         out.append(line)
     if opened != 1:
-        raise SystemExit(f"error: gm_core holds {opened} cmfb instances, expected one")
+        raise SystemExit(f"error: gm_core holds {opened} tcell instances, expected one")
     out.append(".ends gm_core_open")
     return out
 
@@ -108,14 +102,14 @@ def open_core(core_text):
 def open_top(top_text, node):
     header, body = subcircuit(top_text, "yamgmc")
     positive, negative = NODES[node]
-    out = [f".subckt yamgmc_cm{node} {' '.join(header[2:])} vinj tap"]
+    out = [f".subckt yamgmc_cm{node} {' '.join(header[2:])} trim gates"]
     opened = []
     for line in body:
         if line[0].lower() == "x":
             name, nets, cell, params = instance(line)
             if cell.lower() == "gm_core" and {nets[2], nets[3]} == {positive, negative}:
-                tap = "tap" if not opened else f"tap_{name}"
-                line = " ".join([name] + nets + [tap, "vinj", "gm_core_open"] + params)
+                trim, gates = ("trim", "gates") if not opened else (f"trim_{name}", f"gates_{name}")
+                line = " ".join([name] + nets + [trim, gates, "gm_core_open"] + params)
                 opened.append(name)
         out.append(line)
     if not opened:
@@ -176,14 +170,12 @@ def deck():
                   f"rinn{node}   vcmsrc  inn{node}  500",
                   f"cload{node}p outp{node} vss 0.5p",
                   f"cload{node}n outn{node} vss 0.5p",
-                  f"vinj{node}   inj{node}  vcmsrc  dc 0  ac 1",
                   f"xopen{node} inp{node} inn{node} outp{node} outn{node} vc vcm iref{node} "
-                  f"code3 code2 code1 code0 vdd vss inj{node} tap{node} yamgmc_cm{node}"]
-        saves += [f"v(tap{node})", f"v(inj{node})"]
+                  f"code3 code2 code1 code0 vdd vss trim{node} gates{node} yamgmc_cm{node}"]
+        saves += [f"v(trim{node})", f"v(gates{node})"]
 
-    # The four copies together often miss the operating point, and a transient
-    # operating point is slow even with short breaks, so every node
-    # of the opened copies is given its common mode as a starting guess, as
+    # The four copies together often miss the operating point, so every node of
+    # the opened copies is given its common mode as a starting guess, as
     # testbench.inc does for the tuned copy.
     guesses = []
     for prefix, out in [(f"xopen{node}", (f"outp{node}", f"outn{node}")) for node in NODES]:
@@ -195,7 +187,7 @@ def deck():
     lines += search.splitlines()
     lines += ["", "* Return ratio of each node, read by python -m yamgmc loop",
               SWEEP,
-              "write cmloop.raw " + " ".join(f"v(tap{node}) v(inj{node})" for node in NODES),
+              "write cmloop.raw " + " ".join(f"v(trim{node}) v(gates{node})" for node in NODES),
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"

@@ -57,7 +57,69 @@ The pins are listed below.
 3. Characteristics
 ==================
 
-CHARACTERISTICS_HERE
+The figures below are the least and greatest over the five corners (tt, ss_cold, ss_hot,
+ff_cold, ff_hot), all on the schematic, from the CI run of 2026-12-23 (``.ci/run`` on a clean
+clone, ``signoff run signoff/yamgmc.toml``). Rows marked open are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Simulated
+     - Unit
+   * - -3 dB edge, Vc tuned
+     - 4.85 to 5.15
+     - 5.000 to 5.003
+     - MHz
+   * - Tuned Vc
+     - 0.4 to 1.2
+     - 0.443 to 0.584
+     - V
+   * - Passband gain at 1 MHz
+     - -1 to 1
+     - -0.62 to -0.37
+     - dB
+   * - Passband ripple
+     - 0.5 at most
+     - 0.479 to 0.544 (open at ff_cold, ff_hot)
+     - dB
+   * - Stopband, 15 to 100 MHz
+     - 30 at least
+     - 40.8 to 41.4
+     - dB
+   * - IM3, 1.0 and 1.2 MHz, 100 mV peak each
+     - -40 at most
+     - -58.2 to -42.8
+     - dBc
+   * - Input noise, 10 kHz to 5 MHz (.noise)
+     - 200 at most
+     - 167.9 to 211.4 (open at ff_cold, ff_hot)
+     - µVrms
+   * - Input offset, sigma of 30 samples at tt
+     - 3 at most
+     - 4.23 (open)
+     - mV
+   * - Vc buffer phase margin
+     - 50 at least
+     - 92.5 to 99.3
+     - deg
+   * - Common-mode loop phase margin, worst node
+     - 50 at least
+     - PMCM_RANGE
+     - deg
+   * - Start-up and CM step settling
+     - 20 at most
+     - 4.08 to 5.89
+     - µs
+   * - Recovery from a latched common mode
+     - 20 at most
+     - 0.55 to 0.89
+     - µs
+   * - Power at tt
+     - 5.5 at most
+     - 4.72
+     - mW
 
 4. Tuning
 =========

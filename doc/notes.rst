@@ -106,12 +106,19 @@ crossovers of 12 to 19 MHz.
 ----------------------------------------------------------
 The first cmloop break (1 GH from the tap, 1 F from the injection) gave an RC of about
 5·10\ :sup:`5` s with Rcm, so whenever the operating point fell back to ngspice's transient
-one, a run took more than 30 minutes and timed out at ss_hot. The break is now 1 H and
-1 nF, swept from 1 MHz, where 1 H still stands about thirty times above the tap impedance.
+one, a run took more than 30 minutes and timed out at ss_hot. With 1 H and 1 nF the run was
+fast, but at ss_hot the fallback left the 1 nF unsettled and the loops read no gain at all.
+A series source of AC 1 V at the amplifier gate holds no DC, but it read 71.3° at tt against
+62.1° with the break, because the gate is only about five times the tap impedance and the
+single voltage injection then reads high. With 1 H and 1 pF the injection was fine at tt but still read no gain at ss_hot, where the
+operating point fell back to a transient one and left the LC of the break ringing. The bench
+now breaks each loop on the trim line instead, with a series source between the cmfb's trim
+diode (about 16 kΩ) and the trim gates of its tcell (a few tens of fF), where a single voltage
+injection is close to exact and no element holds DC.
 
 1.14 Integrated noise over 200 µVrms at the fast corners
 --------------------------------------------------------
-The noise bench gives 190 µVrms at tt, 202 at ff_cold and 213 at ff_hot against 200. The N1
+The noise bench gives 189 µVrms at tt, 201 at ff_cold and 211 at ff_hot against 200. The N1
 gate resistors of note 1.9 raised the figure at tt from 161 to 184 µVrms (code 8), and the
 move to code 0 added about 5% more (181.8 against 190.5 µVrms with the same cells). Two
 attempts were run. Halving the gate resistance and doubling the gate capacitance with a
