@@ -106,7 +106,7 @@ clone, ``signoff run signoff/yamgmc.toml``). Rows marked open are listed in sign
      - deg
    * - Common-mode loop phase margin, worst node
      - 50 at least
-     - PMCM_RANGE
+     - 59.2 to 67.1
      - deg
    * - Start-up and CM step settling
      - 20 at most

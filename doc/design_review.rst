@@ -44,8 +44,8 @@ covers it. Findings R9 and R10 came from a second reading of the revised plan.
      - Breaking one of the four CMFB loops of node 1 leaves three closed, so the return
        ratio never crosses unity and nodes 2 and 3 were never measured.
      - serious
-     - Every CMFB loop of a node is broken together with one common injection, for each
-       node, and the worst margin is reported.
+     - Every CMFB loop of a node is broken together on its trim line with one common
+       injection, for each node, and the worst margin is reported.
      - cmloop bench.
    * - R4
      - The noise budget left out the sink and source devices, which bring the filter to
