@@ -135,6 +135,21 @@ about 2.1 mV from N1, P1, N2 and P2, 0.7 and 0.8 mV from the fixed and trim load
 lies above 3 mV. The row stays open until the composite devices and the loads are resized
 for matching.
 
+1.16 CMFB pair in triode
+------------------------
+The first trim amplifier loaded its NMOS pair with a regular pfet_01v8 diode, which sits near
+0.45 V (lower at ss_cold), below the source of a pair whose gate is at vcm, so the pair ran in
+triode. The tap-side current now flows through an LVT PMOS diode.
+
+1.17 Node 2 return ratio starts at 180°
+---------------------------------------
+Node 2 has no termination, so with its CMFB loops open the positive gyrator loops leave it a
+negative common-mode conductance, one right-half-plane pole and a return ratio of about -9 at
+low frequency. A margin read as 180° plus the phase at crossover printed 360° more than the
+true margin there. The loop measurement of the yamgmc package reads the margin as the
+distance of the phase from the nearest odd multiple of 180° at every 0 dB crossing and keeps
+the least.
+
 2. Vc buffer
 ============
 
