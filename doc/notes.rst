@@ -120,16 +120,23 @@ injection is close to exact and no element holds DC.
 --------------------------------------------------------
 The noise bench gives 189 µVrms at tt, 201 at ff_cold and 211 at ff_hot against 200. The N1
 gate resistors of note 1.9 raised the figure at tt from 161 to 184 µVrms (code 8), and the
-move to code 0 added about 5% more (181.8 against 190.5 µVrms with the same cells). Two
+move to code 0 added about 5% more (181.8 against 190.5 µVrms with the same cells). Three
 attempts were run. Halving the gate resistance and doubling the gate capacitance with a
 0.2 pF MIM, which keeps the lag, gave 189 µVrms at tt and 210 at ff_hot, no better, and was
 taken out. Running the source IB at gm/ID 7.5 instead of 10 (L = 2) left 190 and 213 µVrms,
-so the source devices do not dominate; the longer source was kept for matching and flicker.
-The row stays open.
+so the source devices do not dominate. The longer source was kept for matching and flicker.
+By hand, the sink IB at gm/ID 13.4 and 110 µA brings about 18 nV/√Hz per side to the input,
+the largest share, and it cannot run at a lower gm/ID within the 26 mV of x margin at ss_hot.
+A third attempt tied the N1 and N2 bodies to x (a deep n-well p-well), which raised the x
+margin at ss_hot from 26 to 51 mV, but before that margin was spent on the sink it gave
+220.8 µVrms at ff_hot and 0.66 dB of ripple at tt, because the lag of note 1.9 no longer
+matched, so it was taken out. The row stays open, with the sink's gm/ID and the body tie as
+the next step.
 
 1.15 Offset over its budget
 ---------------------------
-One mismatch sample at tt (seed 1) gives -6.6 mV at the input. The unit offset estimate is
+The offset bench gives a sigma of 4.23 mV over its 30 samples at tt, with sample 1 at -6.6 mV,
+against 3 mV. The unit offset estimate is
 about 2.1 mV from N1, P1, N2 and P2, 0.7 and 0.8 mV from the fixed and trim loads, and about
 1.6 mV from the short trim loads of note 1.7, against the 1.5 mV budget, so the filter sigma
 lies above 3 mV. The row stays open until the composite devices and the loads are resized
