@@ -48,7 +48,7 @@ test: venv
 # Every filter bench at every corner, outside CI.
 sweep: venv
 	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) ac twotone noise tone startup cmloop vcloop --corner $$corner || exit 1; \
+	  signoff sim $(CONFIG) ac twotone noise tone startup latch cmloop vcloop --corner $$corner || exit 1; \
 	done
 
 clean:

@@ -45,11 +45,11 @@ def tuned_vc(code):
     above = "cannot reach 5 MHz" in output and "vc = 1.2 V" in output
     match = re.findall(rf"^ac {CORNER}:.*\bvc_v=([-+0-9.eE]+)", output, re.M)
     if match:
-        return float(match[-1]), output
+        return float(match[-1])
     if below:
-        return 0.4, output
+        return 0.4
     if above:
-        return 1.2, output
+        return 1.2
     raise SystemExit(f"error: the ac bench failed at code {code}:\n{output[-3000:]}")
 
 
@@ -60,7 +60,7 @@ def main():
         low, high = 0, 15
         while low <= high:
             code = (low + high) // 2
-            vc, _ = tuned_vc(code)
+            vc = tuned_vc(code)
             tried[code] = vc
             print(f"code {code:2d}  vc_v = {vc:.4f}", flush=True)
             if vc > VC_TARGET:

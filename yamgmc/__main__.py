@@ -100,14 +100,11 @@ def run_loop(args):
     names = [name for pair in args.pair for name in pair]
     data = read(args.raw, [f"v({name})" for name in names])
     values = {}
-    worst = None
     for index, (returned, injected) in enumerate(args.pair, start=1):
         loop = -data[f"v({returned})".lower()] / data[f"v({injected})".lower()]
-        margin, crossing = measure.phase_margin(data["axis"], loop)
-        values[f"pm{index}"] = margin
+        values[f"pm{index}"], crossing = measure.phase_margin(data["axis"], loop)
         values[f"ugf{index}_mhz"] = crossing / 1e6
-        worst = margin if worst is None else min(worst, margin)
-    values["pm_deg"] = worst
+    values["pm_deg"] = min(values[f"pm{index}"] for index in range(1, len(args.pair) + 1))
     return values
 
 

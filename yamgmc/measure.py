@@ -26,6 +26,17 @@ def _reference(freq, response):
     return _db(response)[0]
 
 
+def _share(level, k, target):
+    """Where between points k and k + 1 the level passes target, as a fraction of the step."""
+    return (target - level[k]) / (level[k + 1] - level[k])
+
+
+def _log_frequency(freq, k, share):
+    """The frequency that lies share of the way from point k to point k + 1 in log frequency."""
+    x0, x1 = np.log10(freq[k]), np.log10(freq[k + 1])
+    return float(10 ** (x0 + share * (x1 - x0)))
+
+
 def edge(freq, response, drop_db=3.0):
     """First frequency at which the gain falls drop_db below its low-frequency value (log interpolation)."""
     freq = np.asarray(freq, float)
@@ -36,9 +47,7 @@ def edge(freq, response, drop_db=3.0):
     k = below[0]
     if k == 0:
         raise MeasureError("the gain is already below the edge at the first point")
-    x0, x1 = np.log10(freq[k - 1]), np.log10(freq[k])
-    y0, y1 = level[k - 1], level[k]
-    return float(10 ** (x0 + (-drop_db - y0) * (x1 - x0) / (y1 - y0)))
+    return _log_frequency(freq, k - 1, _share(level, k - 1, -drop_db))
 
 
 def stopband(freq, response, low, high):
@@ -178,9 +187,8 @@ def crossings(freq, loop):
     phase = np.degrees(np.unwrap(np.angle(loop)))
     found = []
     for k in np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]:
-        x0, x1 = np.log10(freq[k]), np.log10(freq[k + 1])
-        share = level[k] / (level[k] - level[k + 1])
-        found.append((float(10 ** (x0 + share * (x1 - x0))), float(phase[k] + share * (phase[k + 1] - phase[k]))))
+        share = _share(level, k, 0.0)
+        found.append((_log_frequency(freq, k, share), float(phase[k] + share * (phase[k + 1] - phase[k]))))
     if not found:
         raise MeasureError("the loop gain never crosses 0 dB in the sweep")
     return found
