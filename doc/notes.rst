@@ -77,13 +77,15 @@ at tt around the estimate, 3.5, 4.7 and 5.5 µm, with 8.5 µm to see the trend, 
 0.517, 0.461, 0.513 and 0.787 dB. The cell uses 4.7 µm (5.6 kΩ). Note that the elliptic
 prototype itself has 0.5 dB of ripple, so this row has little margin at any corner.
 
-1.10 Operating point in a latched common mode
-----------------------------------------------
-At ss_cold the startup bench's Vc search found no -3 dB edge at vc = 0.5 V, because the
-operating point of the AC step had converged to another DC solution of the ladder's common
-mode, while the same search in the ac bench did not. Every filter deck now gives the node
-common modes to ngspice as a .nodeset at vcm. The starting transients and the latch bench,
-which starts from node 2 at vdd, still show how the common mode really settles.
+1.10 Start-up search on an unpowered filter
+-------------------------------------------
+At ss_cold the startup bench's Vc search found no -3 dB edge at vc = 0.5 V. The operating
+point failed gmin and source stepping there and fell back to ngspice's transient operating
+point, which takes every source at t = 0, where the supply ramp is at 0 V, so the AC step saw
+an unpowered filter. The ramp now starts from a parameter that holds the supply during the
+search and is set to 0 V, with a reset, before the start-up transient. Every filter deck also
+gives the node common modes to ngspice as a .nodeset at vcm, which the first attempt at this
+fault added and which stays as a starting guess.
 
 1.11 cmloop operating point fell back to a transient
 ----------------------------------------------------
@@ -220,3 +222,20 @@ The bank switches a p-n MIM, which after note 1.7 is a smaller part of each node
 1.15 span of the node's p-n MIM moves the whole node capacitance by about ±3.5% (node 1),
 ±2.7% (node 2) and ±10% (node 3), so the code now centres Vc over a narrower range and moves
 the three nodes unequally.
+
+4. Benches
+==========
+
+4.1 Noise run stored nothing
+----------------------------
+The noise bench's .save list left ngspice's .noise with no data to store, and the
+integrated figures were then sought in a plot name that depends on how many AC runs came
+before. The deck widens the save list just before .noise and reads the totals from the plot
+that .noise leaves current.
+
+4.2 Offset run read no vector
+-----------------------------
+The offset bench averaged v(outp,outn), which a meas cannot read, and set const.dc_gain before
+that vector existed, so all 30 samples of the first sign-off run gave no value. The
+difference is now a vector of its own and the const vector is made before the AC run.
+
