@@ -127,8 +127,9 @@ clone, ``signoff run signoff/yamgmc.toml``). Rows marked open are listed in sign
 Every bench searches Vc by bisection between 0.4 and 1.2 V until the -3 dB edge is 5.0 MHz,
 and fails when the two ends of the range do not bracket it. gm falls as Vc rises over the
 whole range, because the gm peak of the unit lies at 0.30 to 0.39 V (tcell_gm bench, run at
-each corner with signoff sim while the cell was sized). The capacitor code was chosen by design/code_search.py at tt as the code whose tuned Vc lies nearest 0.8 V, which
-is code 0, the least capacitance. After the common-mode capacitors were drawn to vss, the
+each corner with signoff sim while the cell was sized). The capacitor code was chosen by
+design/code_search.py at tt as the code whose tuned Vc lies nearest 0.8 V, which is code 0,
+the least capacitance. After the common-mode capacitors were drawn to vss, the
 bank moves the node capacitance by only a few percent, so the code moves the tuned Vc by
 about 10 mV over its range (0.518 V at code 7 against 0.528 V at code 0 in that search).
 
