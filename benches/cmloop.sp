@@ -2,14 +2,18 @@ yamgmc common-mode loop gain of nodes 1, 2 and 3
 * ----------------------------------------------------------------------------
 * cmloop.sp  CMFB return ratio, every loop of a node opened
 * ----------------------------------------------------------------------------
-* Written by design/cmloop_deck.py from cells/gm_core.spice, cells/yamgmc.spice
-* and the Vc search of benches/ac.sp;
+* Written by design/cmloop_deck.py from cells/gm_core.spice and cells/yamgmc.spice;
 * edit the generator, not this file.
 .include testbench.inc
 
 * Differential drive of the tuned copy
 vsp  sp  vcmsrc  dc 0  ac 0.5
 vsn  sn  vcmsrc  dc 0  ac 0.5 180
+
+* The opened copies stay unpowered during the Vc search, so that its
+* operating points solve the tuned copy alone.
+.param open_supply=0
+vopen  vddo  0  {open_supply*vdd}
 
 * ----------------------------------------------------------------------------
 * Opened unit
@@ -88,13 +92,13 @@ cw3n    outn  vss   50f
 xbias   iref  vcm   vcb   bn    bp    bl    bc    ivc   vdd   vss  bias
 xvcbuf  vc    vcb   vcb   ivc   vdd   vss   vcbuf
 .ends yamgmc_cm1
-iiref1  vdd  iref1  10u
-riref1  vdd  iref1  20meg
+iiref1  vddo  iref1  10u
+riref1  vddo  iref1  20meg
 rinp1   vcmsrc  inp1  500
 rinn1   vcmsrc  inn1  500
 cload1p outp1 vss 0.5p
 cload1n outn1 vss 0.5p
-xopen1 inp1 inn1 outp1 outn1 vc vcm iref1 code3 code2 code1 code0 vdd vss trim1 gates1 yamgmc_cm1
+xopen1 inp1 inn1 outp1 outn1 vc vcm iref1 code3 code2 code1 code0 vddo vss trim1 gates1 yamgmc_cm1
 
 * ----------------------------------------------------------------------------
 * Node 2 opened at x12, x32
@@ -142,13 +146,13 @@ cw3n    outn  vss   50f
 xbias   iref  vcm   vcb   bn    bp    bl    bc    ivc   vdd   vss  bias
 xvcbuf  vc    vcb   vcb   ivc   vdd   vss   vcbuf
 .ends yamgmc_cm2
-iiref2  vdd  iref2  10u
-riref2  vdd  iref2  20meg
+iiref2  vddo  iref2  10u
+riref2  vddo  iref2  20meg
 rinp2   vcmsrc  inp2  500
 rinn2   vcmsrc  inn2  500
 cload2p outp2 vss 0.5p
 cload2n outn2 vss 0.5p
-xopen2 inp2 inn2 outp2 outn2 vc vcm iref2 code3 code2 code1 code0 vdd vss trim2 gates2 yamgmc_cm2
+xopen2 inp2 inn2 outp2 outn2 vc vcm iref2 code3 code2 code1 code0 vddo vss trim2 gates2 yamgmc_cm2
 
 * ----------------------------------------------------------------------------
 * Node 3 opened at xgl, x23
@@ -196,81 +200,82 @@ cw3n    outn  vss   50f
 xbias   iref  vcm   vcb   bn    bp    bl    bc    ivc   vdd   vss  bias
 xvcbuf  vc    vcb   vcb   ivc   vdd   vss   vcbuf
 .ends yamgmc_cm3
-iiref3  vdd  iref3  10u
-riref3  vdd  iref3  20meg
+iiref3  vddo  iref3  10u
+riref3  vddo  iref3  20meg
 rinp3   vcmsrc  inp3  500
 rinn3   vcmsrc  inn3  500
 cload3p outp3 vss 0.5p
 cload3n outn3 vss 0.5p
-xopen3 inp3 inn3 outp3 outn3 vc vcm iref3 code3 code2 code1 code0 vdd vss trim3 gates3 yamgmc_cm3
+xopen3 inp3 inn3 outp3 outn3 vc vcm iref3 code3 code2 code1 code0 vddo vss trim3 gates3 yamgmc_cm3
 
 .nodeset v(xopen1.n1p)=0.875 v(xopen1.n1n)=0.875 v(xopen1.n2p)=0.875 v(xopen1.n2n)=0.875 v(outp1)=0.875 v(outn1)=0.875
 + v(xopen2.n1p)=0.875 v(xopen2.n1n)=0.875 v(xopen2.n2p)=0.875 v(xopen2.n2n)=0.875 v(outp2)=0.875 v(outn2)=0.875
 + v(xopen3.n1p)=0.875 v(xopen3.n1n)=0.875 v(xopen3.n2p)=0.875 v(xopen3.n2n)=0.875 v(outp3)=0.875 v(outn3)=0.875
 
-.save v(outp) v(outn) v(sp) v(sn) v(trim1) v(gates1) v(trim2) v(gates2) v(trim3) v(gates3)
+.save v(outp) v(outn) v(sp) v(sn) v(trim1) v(gates1) v(trim2) v(gates2) v(trim3) v(gates3) v(xopen1.n1p) v(xopen1.n1n) v(xopen1.n2p) v(xopen1.n2n) v(outp1) v(outn1) v(xopen2.n1p) v(xopen2.n1n) v(xopen2.n2p) v(xopen2.n2n) v(outp2) v(outn2) v(xopen3.n1p) v(xopen3.n1n) v(xopen3.n2p) v(xopen3.n2n) v(outp3) v(outn3)
+
+.include vcsearch.inc
 
 .control
 set num_threads=1
 
-* Vc search, six bisections after the two end checks
-setplot const
-let vc_lo = 0.4
-let vc_hi = 1.2
-let edge_goal = 5e6
-let search = 0
-while search < 8
-  setplot const
-  let vc_try = (vc_lo + vc_hi) / 2
-  if search = 0
-    let vc_try = vc_lo
-  end
-  if search = 1
-    let vc_try = vc_hi
-  end
-  alter vvc dc = vc_try
-  let edge_try = -1
-  ac dec 40 100k 40meg
-  let gain_try = db(v(outp) - v(outn)) - db(v(sp) - v(sn))
-  let gain_try = gain_try - gain_try[0]
-  meas ac edge_try when gain_try=-3 fall=1
-  let const.edge_try = edge_try
-  setplot const
-  if edge_try < 0
-    echo "error: no -3 dB edge from 100 kHz to 40 MHz at vc = $&vc_try V"
-    quit 1
-  end
-  if search = 0
-    if edge_try < edge_goal
-      echo "error: the edge is $&edge_try Hz at vc = 0.4 V, so Vc cannot reach 5 MHz"
-      quit 1
-    end
-  end
-  if search = 1
-    if edge_try > edge_goal
-      echo "error: the edge is $&edge_try Hz at vc = 1.2 V, so Vc cannot reach 5 MHz"
-      quit 1
-    end
-  end
-  if search > 1
-    if edge_try > edge_goal
-      let vc_lo = vc_try
-    else
-      let vc_hi = vc_try
-    end
-  end
-  let search = search + 1
-end
-let vc_v = (vc_lo + vc_hi) / 2
-alter vvc dc = vc_v
-print vc_v
-
-* Operating point check
+* Opened copies powered at the tuned Vc
+alterparam open_supply = 1
+reset
+alter vvc dc = const.vc_v
 op
-let out_cm_v = (v(outp) + v(outn)) / 2
-print out_cm_v
-if abs(out_cm_v - 0.875) > 0.1
-  echo "error: the output common mode sits at $&out_cm_v V, far from vcm"
+let open_cm = abs((v(xopen1.n1p) + v(xopen1.n1n)) / 2 - v(vcm))
+if open_cm > 0.04
+  echo "error: node 1 of the copy opened at node 1 is off vcm"
+  print open_cm
+  quit 1
+end
+let open_cm = abs((v(xopen1.n2p) + v(xopen1.n2n)) / 2 - v(vcm))
+if open_cm > 0.04
+  echo "error: node 2 of the copy opened at node 1 is off vcm"
+  print open_cm
+  quit 1
+end
+let open_cm = abs((v(outp1) + v(outn1)) / 2 - v(vcm))
+if open_cm > 0.04
+  echo "error: node 3 of the copy opened at node 1 is off vcm"
+  print open_cm
+  quit 1
+end
+let open_cm = abs((v(xopen2.n1p) + v(xopen2.n1n)) / 2 - v(vcm))
+if open_cm > 0.04
+  echo "error: node 1 of the copy opened at node 2 is off vcm"
+  print open_cm
+  quit 1
+end
+let open_cm = abs((v(xopen2.n2p) + v(xopen2.n2n)) / 2 - v(vcm))
+if open_cm > 0.04
+  echo "error: node 2 of the copy opened at node 2 is off vcm"
+  print open_cm
+  quit 1
+end
+let open_cm = abs((v(outp2) + v(outn2)) / 2 - v(vcm))
+if open_cm > 0.04
+  echo "error: node 3 of the copy opened at node 2 is off vcm"
+  print open_cm
+  quit 1
+end
+let open_cm = abs((v(xopen3.n1p) + v(xopen3.n1n)) / 2 - v(vcm))
+if open_cm > 0.04
+  echo "error: node 1 of the copy opened at node 3 is off vcm"
+  print open_cm
+  quit 1
+end
+let open_cm = abs((v(xopen3.n2p) + v(xopen3.n2n)) / 2 - v(vcm))
+if open_cm > 0.04
+  echo "error: node 2 of the copy opened at node 3 is off vcm"
+  print open_cm
+  quit 1
+end
+let open_cm = abs((v(outp3) + v(outn3)) / 2 - v(vcm))
+if open_cm > 0.04
+  echo "error: node 3 of the copy opened at node 3 is off vcm"
+  print open_cm
   quit 1
 end
 

@@ -4,13 +4,14 @@
 .include ../cells/yamgmc.spice
 .include code.sp
 
-.param vcm=0.875 vc_start=0.8
+.param vcm=0.875 vc_start=0.55
 
 * Supplies and references
 vsupply  vdd     0  {vdd}
 vground  vss     0  0
 vref     vcmsrc  0  {vcm}
 rref     vcmsrc  vcm  1k
+vincm    incm    vcmsrc  dc 0
 iiref    vdd     iref  10u
 riref    vdd     iref  20meg
 vvc      vcsrc   0  {vc_start}

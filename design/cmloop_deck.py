@@ -25,7 +25,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 DECK = ROOT / "benches" / "cmloop.sp"
-SEARCH_SOURCE = ROOT / "benches" / "ac.sp"
 
 # Outputs of each node, as nets of the top
 NODES = {1: ("n1p", "n1n"), 2: ("n2p", "n2n"), 3: ("outp", "outn")}
@@ -121,37 +120,25 @@ def open_top(top_text, node):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def vc_search(text):
-    """The Vc search and operating-point check of the ac bench, which every deck repeats."""
-    match = re.search(r"^\* Vc search\n.*?(?=^\* Tuned response)", text, re.S | re.M)
-    if not match:
-        raise SystemExit("error: no Vc search in benches/ac.sp")
-    return match.group(0).rstrip("\n")
-
-
 def deck():
     core_text = (CELLS / "gm_core.spice").read_text()
     top_text = (CELLS / "yamgmc.spice").read_text()
-    search = vc_search(SEARCH_SOURCE.read_text())
-    if "while search < 14" not in search:
-        raise SystemExit("error: the Vc search of benches/ac.sp has changed its step count")
-    # Each operating point of the four copies is slow, and six bisections
-    # (12.5 mV) are plenty for a loop gain.
-    search = search.replace("while search < 14", "while search < 8").replace(
-        "* Vc search", "* Vc search, six bisections after the two end checks", 1)
-
     lines = ["yamgmc common-mode loop gain of nodes 1, 2 and 3",
              "* " + "-" * 76,
              "* cmloop.sp  CMFB return ratio, every loop of a node opened",
              "* " + "-" * 76,
-             "* Written by design/cmloop_deck.py from cells/gm_core.spice, cells/yamgmc.spice",
-             "* and the Vc search of benches/ac.sp;",
+             "* Written by design/cmloop_deck.py from cells/gm_core.spice and cells/yamgmc.spice;",
              "* edit the generator, not this file.",
              ".include testbench.inc",
              "",
              "* Differential drive of the tuned copy",
              "vsp  sp  vcmsrc  dc 0  ac 0.5",
              "vsn  sn  vcmsrc  dc 0  ac 0.5 180",
+             "",
+             "* The opened copies stay unpowered during the Vc search, so that its",
+             "* operating points solve the tuned copy alone.",
+             ".param open_supply=0",
+             "vopen  vddo  0  {open_supply*vdd}",
              "",
              "* " + "-" * 76,
              "* Opened unit",
@@ -164,14 +151,14 @@ def deck():
                   f"* Node {node} opened at {', '.join(opened)}",
                   "* " + "-" * 76]
         lines += body
-        lines += [f"iiref{node}  vdd  iref{node}  10u",
-                  f"riref{node}  vdd  iref{node}  20meg",
+        lines += [f"iiref{node}  vddo  iref{node}  10u",
+                  f"riref{node}  vddo  iref{node}  20meg",
                   f"rinp{node}   vcmsrc  inp{node}  500",
                   f"rinn{node}   vcmsrc  inn{node}  500",
                   f"cload{node}p outp{node} vss 0.5p",
                   f"cload{node}n outn{node} vss 0.5p",
                   f"xopen{node} inp{node} inn{node} outp{node} outn{node} vc vcm iref{node} "
-                  f"code3 code2 code1 code0 vdd vss trim{node} gates{node} yamgmc_cm{node}"]
+                  f"code3 code2 code1 code0 vddo vss trim{node} gates{node} yamgmc_cm{node}"]
         saves += [f"v(trim{node})", f"v(gates{node})"]
 
     # The four copies together often miss the operating point, so every node of
@@ -183,8 +170,26 @@ def deck():
         guesses += [f"v({net})=0.875" for net in out]
     lines += ["", ".nodeset " + " ".join(guesses[:6])]
     lines += ["+ " + " ".join(guesses[k:k + 6]) for k in range(6, len(guesses), 6)]
-    lines += ["", f".save {' '.join(saves)}", "", ".control", "set num_threads=1", ""]
-    lines += search.splitlines()
+    checks = []
+    for node in NODES:
+        nets = [(f"xopen{node}.n1p", f"xopen{node}.n1n"), (f"xopen{node}.n2p", f"xopen{node}.n2n"),
+                (f"outp{node}", f"outn{node}")]
+        for index, (positive, negative) in enumerate(nets, start=1):
+            saves += [f"v({positive})", f"v({negative})"]
+            checks += [f"let open_cm = abs((v({positive}) + v({negative})) / 2 - v(vcm))",
+                       "if open_cm > 0.04",
+                       f'  echo "error: node {index} of the copy opened at node {node} is off vcm"',
+                       "  print open_cm",
+                       "  quit 1",
+                       "end"]
+    lines += ["", f".save {' '.join(saves)}", "", ".include vcsearch.inc", "",
+              ".control", "set num_threads=1", "",
+              "* Opened copies powered at the tuned Vc",
+              "alterparam open_supply = 1",
+              "reset",
+              "alter vvc dc = const.vc_v",
+              "op"]
+    lines += checks
     lines += ["", "* Return ratio of each node, read by python -m yamgmc loop",
               SWEEP,
               "write cmloop.raw " + " ".join(f"v(trim{node}) v(gates{node})" for node in NODES),

@@ -19,9 +19,13 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from yamgmc import measure  # noqa: E402
 from yamgmc.raw import read  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+# Two-tone record read by the IM3 measure, 10 us for 100 kHz bins
+WINDOW = 10e-6
 
 
 def response_plot(spec, out):
@@ -56,14 +60,19 @@ def twotone_plot(spec, out):
     raw = spec / "twotone" / "tt" / "twotone.raw"
     data = read(raw, ["v(outp)", "v(outn)"])
     time = data["axis"].real
-    start = time[-1] - 10e-6
-    grid = np.linspace(start, time[-1], 8192, endpoint=False)
-    signal = np.interp(grid, time, data["v(outp)"] - data["v(outn)"])
-    window = np.blackman(len(grid))
-    spectrum = np.abs(np.fft.rfft(signal * window)) / window.sum() * 2
-    freq = np.fft.rfftfreq(len(grid), grid[1] - grid[0]) / 1e6
+    stop = time[-1]
+    start = stop - WINDOW
+
+    # Every bin of the window is coherent, so each stem is one tone's own amplitude.
+    bins = np.arange(1, int(round(4e6 * WINDOW)) + 1) / WINDOW
+    amplitudes = measure.tone_amplitudes(time, data["v(outp)"] - data["v(outn)"], bins, start, stop)
+    level = 20 * np.log10(amplitudes + 1e-12)
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.plot(freq, 20 * np.log10(spectrum + 1e-12), linewidth=0.8)
+    axes.vlines(bins / 1e6, -120, level, linewidth=0.8)
+    axes.plot(bins / 1e6, level, "o", markersize=2)
+    for freq, name in [(1.0e6, "f1"), (1.2e6, "f2"), (0.8e6, "2f1-f2"), (1.4e6, "2f2-f1")]:
+        index = int(np.argmin(np.abs(bins - freq)))
+        axes.annotate(name, (bins[index] / 1e6, level[index]), textcoords="offset points", xytext=(2, 4), fontsize=7)
     axes.set(xlabel="frequency (MHz)", ylabel="output (dBV)", xlim=(0, 4), ylim=(-120, 0))
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()

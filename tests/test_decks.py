@@ -21,13 +21,9 @@ def test_cmloop_deck_opens_every_unit_of_each_node():
     assert sorted(opened) == sorted(["xgina", "xginb", "xgs", "x21", "x12", "x32", "x23", "xgl"])
 
 
-def test_every_filter_deck_repeats_the_vc_search_of_the_ac_bench():
-    # ngspice drops control code with $ from an included file, so each deck
-    # carries its own copy of the search, and this holds the copies equal.
-    sys.path.insert(0, str(ROOT / "design"))
-    from cmloop_deck import vc_search
-
-    search = vc_search((ROOT / "benches" / "ac.sp").read_text())
-    decks = ["latch", "noise", "offset", "power", "startup", "tone", "twotone"]
-    stale = [name for name in decks if search not in (ROOT / "benches" / f"{name}.sp").read_text()]
-    assert not stale, f"Vc search differs from benches/ac.sp in {stale}"
+def test_every_filter_deck_tunes_with_the_shared_vc_search():
+    decks = ["ac", "latch", "noise", "offset", "power", "startup", "tone", "twotone", "cmloop"]
+    missing = [name for name in decks if ".include vcsearch.inc" not in (ROOT / "benches" / f"{name}.sp").read_text()]
+    own = [name for name in decks if "alter vvc" in (ROOT / "benches" / f"{name}.sp").read_text().split(".include vcsearch.inc")[0]]
+    assert not missing, f"no shared Vc search in {missing}"
+    assert not own, f"a Vc search of its own in {own}"

@@ -183,6 +183,27 @@ def test_startup_settling_takes_the_slower_output_in_both_orders(first, second):
     assert settle_within(data, ["v(a)", "v(b)"], 0.0, 40e-6, 1e-3) == pytest.approx(expected, rel=1e-3)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_hold_ripple_takes_the_larger_excursion_in_both_orders(order):
+    from yamgmc.__main__ import peak_to_peak
+
+    time = np.linspace(0, 10e-6, 10001)
+    ringing = 0.875 + 0.2 * np.sin(2 * np.pi * 3.5e6 * time)
+    settled = 0.875 + 0.004 * np.exp(-time / 1e-6)
+    data = {"axis": time, "v(a)": ringing, "v(b)": settled}
+    names = ["v(a)", "v(b)"] if order == 0 else ["v(b)", "v(a)"]
+    assert peak_to_peak(data, names, 8e-6, 10e-6) == pytest.approx(0.4, rel=1e-2)
+    assert peak_to_peak(data, ["v(b)"], 8e-6, 10e-6) < 1e-3
+
+
+def test_hold_ripple_outside_the_record_fails():
+    from yamgmc.__main__ import peak_to_peak
+
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        peak_to_peak({"axis": time, "v(a)": time}, ["v(a)"], 12e-6, 14e-6)
+
+
 def test_common_mode_is_the_mean_of_each_pair():
     from yamgmc.__main__ import common_modes
 
@@ -219,12 +240,39 @@ def test_phase_margin_of_a_two_pole_loop():
     assert 60 < margin < 70
 
 
-def test_phase_margin_reads_a_loop_that_starts_at_180_degrees():
+def test_positive_feedback_without_a_right_half_plane_pole_reads_negative():
+    # -9/((1 + s/p1)(1 + s/p2)) closes with a real root in the right half plane.
     freq = np.geomspace(1e3, 1e9, 4001)
     loop = -two_pole_loop(freq, 9.0, 1e6, 40e6)
     margin, _ = measure.phase_margin(freq, loop)
-    normal, _ = measure.phase_margin(freq, -loop)
-    assert margin == pytest.approx(180 - normal, abs=0.01)
+    assert margin < -90
+
+
+def test_right_half_plane_pole_loop_reads_its_lead():
+    # -9/(1 - s/p) crosses 0 dB at sqrt(80) p with a lead of atan(sqrt(80)) past 180.
+    freq = np.geomspace(1e3, 1e9, 8001)
+    s = 2j * np.pi * freq
+    loop = -9.0 / (1 - s / (2 * np.pi * 1e6))
+    margin, crossing = measure.phase_margin(freq, loop)
+    assert crossing == pytest.approx(np.sqrt(80) * 1e6, rel=5e-3)
+    assert margin == pytest.approx(np.degrees(np.arctan(np.sqrt(80))), abs=0.2)
+
+
+def test_unstable_three_pole_loop_reads_negative():
+    freq = np.geomspace(1e3, 1e9, 8001)
+    s = 2j * np.pi * freq
+    loop = 1000.0 / (1 + s / (2 * np.pi * 1e4)) / (1 + s / (2 * np.pi * 1e6)) ** 2
+    margin, crossing = measure.phase_margin(freq, loop)
+    expected = 180 + np.degrees(np.unwrap(np.angle(loop)))[np.argmin(np.abs(np.abs(loop) - 1))]
+    assert margin < 0
+    assert margin == pytest.approx(expected, abs=1.0)
+
+
+def test_loop_whose_sweep_starts_too_high_fails():
+    freq = np.geomspace(1e3, 1e9, 4001)
+    loop = two_pole_loop(freq, 1000.0, 10.0, 20e6)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, loop)
 
 
 @pytest.mark.parametrize("order", [0, 1])

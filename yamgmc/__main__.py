@@ -24,22 +24,37 @@ def traces(pairs):
     return [f"v({node})" for pair in pairs for node in pair]
 
 
+def ac_response(raw, args):
+    data = read(raw, traces([args.out, args.ref]))
+    return data["axis"], differential(data, args.out) / differential(data, args.ref)
+
+
 def run_ac(args):
-    data = read(args.raw, traces([args.out, args.ref]))
-    freq = data["axis"]
-    response = differential(data, args.out) / differential(data, args.ref)
+    freq, response = ac_response(args.raw, args)
     edge = measure.edge(freq, response)
-    return {"edge_mhz": edge / 1e6,
-            "stopband_db": measure.stopband(freq, response, args.stop_low, args.stop_high),
-            "ripple_db": measure.ripple(freq, response, edge / EDGE_TO_RIPPLE),
-            "dc_gain_db": 20 * np.log10(abs(response[0]))}
+    values = {"edge_mhz": edge / 1e6,
+              "stopband_db": measure.stopband(freq, response, args.stop_low, args.stop_high),
+              "ripple_db": measure.ripple(freq, response, edge / EDGE_TO_RIPPLE),
+              "dc_gain_db": 20 * np.log10(abs(response[0]))}
+
+    # Runs of the same tuned filter with its input common mode shifted
+    for name, raw in args.shifted:
+        freq, response = ac_response(raw, args)
+        shifted_edge = measure.edge(freq, response)
+        values[f"ripple_{name}_db"] = measure.ripple(freq, response, shifted_edge / EDGE_TO_RIPPLE)
+        values[f"dc_gain_{name}_db"] = 20 * np.log10(abs(response[0]))
+    return values
 
 
 def run_tone(args):
-    data = read(args.raw, traces([args.out, args.ref]))
     start = args.stop - args.cycles / args.freq
-    return {"gain_db": measure.gain_db(data["axis"], differential(data, args.ref), differential(data, args.out),
-                                       args.freq, start, args.stop)}
+    values = {}
+    for name, raw in [("", args.raw)] + args.shifted:
+        data = read(raw, traces([args.out, args.ref]))
+        figure = f"gain_{name}_db" if name else "gain_db"
+        values[figure] = measure.gain_db(data["axis"], differential(data, args.ref), differential(data, args.out),
+                                         args.freq, start, args.stop)
+    return values
 
 
 def run_twotone(args):
@@ -78,6 +93,15 @@ def common_modes(data, nodes, prefix):
     return names
 
 
+def peak_to_peak(data, names, start, stop):
+    """Largest peak-to-peak excursion of the traces between start and stop."""
+    time = data["axis"]
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise measure.MeasureError(f"the record holds no samples from {start:g} to {stop:g} s")
+    return max(float(np.ptp(data[name.lower()][inside])) for name in names)
+
+
 def run_startup(args):
     if not args.cm and not args.latch_cm:
         raise measure.MeasureError("give the node pairs of a ramped start (--cm), of a latched start (--latch-cm), or both")
@@ -85,10 +109,19 @@ def run_startup(args):
     data = read(args.raw, wanted)
     values = {}
     if args.cm:
-        main = common_modes(data, args.cm, "") + [f"v({node})".lower() for node in args.single]
-        ramp = settle_within(data, main, args.ramp_end, args.step_start, args.tolerance)
-        step = settle_within(data, main, args.step_end, data["axis"][-1], args.tolerance)
-        values.update({"ramp_us": ramp * 1e6, "step_us": step * 1e6, "settle_us": max(ramp, step) * 1e6})
+        if not args.pulse:
+            raise measure.MeasureError("a ramped start needs its input common-mode pulses (--pulse)")
+        pulses = sorted(args.pulse)
+        cm = common_modes(data, args.cm, "")
+        main = cm + [f"v({node})".lower() for node in args.single]
+        ramp = settle_within(data, main, args.ramp_end, pulses[0][0], args.tolerance)
+        steps, ripple = [], []
+        for index, (start, end) in enumerate(pulses):
+            following = pulses[index + 1][0] if index + 1 < len(pulses) else data["axis"][-1]
+            steps.append(settle_within(data, main, end, following, args.tolerance))
+            ripple.append(peak_to_peak(data, cm, end - args.hold_window, end))
+        values.update({"ramp_us": ramp * 1e6, "step_us": max(steps) * 1e6,
+                       "settle_us": max([ramp] + steps) * 1e6, "hold_pp_mv": max(ripple) * 1e3})
     if args.latch_cm:
         latched = common_modes(data, args.latch_cm, "latch ")
         values["latch_us"] = settle_within(data, latched, data["axis"][0], data["axis"][-1], args.tolerance) * 1e6
@@ -118,6 +151,8 @@ def main(argv=None):
     ac.add_argument("--ref", nargs="+", default=["sp", "sn"])
     ac.add_argument("--stop-low", type=float, default=15e6)
     ac.add_argument("--stop-high", type=float, default=100e6)
+    ac.add_argument("--shifted", nargs=2, action="append", default=[], metavar=("NAME", "RAW"),
+                    help="a run of the same filter with its input common mode shifted; repeat for each")
     ac.set_defaults(run=run_ac)
 
     tone = figures.add_parser("tone", help="gain at one tone of a transient run")
@@ -127,6 +162,8 @@ def main(argv=None):
     tone.add_argument("--freq", type=float, default=1e6)
     tone.add_argument("--stop", type=float, required=True)
     tone.add_argument("--cycles", type=int, default=5)
+    tone.add_argument("--shifted", nargs=2, action="append", default=[], metavar=("NAME", "RAW"),
+                      help="a run of the same filter with its input common mode shifted; repeat for each")
     tone.set_defaults(run=run_tone)
 
     twotone = figures.add_parser("twotone", help="IM3 and SFDR of a two-tone transient run")
@@ -152,8 +189,10 @@ def main(argv=None):
     startup.add_argument("--single", nargs="*", default=[], help="single nodes of that filter, such as vcb")
     startup.add_argument("--latch-cm", nargs="+", help="p/n node pairs of a filter started latched")
     startup.add_argument("--ramp-end", type=float, default=1e-6)
-    startup.add_argument("--step-start", type=float, default=20e-6)
-    startup.add_argument("--step-end", type=float, default=22e-6)
+    startup.add_argument("--pulse", nargs=2, type=float, action="append", metavar=("START", "END"),
+                         help="start and end of a held input common-mode shift; repeat for each")
+    startup.add_argument("--hold-window", type=float, default=2e-6,
+                         help="length of the end of each shift over which the node common modes' peak-to-peak is read")
     startup.add_argument("--tolerance", type=float, default=5e-3)
     startup.set_defaults(run=run_startup)
 

@@ -195,14 +195,24 @@ def crossings(freq, loop):
 
 
 def phase_margin(freq, loop):
-    """Least distance in degrees from -180 of the loop's phase at any 0 dB crossing, and that crossing.
+    """Signed phase margin in degrees at the worst 0 dB crossing, and that crossing.
 
-    The distance is taken to the nearest odd multiple of 180, so a loop whose open-loop
-    phase starts at 180 (a right-half-plane pole from positive feedback) is read the same way.
+    The phase is unwrapped from the return ratio's DC phase. A loop that starts at 0 degrees
+    has a margin of 180 plus its phase at crossover. A loop that starts at 180 degrees (positive
+    feedback, which is stable only with a right-half-plane pole in the open loop) has a
+    margin of its phase at crossover less 180, so the pole's lead reads positive and a lag
+    past 180 reads negative. Any other DC phase means the sweep starts too high and fails.
     """
+    start = float(np.degrees(np.angle(np.asarray(loop)[0])))
+    if abs(start) <= 45.0:
+        reference, offset = 0.0, 180.0
+    elif abs(start) >= 135.0:
+        reference, offset = np.copysign(180.0, start), 0.0
+    else:
+        raise MeasureError(f"the loop's phase starts at {start:.1f} degrees, neither 0 nor 180")
     worst = None
     for crossing, phase in crossings(freq, loop):
-        margin = abs((phase % 360.0) - 180.0)
+        margin = offset + (phase - reference)
         if worst is None or margin < worst[0]:
             worst = (margin, crossing)
     return worst
