@@ -7,7 +7,7 @@ VPY      := $(VENV)/bin/python
 CONFIG   := signoff/yamgmc.toml
 CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all venv gmid code decks run test sweep clean
+.PHONY: all venv gmid code decks run test sweep crossings clean
 
 all: test
 
@@ -50,6 +50,10 @@ sweep: venv
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) ac twotone noise tone startup latch cmloop vcloop --corner $$corner || exit 1; \
 	done
+
+# Each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.rst.
+crossings: venv
+	$(VPY) design/crossings.py
 
 clean:
 	rm -rf build

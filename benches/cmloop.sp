@@ -2,25 +2,60 @@ yamgmc common-mode loop gain of nodes 1, 2 and 3
 * ----------------------------------------------------------------------------
 * cmloop.sp  CMFB return ratio, every loop of a node opened
 * ----------------------------------------------------------------------------
-* Written by design/cmloop_deck.py from cells/gm_core.spice and cells/yamgmc.spice;
-* edit the generator, not this file.
-.include testbench.inc
+* Written by design/cmloop_deck.py from cells/gm_core.spice, cells/yamgmc.spice
+* and benches/testbench.inc; edit the generator, not this file. The units are
+* the schematic of gm_core, since a drawn core has no trim line to open.
+.include ../cells/yamgmc.spice
+.include ../cells/tcell.spice
+.include ../cells/cmfb.spice
+.include code.sp
 
-* Differential drive of the tuned copy
+.param vcm=0.875 vc_start=0.55
+
+* Supplies and references
+vsupply  vdd     0  {vdd}
+vground  vss     0  0
+vref     vcmsrc  0  {vcm}
+rref     vcmsrc  vcm  1k
+vincm    incm    vcmsrc  dc 0
+iiref    vdd     iref  10u
+riref    vdd     iref  20meg
+vvc      vcsrc   0  {vc_start}
+rvc      vcsrc   vc  1k
+
+* Capacitor code, static CMOS levels
+vcode3   c3src  0  {code3*vdd}
+vcode2   c2src  0  {code2*vdd}
+vcode1   c1src  0  {code1*vdd}
+vcode0   c0src  0  {code0*vdd}
+rcode3   c3src  code3  1k
+rcode2   c2src  code2  1k
+rcode1   c1src  code1  1k
+rcode0   c0src  code0  1k
+
+* Filter under test
+xdut inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss yamgmc_open
+
+* Source impedance and next-stage load
+rsp      sp    inp  500  noisy=0
+rsn      sn    inn  500  noisy=0
+cloadp   outp  vss  0.5p
+cloadn   outn  vss  0.5p
+
+* Node common modes as the starting guess of every operating point, since the
+* ladder's common mode has more than one DC solution
+.nodeset v(xdut.n1p)={vcm} v(xdut.n1n)={vcm} v(xdut.n2p)={vcm} v(xdut.n2n)={vcm} v(outp)={vcm} v(outn)={vcm}
+
+* Differential drive, switched off while a loop is measured
 vsp  sp  vcmsrc  dc 0  ac 0.5
 vsn  sn  vcmsrc  dc 0  ac 0.5 180
 
-* The opened copies stay unpowered during the Vc search, so that its
-* operating points solve the tuned copy alone.
-.param open_supply=0
-vopen  vddo  0  {open_supply*vdd}
-
 * ----------------------------------------------------------------------------
-* Opened unit
+* Opened unit and top
 * ----------------------------------------------------------------------------
-.subckt gm_core_open inp inn outp outn vcb vcm bn bp bl bc vdd vss trim gates
+.subckt gm_core_open inp inn outp outn vcb vcm bn bp bl bc vdd vss
 xtcell inp inn outp outn vcb gates bn bp bl bc vdd vss tcell
-vinject gates trim dc 0 ac 1
+vinject gates trim dc 0 ac 0
 xcmfb   outp  outn  cm    cm    vcm   trim  bn    bp    bl    bc    vdd   vss   cmfb
 xmkt    kt    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmk1    kd1   cm    kt    vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -46,18 +81,15 @@ cwqa    qa    vss   5f
 cwqd    qd    vss   5f
 .ends gm_core_open
 
-* ----------------------------------------------------------------------------
-* Node 1 opened at xgina, xginb, xgs, x21
-* ----------------------------------------------------------------------------
-.subckt yamgmc_cm1 inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss trim gates
-xgina inp inn n1p n1n vcb vcm bn bp bl bc vdd vss trim gates gm_core_open
-xginb inp inn n1p n1n vcb vcm bn bp bl bc vdd vss trim_xginb gates_xginb gm_core_open
-xgs n1p n1n n1n n1p vcb vcm bn bp bl bc vdd vss trim_xgs gates_xgs gm_core_open
-xgl     outp  outn  outn  outp  vcb vcm bn bp bl bc vdd vss  gm_core
-x12     n1p   n1n   n2p   n2n   vcb vcm bn bp bl bc vdd vss  gm_core
-x21 n2p n2n n1n n1p vcb vcm bn bp bl bc vdd vss trim_x21 gates_x21 gm_core_open
-x23     n2p   n2n   outp  outn  vcb vcm bn bp bl bc vdd vss  gm_core
-x32     outp  outn  n2n   n2p   vcb vcm bn bp bl bc vdd vss  gm_core
+.subckt yamgmc_open inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss
+xgina inp inn n1p n1n vcb vcm bn bp bl bc vdd vss gm_core_open
+xginb inp inn n1p n1n vcb vcm bn bp bl bc vdd vss gm_core_open
+xgs n1p n1n n1n n1p vcb vcm bn bp bl bc vdd vss gm_core_open
+xgl outp outn outn outp vcb vcm bn bp bl bc vdd vss gm_core_open
+x12 n1p n1n n2p n2n vcb vcm bn bp bl bc vdd vss gm_core_open
+x21 n2p n2n n1n n1p vcb vcm bn bp bl bc vdd vss gm_core_open
+x23 n2p n2n outp outn vcb vcm bn bp bl bc vdd vss gm_core_open
+x32 outp outn n2n n2p vcb vcm bn bp bl bc vdd vss gm_core_open
 xc1a    n1p   n1n   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
 xc1b    n1n   n1p   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
 xc1c    n1p   n1n   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
@@ -91,196 +123,53 @@ cw3p    outp  vss   50f
 cw3n    outn  vss   50f
 xbias   iref  vcm   vcb   bn    bp    bl    bc    ivc   vdd   vss  bias
 xvcbuf  vc    vcb   vcb   ivc   vdd   vss   vcbuf
-.ends yamgmc_cm1
-iiref1  vddo  iref1  10u
-riref1  vddo  iref1  20meg
-rinp1   vcmsrc  inp1  500
-rinn1   vcmsrc  inn1  500
-cload1p outp1 vss 0.5p
-cload1n outn1 vss 0.5p
-xopen1 inp1 inn1 outp1 outn1 vc vcm iref1 code3 code2 code1 code0 vddo vss trim1 gates1 yamgmc_cm1
+.ends yamgmc_open
 
-* ----------------------------------------------------------------------------
-* Node 2 opened at x12, x32
-* ----------------------------------------------------------------------------
-.subckt yamgmc_cm2 inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss trim gates
-xgina   inp   inn   n1p   n1n   vcb vcm bn bp bl bc vdd vss  gm_core
-xginb   inp   inn   n1p   n1n   vcb vcm bn bp bl bc vdd vss  gm_core
-xgs     n1p   n1n   n1n   n1p   vcb vcm bn bp bl bc vdd vss  gm_core
-xgl     outp  outn  outn  outp  vcb vcm bn bp bl bc vdd vss  gm_core
-x12 n1p n1n n2p n2n vcb vcm bn bp bl bc vdd vss trim gates gm_core_open
-x21     n2p   n2n   n1n   n1p   vcb vcm bn bp bl bc vdd vss  gm_core
-x23     n2p   n2n   outp  outn  vcb vcm bn bp bl bc vdd vss  gm_core
-x32 outp outn n2n n2p vcb vcm bn bp bl bc vdd vss trim_x32 gates_x32 gm_core_open
-xc1a    n1p   n1n   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
-xc1b    n1n   n1p   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
-xc1c    n1p   n1n   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
-xc1d    n1n   n1p   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
-xcla    n2p   n2n   sky130_fd_pr__cap_mim_m3_1 w={cl_fixed_w} l={cl_fixed_w}
-xclb    n2n   n2p   sky130_fd_pr__cap_mim_m3_1 w={cl_fixed_w} l={cl_fixed_w}
-xclc    n2p   n2n   sky130_fd_pr__cap_mim_m3_1 w={cl_fixed_w} l={cl_fixed_w}
-xcld    n2n   n2p   sky130_fd_pr__cap_mim_m3_1 w={cl_fixed_w} l={cl_fixed_w}
-xc3a    outp  outn  sky130_fd_pr__cap_mim_m3_1 w={c3_fixed_w} l={c3_fixed_w}
-xc3b    outn  outp  sky130_fd_pr__cap_mim_m3_1 w={c3_fixed_w} l={c3_fixed_w}
-xc3c    outp  outn  sky130_fd_pr__cap_mim_m3_1 w={c3_fixed_w} l={c3_fixed_w}
-xc3d    outn  outp  sky130_fd_pr__cap_mim_m3_1 w={c3_fixed_w} l={c3_fixed_w}
-xc2p    n1p   outp  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
-xc2n    n1n   outn  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
-xbank1  n1p   n1n   code3 code2 code1 code0 vdd vss  capbank lsb_w={c1_lsb_w}
-xbank2  n2p   n2n   code3 code2 code1 code0 vdd vss  capbank lsb_w={cl_lsb_w}
-xbank3  outp  outn  code3 code2 code1 code0 vdd vss  capbank lsb_w={c3_lsb_w}
-xcg1pa  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1pb  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1na  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1nb  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg2p   n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
-xcg2n   n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
-xcg3p   outp  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
-xcg3n   outn  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
-cw1p    n1p   vss   50f
-cw1n    n1n   vss   50f
-cw2p    n2p   vss   50f
-cw2n    n2n   vss   50f
-cw3p    outp  vss   50f
-cw3n    outn  vss   50f
-xbias   iref  vcm   vcb   bn    bp    bl    bc    ivc   vdd   vss  bias
-xvcbuf  vc    vcb   vcb   ivc   vdd   vss   vcbuf
-.ends yamgmc_cm2
-iiref2  vddo  iref2  10u
-riref2  vddo  iref2  20meg
-rinp2   vcmsrc  inp2  500
-rinn2   vcmsrc  inn2  500
-cload2p outp2 vss 0.5p
-cload2n outn2 vss 0.5p
-xopen2 inp2 inn2 outp2 outn2 vc vcm iref2 code3 code2 code1 code0 vddo vss trim2 gates2 yamgmc_cm2
-
-* ----------------------------------------------------------------------------
-* Node 3 opened at xgl, x23
-* ----------------------------------------------------------------------------
-.subckt yamgmc_cm3 inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss trim gates
-xgina   inp   inn   n1p   n1n   vcb vcm bn bp bl bc vdd vss  gm_core
-xginb   inp   inn   n1p   n1n   vcb vcm bn bp bl bc vdd vss  gm_core
-xgs     n1p   n1n   n1n   n1p   vcb vcm bn bp bl bc vdd vss  gm_core
-xgl outp outn outn outp vcb vcm bn bp bl bc vdd vss trim gates gm_core_open
-x12     n1p   n1n   n2p   n2n   vcb vcm bn bp bl bc vdd vss  gm_core
-x21     n2p   n2n   n1n   n1p   vcb vcm bn bp bl bc vdd vss  gm_core
-x23 n2p n2n outp outn vcb vcm bn bp bl bc vdd vss trim_x23 gates_x23 gm_core_open
-x32     outp  outn  n2n   n2p   vcb vcm bn bp bl bc vdd vss  gm_core
-xc1a    n1p   n1n   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
-xc1b    n1n   n1p   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
-xc1c    n1p   n1n   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
-xc1d    n1n   n1p   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
-xcla    n2p   n2n   sky130_fd_pr__cap_mim_m3_1 w={cl_fixed_w} l={cl_fixed_w}
-xclb    n2n   n2p   sky130_fd_pr__cap_mim_m3_1 w={cl_fixed_w} l={cl_fixed_w}
-xclc    n2p   n2n   sky130_fd_pr__cap_mim_m3_1 w={cl_fixed_w} l={cl_fixed_w}
-xcld    n2n   n2p   sky130_fd_pr__cap_mim_m3_1 w={cl_fixed_w} l={cl_fixed_w}
-xc3a    outp  outn  sky130_fd_pr__cap_mim_m3_1 w={c3_fixed_w} l={c3_fixed_w}
-xc3b    outn  outp  sky130_fd_pr__cap_mim_m3_1 w={c3_fixed_w} l={c3_fixed_w}
-xc3c    outp  outn  sky130_fd_pr__cap_mim_m3_1 w={c3_fixed_w} l={c3_fixed_w}
-xc3d    outn  outp  sky130_fd_pr__cap_mim_m3_1 w={c3_fixed_w} l={c3_fixed_w}
-xc2p    n1p   outp  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
-xc2n    n1n   outn  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
-xbank1  n1p   n1n   code3 code2 code1 code0 vdd vss  capbank lsb_w={c1_lsb_w}
-xbank2  n2p   n2n   code3 code2 code1 code0 vdd vss  capbank lsb_w={cl_lsb_w}
-xbank3  outp  outn  code3 code2 code1 code0 vdd vss  capbank lsb_w={c3_lsb_w}
-xcg1pa  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1pb  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1na  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1nb  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg2p   n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
-xcg2n   n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
-xcg3p   outp  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
-xcg3n   outn  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
-cw1p    n1p   vss   50f
-cw1n    n1n   vss   50f
-cw2p    n2p   vss   50f
-cw2n    n2n   vss   50f
-cw3p    outp  vss   50f
-cw3n    outn  vss   50f
-xbias   iref  vcm   vcb   bn    bp    bl    bc    ivc   vdd   vss  bias
-xvcbuf  vc    vcb   vcb   ivc   vdd   vss   vcbuf
-.ends yamgmc_cm3
-iiref3  vddo  iref3  10u
-riref3  vddo  iref3  20meg
-rinp3   vcmsrc  inp3  500
-rinn3   vcmsrc  inn3  500
-cload3p outp3 vss 0.5p
-cload3n outn3 vss 0.5p
-xopen3 inp3 inn3 outp3 outn3 vc vcm iref3 code3 code2 code1 code0 vddo vss trim3 gates3 yamgmc_cm3
-
-.nodeset v(xopen1.n1p)=0.875 v(xopen1.n1n)=0.875 v(xopen1.n2p)=0.875 v(xopen1.n2n)=0.875 v(outp1)=0.875 v(outn1)=0.875
-+ v(xopen2.n1p)=0.875 v(xopen2.n1n)=0.875 v(xopen2.n2p)=0.875 v(xopen2.n2n)=0.875 v(outp2)=0.875 v(outn2)=0.875
-+ v(xopen3.n1p)=0.875 v(xopen3.n1n)=0.875 v(xopen3.n2p)=0.875 v(xopen3.n2n)=0.875 v(outp3)=0.875 v(outn3)=0.875
-
-.save v(outp) v(outn) v(sp) v(sn) v(trim1) v(gates1) v(trim2) v(gates2) v(trim3) v(gates3) v(xopen1.n1p) v(xopen1.n1n) v(xopen1.n2p) v(xopen1.n2n) v(outp1) v(outn1) v(xopen2.n1p) v(xopen2.n1n) v(xopen2.n2p) v(xopen2.n2n) v(outp2) v(outn2) v(xopen3.n1p) v(xopen3.n1n) v(xopen3.n2p) v(xopen3.n2n) v(outp3) v(outn3)
+.save v(xdut.xgina.trim) v(xdut.xgina.gates) v(xdut.x12.trim) v(xdut.x12.gates) v(xdut.xgl.trim) v(xdut.xgl.gates)
 
 .include vcsearch.inc
 
 .control
 set num_threads=1
 
-* Opened copies powered at the tuned Vc
-alterparam open_supply = 1
-reset
-alter vvc dc = const.vc_v
-op
-let open_cm = abs((v(xopen1.n1p) + v(xopen1.n1n)) / 2 - v(vcm))
-if open_cm > 0.04
-  echo "error: node 1 of the copy opened at node 1 is off vcm"
-  print open_cm
-  quit 1
-end
-let open_cm = abs((v(xopen1.n2p) + v(xopen1.n2n)) / 2 - v(vcm))
-if open_cm > 0.04
-  echo "error: node 2 of the copy opened at node 1 is off vcm"
-  print open_cm
-  quit 1
-end
-let open_cm = abs((v(outp1) + v(outn1)) / 2 - v(vcm))
-if open_cm > 0.04
-  echo "error: node 3 of the copy opened at node 1 is off vcm"
-  print open_cm
-  quit 1
-end
-let open_cm = abs((v(xopen2.n1p) + v(xopen2.n1n)) / 2 - v(vcm))
-if open_cm > 0.04
-  echo "error: node 1 of the copy opened at node 2 is off vcm"
-  print open_cm
-  quit 1
-end
-let open_cm = abs((v(xopen2.n2p) + v(xopen2.n2n)) / 2 - v(vcm))
-if open_cm > 0.04
-  echo "error: node 2 of the copy opened at node 2 is off vcm"
-  print open_cm
-  quit 1
-end
-let open_cm = abs((v(outp2) + v(outn2)) / 2 - v(vcm))
-if open_cm > 0.04
-  echo "error: node 3 of the copy opened at node 2 is off vcm"
-  print open_cm
-  quit 1
-end
-let open_cm = abs((v(xopen3.n1p) + v(xopen3.n1n)) / 2 - v(vcm))
-if open_cm > 0.04
-  echo "error: node 1 of the copy opened at node 3 is off vcm"
-  print open_cm
-  quit 1
-end
-let open_cm = abs((v(xopen3.n2p) + v(xopen3.n2n)) / 2 - v(vcm))
-if open_cm > 0.04
-  echo "error: node 2 of the copy opened at node 3 is off vcm"
-  print open_cm
-  quit 1
-end
-let open_cm = abs((v(outp3) + v(outn3)) / 2 - v(vcm))
-if open_cm > 0.04
-  echo "error: node 3 of the copy opened at node 3 is off vcm"
-  print open_cm
-  quit 1
-end
-
 * Return ratio of each node, read by python -m yamgmc loop
+setplot const
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+
+* Node 1, opened at xgina, xginb, xgs, x21
+alter @v.xdut.xgina.vinject[acmag] = 1
+alter @v.xdut.xginb.vinject[acmag] = 1
+alter @v.xdut.xgs.vinject[acmag] = 1
+alter @v.xdut.x21.vinject[acmag] = 1
 ac dec 50 10k 1g
-write cmloop.raw v(trim1) v(gates1) v(trim2) v(gates2) v(trim3) v(gates3)
+let trim1 = v(xdut.xgina.trim)
+let gates1 = v(xdut.xgina.gates)
+write cmloop1.raw trim1 gates1
+setplot const
+
+* Node 2, opened at x12, x32
+alter @v.xdut.xgina.vinject[acmag] = 0
+alter @v.xdut.xginb.vinject[acmag] = 0
+alter @v.xdut.xgs.vinject[acmag] = 0
+alter @v.xdut.x21.vinject[acmag] = 0
+alter @v.xdut.x12.vinject[acmag] = 1
+alter @v.xdut.x32.vinject[acmag] = 1
+ac dec 50 10k 1g
+let trim2 = v(xdut.x12.trim)
+let gates2 = v(xdut.x12.gates)
+write cmloop2.raw trim2 gates2
+setplot const
+
+* Node 3, opened at xgl, x23
+alter @v.xdut.x12.vinject[acmag] = 0
+alter @v.xdut.x32.vinject[acmag] = 0
+alter @v.xdut.xgl.vinject[acmag] = 1
+alter @v.xdut.x23.vinject[acmag] = 1
+ac dec 50 10k 1g
+let trim3 = v(xdut.xgl.trim)
+let gates3 = v(xdut.xgl.gates)
+write cmloop3.raw trim3 gates3
+setplot const
 .endc
 .end

@@ -2,29 +2,29 @@
 # ----------------------------------------------------------------------------
 # cmloop_deck.py  writes the common-mode loop-gain bench
 # ----------------------------------------------------------------------------
-"""Write benches/cmloop.sp from cells/gm_core.spice and cells/yamgmc.spice.
+"""Write benches/cmloop.sp from cells/gm_core.spice, cells/yamgmc.spice and
+benches/testbench.inc.
 
-Every CMFB loop of one node is opened at once, on the trim line, with one
-common injection, so the return ratio is that of the whole node.  Node k uses
-a copy of the top in which each unit driving node k is a gm_core with a series
-source of AC 1 V between the cmfb's trim output and the trim gates of its
-tcell, and the return ratio is -v(trim)/v(gates).  The trim output is a diode
-of about 16 kOhm and the gates a few tens of fF, so the single voltage
-injection is close to exact, and the sources hold no DC, so the operating
-point is that of the closed filter.  The deck tunes Vc on an unbroken copy
-first.
+The deck holds one filter whose units are schematic copies of gm_core with a
+series source between the cmfb's trim output and the trim gates of its tcell.
+The sources hold no DC, so the Vc search and the operating point are those of
+the closed filter. Node k is then measured with the sources of every unit
+driving node k at AC 1 and all others at 0, so every CMFB loop of the node is
+opened together, and the return ratio is -v(trim)/v(gates) of its first unit.
+The trim output is a diode of about 16 kOhm and the gates a few tens of fF, so
+the voltage injection is close to exact.
 
     build/venv/bin/python design/cmloop_deck.py [--check]
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
-DECK = ROOT / "benches" / "cmloop.sp"
+BENCHES = ROOT / "benches"
+DECK = BENCHES / "cmloop.sp"
 
 # Outputs of each node, as nets of the top
 NODES = {1: ("n1p", "n1n"), 2: ("n2p", "n2n"), 3: ("outp", "outn")}
@@ -70,12 +70,11 @@ def instance(line):
 
 
 # ----------------------------------------------------------------------------
-# Opened unit and opened tops
+# Opened unit and top
 # ----------------------------------------------------------------------------
 def open_core(core_text):
     header, body = subcircuit(core_text, "gm_core")
-    ports = header[2:]
-    out = [f".subckt gm_core_open {' '.join(ports)} trim gates"]
+    out = [f".subckt gm_core_open {' '.join(header[2:])}"]
     opened = 0
     for line in body:
         if line.lower().startswith(".include"):
@@ -86,7 +85,7 @@ def open_core(core_text):
                 trim = nets[5]
                 nets = nets[:5] + ["gates"] + nets[6:]
                 out.append(" ".join([name] + nets + [cell] + params))
-                out.append(f"vinject gates {trim} dc 0 ac 1")
+                out.append(f"vinject gates {trim} dc 0 ac 0")
                 if trim != "trim":
                     out.append(f"vtrim trim {trim} 0")
                 opened += 1
@@ -98,23 +97,40 @@ def open_core(core_text):
     return out
 
 
-def open_top(top_text, node):
+def open_top(top_text):
+    """The top with every unit opened, and the units that drive each node."""
     header, body = subcircuit(top_text, "yamgmc")
-    positive, negative = NODES[node]
-    out = [f".subckt yamgmc_cm{node} {' '.join(header[2:])} trim gates"]
-    opened = []
+    out = [f".subckt yamgmc_open {' '.join(header[2:])}"]
+    drivers = {node: [] for node in NODES}
     for line in body:
         if line[0].lower() == "x":
             name, nets, cell, params = instance(line)
-            if cell.lower() == "gm_core" and {nets[2], nets[3]} == {positive, negative}:
-                trim, gates = ("trim", "gates") if not opened else (f"trim_{name}", f"gates_{name}")
-                line = " ".join([name] + nets + [trim, gates, "gm_core_open"] + params)
-                opened.append(name)
+            if cell.lower() == "gm_core":
+                line = " ".join([name] + nets + ["gm_core_open"] + params)
+                for node, outputs in NODES.items():
+                    if {nets[2], nets[3]} == set(outputs):
+                        drivers[node].append(name)
         out.append(line)
-    if not opened:
-        raise SystemExit(f"error: no unit drives node {node} in the top")
-    out.append(f".ends yamgmc_cm{node}")
-    return out, opened
+    for node, names in drivers.items():
+        if not names:
+            raise SystemExit(f"error: no unit drives node {node} in the top")
+    out.append(".ends yamgmc_open")
+    return out, drivers
+
+
+def bench_lines(testbench_text):
+    """Sources, load and guesses of testbench.inc, with the opened top as the device under test."""
+    out = []
+    for raw in testbench_text.splitlines():
+        tokens = raw.split()
+        if raw.lower().startswith(".include") or raw.startswith("* ---") or raw.startswith("* testbench.inc"):
+            continue
+        if tokens and tokens[0].lower() == "xdut":
+            if tokens[-1] != "yamgmc":
+                raise SystemExit("error: the device under test of testbench.inc is not yamgmc")
+            raw = " ".join(tokens[:-1] + ["yamgmc_open"])
+        out.append(raw)
+    return out
 
 
 # ----------------------------------------------------------------------------
@@ -123,78 +139,52 @@ def open_top(top_text, node):
 def deck():
     core_text = (CELLS / "gm_core.spice").read_text()
     top_text = (CELLS / "yamgmc.spice").read_text()
+    top, drivers = open_top(top_text)
+
     lines = ["yamgmc common-mode loop gain of nodes 1, 2 and 3",
              "* " + "-" * 76,
              "* cmloop.sp  CMFB return ratio, every loop of a node opened",
              "* " + "-" * 76,
-             "* Written by design/cmloop_deck.py from cells/gm_core.spice and cells/yamgmc.spice;",
-             "* edit the generator, not this file.",
-             ".include testbench.inc",
-             "",
-             "* Differential drive of the tuned copy",
-             "vsp  sp  vcmsrc  dc 0  ac 0.5",
-             "vsn  sn  vcmsrc  dc 0  ac 0.5 180",
-             "",
-             "* The opened copies stay unpowered during the Vc search, so that its",
-             "* operating points solve the tuned copy alone.",
-             ".param open_supply=0",
-             "vopen  vddo  0  {open_supply*vdd}",
-             "",
-             "* " + "-" * 76,
-             "* Opened unit",
-             "* " + "-" * 76]
+             "* Written by design/cmloop_deck.py from cells/gm_core.spice, cells/yamgmc.spice",
+             "* and benches/testbench.inc; edit the generator, not this file. The units are",
+             "* the schematic of gm_core, since a drawn core has no trim line to open.",
+             ".include ../cells/yamgmc.spice",
+             ".include ../cells/tcell.spice",
+             ".include ../cells/cmfb.spice",
+             ".include code.sp"]
+    lines += bench_lines((BENCHES / "testbench.inc").read_text())
+    lines += ["",
+              "* Differential drive, switched off while a loop is measured",
+              "vsp  sp  vcmsrc  dc 0  ac 0.5",
+              "vsn  sn  vcmsrc  dc 0  ac 0.5 180",
+              "",
+              "* " + "-" * 76,
+              "* Opened unit and top",
+              "* " + "-" * 76]
     lines += open_core(core_text)
-    saves = ["v(outp)", "v(outn)", "v(sp)", "v(sn)"]
-    for node in NODES:
-        body, opened = open_top(top_text, node)
-        lines += ["", "* " + "-" * 76,
-                  f"* Node {node} opened at {', '.join(opened)}",
-                  "* " + "-" * 76]
-        lines += body
-        lines += [f"iiref{node}  vddo  iref{node}  10u",
-                  f"riref{node}  vddo  iref{node}  20meg",
-                  f"rinp{node}   vcmsrc  inp{node}  500",
-                  f"rinn{node}   vcmsrc  inn{node}  500",
-                  f"cload{node}p outp{node} vss 0.5p",
-                  f"cload{node}n outn{node} vss 0.5p",
-                  f"xopen{node} inp{node} inn{node} outp{node} outn{node} vc vcm iref{node} "
-                  f"code3 code2 code1 code0 vddo vss trim{node} gates{node} yamgmc_cm{node}"]
-        saves += [f"v(trim{node})", f"v(gates{node})"]
+    lines += [""] + top
 
-    # The four copies together often miss the operating point, so every node of
-    # the opened copies is given its common mode as a starting guess, as
-    # testbench.inc does for the tuned copy.
-    guesses = []
-    for prefix, out in [(f"xopen{node}", (f"outp{node}", f"outn{node}")) for node in NODES]:
-        guesses += [f"v({prefix}.{net})=0.875" for net in ("n1p", "n1n", "n2p", "n2n")]
-        guesses += [f"v({net})=0.875" for net in out]
-    lines += ["", ".nodeset " + " ".join(guesses[:6])]
-    lines += ["+ " + " ".join(guesses[k:k + 6]) for k in range(6, len(guesses), 6)]
-    checks = []
-    for node in NODES:
-        nets = [(f"xopen{node}.n1p", f"xopen{node}.n1n"), (f"xopen{node}.n2p", f"xopen{node}.n2n"),
-                (f"outp{node}", f"outn{node}")]
-        for index, (positive, negative) in enumerate(nets, start=1):
-            saves += [f"v({positive})", f"v({negative})"]
-            checks += [f"let open_cm = abs((v({positive}) + v({negative})) / 2 - v(vcm))",
-                       "if open_cm > 0.04",
-                       f'  echo "error: node {index} of the copy opened at node {node} is off vcm"',
-                       "  print open_cm",
-                       "  quit 1",
-                       "end"]
+    saves = [f"v(xdut.{drivers[node][0]}.trim) v(xdut.{drivers[node][0]}.gates)" for node in NODES]
     lines += ["", f".save {' '.join(saves)}", "", ".include vcsearch.inc", "",
               ".control", "set num_threads=1", "",
-              "* Opened copies powered at the tuned Vc",
-              "alterparam open_supply = 1",
-              "reset",
-              "alter vvc dc = const.vc_v",
-              "op"]
-    lines += checks
-    lines += ["", "* Return ratio of each node, read by python -m yamgmc loop",
-              SWEEP,
-              "write cmloop.raw " + " ".join(f"v(trim{node}) v(gates{node})" for node in NODES),
-              ".endc",
-              ".end"]
+              "* Return ratio of each node, read by python -m yamgmc loop",
+              "setplot const",
+              "alter @vsp[acmag] = 0",
+              "alter @vsn[acmag] = 0"]
+    written = []
+    for node in NODES:
+        first = drivers[node][0]
+        lines += ["", f"* Node {node}, opened at {', '.join(drivers[node])}"]
+        if node > 1:
+            lines += [f"alter @v.xdut.{name}.vinject[acmag] = 0" for name in drivers[node - 1]]
+        lines += [f"alter @v.xdut.{name}.vinject[acmag] = 1" for name in drivers[node]]
+        lines += [SWEEP,
+                  f"let trim{node} = v(xdut.{first}.trim)",
+                  f"let gates{node} = v(xdut.{first}.gates)",
+                  f"write cmloop{node}.raw trim{node} gates{node}",
+                  "setplot const"]
+        written.append(f"cmloop{node}.raw")
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

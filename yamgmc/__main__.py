@@ -129,12 +129,12 @@ def run_startup(args):
 
 
 def run_loop(args):
-    """Phase margin of each loop, -v(return)/v(injection), and the worst of them."""
-    names = [name for pair in args.pair for name in pair]
-    data = read(args.raw, [f"v({name})" for name in names])
+    """Phase margin of each loop, -return/injection, each from its own raw file, and the worst of them."""
     values = {}
-    for index, (returned, injected) in enumerate(args.pair, start=1):
-        loop = -data[f"v({returned})".lower()] / data[f"v({injected})".lower()]
+    for index, (raw, returned, injected) in enumerate(args.pair, start=1):
+        returned, injected = f"v({returned})".lower(), f"v({injected})".lower()
+        data = read(raw, [returned, injected])
+        loop = -data[returned] / data[injected]
         values[f"pm{index}"], crossing = measure.phase_margin(data["axis"], loop)
         values[f"ugf{index}_mhz"] = crossing / 1e6
     values["pm_deg"] = min(values[f"pm{index}"] for index in range(1, len(args.pair) + 1))
@@ -196,10 +196,9 @@ def main(argv=None):
     startup.add_argument("--tolerance", type=float, default=5e-3)
     startup.set_defaults(run=run_startup)
 
-    loop = figures.add_parser("loop", help="worst phase margin of one or more broken loops of a .ac run")
-    loop.add_argument("raw")
-    loop.add_argument("--pair", nargs=2, action="append", required=True, metavar=("RETURN", "INJECT"),
-                      help="node that returns the loop and node that injects it; repeat for each loop")
+    loop = figures.add_parser("loop", help="worst phase margin of one or more broken loops of .ac runs")
+    loop.add_argument("--pair", nargs=3, action="append", required=True, metavar=("RAW", "RETURN", "INJECT"),
+                      help="raw file, node that returns the loop and node that injects it; repeat for each loop")
     loop.set_defaults(run=run_loop)
 
     args = parser.parse_args(argv)
