@@ -50,6 +50,7 @@ save vcb fb vc vsense#branch
 set worst_pm = 1000
 set worst_ugf = 0
 set worst_load = 0
+set worst_follow = 0
 
 foreach vcval 0.4 0.8 1.2
   alterparam vcset = $vcval
@@ -58,12 +59,24 @@ foreach vcval 0.4 0.8 1.2
   * operating point
   op
   let follow = abs(v(vcb) - v(vc))
+  let follow_now = follow * 1000
+  if follow_now > $worst_follow
+    set worst_follow = $&follow_now
+  end
   if follow > 0.02
     echo "vcloop: buffer not following at vc $vcval V, vcb $&v(vcb) V"
     set worst_pm = -1
   end
 
   * loop gain
+  * A buffer that does not follow has no crossover, so the measures below may
+  * fail; their const copies then keep the values set here and the margin
+  * stays at the -1 of a buffer that does not work.
+  setplot const
+  let ugf = -1
+  let phase_ugf = -180
+  let gain_lf = 0
+  let cload_f = 0
   ac dec 50 10 1g
   let loop = -v(vcb)/v(fb)
   let loop_db = db(loop)
@@ -73,6 +86,15 @@ foreach vcval 0.4 0.8 1.2
   meas ac ugf when loop_db=0 fall=1
   meas ac phase_ugf find loop_ph at=ugf
   meas ac cload_f find cload at=100k
+  let const.ugf = ugf
+  let const.phase_ugf = phase_ugf
+  let const.gain_lf = gain_lf
+  let const.cload_f = cload_f
+  setplot const
+  if ugf < 0
+    echo "vcloop: no crossover at vc $vcval V"
+    set worst_pm = -1
+  end
   let pm = 180 + phase_ugf
   let ugf_mhz = ugf/1e6
   let load_pf = cload_f*1e12
@@ -89,5 +111,6 @@ end
 echo "pm_deg = $worst_pm"
 echo "ugf_mhz = $worst_ugf"
 echo "load_pf = $worst_load"
+echo "dc_follow_mv = $worst_follow"
 .endc
 .end

@@ -239,3 +239,27 @@ The offset bench averaged v(outp,outn), which a meas cannot read, and set const.
 that vector existed, so all 30 samples of the first sign-off run gave no value. The
 difference is now a vector of its own and the const vector is made before the AC run.
 
+
+4.3 Shared Vc search read no start
+----------------------------------
+The first version of the shared search (benches/vcsearch.inc) set const.vc_try from the
+nominal source before that vector existed in the const plot, so every step read an empty
+vector and the ac bench gave no figure. The search now makes each of its const vectors before
+its first analysis.
+
+4.4 Shifted input common mode left the tone unshifted
+-----------------------------------------------------
+The tone bench first shifted its input common mode with ``alter`` on the dc value of the
+input sources, which carry a sine. The transient takes the sine's own offset, so the shifted
+runs read exactly the gain of the centred one (-0.466 dB three times at tt). The shift is now
+a dc source of its own (vincm in testbench.inc) under both inputs.
+
+4.5 Common-mode loop bench of four filters
+------------------------------------------
+With the search of note 4.3, the cmloop deck of one tuned filter and three opened copies
+spent about 20 s on each operating point, because true gmin stepping solved all four copies
+each time, and it ran for over five minutes at tt before it was stopped. Powering the opened
+copies from their own supply, held at 0 V during the search, did not shorten an operating
+point. The deck now holds one filter whose every unit carries a series injection source
+with no DC, searches Vc on it, and measures node 1, 2 and 3 in turn with the sources of
+that node's units at AC 1 (68 s at tt, worst margin 65.1° at node 2).
