@@ -4,7 +4,7 @@
 .include ../cells/yamgmc.spice
 .include code.sp
 
-.param vcm=0.875 vc_start=0.55
+.param vcm=0.875 vc_start=0.55 iref_scale=1
 
 * Supplies and references
 vsupply  vdd     0  {vdd}
@@ -12,7 +12,7 @@ vground  vss     0  0
 vref     vcmsrc  0  {vcm}
 rref     vcmsrc  vcm  1k
 vincm    incm    vcmsrc  dc 0
-iiref    vdd     iref  10u
+iiref    vdd     iref  {10u*iref_scale}
 riref    vdd     iref  20meg
 vvc      vcsrc   0  {vc_start}
 rvc      vcsrc   vc  1k
