@@ -7,7 +7,7 @@ VPY      := $(VENV)/bin/python
 CONFIG   := signoff/yamgmc.toml
 CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all venv gmid code decks run test sweep clean
+.PHONY: all venv gmid code decks gds layout-png run test sweep clean
 
 all: test
 
@@ -36,14 +36,25 @@ decks: venv
 	$(VPY) design/cmloop_deck.py
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+gds: venv
+	mkdir -p build/gds
+	$(VPY) layout/gm_core.py build/gds/gm_core.gds
+
+layout-png: gds
+	$(VPY) layout/plot_gds.py build/gds/gm_core.gds doc/gm_core_layout.png
+
+# ----------------------------------------------------------------------------
 # Simulation and tests
 # ----------------------------------------------------------------------------
 run: venv
 	signoff sim $(CONFIG) ac tone twotone noise power --corner tt
 
-test: venv
+test: venv gds
 	$(VPY) -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run signoff/gm_core.toml
 
 # Every filter bench at every corner, outside CI.
 sweep: venv

@@ -34,9 +34,4 @@ xmcp    trim  sd    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.5  nf=3  a
 xmsb    sb    sb    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5  nf=2  ad=1.74  as=1.74  pd=12.87 ps=12.87 $ balances the drains of the pair
 xmtrd   trim  trim  vdd   vdd   sky130_fd_pr__pfet_01v8     w=3   l=1    nf=3  ad=0.58  as=0.58  pd=5.16  ps=5.16  $ matches xmtrma, short L for the trim pole
 
-* estimated wire loads
-cwtap   tap   vss   10f
-cwsd    sd    vss   5f
-cwtrim  trim  vss   20f
-
 .ends cmfb

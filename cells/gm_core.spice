@@ -40,8 +40,4 @@ xmlq    qd    qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1  a
 xmupp   outp  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=60  l=0.5  nf=30 ad=8.99  as=8.99  pd=70.99 ps=70.99 $ 30 fingers of xmlq, above a full IB sink
 xmupn   outn  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=60  l=0.5  nf=30 ad=8.99  as=8.99  pd=70.99 ps=70.99 $ matches xmupp
 
-* estimated wire loads
-cwqa    qa    vss   5f
-cwqd    qd    vss   5f
-
 .ends gm_core

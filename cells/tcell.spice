@@ -40,12 +40,4 @@ xmfixb  cb    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=28  l=4    nf=7  a
 xmtrmb  cb    trim  vdd   vdd   sky130_fd_pr__pfet_01v8     w=3   l=1    nf=3  ad=0.58  as=0.58  pd=5.16  ps=5.16  $ matches xmtrma
 xmcasb  outp  bc    cb    vdd   sky130_fd_pr__pfet_01v8     w=10  l=0.5  nf=2  ad=2.175 as=2.175 pd=15.87 ps=15.87 $ matches xmcasa
 
-* estimated wire loads
-cwxa    xa    vss   20f
-cwxb    xb    vss   20f
-cwza    za    vss   30f
-cwzb    zb    vss   30f
-cwoa    outn  vss   10f
-cwob    outp  vss   10f
-
 .ends tcell
