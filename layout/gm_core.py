@@ -323,7 +323,10 @@ for ring, well, rows in BANDS:
     row_y = band_y + RING_W + RING_GAP + 0.7
     extent = [math.inf, math.inf, -math.inf, -math.inf]
     channels = []
+    straps = []
     for row in rows:
+        if channels:
+            straps.append(row_y - 1.6)
         x = 0.0
         terminals = []
         heights = []
@@ -359,7 +362,7 @@ for ring, well, rows in BANDS:
         channels.append((track_y, terminals))
         top_y = base + len(nets) * TRACK
         extent[3] = max(extent[3], top_y)
-        row_y = top_y + 1.2
+        row_y = top_y + 2.2
 
     # guard ring
     x0 = extent[0] - RING_GAP - RING_W
@@ -381,6 +384,14 @@ for ring, well, rows in BANDS:
             cx, cy = (position, cy0) if horizontal else (cx0, position)
             square("licon", cx, cy, 0.17)
             square("mcon", cx, cy, 0.17)
+
+    # Straps between rows keep every diffusion within 15 um of a tap (LU.2, LU.3).
+    for sy in straps:
+        rect("tap", x0, sy, x1, sy + RING_W)
+        rect(implant, x0 - 0.125, sy - 0.125, x1 + 0.125, sy + RING_W + 0.125)
+        rect("li", x0, sy, x1, sy + RING_W)
+        for cx in spread(x0 + 0.5, x1 - 0.5, 0.17, 0.5):
+            square("licon", cx, sy + RING_W / 2, 0.17)
     if ring == "ntap":
         rect("nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
     square("via1", x0 + RING_W / 2, y0 + RING_W / 2, 0.15)
