@@ -239,3 +239,16 @@ The offset bench averaged v(outp,outn), which a meas cannot read, and set const.
 that vector existed, so all 30 samples of the first sign-off run gave no value. The
 difference is now a vector of its own and the const vector is made before the AC run.
 
+
+5. Layout
+=========
+
+The runs named here are ``signoff run signoff/gm_core.toml`` unless a note says otherwise.
+
+5.1 Latch-up distance in wide rows
+----------------------------------
+The first cut had taps only in the guard ring around each band, and Magic's full rules
+reported 77 N-diffusion edges further than 15 µm from a P-tap (LU.2) and 69 P-diffusion edges
+further than 15 µm from an N-tap (LU.3), all in the middle of the 40 to 80 µm rows. A tap
+strap of the ring's own type now runs under every row after the first, joined to the ring
+at both ends, which leaves every diffusion within 12 µm of a tap.

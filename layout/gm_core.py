@@ -314,6 +314,23 @@ BANDS += [zwell("a", 2), zwell("b", 1), zwell("a", 2)]
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
+# Every row is centred on one vertical axis, which puts the za wells, split
+# above and below the zb well, on the zb well's centroid in x as well.
+def piece_width(piece):
+    if piece[0] == "res":
+        return 0.6 + (len(piece[1]) - 1) * RES_PITCH + RES_W
+    if piece[0] == "dummy":
+        l, nf = SIZES[DEVICES[piece[1]][6]][1], 1
+    else:
+        l, nf = SIZES[DEVICES[piece[0]][6]][1], piece[1]
+    return 0.9 + (nf + 1) * SD + nf * l + 0.18
+
+
+def row_width(row):
+    return sum(piece_width(piece) for piece in row) + (len(row) - 1) * (PIECE_GAP - 0.6)
+
+
+axis = max(row_width(row) for _, _, rows in BANDS for row in rows) / 2
 connections = []      # (net, x, y) on met2, to be joined at the net's spine
 labels = {}
 bands_out = []
@@ -327,7 +344,7 @@ for ring, well, rows in BANDS:
     for row in rows:
         if channels:
             straps.append(row_y - 1.6)
-        x = 0.0
+        x = snap(axis - row_width(row) / 2)
         terminals = []
         heights = []
         for piece in row:

@@ -95,11 +95,13 @@ corner, printing its figures. `make test` runs the tests of the measurement pack
 | target | action |
 |---|---|
 | `make run` | ac, tone, twotone, noise and power at tt, with their figures |
-| `make test` | pytest, then the whole sign-off |
+| `make test` | builds the gm_core GDS, runs pytest, then the whole sign-off of the filter and of gm_core |
 | `make gmid` | gm/ID tables of the kit's MOS flavours into build/gmid/ |
 | `make code` | capacitor code search at tt, written to benches/code.sp |
 | `make decks` | regenerates benches/cmloop.sp from the cells |
 | `make sweep` | the filter benches at every corner, outside CI |
+| `make gds` | the gm_core layout, written to build/gds/gm_core.gds |
+| `make layout-png` | doc/gm_core_layout.png from the built GDS |
 
 signoff is a tool that the project needs and does not contain. It runs the benches at each
 corner and holds every figure to the specification's limits. Its last line is the verdict,
@@ -112,6 +114,7 @@ listed in signoff/pending, which CI prints, with the reason for each row.
 |---|---|
 | cells/ | one block a file, hand-written SPICE |
 | benches/ | plain ngspice decks, one per figure group |
+| layout/ | the gdstk script that draws gm_core and the script that plots it |
 | design/ | gm/ID sweep, sizing scripts, ladder synthesis, code search, bench generator |
 | yamgmc/ | Python measurement package (raw files, edge, stopband, ripple, IM3, settling) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
