@@ -36,12 +36,23 @@ set num_threads=1
 
 * ---------------------------------------------------------------- unit gm
 * The unit gm is the current of one output per volt on one input, twice the
-* short current per volt of differential input at the pins.
+* short current per volt of differential input at the pins. phase_deg is the
+* phase at 5 MHz against 100 kHz, positive for a lead.
+setplot const
+let gm_100k_us = 0
+let gm_5mhz_us = 0
+let phase_low = 0
+let phase_high = 0
 ac lin 1 100k 100k
-let gm_100k_us = 2e6 * mag(i(vshort)) / mag(v(inp) - v(inn))
-print gm_100k_us
+let const.gm_100k_us = 2e6 * mag(i(vshort)) / mag(v(inp) - v(inn))
+let const.phase_low = 180 / pi * cph(i(vshort) / (v(inp) - v(inn)))
 ac lin 1 5meg 5meg
-let gm_5mhz_us = 2e6 * mag(i(vshort)) / mag(v(inp) - v(inn))
+let const.gm_5mhz_us = 2e6 * mag(i(vshort)) / mag(v(inp) - v(inn))
+let const.phase_high = 180 / pi * cph(i(vshort) / (v(inp) - v(inn)))
+setplot const
+let phase_deg = phase_high - phase_low
+print gm_100k_us
 print gm_5mhz_us
+print phase_deg
 .endc
 .end
