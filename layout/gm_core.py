@@ -269,9 +269,9 @@ def whole(*names):
     return [(name, SIZES[DEVICES[name][6]][2]) for name in names]
 
 
-# Each band is one guard ring (None: no ring), its well net for PMOS, and its
-# rows bottom to top. The P1 and P2 wells of the two halves stack za, zb, za
-# so that both halves share one centroid.
+# Each band is one guard ring, its tap type and net (the well net for PMOS),
+# with its rows bottom to top. The P1 and P2 wells of the two halves stack
+# za, zb, za so that both halves share one centroid.
 RCM_PATTERN = "ABBA" * (RCM_SEGS // 2)
 BANDS = [
     ("ptap", "vss", [
@@ -298,18 +298,20 @@ BANDS = [
         split("ABBA", {"A": "ml1", "B": "ml2"}),
     ]),
 ]
-def zwell(side, share):
-    p2, p1 = "mp2" + side, "mp1" + side
+
+
+def zwell(side, halves):
+    """One well of P2 and P1, holding the given halves (0, 1) of each."""
     z = "z" + side
-    nf2 = SIZES["mp2"][2] // 2
-    nf1 = SIZES["mp1"][2] // 2
-    return ("ntap", z, [
-        [dummy(p2, z)] + [(p2, nf2)] * (2 // share) + [dummy(p2, z)],
-        [dummy(p1, z)] + [(p1, nf1)] * (2 // share) + [dummy(p1, z)],
-    ])
+    rows = []
+    for name in ("mp2" + side, "mp1" + side):
+        nf = SIZES[DEVICES[name][6]][2]
+        shares = (nf // 2, nf - nf // 2)
+        rows.append([dummy(name, z)] + [(name, shares[half]) for half in halves] + [dummy(name, z)])
+    return ("ntap", z, rows)
 
 
-BANDS += [zwell("a", 2), zwell("b", 1), zwell("a", 2)]
+BANDS += [zwell("a", (0,)), zwell("b", (0, 1)), zwell("a", (1,))]
 
 # ----------------------------------------------------------------------------
 # Placement
