@@ -7,7 +7,7 @@ VPY      := $(VENV)/bin/python
 CONFIG   := signoff/yamgmc.toml
 CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all venv gmid code decks gds layout-png run test sweep crossings clean
+.PHONY: all venv gmid code decks gds extract layout-png run test sweep crossings clean
 
 all: test
 
@@ -42,6 +42,11 @@ gds: venv
 	mkdir -p build/gds
 	$(VPY) layout/gm_core.py build/gds/gm_core.gds
 
+# Magic's extraction of the core, with its fingers merged for the filter benches
+extract: gds
+	signoff extract signoff/gm_core.toml gm_core
+	$(VPY) layout/merge_fingers.py build/extracted/gm_core.spice build/extracted/gm_core_merged.spice
+
 layout-png: gds
 	$(VPY) layout/plot_gds.py build/gds/gm_core.gds doc/gm_core_layout.png
 
@@ -51,7 +56,7 @@ layout-png: gds
 run: venv
 	signoff sim $(CONFIG) ac tone twotone noise power --corner tt
 
-test: venv gds
+test: venv extract
 	$(VPY) -m pytest -q tests
 	signoff run $(CONFIG)
 	signoff run signoff/gm_core.toml
