@@ -7,28 +7,28 @@
 .subckt tcell inp inn outp outn vcb trim bn bp bl bc vdd vss
 
 * ---------------------------------------------------------------- half a, input inp
-* The wide diodes put the gm peak below vcb = 0.4 V at every corner, so gm
-* falls monotonically over the whole vcb range.
+* A wide P1 and the L = 0.5 P2 put 130 uS near vcb = 0.74 V at tt, so gm
+* has room at both ends of the 0.4 to 1.2 V range.
 xmsrca  za    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=100 l=2    nf=10 ad=15.95 as=15.95 pd=113.2 ps=113.2 $ 110 uA at gm/ID 7.5 for noise, z has the headroom
-xmp2a   ya    ya    za    za    sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=60 ad=88.45 as=88.45 pd=627.7 ps=627.7 $ diode near gm/ID 17, short L for a low VSG
+xmp2a   ya    ya    za    za    sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5  nf=40 ad=59.45 as=59.45 pd=421.9 ps=421.9 $ diode near gm/ID 15, K sets the Vc centre
 xmn2a   ya    ya    xa    vss   sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5  nf=40 ad=59.45 as=59.45 pd=421.9 ps=421.9 $ diode near gm/ID 23, weak inversion
 xmsnka  xa    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=88  l=2    nf=8  ad=14.36 as=14.36 pd=101.6 ps=101.6 $ 110 uA at gm/ID 13, eleven bias diodes
 xmn1a   outn  ga    xa    vss   sky130_fd_pr__nfet_01v8_lvt w=20  l=3    nf=4  ad=3.625 as=3.625 pd=26.45 ps=26.45 $ gm/ID near 11.5, L=3 for output resistance
-xmp1a   vss   vcb   za    za    sky130_fd_pr__pfet_01v8_lvt w=120 l=1    nf=12 ad=18.85 as=18.85 pd=133.8 ps=133.8 $ gm 1.25 times N1, gate area held down for phase at z
+xmp1a   vss   vcb   za    za    sky130_fd_pr__pfet_01v8_lvt w=360 l=1    nf=36 ad=53.65 as=53.65 pd=380.7 ps=380.7 $ near weak inversion, low VSG lifts the tuned Vc
 
 * ---------------------------------------------------------------- half b, input inn
 xmsrcb  zb    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=100 l=2    nf=10 ad=15.95 as=15.95 pd=113.2 ps=113.2 $ matches xmsrca
-xmp2b   yb    yb    zb    zb    sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=60 ad=88.45 as=88.45 pd=627.7 ps=627.7 $ matches xmp2a
+xmp2b   yb    yb    zb    zb    sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5  nf=40 ad=59.45 as=59.45 pd=421.9 ps=421.9 $ matches xmp2a
 xmn2b   yb    yb    xb    vss   sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5  nf=40 ad=59.45 as=59.45 pd=421.9 ps=421.9 $ matches xmn2a
 xmsnkb  xb    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=88  l=2    nf=8  ad=14.36 as=14.36 pd=101.6 ps=101.6 $ matches xmsnka
 xmn1b   outp  gb    xb    vss   sky130_fd_pr__nfet_01v8_lvt w=20  l=3    nf=4  ad=3.625 as=3.625 pd=26.45 ps=26.45 $ matches xmn1a
-xmp1b   vss   vcb   zb    zb    sky130_fd_pr__pfet_01v8_lvt w=120 l=1    nf=12 ad=18.85 as=18.85 pd=133.8 ps=133.8 $ matches xmp1a
+xmp1b   vss   vcb   zb    zb    sky130_fd_pr__pfet_01v8_lvt w=360 l=1    nf=36 ad=53.65 as=53.65 pd=380.7 ps=380.7 $ matches xmp1a
 
 * ---------------------------------------------------------------- gate lag
 * The gate resistors and the N1 gate capacitance give a lag that cancels the
 * lead from z and from the finite node gain at 5 MHz.
-xrga    inp   ga    vss         sky130_fd_pr__res_high_po_0p35 l=4.7                                                 $ 5.6 kOhm, least ripple of the lengths run
-xrgb    inn   gb    vss         sky130_fd_pr__res_high_po_0p35 l=4.7                                                 $ matches xrga
+xrga    inp   ga    vss         sky130_fd_pr__res_high_po_0p35 l=4.0                                                 $ 4.8 kOhm, lag centres the phase near -0.5 deg
+xrgb    inn   gb    vss         sky130_fd_pr__res_high_po_0p35 l=4.0                                                 $ matches xrga
 
 * ---------------------------------------------------------------- loads
 * Load unit is pfet_01v8 w=4 l=4, a tenth of I1 on bl. Seven units are fixed,
