@@ -26,11 +26,11 @@ xmbcn   bc    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  a
 * Half-scale copy of a tcell half with N1 at vcm and P1 at vcb. Its N1 current
 * sets bl through five load units.
 xmrsrc  rz    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=50  l=2    nf=5  ad=8.7   as=8.7   pd=61.74 ps=61.74 $ half of xmsrca
-xmrp2   ry    ry    rz    rz    sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=44.95 as=44.95 pd=319   ps=319   $ half of xmp2a
+xmrp2   ry    ry    rz    rz    sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5  nf=20 ad=30.45 as=30.45 pd=216.1 ps=216.1 $ half of xmp2a
 xmrn2   ry    ry    rx    vss   sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5  nf=20 ad=30.45 as=30.45 pd=216.1 ps=216.1 $ half of xmn2a
 xmrsnk  rx    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=44  l=2    nf=4  ad=7.975 as=7.975 pd=56.45 ps=56.45 $ half of xmsnka
 xmrn1   rn    vcm   rx    vss   sky130_fd_pr__nfet_01v8_lvt w=10  l=3    nf=2  ad=2.175 as=2.175 pd=15.87 ps=15.87 $ half of xmn1a
-xmrp1   vss   vcb   rz    rz    sky130_fd_pr__pfet_01v8_lvt w=60  l=1    nf=6  ad=10.15 as=10.15 pd=72.03 ps=72.03 $ half of xmp1a
+xmrp1   vss   vcb   rz    rz    sky130_fd_pr__pfet_01v8_lvt w=180 l=1    nf=18 ad=27.55 as=27.55 pd=195.5 ps=195.5 $ half of xmp1a
 
 * ---------------------------------------------------------------- load line
 * A follower closes the load loop instead of a diode, so the replica N1 drain
