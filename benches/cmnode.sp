@@ -3,7 +3,7 @@ gm_core output common mode pushed high and low
 * cmnode.sp  CM clamp hold and recovery of one gm_core
 * ----------------------------------------------------------------------------
 
-.param vcm=0.875 vcb_set=0.52
+.param vcm=0.875 vcb_set=0.73
 
 * vcb_set is near the tuned value at tt. The clamps and the CMFB do not need
 * a tuned unit, so this bench skips the search.

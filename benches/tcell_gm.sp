@@ -36,6 +36,8 @@ set num_threads=1
 setplot const
 let gm_try = 0
 let gm_us = 0
+let gm_low_us = 0
+let gm_high_us = 0
 let phase_low = 0
 let phase_high = 0
 let series_us = 0
@@ -62,6 +64,12 @@ while search < 16
   let const.gm_try = gm_try
   setplot const
   if search = 0
+    let gm_low_us = 1e6 * gm_try
+  end
+  if search = 1
+    let gm_high_us = 1e6 * gm_try
+  end
+  if search = 0
     if gm_try < gm_goal
       echo "error: gm is $&gm_try S at vcb = 0.4 V, below 130 uS"
       quit 1
@@ -85,6 +93,8 @@ end
 let vc_v = (vc_lo + vc_hi) / 2
 alter vvcb dc = vc_v
 print vc_v
+print gm_low_us
+print gm_high_us
 
 * ---------------------------------------------------------------- unit gm and phase
 * phase_deg is the phase at 5 MHz against 100 kHz, positive for a lead.

@@ -159,6 +159,30 @@ true margin there. The loop measurement of the yamgmc package reads the margin a
 distance of the phase from the nearest odd multiple of 180° at every 0 dB crossing and keeps
 the least.
 
+1.18 Tuning at the bottom of the Vc range
+-----------------------------------------
+With P1 at 120/1 and P2 at 600/0.35 the unit reached 130 µS at vcb = 0.46 to 0.59 V, and with
+iref 10% low at ss_hot the filter could not tune above 0.4 V. The tuned Vc is
+vcm − VGS(N1) − VSG(P1) + V(N2, P2) at the N1 current that gives the gm, so a lower VSG of P1
+or a higher diode voltage lifts it without moving x. P1 was widened to 360/1, which also
+raises gmP1 and lowers the share of the source noise and offset that reaches N1, and P2
+went to 400/0.5, whose higher VSG moves the whole gm(Vc) curve up by about 0.13 V. The
+tcell_gm bench now tunes at 0.67 to 0.79 V over the five corners, and the gm peak stays
+below 0.4 V at tt, ss_hot and ff_hot. At ff_cold the peak sits near 0.5 V, 85 µS above the
+tuned gm, so gm(Vc) is monotonic there only from 0.5 V up. The bias replica takes the same
+P1 and P2 at half width, since its N1 current sets the loads.
+
+1.19 Unit phase after the tuning move
+-------------------------------------
+The wider P1 and the lower I1 changed the unit's own phase at 5 MHz, so the gate-lag
+resistors of note 1.9 were run again at 3.5, 4.0 and 4.7 µm. At 4.7 µm ss_hot read −1.24°,
+and 4.0 µm (4.8 kΩ) keeps every corner between −0.88° and +0.02° (tcell_gm). With the 0.5 dB
+prototype of today's ladder this lag is too small: the ac bench reads 0.66 dB of ripple at
+tt and 0.79 dB at ff_cold, against 0.5 dB. Same-side and cross-coupled MIMs from the input
+to x were also tried in place of the resistors, but 0.07 to 0.13 pF moved the phase by only
+0.2°, or the wrong way. The ripple row waits for the 0.25 dB ladder, which must be sized for
+a unit phase of about −0.5° at tt.
+
 2. Vc buffer
 ============
 
