@@ -183,6 +183,37 @@ to x were also tried in place of the resistors, but 0.07 to 0.13 pF moved the ph
 0.2°, or the wrong way. The ripple row waits for the 0.25 dB ladder, which must be sized for
 a unit phase of about −0.5° at tt.
 
+1.20 Noise after the tuning move
+--------------------------------
+With the cells of notes 1.18 and 1.19 the noise bench gives 179.6 µVrms at tt and 200.7 at
+ff_hot, against 200 and the 185 aimed for at ff_hot. design/unit_sensitivity.py splits the
+unit's own input noise over 10 kHz to 5 MHz at tt (111 µVrms) by device: each sink IB brings
+67 µVrms (56 thermal, 41 flicker), N1 24, the source IB and the fixed loads 20 each, the trim
+loads 14 and P1 10. Three attempts were run on the unit. A sink of 176/4 µm, four times the
+area, broke its mirror ratio to the L = 2 reference in bias (125 µA against 102 µA in the
+source), so the sink area cannot grow without the reference. MIM lag in place of the gate
+resistors gave too little lag (note 1.19). The shorter gate resistors of note 1.19 took the
+filter from 189 to 179.6 µVrms at tt and from 211 to 200.7 at ff_hot, the best figure. The
+sink sets the row: its weight at N1 is 1 − gm/gmN1, about 0.5, and its gm/ID of 13.4 is held
+by the x margin, so a larger reference and sink pair in bias, or the body tie of note 1.14,
+is the next step.
+
+1.21 Offset ranked by device
+----------------------------
+The offset bench gives a sigma of 3.82 mV over its 30 samples at tt with the cells of note
+1.18, against 3 mV (4.23 mV before). design/unit_sensitivity.py ranks the unit at tt by
+the input-referred offset of a one-sigma threshold shift per device, from the Avt of each
+flavour. Per side these are 1.34 mV for the sink IB, 0.99 for the trim load, 0.82 for the
+source IB, 0.71 for N1, 0.68 for P2, 0.53 for P1 and 0.41 for the fixed load, which gives about
+3.2 mV for the unit. The sink and source reach N1 with weights of 1 − gm/gmN1 and gm/gmP1, and
+both are mirrors of fixed L = 2 references in bias, so their area follows the reference.
+Three attempts were made. P1 at 360/1 took the P1 share from 0.92 to 0.53 mV and the filter
+from 4.23 to 3.82 mV, the best figure. Trim loads of 4.5/1.5 µm (and the matching CMFB diode)
+cut the trim share to about 0.66 mV by the same estimate, but put the trim-line pole near
+45 MHz, and the filter run was stopped before it finished, so it was taken out. The sink at
+176/4 µm halved its share but broke the mirror ratio (note 1.20). The row stays open until
+the sink and source references in bias grow with their mirrors.
+
 2. Vc buffer
 ============
 
