@@ -159,6 +159,61 @@ true margin there. The loop measurement of the yamgmc package reads the margin a
 distance of the phase from the nearest odd multiple of 180° at every 0 dB crossing and keeps
 the least.
 
+1.18 Tuning at the bottom of the Vc range
+-----------------------------------------
+With P1 at 120/1 and P2 at 600/0.35 the unit reached 130 µS at vcb = 0.46 to 0.59 V, and with
+iref 10% low at ss_hot the filter could not tune above 0.4 V. The tuned Vc is
+vcm − VGS(N1) − VSG(P1) + V(N2, P2) at the N1 current that gives the gm, so a lower VSG of P1
+or a higher diode voltage lifts it without moving x. P1 was widened to 360/1, which also
+raises gmP1 and lowers the share of the source noise and offset that reaches N1, and P2
+went to 400/0.5, whose higher VSG moves the whole gm(Vc) curve up by about 0.13 V. The
+tcell_gm bench now tunes at 0.67 to 0.79 V over the five corners, and the gm peak stays
+below 0.4 V at tt, ss_hot and ff_hot. At ff_cold the peak sits near 0.5 V, 85 µS above the
+tuned gm, so gm(Vc) is monotonic there only from 0.5 V up. The bias replica takes the same
+P1 and P2 at half width, since its N1 current sets the loads.
+
+1.19 Unit phase after the tuning move
+-------------------------------------
+The wider P1 and the lower I1 changed the unit's own phase at 5 MHz, so the gate-lag
+resistors of note 1.9 were run again at 3.5, 4.0 and 4.7 µm. At 4.7 µm ss_hot read −1.24°,
+and 4.0 µm (4.8 kΩ) keeps every corner between −0.88° and +0.02° (tcell_gm). With the 0.5 dB
+prototype of today's ladder this lag is too small: the ac bench reads 0.66 dB of ripple at
+tt and 0.79 dB at ff_cold, against 0.5 dB. Same-side and cross-coupled MIMs from the input
+to x were also tried in place of the resistors, but 0.07 to 0.13 pF moved the phase by only
+0.2°, or the wrong way. The ripple row waits for the 0.25 dB ladder, which must be sized for
+a unit phase of about −0.5° at tt.
+
+1.20 Noise after the tuning move
+--------------------------------
+With the cells of notes 1.18 and 1.19 the noise bench gives 179.6 µVrms at tt and 200.7 at
+ff_hot, against 200 and the 185 aimed for at ff_hot. design/unit_sensitivity.py splits the
+unit's own input noise over 10 kHz to 5 MHz at tt (111 µVrms) by device: each sink IB brings
+67 µVrms (56 thermal, 41 flicker), N1 24, the source IB and the fixed loads 20 each, the trim
+loads 14 and P1 10. Three attempts were run on the unit. A sink of 176/4 µm, four times the
+area, broke its mirror ratio to the L = 2 reference in bias (125 µA against 102 µA in the
+source), so the sink area cannot grow without the reference. MIM lag in place of the gate
+resistors gave too little lag (note 1.19). The shorter gate resistors of note 1.19 took the
+filter from 189 to 179.6 µVrms at tt and from 211 to 200.7 at ff_hot, the best figure. The
+sink sets the row: its weight at N1 is 1 − gm/gmN1, about 0.5, and its gm/ID of 13.4 is held
+by the x margin, so a larger reference and sink pair in bias, or the body tie of note 1.14,
+is the next step.
+
+1.21 Offset ranked by device
+----------------------------
+The offset bench gives a sigma of 3.82 mV over its 30 samples at tt with the cells of note
+1.18, against 3 mV (4.23 mV before). design/unit_sensitivity.py ranks the unit at tt by
+the input-referred offset of a one-sigma threshold shift per device, from the Avt of each
+flavour. Per side these are 1.34 mV for the sink IB, 0.99 for the trim load, 0.82 for the
+source IB, 0.71 for N1, 0.68 for P2, 0.53 for P1 and 0.41 for the fixed load, which gives about
+3.2 mV for the unit. The sink and source reach N1 with weights of 1 − gm/gmN1 and gm/gmP1, and
+both are mirrors of fixed L = 2 references in bias, so their area follows the reference.
+Three attempts were made. P1 at 360/1 took the P1 share from 0.92 to 0.53 mV and the filter
+from 4.23 to 3.82 mV, the best figure. Trim loads of 4.5/1.5 µm (and the matching CMFB diode)
+cut the trim share to about 0.66 mV by the same estimate, but put the trim-line pole near
+45 MHz, and the filter run was stopped before it finished, so it was taken out. The sink at
+176/4 µm halved its share but broke the mirror ratio (note 1.20). The row stays open until
+the sink and source references in bias grow with their mirrors.
+
 2. Vc buffer
 ============
 
