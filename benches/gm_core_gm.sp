@@ -13,8 +13,8 @@ vref     vcmsrc  0      {vcm}
 rref     vcmsrc  vcm    1k
 iiref    vdd     iref   10u
 riref    vdd     iref   20meg
-* 0.52 V gives 130 uS at 100 kHz at tt on the extracted core.
-vvcb     vcb     0      0.52
+* 0.735 V gives about 131 uS at 100 kHz at tt on the extracted core.
+vvcb     vcb     0      0.735
 rivc     ivc     vss    60k
 
 * ---------------------------------------------------------------- unit

@@ -12,11 +12,11 @@ import gdstk
 # w, l, nf as in cells/tcell.spice, cells/cmfb.spice and cells/gm_core.spice
 SIZES = {
     "msrc":  (100,  2,    10),
-    "mp2":   (600,  0.35, 60),
+    "mp2":   (400,  0.5,  40),
     "mn2":   (400,  0.5,  40),
     "msnk":  (88,   2,    8),
     "mn1":   (20,   3,    4),
-    "mp1":   (120,  1,    12),
+    "mp1":   (360,  1,    36),
     "mfix":  (28,   4,    7),
     "mtrm":  (3,    1,    3),
     "mcas":  (10,   0.5,  2),
@@ -46,7 +46,7 @@ SIZES = {
     "mlq":   (2,    0.5,  1),
     "mup":   (60,   0.5,  30),
 }
-RG_L       = 4.7      # gate resistors, res_high_po_0p35
+RG_L       = 4.0      # gate resistors, res_high_po_0p35
 RCM_L      = 1000     # sense resistors, res_high_po_0p35
 RCM_SEGS   = 20       # segments of each sense resistor, even
 CAP_W      = 10       # sense capacitors, cap_mim_m3_1
