@@ -10,7 +10,7 @@ yamgmc common-mode loop gain of nodes 1, 2 and 3
 .include ../cells/cmfb.spice
 .include code.sp
 
-.param vcm=0.875 vc_start=0.55 iref_scale=1
+.param vcm=0.875 vc_start=0.73 iref_scale=1
 
 * Supplies and references
 vsupply  vdd     0  {vdd}
@@ -77,8 +77,6 @@ xmlr1   qd    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=7.2 l=2    nf=1  a
 xmlq    qd    qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmupp   outp  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=60  l=0.5  nf=30 ad=8.99  as=8.99  pd=70.99 ps=70.99
 xmupn   outn  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=60  l=0.5  nf=30 ad=8.99  as=8.99  pd=70.99 ps=70.99
-cwqa    qa    vss   5f
-cwqd    qd    vss   5f
 .ends gm_core_open
 
 .subckt yamgmc_open inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss

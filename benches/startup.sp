@@ -5,7 +5,7 @@ yamgmc start-up and common-mode step
 .include ../cells/yamgmc.spice
 .include code.sp
 
-.param vcm=0.875 vc_start=0.55
+.param vcm=0.875 vc_start=0.73
 
 * The ramp starts at vstart, which is the supply during the Vc search so that
 * a transient operating point there sees a powered filter, and 0 V for the start-up.

@@ -4,7 +4,7 @@
 .include ../cells/yamgmc.spice
 .include code.sp
 
-.param vcm=0.875 vc_start=0.55 iref_scale=1
+.param vcm=0.875 vc_start=0.73 iref_scale=1
 
 * Supplies and references
 vsupply  vdd     0  {vdd}
