@@ -95,3 +95,92 @@ covers it. Findings R9 and R10 came from a second reading of the revised plan.
      - P1 sized for phase as well as offset (120/1 µm), a lag resistor in series with
        each N1 gate, and ripple measured up to the ripple edge.
      - ac bench, project row ripple (0.5 dB at every corner).
+   * - R11
+     - The tuning sat at the bottom of its range (Vc 0.44 to 0.58 V) at code 0, the end of
+       the bank, and with iref 10% low at ss_hot the edge reached only 4.77 MHz at 0.4 V.
+       The bank switched ±3.5%, ±2.7% and ±10% of nodes 1, 2 and 3, and its node-2 LSB
+       was 0.68 µm wide.
+     - serious
+     - P1 at 360/1 µm and P2 at 400/0.5 µm put 130 µS near Vc = 0.73 V at tt with
+       1.3 times the needed gm left at 0.4 V at ss_hot with iref 10% low. Each bank
+       switches 2% of its node's whole per-side capacitance a step, common-mode part
+       included, with every MIM at least 1 µm wide, and the code is chosen inside the bank.
+     - codesweep bench (edge per code at fixed Vc), code search run named in
+       benches/code.sp, project row tuning_iref (iref ±10% at ss_hot and ff_cold).
+   * - R12
+     - With the input common mode 50 mV high the DC gain was +3.2 dB and the ripple
+       1.47 dB at ff_cold, because the input units' gm follows their input common mode.
+     - serious
+     - The P1 gates of the two input units are driven from their own line, vc plus the
+       input common mode less vcm (vcbufi), and the datasheet states vcm ± 50 mV.
+     - ac and tone decks rerun at vcm ± 50 mV at their own tuned Vc, project rows
+       ripple_incm_high, ripple_incm_low, function_incm_high, function_incm_low.
+   * - R13
+     - At ss_hot the ac bench linearised a second DC state (node 2 at 0.984 V), which
+       its ±0.1 V output check let through.
+     - serious
+     - Every point of the Vc search and the tuned point check the common modes of nodes
+       1, 2 and 3 against vcm within 40 mV before any figure is read, in every filter
+       deck, and the cmloop deck checks its own filter the same way.
+     - benches/vcsearch.inc, included by every filter deck (test_decks), and the notes
+       that signoff prints on any transient operating point.
+   * - R14, R22
+     - A held +0.3 V input common-mode pulse made the node common modes swing from 0.45 to
+       1.3 V at 3.5 MHz with the clamps engaged, while the startup row read only the
+       settling after the pulse.
+     - serious
+     - See the row cm_hold and doc/notes.rst for the state of the clamps.
+     - startup bench with +0.3 V and -0.3 V shifts held 8 µs each, project row cm_hold
+       (peak-to-peak over the last 2 µs of each shift) and the startup row after each.
+   * - R15
+     - The ellip(3, 0.5 dB, 43 dB) prototype has exactly the 0.5 dB of the ripple row,
+       which read 0.544 dB at ff_cold.
+     - serious
+     - Ladder resynthesised for 0.25 dB of ripple with the zero at 3.0 times the edge.
+     - ripple row at every corner, crossings table.
+   * - R16
+     - Noise read 211 µVrms at ff_hot and offset 4.23 mV sigma against 200 µVrms and 3 mV.
+     - serious
+     - Gate lag resistors shortened, wider P1, lower-Q ladder, and the current sources
+       sized for matching and noise; see doc/notes.rst for the attempts.
+     - noise bench at every corner, offset bench with 30 samples.
+   * - R17
+     - The bias replica loop was held stable by a 40 pF MIM.
+     - moderate
+     - Loop compensated by design, the 40 pF MIM removed.
+     - biasloop bench, project row pm_bias at every corner, biasring transient.
+   * - R18
+     - The loop measure folded its sign, so a loop at -230° at crossover read 50°.
+     - moderate
+     - The margin is read against the return ratio's DC phase, signed.
+     - pytest cases of an unstable three-pole loop, of positive feedback without a
+       right-half-plane pole (both negative) and of a loop with one such pole.
+   * - R19
+     - The two-tone plot merged the tones and hid the products in one window lobe.
+     - moderate
+     - The plot draws the coherent 100 kHz bins that the IM3 measure uses, as stems.
+     - doc/twotone.png, read after each regeneration.
+   * - R20
+     - Every search tried 0.4 and 1.2 V first, where the node common modes leave vcm.
+     - serious
+     - One shared search starts at the nominal Vc, steps outward by 50 mV to a bracket,
+       then bisects five times, and fails at either end or on a turned-over edge.
+     - every filter deck, the offset samples (each must give a figure).
+   * - R21
+     - A model unit without pin capacitance and excess phase lands its edge 15 to 25% high.
+     - serious
+     - Not built yet: the Verilog-A model carries its pin capacitance and phase.
+     - the model bench, listed in signoff/pending.
+   * - R23
+     - CI took 24 min 39 s, with cmloop alone over 7 minutes a corner.
+     - serious
+     - The shared search of R20, the shifted common modes measured inside the ac and tone
+       decks, cmloop on one filter measured a node at a time (68 s at tt), and the drawn
+       core simulated from its extraction with the fingers merged.
+     - the README's table of CPU time per bench from the clean-clone CI run.
+   * - R24
+     - The layout was to wait for a frozen unit.
+     - moderate
+     - The gdstk script started on the first sizes with every size a constant at its
+       top, and took the re-centred P1, P2 and gate resistors.
+     - signoff/gm_core.toml (DRC in KLayout and Magic, LVS in netgen, row gm_5mhz).
