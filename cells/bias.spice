@@ -22,6 +22,26 @@ xmbcd   bq    bq    vdd   vdd   sky130_fd_pr__pfet_01v8     w=2.5 l=0.5  nf=1  a
 xrbc    bq    bc    vss         sky130_fd_pr__res_high_po_0p35 l=70                                                 $ 70 kOhm
 xmbcn   bc    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 5 uA
 
+* ---------------------------------------------------------------- replica loop
+xrep    vcm   vcb   bn    bp    bc    blf   blf   bl    vdd   vss   bias_replica
+
+* estimated wire loads
+cwbn    bn    vss   200f
+cwbp    bp    vss   200f
+cwbl    bl    vss   100f
+cwbc    bc    vss   100f
+
+.ends bias
+
+* ----------------------------------------------------------------------------
+* Replica loop of the load bias
+* ----------------------------------------------------------------------------
+* The follower drives the replica load gate directly (blf) and the load line
+* of the eight units (bl) through xrbl. The units' gates then stay outside the
+* loop, whose second pole sits at a few hundred fF instead of the whole line.
+* The bias block joins blf and blg; benches/biasloop.sp opens them.
+.subckt bias_replica vcm vcb bn bp bc blf blg bl vdd vss
+
 * ---------------------------------------------------------------- replica half
 * Half-scale copy of a tcell half with N1 at vcm and P1 at vcb. Its N1 current
 * sets bl through five load units.
@@ -35,16 +55,17 @@ xmrp1   vss   vcb   rz    rz    sky130_fd_pr__pfet_01v8_lvt w=60  l=1    nf=6  a
 * ---------------------------------------------------------------- load line
 * A follower closes the load loop instead of a diode, so the replica N1 drain
 * (rn) sits one VGS above bl. A diode at rn put N1 in triode at ss_cold.
-xmrld   rc    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=20  l=4    nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74 $ five load units
+xmrld   rc    blg   vdd   vdd   sky130_fd_pr__pfet_01v8     w=20  l=4    nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74 $ five load units
 xmrcas  rn    bc    rc    vdd   sky130_fd_pr__pfet_01v8     w=5   l=0.5  nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ half of xmcasa
-xmsf    vdd   rn    bl    vss   sky130_fd_pr__nfet_01v8_lvt w=4   l=1    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ follower, rn one VGS above bl
-xmsfn   bl    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 5 uA follower sink
-xcrn    rn    vss             sky130_fd_pr__cap_mim_m3_1 w=141 l=141                                                 $ 40 pF, dominant pole of the load loop below the bl pole
+xmsf    vdd   rn    blf   vss   sky130_fd_pr__nfet_01v8_lvt w=4   l=1    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ follower, rn one VGS above bl
+xmsfn   blf   bn    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 5 uA follower sink
+xrbl    blf   bl    vss         sky130_fd_pr__res_high_po_0p35 l=20                                                 $ 20 kOhm, isolates the unit gates
+
+* ---------------------------------------------------------------- compensation
+xcrn    rn    vss             sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                   $ 1 pF, dominant pole of the loop
 
 * estimated wire loads
-cwbn    bn    vss   200f
-cwbp    bp    vss   200f
-cwbl    bl    vss   100f
-cwbc    bc    vss   100f
+cwblf   blf   vss   20f
+cwrn    rn    vss   20f
 
-.ends bias
+.ends bias_replica

@@ -5,11 +5,16 @@
 * ============================================================================
 * Capacitor sizes from design/ladder.py
 * ============================================================================
-.param c1_fixed_w = 5.98   c1_lsb_w = 1.16  c1_nominal = 0.3571p
-.param cl_fixed_w = 3.74   cl_lsb_w = 0.68  cl_nominal = 0.1435p
-.param c3_fixed_w = 15.74  c3_lsb_w = 3.24  c3_nominal = 2.3961p
-.param c2_w       = 13.76
-.param cg1_w = 35.21  cg2_w = 42.28  cg3_w = 22.21
+* Written by design/ladder.py --write from the unit pins that design/unit_caps.py
+* measures. Per node: fixed p-n squares, common-mode squares to vss, and the
+* bank's p-n and vss unit squares with their switch widths (um).
+.param c1_fixed_w = 1.57   c1_cm_w  = 30.36  c1_pn_w = 1.00  c1_gnd_w = 7.49  c1_tg_w = 0.42  c1_sw_w = 1.17
+.param c1_total = 6.3987p
+.param cl_fixed_w = 6.30   cl_cm_w  = 26.97  cl_pn_w = 1.49  cl_gnd_w = 6.47  cl_tg_w = 0.42  cl_sw_w = 0.88
+.param cl_total = 5.5187p
+.param c3_fixed_w = 13.56  c3_cm_w  = 20.05  c3_pn_w = 3.29  c3_gnd_w = 3.35  c3_tg_w = 1.42  c3_sw_w = 0.42
+.param c3_total = 6.3987p
+.param c2_w       = 12.98
 
 .subckt yamgmc inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss
 
@@ -54,21 +59,23 @@ xc3d    outn  outp  sky130_fd_pr__cap_mim_m3_1 w={c3_fixed_w} l={c3_fixed_w}
 xc2p    n1p   outp  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
 xc2n    n1n   outn  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
 
-* trim banks
-xbank1  n1p   n1n   code3 code2 code1 code0 vdd vss  capbank lsb_w={c1_lsb_w}
-xbank2  n2p   n2n   code3 code2 code1 code0 vdd vss  capbank lsb_w={cl_lsb_w}
-xbank3  outp  outn  code3 code2 code1 code0 vdd vss  capbank lsb_w={c3_lsb_w}
+* trim banks, each stepping 2% of its node's whole per-side capacitance
+xbank1  n1p   n1n   code3 code2 code1 code0 vdd vss  capbank pn_w={c1_pn_w} gnd_w={c1_gnd_w} tg_w={c1_tg_w} sw_w={c1_sw_w}
+xbank2  n2p   n2n   code3 code2 code1 code0 vdd vss  capbank pn_w={cl_pn_w} gnd_w={cl_gnd_w} tg_w={cl_tg_w} sw_w={cl_sw_w}
+xbank3  outp  outn  code3 code2 code1 code0 vdd vss  capbank pn_w={c3_pn_w} gnd_w={c3_gnd_w} tg_w={c3_tg_w} sw_w={c3_sw_w}
 
 * Common-mode capacitance to vss, taken from the p-n MIMs above, slows the
 * CMFB loops to a 20 MHz crossover.
-xcg1pa  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1pb  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1na  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1nb  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg2p   n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
-xcg2n   n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
-xcg3p   outp  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
-xcg3n   outn  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
+xcg1pa  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg1pb  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg1na  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg1nb  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg2pa  n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg2pb  n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg2na  n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg2nb  n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg3p   outp  vss   sky130_fd_pr__cap_mim_m3_1 w={c3_cm_w} l={c3_cm_w}
+xcg3n   outn  vss   sky130_fd_pr__cap_mim_m3_1 w={c3_cm_w} l={c3_cm_w}
 
 * estimated wire loads
 cw1p    n1p   vss   50f

@@ -4,6 +4,9 @@
 # ----------------------------------------------------------------------------
 """Pick the bank code at tt whose tuned Vc lies nearest the middle of 0.4 to 1.2 V.
 
+Codes 0 and 15 are left out, so that the chosen code keeps at least one step
+of the bank on either side.
+
 A larger code adds capacitance, so the edge needs more gm and the tuned Vc
 falls: Vc is monotonic in the code, and a bisection over the sixteen codes
 runs the ac bench four or five times.  The result is written to
@@ -23,6 +26,7 @@ CODE_FILE = ROOT / "benches" / "code.sp"
 CONFIG = "signoff/yamgmc.toml"
 CORNER = "tt"
 VC_TARGET = 0.8
+CODES = (1, 14)
 
 BANNER = """* ----------------------------------------------------------------------------
 * code.sp  capacitor code of the filter
@@ -57,7 +61,7 @@ def main():
     original = CODE_FILE.read_text()
     tried = {}
     try:
-        low, high = 0, 15
+        low, high = CODES
         while low <= high:
             code = (low + high) // 2
             vc = tuned_vc(code)
@@ -73,7 +77,8 @@ def main():
 
     best = min(tried, key=lambda code: abs(tried[code] - VC_TARGET))
     note = (f"* Chosen on {date.today().isoformat()} by `signoff sim {CONFIG} ac --corner {CORNER}` at each\n"
-            f"* code of a bisection: code {best} tunes at vc_v = {tried[best]:.4f} V, nearest {VC_TARGET} V.\n")
+            f"* code of a bisection over codes {CODES[0]} to {CODES[1]}: code {best} tunes at vc_v = {tried[best]:.4f} V,\n"
+            f"* nearest {VC_TARGET} V.\n")
     write_code(best, note)
     print(f"chose code {best} (vc_v = {tried[best]:.4f} V), wrote {CODE_FILE.relative_to(ROOT)}")
     return 0

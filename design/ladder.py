@@ -2,70 +2,104 @@
 # ----------------------------------------------------------------------------
 # ladder.py  elliptic ladder synthesis and node capacitances
 # ----------------------------------------------------------------------------
-"""Derive the doubly terminated ladder from scipy's ellip(3, 0.5, 43), check
-the Gm-C simulation of it with non-ideal units, and print the MIM that each
-node must draw as the .param lines of cells/yamgmc.spice.
+"""Derive the doubly terminated ladder from an elliptic prototype with 0.25 dB
+of ripple and its zero at 3.0 times the -3 dB edge, check the Gm-C
+simulation of it with non-ideal units, and size every MIM of the top from the
+unit pin capacitances that design/unit_caps.py measures.  With --write the
+parameter block of cells/yamgmc.spice is rewritten.
 
-    build/venv/bin/python design/ladder.py
+    build/venv/bin/python design/ladder.py [--write] [--fast]
 """
 
+import argparse
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 from scipy import optimize, signal
+
+import unit_caps
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "yamgmc.spice"
 
 # ----------------------------------------------------------------------------
 # Filter and unit
 # ----------------------------------------------------------------------------
 ORDER       = 3
-RIPPLE_DB   = 0.5
-STOP_DB     = 43.0
+RIPPLE_DB   = 0.25
+ZERO_RATIO  = 3.0           # transmission zero over the -3 dB edge
 GM          = 130e-6        # unit gm after tuning (S)
 EDGE_HZ     = 5.0e6         # -3 dB edge
 LOAD_PF     = 0.5           # bench load on each output
 STOP_BAND   = (15e6, 100e6)
-
-TABLE = {"C1": 1.5331, "L2": 1.0300, "C2": 0.08098}
-
-# ----------------------------------------------------------------------------
-# Parasitic estimates per side (pF)
-# ----------------------------------------------------------------------------
-# Unit pin loads from design/unit_caps.py at tt, vcb = 0.5 V, 5 MHz.
-UNIT_OUTPUT_PF = 0.289      # load drains, N1 drain, clamps, Rcm bypass capacitor
-UNIT_INPUT_PF  = 0.204      # N1 gate behind its lag resistor
-WIRE_PF        = 0.05       # routing of one node
-
-# Common-mode capacitance drawn from each side to vss, which slows the CMFB
-# loops to a crossover near 20 MHz, and its pieces per side.
-CM_PF     = {1: 5.0, 2: 3.6, 3: 1.0}
-CM_PIECES = {1: 2, 2: 1, 3: 1}
-
-# From benches/capbank.sp at tt: code-0 capacitance and mean step, each over the drawn LSB.
-BANK_ZERO_RATIO = 0.363
-BANK_STEP_RATIO = 1.045
+WIRE_PF     = 0.05          # routing of one node, per side
+UNIT_VCB    = 0.5           # vcb of the pin capacitance run
 
 # Unit outputs and inputs on each node (Gin is two units).
 NODE_PINS = {1: (4, 2), 2: (2, 2), 3: (2, 2)}
 
+# Common-mode capacitance per side to vss at the middle code, which slows the
+# CMFB loops to a crossover near 20 MHz, and the fixed pieces that draw it.
+CM_PF     = {1: 4.6, 2: 3.6, 3: 1.0}
+CM_PIECES = {1: 2, 2: 2, 3: 1}
+
 # Lag network studied against the unit's phase lead (pF per side).
 LAG_PF = 0.25
 
-# Fixed MIM of a node, drawn as equal squares in alternating orientation.
+# Fixed p-n MIM of a node, drawn as equal squares in alternating orientation.
 FIXED_PIECES = 4
 
-# Bank span, 16 codes of 2% from 0.85 of the nominal MIM.
+# Bank span, 16 binary codes of 2% of the whole per-side capacitance from 0.85.
 BANK_FLOOR = 0.85
 BANK_STEP  = 0.02
 BANK_CODES = 16
 
-# cap_mim_m3_1 in the kit: C = ca * (w + dw) * (l + dw)
+# From benches/capbank.sp at tt, per bank: code-0 capacitance and mean step,
+# each over the drawn per-side LSB (switch junctions and plate loads).
+BANK_ZERO_RATIO = {1: 0.431, 2: 0.441, 3: 0.677}
+BANK_STEP_RATIO = {1: 1.005, 2: 1.011, 3: 1.074}
+
+# Transmission-gate NMOS and vss switch width per fF of the switched MIM, for
+# a branch corner near 500 MHz at ss_cold.
+TG_UM_PER_FF     = 0.06
+SWITCH_UM_PER_FF = 0.01
+
+# cap_mim_m3_1 in the kit: C = ca * (w + dw) * (l + dw), at least 1.0 um a side
 MIM_FF_PER_UM2 = 2.0
 MIM_DW_UM      = 0.15
+MIM_MIN_UM     = 1.0
 
 
 # ----------------------------------------------------------------------------
 # Prototype and ladder
 # ----------------------------------------------------------------------------
+def elliptic(stop_db):
+    zeros, poles, gain = signal.ellip(ORDER, RIPPLE_DB, stop_db, 1.0, analog=True, output="zpk")
+    numerator = np.real(np.poly(zeros)) * gain
+    denominator = np.real(np.poly(poles))
+    return numerator, denominator
+
+
+def edge_of(numerator, denominator):
+    level = 10 ** (-3 / 20) * abs(np.polyval(numerator, 0) / np.polyval(denominator, 0))
+    magnitude = lambda w: abs(np.polyval(numerator, 1j * w) / np.polyval(denominator, 1j * w)) - level
+    return optimize.brentq(magnitude, 1.0, 2.0)
+
+
+def stop_attenuation():
+    """Stopband of the prototype whose zero lies ZERO_RATIO times above its -3 dB edge."""
+    def error(stop_db):
+        numerator, denominator = elliptic(stop_db)
+        return math.sqrt(numerator[-1] / numerator[0]) / edge_of(numerator, denominator) - ZERO_RATIO
+
+    return optimize.brentq(error, 25.0, 70.0, xtol=1e-9)
+
+
+STOP_DB = stop_attenuation()
+
+
 def prototype():
     zeros, poles, gain = signal.ellip(ORDER, RIPPLE_DB, STOP_DB, 1.0, analog=True, output="zpk")
     numerator = np.real(np.poly(zeros)) * gain
@@ -107,10 +141,7 @@ def synthesise():
 
 
 def prototype_edge():
-    numerator, denominator = prototype()
-    level = 10 ** (-3 / 20) * abs(np.polyval(numerator, 0) / np.polyval(denominator, 0))
-    magnitude = lambda w: abs(np.polyval(numerator, 1j * w) / np.polyval(denominator, 1j * w)) - level
-    return optimize.brentq(magnitude, 1.0, 1.5)
+    return edge_of(*prototype())
 
 
 # ----------------------------------------------------------------------------
@@ -242,46 +273,95 @@ def mim_value(side_um):
     return MIM_FF_PER_UM2 * (side_um + MIM_DW_UM) ** 2 / 1e3
 
 
-def drawn(node_pf):
-    """Split each node into cell parasitics and the MIM drawn from p to n.
+MIM_MIN_PF = mim_value(MIM_MIN_UM)
 
-    A p-to-n capacitance counts twice per side, so the drawn MIM is half of
-    what the cells leave. The bank's LSB branch is two mirrored MIMs of lsb_w.
+
+def drawn(node_pf, pins):
+    """Split each node's per-side capacitance into cells, fixed MIMs and bank.
+
+    The bank step is BANK_STEP of the node's whole per-side capacitance, and
+    code 0 leaves BANK_FLOOR of it. The step is shared between a vss pair,
+    which counts once per side, and a p-n pair of half branches, which counts
+    four times, in the ratio of the node's common-mode capacitance to what the
+    cells leave, with every square at least the kit's minimum.
     """
     rows = {}
     for node, total in node_pf.items():
         outputs, inputs = NODE_PINS[node]
-        cells = outputs * UNIT_OUTPUT_PF + inputs * UNIT_INPUT_PF + WIRE_PF + CM_PF[node]
+        cells = outputs * pins["out_pf"] + inputs * pins["in_pf"] + WIRE_PF
         if node == 3:
             cells += LOAD_PF
-        nominal = (total - cells) / 2
-        lsb_side = mim_side(BANK_STEP * nominal / BANK_STEP_RATIO / 2)
-        lsb = 2 * mim_value(lsb_side)
-        fixed = BANK_FLOOR * nominal - BANK_ZERO_RATIO * lsb
-        rows[node] = {"total": total, "cells": cells, "nominal": nominal, "fixed": fixed,
-                      "cm_side": mim_side(CM_PF[node] / CM_PIECES[node]),
-                      "fixed_side": mim_side(fixed / FIXED_PIECES), "lsb": lsb, "lsb_side": lsb_side}
+
+        step = BANK_STEP * total / BANK_STEP_RATIO[node]
+        share = min(1.0, CM_PF[node] / (total - cells))
+        vss_step = min(max(share * step, MIM_MIN_PF), step - 4 * MIM_MIN_PF)
+        gnd_side = mim_side(vss_step)
+        pn_side = mim_side((step - mim_value(gnd_side)) / 4)
+        gnd_step = mim_value(gnd_side)
+        pn_step = 4 * mim_value(pn_side)
+        lsb = gnd_step + pn_step
+
+        fixed = BANK_FLOOR * total - BANK_ZERO_RATIO[node] * lsb - cells
+        cm_fixed = CM_PF[node] - (BANK_CODES - 1) / 2 * gnd_step
+        pn_fixed = (fixed - cm_fixed) / 2
+        if pn_fixed <= 0:
+            raise SystemExit(f"node {node}: the cells and common-mode capacitance leave no p-n MIM")
+        rows[node] = {"total": total, "cells": cells, "cm_fixed": cm_fixed, "pn_fixed": pn_fixed,
+                      "cm_side": mim_side(cm_fixed / CM_PIECES[node]),
+                      "fixed_side": mim_side(pn_fixed / FIXED_PIECES),
+                      "lsb": lsb, "gnd_step": gnd_step, "pn_step": pn_step,
+                      "gnd_side": gnd_side, "pn_side": pn_side,
+                      "tg_w": round(max(0.42, TG_UM_PER_FF * mim_value(pn_side) * 1e3), 2),
+                      "switch_w": round(max(0.42, SWITCH_UM_PER_FF * mim_value(gnd_side) * 1e3), 2)}
     return rows
+
+
+def parameter_block(rows, c2_side):
+    """The .param lines of cells/yamgmc.spice."""
+    names = {1: "c1", 2: "cl", 3: "c3"}
+    lines = ["* Written by design/ladder.py --write from the unit pins that design/unit_caps.py",
+             f"* measures. Per node: fixed p-n squares, common-mode squares to vss, and the",
+             f"* bank's p-n and vss unit squares with their switch widths (um).",
+]
+    for node, row in rows.items():
+        name = names[node]
+        lines.append(f".param {name}_fixed_w = {row['fixed_side']:<6.2f} {name}_cm_w  = {row['cm_side']:<6.2f} "
+                     f"{name}_pn_w = {row['pn_side']:<5.2f} {name}_gnd_w = {row['gnd_side']:<5.2f} "
+                     f"{name}_tg_w = {row['tg_w']:<5.2f} {name}_sw_w = {row['switch_w']:<5.2f}")
+        lines.append(f".param {name}_total = {row['total']:.4f}p")
+    lines.append(f".param c2_w       = {c2_side:.2f}")
+    return "\n".join(line.rstrip() for line in lines) + "\n"
+
+
+def write_top(block):
+    text = TOP.read_text()
+    pattern = re.compile(r"^\* Written by design/ladder\.py.*?(?=^\.subckt)", re.S | re.M)
+    if not pattern.search(text):
+        raise SystemExit("error: no generated parameter block in cells/yamgmc.spice")
+    TOP.write_text(pattern.sub(block + "\n", text, count=1))
 
 
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--write", action="store_true", help="rewrite the parameters of cells/yamgmc.spice")
+    parser.add_argument("--fast", action="store_true", help="skip the predistortion and lag studies")
+    args = parser.parse_args()
+
     ladder = synthesise()
     w3 = prototype_edge()
     w0 = 2 * np.pi * EDGE_HZ / w3
     ripple_hz = w0 / (2 * np.pi)
     scale_pf = GM / w0 * 1e12
 
-    print("Prototype ladder (Rs = RL = 1, ripple edge 1 rad/s)")
-    print(f"  {'element':8s} {'derived':>9s} {'table':>9s}")
+    print(f"Prototype ellip({ORDER}, {RIPPLE_DB} dB, {STOP_DB:.3f} dB), ladder with Rs = RL = 1, ripple edge 1 rad/s")
     for name in ("C1", "L2", "C2"):
-        print(f"  {name:8s} {ladder[name]:9.5f} {TABLE[name]:9.5f}")
-        if abs(ladder[name] / TABLE[name] - 1) > 5e-4:
-            raise SystemExit(f"{name} disagrees with the architecture table")
-    print(f"  -3 dB at {w3:.4f} rad/s, zero at {ladder['wz']:.4f} rad/s")
+        print(f"  {name:8s} {ladder[name]:9.5f}")
+    print(f"  -3 dB at {w3:.4f} rad/s, zero at {ladder['wz']:.4f} rad/s ({ladder['wz'] / w3:.3f} times the edge)")
     print(f"  1 rad/s = 2 pi x {ripple_hz / 1e6:.3f} MHz for a {EDGE_HZ / 1e6:.1f} MHz edge")
+    print(f"  ripple edge = -3 dB edge / {w3:.4f}")
     print()
 
     c1 = ladder["C1"] * scale_pf
@@ -313,45 +393,50 @@ def main():
         print(f"  {label:26s} {scale:6.3f} {result['ripple']:7.3f} {result['stop']:6.2f} {result['dc']:+7.3f}")
     print()
 
-    # A lead makes the gyrator inductor lossy, which no set of node capacitors
-    # can undo, so the capacitor predistortion is shown beside a lag network.
-    print("Capacitor predistortion, least ripple with the stopband held at 40 dB")
-    print(f"  {'case':26s} {'C1,3':>6s} {'CL':>6s} {'C2':>6s} {'gm':>6s} {'ripple':>7s} {'stop':>6s}")
-    for label, options in cases:
-        factors, scale, result = predistort(caps, ripple_hz, **options)
-        print(f"  {label:26s} {factors[0]:6.3f} {factors[1]:6.3f} {factors[2]:6.3f} {scale:6.3f} "
-              f"{result['ripple']:7.3f} {result['stop']:6.2f}")
-    print()
+    if not args.fast:
+        # A lead makes the gyrator inductor lossy, which no set of node capacitors
+        # can undo, so the capacitor predistortion is shown beside a lag network.
+        print("Capacitor predistortion, least ripple with the stopband held at 40 dB")
+        print(f"  {'case':26s} {'C1,3':>6s} {'CL':>6s} {'C2':>6s} {'gm':>6s} {'ripple':>7s} {'stop':>6s}")
+        for label, options in cases:
+            factors, scale, result = predistort(caps, ripple_hz, **options)
+            print(f"  {label:26s} {factors[0]:6.3f} {factors[1]:6.3f} {factors[2]:6.3f} {scale:6.3f} "
+                  f"{result['ripple']:7.3f} {result['stop']:6.2f}")
+        print()
 
-    print(f"Lag network on node 2: R per side to node 2', {LAG_PF} pF per side to ground there,")
-    print("G21 and G23 fed from node 2', CL reduced by the same capacitance")
-    print(f"  {'case':26s} {'R kohm':>7s} {'gm':>6s} {'ripple':>7s} {'stop':>6s}")
-    for label, options in cases:
-        resistance, scale, result = lag_network(caps, ripple_hz, LAG_PF * 1e-12, **options)
-        print(f"  {label:26s} {resistance / 1e3:7.2f} {scale:6.3f} {result['ripple']:7.3f} {result['stop']:6.2f}")
-    print()
+        print(f"Lag network on node 2: R per side to node 2', {LAG_PF} pF per side to ground there,")
+        print("G21 and G23 fed from node 2', CL reduced by the same capacitance")
+        print(f"  {'case':26s} {'R kohm':>7s} {'gm':>6s} {'ripple':>7s} {'stop':>6s}")
+        for label, options in cases:
+            resistance, scale, result = lag_network(caps, ripple_hz, LAG_PF * 1e-12, **options)
+            print(f"  {label:26s} {resistance / 1e3:7.2f} {scale:6.3f} {result['ripple']:7.3f} {result['stop']:6.2f}")
+        print()
 
-    rows = drawn({1: c1, 2: cl, 3: c1})
-    print("Drawn capacitance (pF), per side to ground and p to n")
-    print(f"  cell parasitics per side: output {UNIT_OUTPUT_PF}, input {UNIT_INPUT_PF}, wire {WIRE_PF}")
-    print(f"  bank: code-0 capacitance {BANK_ZERO_RATIO} LSB, step {BANK_STEP_RATIO} of the drawn LSB")
-    print(f"  {'node':5s} {'side':>7s} {'cells':>7s} {'MIM p-n':>8s} {'fixed':>7s} "
-          f"{FIXED_PIECES} x side um  {'LSB':>7s} {'side um':>8s}")
+    pins = unit_caps.measure(UNIT_VCB)
+    rows = drawn({1: c1, 2: cl, 3: c1}, pins)
+    print(f"Unit pins from design/unit_caps.py at vcb = {UNIT_VCB} V: output {pins['out_pf']:.3f} pF, "
+          f"input {pins['in_pf']:.3f} pF per side")
+    print("Drawn capacitance per side (pF) at the middle code, and MIM squares (um)")
+    print(f"  {'node':5s} {'total':>7s} {'cells':>7s} {'cm':>7s} {'2 x p-n':>8s} {'LSB':>7s} {'vss LSB':>8s} "
+          f"{'p-n sq':>7s} {'cm sq':>7s} {'bank pn':>8s} {'bank vss':>9s}")
     for node, row in rows.items():
-        print(f"  {node:<5d} {row['total']:7.3f} {row['cells']:7.3f} {row['nominal']:8.3f} "
-              f"{row['fixed']:7.3f} {row['fixed_side']:13.2f}  {row['lsb']:7.4f} {row['lsb_side']:8.2f}")
+        print(f"  {node:<5d} {row['total']:7.3f} {row['cells']:7.3f} {row['cm_fixed']:7.3f} "
+              f"{2 * row['pn_fixed']:8.3f} {row['lsb']:7.4f} {row['gnd_step']:8.4f} "
+              f"{row['fixed_side']:7.2f} {row['cm_side']:7.2f} {row['pn_side']:8.2f} {row['gnd_side']:9.2f}")
     c2_side = mim_side(c2)
     print(f"  C2    {c2:7.3f}  floating MIM of side {c2_side:.2f} um on each side")
     print()
 
+    block = parameter_block(rows, c2_side)
     print("SPICE parameters of cells/yamgmc.spice")
-    names = {1: "c1", 2: "cl", 3: "c3"}
-    for node, row in rows.items():
-        name = names[node]
-        print(f".param {name}_fixed_w = {row['fixed_side']:<6.2f} {name}_lsb_w = {row['lsb_side']:<5.2f} "
-              f"{name}_nominal = {row['nominal']:.4f}p")
-    print(f".param c2_w       = {c2_side:.2f}")
-    print(".param " + "  ".join(f"cg{node}_w = {row['cm_side']:.2f}" for node, row in rows.items()))
+    print(block)
+    small = [name for name, value in re.findall(r"(\w+_w)\s*=\s*([0-9.]+)", block)
+             if not name.endswith(("tg_w", "sw_w")) and float(value) < MIM_MIN_UM]
+    if small:
+        raise SystemExit(f"error: MIM below {MIM_MIN_UM} um: {', '.join(small)}")
+    if args.write:
+        write_top(block)
+        print(f"wrote {TOP.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

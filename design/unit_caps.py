@@ -65,20 +65,26 @@ print out_pf in_pf out_us
 """
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--vcb", type=float, default=0.47)
-    args = parser.parse_args()
+def measure(vcb=0.47):
+    """Per-side output and input capacitance (pF) and output conductance (uS)."""
     with tempfile.TemporaryDirectory() as work:
         deck = Path(work) / "caps.sp"
-        deck.write_text(DECK.format(library=LIBRARY, cells=ROOT / "cells", vcb=args.vcb, freq=FREQ))
+        deck.write_text(DECK.format(library=LIBRARY, cells=ROOT / "cells", vcb=vcb, freq=FREQ))
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
     figures = dict(re.findall(r"^(out_pf|in_pf|out_us)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M))
     if result.returncode != 0 or len(figures) != 3:
         raise SystemExit(f"error: the capacitance run failed\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    print(f"per-side output capacitance  {float(figures['out_pf']):.3f} pF")
-    print(f"per-side input capacitance   {float(figures['in_pf']):.3f} pF")
-    print(f"per-side output conductance  {float(figures['out_us']):.3f} uS at {FREQ / 1e6:.0f} MHz")
+    return {name: float(value) for name, value in figures.items()}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--vcb", type=float, default=0.47)
+    args = parser.parse_args()
+    figures = measure(args.vcb)
+    print(f"per-side output capacitance  {figures['out_pf']:.3f} pF")
+    print(f"per-side input capacitance   {figures['in_pf']:.3f} pF")
+    print(f"per-side output conductance  {figures['out_us']:.3f} uS at {FREQ / 1e6:.0f} MHz")
     return 0
 
 
