@@ -1,0 +1,95 @@
+yamgmc edge per capacitor code at a fixed Vc
+* ----------------------------------------------------------------------------
+* codesweep.sp  edge and ripple of every code at one Vc
+* ----------------------------------------------------------------------------
+.include testbench.inc
+
+* Vc of the chosen code tuned at tt (benches/code.sp)
+.param vc_fixed = 0.6
+vfixed   fixed  0  {vc_fixed}
+rfixed   fixed  0  1meg
+
+* Differential drive
+vsp  sp  vcmsrc  dc 0  ac 0.5
+vsn  sn  vcmsrc  dc 0  ac 0.5 180
+
+.save v(outp) v(outn) v(sp) v(sn) v(fixed) v(vdd)
+
+.control
+set num_threads=1
+setplot const
+let edges = vector(16)
+let ripples = vector(16)
+let edge_try = 0
+let ripple_try = 0
+let vc_fixed = 0
+let supply = 0
+let monotonic = 1
+let scale_error_pct = 0
+let ripple_worst_db = 0
+
+op
+let const.vc_fixed = v(fixed)
+let const.supply = v(vdd)
+setplot const
+alter vvc dc = vc_fixed
+
+* Edge of every code, the bank largest at code 15
+let code = 0
+while code < 16
+  setplot const
+  let bit3 = floor(code / 8)
+  let bit2 = floor((code - 8 * bit3) / 4)
+  let bit1 = floor((code - 8 * bit3 - 4 * bit2) / 2)
+  let bit0 = code - 8 * bit3 - 4 * bit2 - 2 * bit1
+  alter vcode3 dc = bit3 * supply
+  alter vcode2 dc = bit2 * supply
+  alter vcode1 dc = bit1 * supply
+  alter vcode0 dc = bit0 * supply
+  ac dec 100 100k 40meg
+  let gain = db(v(outp) - v(outn)) - db(v(sp) - v(sn))
+  let gain = gain - gain[0]
+  meas ac edge_found when gain=-3 fall=1
+  meas ac top find gain at=1e5
+  let ripple_edge = edge_found / 1.2349
+  meas ac band_max max gain from=1e5 to=ripple_edge
+  meas ac band_min min gain from=1e5 to=ripple_edge
+  let const.edge_try = edge_found
+  let const.ripple_try = band_max - band_min
+  setplot const
+  let edges[code] = edge_try
+  let ripples[code] = ripple_try
+  let code = code + 1
+end
+
+* Monotonic edge, and the edge against the 1/(0.85 + 0.02 code) scaling of the node capacitance
+setplot const
+let scaled = vector(16)
+let code = 0
+while code < 16
+  let scaled[code] = edges[code] * (0.85 + 0.02 * code)
+  if code > 0
+    if edges[code] >= edges[code - 1]
+      let monotonic = 0
+    end
+  end
+  let code = code + 1
+end
+let scale_mean = mean(scaled)
+let scale_error_pct = 100 * max(vecmax(scaled) - scale_mean, scale_mean - vecmin(scaled)) / scale_mean
+let ripple_worst_db = vecmax(ripples)
+echo "code  edge (MHz)  ripple (dB)"
+let code = 0
+while code < 16
+  let value = edges[code] / 1e6
+  let band = ripples[code]
+  echo "$&code  $&value  $&band"
+  let code = code + 1
+end
+let edge0_mhz = edges[0] / 1e6
+let edge7_mhz = edges[7] / 1e6
+let edge8_mhz = edges[8] / 1e6
+let edge15_mhz = edges[15] / 1e6
+print vc_fixed edge0_mhz edge7_mhz edge8_mhz edge15_mhz monotonic scale_error_pct ripple_worst_db
+.endc
+.end
