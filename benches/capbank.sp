@@ -223,17 +223,17 @@ while level < 3
       let g3r = c3r
       let g3i = c3i
     else
-      let corner = fhigh * (p1i - o1i) / (p1r - o1r)
+      let corner = fhigh * abs((p1i - o1i) / (p1r - o1r))
       let ron_c = min(ron_c, corner)
-      let corner = fhigh * (p2i - o2i) / (p2r - o2r)
+      let corner = fhigh * abs((p2i - o2i) / (p2r - o2r))
       let ron_c = min(ron_c, corner)
-      let corner = fhigh * (p3i - o3i) / (p3r - o3r)
+      let corner = fhigh * abs((p3i - o3i) / (p3r - o3r))
       let ron_c = min(ron_c, corner)
-      let corner = fhigh * (c1i - g1i) / (c1r - g1r)
+      let corner = fhigh * abs((c1i - g1i) / (c1r - g1r))
       let ron_gnd = corner
-      let corner = fhigh * (c2i - g2i) / (c2r - g2r)
+      let corner = fhigh * abs((c2i - g2i) / (c2r - g2r))
       let ron_gnd = min(ron_gnd, corner)
-      let corner = fhigh * (c3i - g3i) / (c3r - g3r)
+      let corner = fhigh * abs((c3i - g3i) / (c3r - g3r))
       let ron_gnd = min(ron_gnd, corner)
       let ron_c = min(ron_c, ron_gnd)
     end
