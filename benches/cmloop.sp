@@ -46,8 +46,8 @@ cwqd    qd    vss   5f
 * Node 1 opened at xgina, xginb, xgs, x21
 * ----------------------------------------------------------------------------
 .subckt yamgmc_cm1 inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss trim gates
-xgina inp inn n1p n1n vcb vcm bn bp bl bc vdd vss trim gates gm_core_open
-xginb inp inn n1p n1n vcb vcm bn bp bl bc vdd vss trim_xginb gates_xginb gm_core_open
+xgina inp inn n1p n1n vcbi vcm bn bp bl bc vdd vss trim gates gm_core_open
+xginb inp inn n1p n1n vcbi vcm bn bp bl bc vdd vss trim_xginb gates_xginb gm_core_open
 xgs n1p n1n n1n n1p vcb vcm bn bp bl bc vdd vss trim_xgs gates_xgs gm_core_open
 xgl     outp  outn  outn  outp  vcb vcm bn bp bl bc vdd vss  gm_core
 x12     n1p   n1n   n2p   n2n   vcb vcm bn bp bl bc vdd vss  gm_core
@@ -68,17 +68,19 @@ xc3c    outp  outn  sky130_fd_pr__cap_mim_m3_1 w={c3_fixed_w} l={c3_fixed_w}
 xc3d    outn  outp  sky130_fd_pr__cap_mim_m3_1 w={c3_fixed_w} l={c3_fixed_w}
 xc2p    n1p   outp  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
 xc2n    n1n   outn  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
-xbank1  n1p   n1n   code3 code2 code1 code0 vdd vss  capbank lsb_w={c1_lsb_w}
-xbank2  n2p   n2n   code3 code2 code1 code0 vdd vss  capbank lsb_w={cl_lsb_w}
-xbank3  outp  outn  code3 code2 code1 code0 vdd vss  capbank lsb_w={c3_lsb_w}
-xcg1pa  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1pb  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1na  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1nb  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg2p   n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
-xcg2n   n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
-xcg3p   outp  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
-xcg3n   outn  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
+xbank1  n1p   n1n   code3 code2 code1 code0 vdd vss  capbank pn_w={c1_pn_w} gnd_w={c1_gnd_w} tg_w={c1_tg_w} sw_w={c1_sw_w}
+xbank2  n2p   n2n   code3 code2 code1 code0 vdd vss  capbank pn_w={cl_pn_w} gnd_w={cl_gnd_w} tg_w={cl_tg_w} sw_w={cl_sw_w}
+xbank3  outp  outn  code3 code2 code1 code0 vdd vss  capbank pn_w={c3_pn_w} gnd_w={c3_gnd_w} tg_w={c3_tg_w} sw_w={c3_sw_w}
+xcg1pa  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg1pb  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg1na  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg1nb  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg2pa  n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg2pb  n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg2na  n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg2nb  n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg3p   outp  vss   sky130_fd_pr__cap_mim_m3_1 w={c3_cm_w} l={c3_cm_w}
+xcg3n   outn  vss   sky130_fd_pr__cap_mim_m3_1 w={c3_cm_w} l={c3_cm_w}
 cw1p    n1p   vss   50f
 cw1n    n1n   vss   50f
 cw2p    n2p   vss   50f
@@ -87,6 +89,7 @@ cw3p    outp  vss   50f
 cw3n    outn  vss   50f
 xbias   iref  vcm   vcb   bn    bp    bl    bc    ivc   vdd   vss  bias
 xvcbuf  vc    vcb   vcb   ivc   vdd   vss   vcbuf
+xvcbufi vc    vcbi  vcbi  inp   inn   vcm   bp    vdd   vss   vcbufi
 .ends yamgmc_cm1
 iiref1  vdd  iref1  10u
 riref1  vdd  iref1  20meg
@@ -100,8 +103,8 @@ xopen1 inp1 inn1 outp1 outn1 vc vcm iref1 code3 code2 code1 code0 vdd vss trim1 
 * Node 2 opened at x12, x32
 * ----------------------------------------------------------------------------
 .subckt yamgmc_cm2 inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss trim gates
-xgina   inp   inn   n1p   n1n   vcb vcm bn bp bl bc vdd vss  gm_core
-xginb   inp   inn   n1p   n1n   vcb vcm bn bp bl bc vdd vss  gm_core
+xgina   inp   inn   n1p   n1n   vcbi vcm bn bp bl bc vdd vss  gm_core
+xginb   inp   inn   n1p   n1n   vcbi vcm bn bp bl bc vdd vss  gm_core
 xgs     n1p   n1n   n1n   n1p   vcb vcm bn bp bl bc vdd vss  gm_core
 xgl     outp  outn  outn  outp  vcb vcm bn bp bl bc vdd vss  gm_core
 x12 n1p n1n n2p n2n vcb vcm bn bp bl bc vdd vss trim gates gm_core_open
@@ -122,17 +125,19 @@ xc3c    outp  outn  sky130_fd_pr__cap_mim_m3_1 w={c3_fixed_w} l={c3_fixed_w}
 xc3d    outn  outp  sky130_fd_pr__cap_mim_m3_1 w={c3_fixed_w} l={c3_fixed_w}
 xc2p    n1p   outp  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
 xc2n    n1n   outn  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
-xbank1  n1p   n1n   code3 code2 code1 code0 vdd vss  capbank lsb_w={c1_lsb_w}
-xbank2  n2p   n2n   code3 code2 code1 code0 vdd vss  capbank lsb_w={cl_lsb_w}
-xbank3  outp  outn  code3 code2 code1 code0 vdd vss  capbank lsb_w={c3_lsb_w}
-xcg1pa  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1pb  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1na  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1nb  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg2p   n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
-xcg2n   n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
-xcg3p   outp  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
-xcg3n   outn  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
+xbank1  n1p   n1n   code3 code2 code1 code0 vdd vss  capbank pn_w={c1_pn_w} gnd_w={c1_gnd_w} tg_w={c1_tg_w} sw_w={c1_sw_w}
+xbank2  n2p   n2n   code3 code2 code1 code0 vdd vss  capbank pn_w={cl_pn_w} gnd_w={cl_gnd_w} tg_w={cl_tg_w} sw_w={cl_sw_w}
+xbank3  outp  outn  code3 code2 code1 code0 vdd vss  capbank pn_w={c3_pn_w} gnd_w={c3_gnd_w} tg_w={c3_tg_w} sw_w={c3_sw_w}
+xcg1pa  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg1pb  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg1na  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg1nb  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg2pa  n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg2pb  n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg2na  n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg2nb  n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg3p   outp  vss   sky130_fd_pr__cap_mim_m3_1 w={c3_cm_w} l={c3_cm_w}
+xcg3n   outn  vss   sky130_fd_pr__cap_mim_m3_1 w={c3_cm_w} l={c3_cm_w}
 cw1p    n1p   vss   50f
 cw1n    n1n   vss   50f
 cw2p    n2p   vss   50f
@@ -141,6 +146,7 @@ cw3p    outp  vss   50f
 cw3n    outn  vss   50f
 xbias   iref  vcm   vcb   bn    bp    bl    bc    ivc   vdd   vss  bias
 xvcbuf  vc    vcb   vcb   ivc   vdd   vss   vcbuf
+xvcbufi vc    vcbi  vcbi  inp   inn   vcm   bp    vdd   vss   vcbufi
 .ends yamgmc_cm2
 iiref2  vdd  iref2  10u
 riref2  vdd  iref2  20meg
@@ -154,8 +160,8 @@ xopen2 inp2 inn2 outp2 outn2 vc vcm iref2 code3 code2 code1 code0 vdd vss trim2 
 * Node 3 opened at xgl, x23
 * ----------------------------------------------------------------------------
 .subckt yamgmc_cm3 inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss trim gates
-xgina   inp   inn   n1p   n1n   vcb vcm bn bp bl bc vdd vss  gm_core
-xginb   inp   inn   n1p   n1n   vcb vcm bn bp bl bc vdd vss  gm_core
+xgina   inp   inn   n1p   n1n   vcbi vcm bn bp bl bc vdd vss  gm_core
+xginb   inp   inn   n1p   n1n   vcbi vcm bn bp bl bc vdd vss  gm_core
 xgs     n1p   n1n   n1n   n1p   vcb vcm bn bp bl bc vdd vss  gm_core
 xgl outp outn outn outp vcb vcm bn bp bl bc vdd vss trim gates gm_core_open
 x12     n1p   n1n   n2p   n2n   vcb vcm bn bp bl bc vdd vss  gm_core
@@ -176,17 +182,19 @@ xc3c    outp  outn  sky130_fd_pr__cap_mim_m3_1 w={c3_fixed_w} l={c3_fixed_w}
 xc3d    outn  outp  sky130_fd_pr__cap_mim_m3_1 w={c3_fixed_w} l={c3_fixed_w}
 xc2p    n1p   outp  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
 xc2n    n1n   outn  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
-xbank1  n1p   n1n   code3 code2 code1 code0 vdd vss  capbank lsb_w={c1_lsb_w}
-xbank2  n2p   n2n   code3 code2 code1 code0 vdd vss  capbank lsb_w={cl_lsb_w}
-xbank3  outp  outn  code3 code2 code1 code0 vdd vss  capbank lsb_w={c3_lsb_w}
-xcg1pa  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1pb  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1na  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1nb  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg2p   n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
-xcg2n   n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
-xcg3p   outp  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
-xcg3n   outn  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
+xbank1  n1p   n1n   code3 code2 code1 code0 vdd vss  capbank pn_w={c1_pn_w} gnd_w={c1_gnd_w} tg_w={c1_tg_w} sw_w={c1_sw_w}
+xbank2  n2p   n2n   code3 code2 code1 code0 vdd vss  capbank pn_w={cl_pn_w} gnd_w={cl_gnd_w} tg_w={cl_tg_w} sw_w={cl_sw_w}
+xbank3  outp  outn  code3 code2 code1 code0 vdd vss  capbank pn_w={c3_pn_w} gnd_w={c3_gnd_w} tg_w={c3_tg_w} sw_w={c3_sw_w}
+xcg1pa  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg1pb  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg1na  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg1nb  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg2pa  n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg2pb  n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg2na  n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg2nb  n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg3p   outp  vss   sky130_fd_pr__cap_mim_m3_1 w={c3_cm_w} l={c3_cm_w}
+xcg3n   outn  vss   sky130_fd_pr__cap_mim_m3_1 w={c3_cm_w} l={c3_cm_w}
 cw1p    n1p   vss   50f
 cw1n    n1n   vss   50f
 cw2p    n2p   vss   50f
@@ -195,6 +203,7 @@ cw3p    outp  vss   50f
 cw3n    outn  vss   50f
 xbias   iref  vcm   vcb   bn    bp    bl    bc    ivc   vdd   vss  bias
 xvcbuf  vc    vcb   vcb   ivc   vdd   vss   vcbuf
+xvcbufi vc    vcbi  vcbi  inp   inn   vcm   bp    vdd   vss   vcbufi
 .ends yamgmc_cm3
 iiref3  vdd  iref3  10u
 riref3  vdd  iref3  20meg
