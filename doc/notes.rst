@@ -159,6 +159,17 @@ true margin there. The loop measurement of the yamgmc package reads the margin a
 distance of the phase from the nearest odd multiple of 180° at every 0 dB crossing and keeps
 the least.
 
+1.18 Bias load loop held by a 40 pF MIM
+---------------------------------------
+The 40 pF MIM of note 1.8 (141 µm square) took more area than every node capacitor together.
+The loop's second pole was the follower driving bl, which carries the load gates of all eight
+units, so the dominant pole at the replica drain had to sit near 2 kHz. The follower now
+drives the replica load gate alone (blf), and the unit gates hang on bl behind 20 kΩ
+(res_high_po_0p35), outside the loop. The second pole moves up to the follower with a few
+hundred fF, and 1 pF at the replica drain gives a worst margin of 62.9° (vcb = 1.0 V, tt) in
+the new biasloop bench, 66.4° to 81.0° at the other corners. biasring shows bl within
+0.03 mV peak to peak from 4 µs after a 1 µs supply ramp at every corner.
+
 2. Vc buffer
 ============
 
@@ -222,6 +233,49 @@ The bank switches a p-n MIM, which after note 1.7 is a smaller part of each node
 1.15 span of the node's p-n MIM moves the whole node capacitance by about ±3.5% (node 1),
 ±2.7% (node 2) and ±10% (node 3), so the code now centres Vc over a narrower range and moves
 the three nodes unequally.
+
+3.7 Ripple at the limit by construction
+---------------------------------------
+The ellip(3, 0.5 dB, 43 dB) prototype had exactly the 0.5 dB of the ripple row, so any unit
+loss read over it (0.544 dB at ff_cold). design/ladder.py now synthesises 0.25 dB of ripple
+with the stopband attenuation solved so that the zero sits at 3.000 times the -3 dB edge
+(ellip(3, 0.25 dB, 41.70 dB), 15.00 MHz). The ideal ladder gives 41.70 dB from 15 to
+100 MHz, and C1 = C3 = 1.2522, L2 = 1.0800 and C2 = 0.0675 for a ripple edge of 1 rad/s. Its
+-3 dB edge lies 1.2349 times above the ripple edge, against 1.1551 before, so the ripple row
+must be read up to the edge divided by 1.2349. Read up to the edge divided by 1.1551, the
+same ladder gives 0.64 dB at tt, which is the start of the transition band, not ripple.
+
+3.8 Banks reshaped the ladder
+-----------------------------
+Note 3.6 left each bank switching a different share of its node, so a code step reshaped the
+ladder, moved Vc by about 10 mV over all sixteen codes, and drew a 0.68 µm LSB on node 2,
+below the kit's 1.0 µm. Each bank now steps 2% of its node's whole per-side capacitance (unit
+pins, wire, common-mode MIMs and the load included), from 0.85 to 1.15 of nominal. A bit is
+a pair of p-n half branches behind transmission gates and a pair of MIMs to vss behind NMOS
+switches, split in the ratio of the node's common-mode capacitance to what the cells leave,
+so the common-mode loops scale with the node. Every square is at least 1.0 µm. The capbank
+bench gives steps of 2.000%, 1.999% and 2.000% of the three node totals at tt, and the code
+sweep at a fixed Vc (0.5556 V, tt) gives an edge from 5.114 MHz at code 0 to 3.826 MHz at
+code 15, monotonic, with the edge times 0.85 + 0.02·code constant within 0.64%.
+
+3.9 Node 1 could not hold its common-mode capacitance
+-----------------------------------------------------
+The lower-Q ladder needs 6.40 pF per side on node 1, against 7.33 before, and the unit pins
+and wire take 1.61 pF of it. With 5.0 pF to vss, code 0 would have needed a negative p-n MIM,
+so node 1 now draws 4.6 pF to vss at the middle code.
+
+3.10 Code search pinned to the end of the bank
+----------------------------------------------
+With the wider bank, Vc still moves only about 35 mV from code 7 to code 1 at tt (0.522 V to
+0.556 V). Every code tried tuned below 0.8 V, so a search for the code nearest 0.8 V would
+end at code 0. The search now runs over codes 1 to 14, so the chosen code keeps one step of
+the bank on each side, and picks code 1.
+
+3.11 Switch corner read negative at the fast corners
+----------------------------------------------------
+At ff_cold and ff_hot the loss added by switching a bit on is a small difference of two
+nearly equal admittances, and its sign flipped, so the corner read -59434 MHz. The capbank
+bench now takes the size of the loss change.
 
 4. Benches
 ==========
