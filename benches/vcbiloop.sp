@@ -3,7 +3,7 @@
 * vcbiloop.sp  vcbufi loop gain, opened at fb
 * ----------------------------------------------------------------------------
 
-.param vcset = 0.8
+.param vcset = 0.8 shift = 0
 
 * ---------------------------------------------------------------- supplies
 vdd    vdd  0    {vdd}
@@ -21,8 +21,8 @@ riref  vdd  iref   20meg
 * other units drives vcb from the same vc.
 vvc    vcsrc vss dc {vcset}
 rvc    vcsrc vc  1k
-vinp   inp  vcmsrc  dc 0
-vinn   inn  vcmsrc  dc 0
+vinp   inp  vcmsrc  dc {shift}
+vinn   inn  vcmsrc  dc {shift}
 xbufi  vc   fb   vcbi inp  inn  vcm  bp   vdd  vss  vcbufi
 xbuf   vc   vcb  vcb  ib   vdd  vss  vcbuf
 
@@ -54,13 +54,29 @@ set worst_pm = 1000
 set worst_ugf = 0
 set worst_load = 0
 
+set worst_follow = 0
+
+* The ends of the tuning range, moved out by an input common mode 50 mV low
+* at 0.4 V and 50 mV high at 1.2 V
 foreach vcval 0.4 0.8 1.2
+  set shiftval = 0
+  if $vcval < 0.6
+    set shiftval = -0.05
+  end
+  if $vcval > 1
+    set shiftval = 0.05
+  end
   alterparam vcset = $vcval
+  alterparam shift = $shiftval
   reset
 
   * operating point
   op
-  let follow = abs(v(vcbi) - v(vc))
+  let follow = abs(v(vcbi) - v(vc) - $shiftval)
+  let follow_mv = follow * 1000
+  if follow_mv > $worst_follow
+    set worst_follow = $&follow_mv
+  end
   if follow > 0.02
     echo "vcbiloop: buffer not following at vc $vcval V, vcbi $&v(vcbi) V"
     set worst_pm = -1
@@ -92,5 +108,6 @@ end
 echo "pm_deg = $worst_pm"
 echo "ugf_mhz = $worst_ugf"
 echo "load_pf = $worst_load"
+echo "follow_error_mv = $worst_follow"
 .endc
 .end
