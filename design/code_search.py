@@ -2,14 +2,16 @@
 # ----------------------------------------------------------------------------
 # code_search.py  capacitor code that centres the tuned Vc
 # ----------------------------------------------------------------------------
-"""Pick the bank code at tt whose tuned Vc lies nearest the middle of 0.4 to 1.2 V.
+"""Pick the bank code at tt whose tuned Vc lies nearest the Vc at which one unit
+gives the ladder's 130 uS (the tcell_gm bench at tt).
 
-Codes 0 and 15 are left out, so that the chosen code keeps at least one step
-of the bank on either side.
+The node capacitors are sized for that gm at the middle code, so the search
+finds how far the drawn nodes are off.  Codes 0 and 15 are left out, so that
+the chosen code keeps at least one step of the bank on either side.
 
 A larger code adds capacitance, so the edge needs more gm and the tuned Vc
-falls: Vc is monotonic in the code, and a bisection over the sixteen codes
-runs the ac bench four or five times.  The result is written to
+falls: Vc is monotonic in the code, and a bisection over the fourteen codes
+runs the ac bench three or four times.  The result is written to
 benches/code.sp together with the run that chose it.
 
     build/venv/bin/python design/code_search.py
@@ -25,7 +27,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CODE_FILE = ROOT / "benches" / "code.sp"
 CONFIG = "signoff/yamgmc.toml"
 CORNER = "tt"
-VC_TARGET = 0.8
 CODES = (1, 14)
 
 BANNER = """* ----------------------------------------------------------------------------
@@ -57,7 +58,20 @@ def tuned_vc(code):
     raise SystemExit(f"error: the ac bench failed at code {code}:\n{output[-3000:]}")
 
 
+def unit_vc():
+    """Vc at which one gm_core gives 130 uS at tt."""
+    result = subprocess.run(["signoff", "sim", CONFIG, "tcell_gm", "--corner", CORNER],
+                            cwd=ROOT, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    match = re.findall(rf"^tcell_gm {CORNER}:.*\bvc_v=([-+0-9.eE]+)", output, re.M)
+    if not match:
+        raise SystemExit(f"error: the tcell_gm bench failed:\n{output[-3000:]}")
+    return float(match[-1])
+
+
 def main():
+    target = unit_vc()
+    print(f"unit gm of 130 uS at vc_v = {target:.4f} V", flush=True)
     original = CODE_FILE.read_text()
     tried = {}
     try:
@@ -67,7 +81,7 @@ def main():
             vc = tuned_vc(code)
             tried[code] = vc
             print(f"code {code:2d}  vc_v = {vc:.4f}", flush=True)
-            if vc > VC_TARGET:
+            if vc > target:
                 low = code + 1
             else:
                 high = code - 1
@@ -75,10 +89,11 @@ def main():
         CODE_FILE.write_text(original)
         raise
 
-    best = min(tried, key=lambda code: abs(tried[code] - VC_TARGET))
+    best = min(tried, key=lambda code: abs(tried[code] - target))
     note = (f"* Chosen on {date.today().isoformat()} by `signoff sim {CONFIG} ac --corner {CORNER}` at each\n"
             f"* code of a bisection over codes {CODES[0]} to {CODES[1]}: code {best} tunes at vc_v = {tried[best]:.4f} V,\n"
-            f"* nearest {VC_TARGET} V.\n")
+            f"* nearest the {target:.4f} V at which `signoff sim {CONFIG} tcell_gm --corner {CORNER}`\n"
+            f"* gives 130 uS.\n")
     write_code(best, note)
     print(f"chose code {best} (vc_v = {tried[best]:.4f} V), wrote {CODE_FILE.relative_to(ROOT)}")
     return 0

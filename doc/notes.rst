@@ -192,6 +192,33 @@ The nfet_03v3_nvt input pair runs at VGS of about −0.05 to 0.15 V, and the gm/
 starts at VGS = 0. design/size_vcbuf.py sizes the pair density from the table peak and
 takes its gm/ID of 22 from the operating point at tt.
 
+2.4 Passband gain followed the input common mode
+------------------------------------------------
+The input units see the source common mode on their N1 gates, and their gm is
+Keq(Vcm - Vc - VTeq), so an input common mode 50 mV high gave +3.2 dB of DC gain and 1.47 dB
+of ripple at ff_cold. A second buffer (vcbufi) drives the P1 gates of the two input units
+from vc shifted by the input common mode. It is the vcbuf circuit with two half pairs added
+to its folded nodes, one seeing inp and one inn, each against vcm, so the differential
+signal cancels at the folded nodes. Its loop with the two P1 gates has 94.5° to 99.6° of margin
+(vcbiloop) and it follows within 6.7 mV from 0.35 to 1.25 V at every corner. The ac bench
+with the source common mode moved by ±50 mV (local copies of the deck, Vc searched from
+0.45 to 1.0 V) gave the DC gains in the table below at code 1.
+
+=========  =========  =========  =========
+corner     -50 mV     vcm        +50 mV
+=========  =========  =========  =========
+tt         -0.32 dB   -0.30 dB   -0.21 dB
+ss_cold    -0.24 dB   -0.22 dB   -0.09 dB
+ss_hot     -0.15 dB   -0.40 dB   -0.46 dB
+ff_cold    -0.44 dB   -0.27 dB   -0.08 dB
+ff_hot     -0.37 dB   -0.35 dB   -0.29 dB
+=========  =========  =========  =========
+
+The ripple stayed between 0.22 and 0.29 dB in all fifteen runs. Note that with the source
+common mode 50 mV low at ff_cold, the ac bench's first Vc try at 0.4 V found an operating
+point with node 2 at 0.48 V and nodes 1 and 3 near 1.0 V, a second DC solution of the kind
+that the common-mode checks must reject.
+
 3. Capacitor bank and ladder
 ============================
 
