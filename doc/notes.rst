@@ -294,9 +294,13 @@ so node 1 now draws 4.6 pF to vss at the middle code.
 3.10 Code search pinned to the end of the bank
 ----------------------------------------------
 With the wider bank, Vc still moves only about 35 mV from code 7 to code 1 at tt (0.522 V to
-0.556 V). Every code tried tuned below 0.8 V, so a search for the code nearest 0.8 V would
-end at code 0. The search now runs over codes 1 to 14, so the chosen code keeps one step of
-the bank on each side, and picks code 1.
+0.556 V). Every code tried tuned below 0.8 V, so the search for the code nearest 0.8 V went
+to the end of the bank, and a search limited to codes 1 to 14 chose code 1. At code 1 the
+nodes hold 13% less than the ladder's capacitance, the units tune to a lower gm, and the
+noise bench gave 203.8 µVrms at tt against 200. The search now aims at the Vc at which one
+unit gives the 130 µS that the ladder is sized for (tcell_gm at tt, 0.5209 V), over codes 1
+to 14, and chooses code 7 (0.5218 V). The code then measures how far the drawn nodes are off
+the ladder, and Vc is centred by the unit's own gm(Vc).
 
 3.11 Switch corner read negative at the fast corners
 ----------------------------------------------------
