@@ -199,25 +199,29 @@ Keq(Vcm - Vc - VTeq), so an input common mode 50 mV high gave +3.2 dB of DC gain
 of ripple at ff_cold. A second buffer (vcbufi) drives the P1 gates of the two input units
 from vc shifted by the input common mode. It is the vcbuf circuit with two half pairs added
 to its folded nodes, one seeing inp and one inn, each against vcm, so the differential
-signal cancels at the folded nodes. Its loop with the two P1 gates has 94.5° to 99.6° of margin
-(vcbiloop) and it follows within 6.7 mV from 0.35 to 1.25 V at every corner. The ac bench
+signal cancels at the folded nodes. Its loop with the two P1 gates has 94.5° to 99.6° of
+margin (vcbiloop) and it follows within 6.7 mV from 0.35 to 1.25 V at every corner. The ac bench
 with the source common mode moved by ±50 mV (local copies of the deck, Vc searched from
-0.45 to 1.0 V) gave the DC gains in the table below at code 1.
+0.41 or 0.45 V to 1.0 V) gave the DC gain and ripple in the table below at code 7.
 
-=========  =========  =========  =========
-corner     -50 mV     vcm        +50 mV
-=========  =========  =========  =========
-tt         -0.32 dB   -0.30 dB   -0.21 dB
-ss_cold    -0.24 dB   -0.22 dB   -0.09 dB
-ss_hot     -0.15 dB   -0.40 dB   -0.46 dB
-ff_cold    -0.44 dB   -0.27 dB   -0.08 dB
-ff_hot     -0.37 dB   -0.35 dB   -0.29 dB
-=========  =========  =========  =========
+=========  ==================  ==================  ==================
+corner     -50 mV              vcm                 +50 mV
+=========  ==================  ==================  ==================
+tt         -0.30 dB, 0.234 dB  -0.34 dB, 0.229 dB  -0.29 dB, 0.231 dB
+ss_cold    -0.20 dB, 0.240 dB  -0.26 dB, 0.246 dB  -0.18 dB, 0.250 dB
+ss_hot     -0.11 dB, 0.281 dB  -0.50 dB, 0.290 dB  -0.64 dB, 0.293 dB
+ff_cold    -0.41 dB, 0.255 dB  -0.28 dB, 0.254 dB  -0.12 dB, 0.248 dB
+ff_hot     -0.38 dB, 0.242 dB  -0.40 dB, 0.237 dB  (false operating point)
+=========  ==================  ==================  ==================
 
-The ripple stayed between 0.22 and 0.29 dB in all fifteen runs. Note that with the source
-common mode 50 mV low at ff_cold, the ac bench's first Vc try at 0.4 V found an operating
-point with node 2 at 0.48 V and nodes 1 and 3 near 1.0 V, a second DC solution of the kind
-that the common-mode checks must reject.
+The 1 MHz tone gain was -0.31 dB at ff_cold and -0.58 dB at ss_hot with the source 50 mV
+low, and -0.57 dB at ss_hot with it 50 mV high. Note that the shifted source exposes a second
+DC solution of the ladder's common mode in three runs. At ff_hot, +50 mV, the tuned
+operating point had node 2 at 0.973 V and the output at 0.812 V (DC gain +0.99 dB, ripple
+0.59 dB), while a transient at the same Vc settles with nodes 1, 2 and 3 at 0.860, 0.868 and
+0.865 V. At ff_cold the first Vc try at 0.4 V (-50 mV, code 1) and at 0.41 V (+50 mV,
+code 7) found no usable edge for the same reason. The operating point of every AC bench must come from a
+settled state before these rows can hold.
 
 3. Capacitor bank and ladder
 ============================
@@ -271,6 +275,9 @@ with the stopband attenuation solved so that the zero sits at 3.000 times the -3
 -3 dB edge lies 1.2349 times above the ripple edge, against 1.1551 before, so the ripple row
 must be read up to the edge divided by 1.2349. Read up to the edge divided by 1.1551, the
 same ladder gives 0.64 dB at tt, which is the start of the transition band, not ripple.
+At code 7 the ac bench gives 0.229 to 0.290 dB of ripple over the five corners. The lower Q
+also lowers the noise, to 207.5 µVrms at ff_hot and 197.3 at ff_cold (211.4 and 200.6
+before), which still misses 200 µVrms at ff_hot.
 
 3.8 Banks reshaped the ladder
 -----------------------------
