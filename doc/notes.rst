@@ -215,7 +215,9 @@ ff_hot     -0.38 dB, 0.242 dB  -0.40 dB, 0.237 dB  (false operating point)
 =========  ==================  ==================  ==================
 
 The 1 MHz tone gain was -0.31 dB at ff_cold and -0.58 dB at ss_hot with the source 50 mV
-low, and -0.57 dB at ss_hot with it 50 mV high. Note that the shifted source exposes a second
+low, and -0.31 dB at ff_cold, -0.57 dB at ss_hot and -0.47 dB at ff_hot with it 50 mV high,
+against -0.31, -0.58 and -0.47 dB at vcm. The tone's transient settles out of the false
+operating point described below. Note that the shifted source exposes a second
 DC solution of the ladder's common mode in three runs. At ff_hot, +50 mV, the tuned
 operating point had node 2 at 0.973 V and the output at 0.812 V (DC gain +0.99 dB, ripple
 0.59 dB), while a transient at the same Vc settles with nodes 1, 2 and 3 at 0.860, 0.868 and
