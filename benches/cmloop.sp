@@ -80,8 +80,8 @@ xmupn   outn  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=60  l=0.5  nf=30 a
 .ends gm_core_open
 
 .subckt yamgmc_open inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss
-xgina inp inn n1p n1n vcb vcm bn bp bl bc vdd vss gm_core_open
-xginb inp inn n1p n1n vcb vcm bn bp bl bc vdd vss gm_core_open
+xgina inp inn n1p n1n vcbi vcm bn bp bl bc vdd vss gm_core_open
+xginb inp inn n1p n1n vcbi vcm bn bp bl bc vdd vss gm_core_open
 xgs n1p n1n n1n n1p vcb vcm bn bp bl bc vdd vss gm_core_open
 xgl outp outn outn outp vcb vcm bn bp bl bc vdd vss gm_core_open
 x12 n1p n1n n2p n2n vcb vcm bn bp bl bc vdd vss gm_core_open
@@ -102,17 +102,19 @@ xc3c    outp  outn  sky130_fd_pr__cap_mim_m3_1 w={c3_fixed_w} l={c3_fixed_w}
 xc3d    outn  outp  sky130_fd_pr__cap_mim_m3_1 w={c3_fixed_w} l={c3_fixed_w}
 xc2p    n1p   outp  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
 xc2n    n1n   outn  sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_w}
-xbank1  n1p   n1n   code3 code2 code1 code0 vdd vss  capbank lsb_w={c1_lsb_w}
-xbank2  n2p   n2n   code3 code2 code1 code0 vdd vss  capbank lsb_w={cl_lsb_w}
-xbank3  outp  outn  code3 code2 code1 code0 vdd vss  capbank lsb_w={c3_lsb_w}
-xcg1pa  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1pb  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1na  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg1nb  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg1_w} l={cg1_w}
-xcg2p   n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
-xcg2n   n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cg2_w} l={cg2_w}
-xcg3p   outp  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
-xcg3n   outn  vss   sky130_fd_pr__cap_mim_m3_1 w={cg3_w} l={cg3_w}
+xbank1  n1p   n1n   code3 code2 code1 code0 vdd vss  capbank pn_w={c1_pn_w} gnd_w={c1_gnd_w} tg_w={c1_tg_w} sw_w={c1_sw_w}
+xbank2  n2p   n2n   code3 code2 code1 code0 vdd vss  capbank pn_w={cl_pn_w} gnd_w={cl_gnd_w} tg_w={cl_tg_w} sw_w={cl_sw_w}
+xbank3  outp  outn  code3 code2 code1 code0 vdd vss  capbank pn_w={c3_pn_w} gnd_w={c3_gnd_w} tg_w={c3_tg_w} sw_w={c3_sw_w}
+xcg1pa  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg1pb  n1p   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg1na  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg1nb  n1n   vss   sky130_fd_pr__cap_mim_m3_1 w={c1_cm_w} l={c1_cm_w}
+xcg2pa  n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg2pb  n2p   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg2na  n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg2nb  n2n   vss   sky130_fd_pr__cap_mim_m3_1 w={cl_cm_w} l={cl_cm_w}
+xcg3p   outp  vss   sky130_fd_pr__cap_mim_m3_1 w={c3_cm_w} l={c3_cm_w}
+xcg3n   outn  vss   sky130_fd_pr__cap_mim_m3_1 w={c3_cm_w} l={c3_cm_w}
 cw1p    n1p   vss   50f
 cw1n    n1n   vss   50f
 cw2p    n2p   vss   50f
@@ -121,6 +123,7 @@ cw3p    outp  vss   50f
 cw3n    outn  vss   50f
 xbias   iref  vcm   vcb   bn    bp    bl    bc    ivc   vdd   vss  bias
 xvcbuf  vc    vcb   vcb   ivc   vdd   vss   vcbuf
+xvcbufi vc    vcbi  vcbi  inp   inn   vcm   bp    vdd   vss   vcbufi
 .ends yamgmc_open
 
 .save v(xdut.xgina.trim) v(xdut.xgina.gates) v(xdut.x12.trim) v(xdut.x12.gates) v(xdut.xgl.trim) v(xdut.xgl.gates)

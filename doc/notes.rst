@@ -214,6 +214,17 @@ cut the trim share to about 0.66 mV by the same estimate, but put the trim-line 
 176/4 µm halved its share but broke the mirror ratio (note 1.20). The row stays open until
 the sink and source references in bias grow with their mirrors.
 
+1.22 Bias load loop held by a 40 pF MIM
+---------------------------------------
+The 40 pF MIM of note 1.8 (141 µm square) took more area than every node capacitor together.
+The loop's second pole was the follower driving bl, which carries the load gates of all eight
+units, so the dominant pole at the replica drain had to sit near 2 kHz. The follower now
+drives the replica load gate alone (blf), and the unit gates hang on bl behind 20 kΩ
+(res_high_po_0p35), outside the loop. The second pole moves up to the follower with a few
+hundred fF, and 1 pF at the replica drain gives a worst margin of 62.9° (vcb = 1.0 V, tt) in
+the new biasloop bench, 66.4° to 81.0° at the other corners. biasring shows bl within
+0.03 mV peak to peak from 4 µs after a 1 µs supply ramp at every corner.
+
 2. Vc buffer
 ============
 
@@ -235,6 +246,39 @@ Settling is now measured against the final vcb of each step.
 The nfet_03v3_nvt input pair runs at VGS of about −0.05 to 0.15 V, and the gm/ID sweep
 starts at VGS = 0. design/size_vcbuf.py sizes the pair density from the table peak and
 takes its gm/ID of 22 from the operating point at tt.
+
+2.4 Passband gain followed the input common mode
+------------------------------------------------
+The input units see the source common mode on their N1 gates, and their gm is
+Keq(Vcm - Vc - VTeq), so an input common mode 50 mV high gave +3.2 dB of DC gain and 1.47 dB
+of ripple at ff_cold. A second buffer (vcbufi) drives the P1 gates of the two input units
+from vc shifted by the input common mode. It is the vcbuf circuit with two half pairs added
+to its folded nodes, one seeing inp and one inn, each against vcm, so the differential
+signal cancels at the folded nodes. Its loop with the two P1 gates has 94.5° to 99.6° of
+margin (vcbiloop) and it follows within 6.7 mV from 0.35 to 1.25 V at every corner. The ac bench
+with the source common mode moved by ±50 mV (local copies of the deck, Vc searched from
+0.41 or 0.45 V to 1.0 V) gave the DC gain and ripple in the table below at code 7.
+
+=========  ==================  ==================  ==================
+corner     -50 mV              vcm                 +50 mV
+=========  ==================  ==================  ==================
+tt         -0.30 dB, 0.234 dB  -0.34 dB, 0.229 dB  -0.29 dB, 0.231 dB
+ss_cold    -0.20 dB, 0.240 dB  -0.26 dB, 0.246 dB  -0.18 dB, 0.250 dB
+ss_hot     -0.11 dB, 0.281 dB  -0.50 dB, 0.290 dB  -0.64 dB, 0.293 dB
+ff_cold    -0.41 dB, 0.255 dB  -0.28 dB, 0.254 dB  -0.12 dB, 0.248 dB
+ff_hot     -0.38 dB, 0.242 dB  -0.40 dB, 0.237 dB  (false operating point)
+=========  ==================  ==================  ==================
+
+The 1 MHz tone gain was -0.31 dB at ff_cold and -0.58 dB at ss_hot with the source 50 mV
+low, and -0.31 dB at ff_cold, -0.57 dB at ss_hot and -0.47 dB at ff_hot with it 50 mV high,
+against -0.31, -0.58 and -0.47 dB at vcm. The tone's transient settles out of the false
+operating point described below. Note that the shifted source exposes a second
+DC solution of the ladder's common mode in three runs. At ff_hot, +50 mV, the tuned
+operating point had node 2 at 0.973 V and the output at 0.812 V (DC gain +0.99 dB, ripple
+0.59 dB), while a transient at the same Vc settles with nodes 1, 2 and 3 at 0.860, 0.868 and
+0.865 V. At ff_cold the first Vc try at 0.4 V (-50 mV, code 1) and at 0.41 V (+50 mV,
+code 7) found no usable edge for the same reason. The operating point of every AC bench must come from a
+settled state before these rows can hold.
 
 3. Capacitor bank and ladder
 ============================
@@ -277,6 +321,56 @@ The bank switches a p-n MIM, which after note 1.7 is a smaller part of each node
 1.15 span of the node's p-n MIM moves the whole node capacitance by about ±3.5% (node 1),
 ±2.7% (node 2) and ±10% (node 3), so the code now centres Vc over a narrower range and moves
 the three nodes unequally.
+
+3.7 Ripple at the limit by construction
+---------------------------------------
+The ellip(3, 0.5 dB, 43 dB) prototype had exactly the 0.5 dB of the ripple row, so any unit
+loss read over it (0.544 dB at ff_cold). design/ladder.py now synthesises 0.25 dB of ripple
+with the stopband attenuation solved so that the zero sits at 3.000 times the -3 dB edge
+(ellip(3, 0.25 dB, 41.70 dB), 15.00 MHz). The ideal ladder gives 41.70 dB from 15 to
+100 MHz, and C1 = C3 = 1.2522, L2 = 1.0800 and C2 = 0.0675 for a ripple edge of 1 rad/s. Its
+-3 dB edge lies 1.2349 times above the ripple edge, against 1.1551 before, so the ripple row
+must be read up to the edge divided by 1.2349. Read up to the edge divided by 1.1551, the
+same ladder gives 0.64 dB at tt, which is the start of the transition band, not ripple.
+At code 7 the ac bench gives 0.229 to 0.290 dB of ripple over the five corners. The lower Q
+also lowers the noise, to 207.5 µVrms at ff_hot and 197.3 at ff_cold (211.4 and 200.6
+before), which still misses 200 µVrms at ff_hot.
+
+3.8 Banks reshaped the ladder
+-----------------------------
+Note 3.6 left each bank switching a different share of its node, so a code step reshaped the
+ladder, moved Vc by about 10 mV over all sixteen codes, and drew a 0.68 µm LSB on node 2,
+below the kit's 1.0 µm. Each bank now steps 2% of its node's whole per-side capacitance (unit
+pins, wire, common-mode MIMs and the load included), from 0.85 to 1.15 of nominal. A bit is
+a pair of p-n half branches behind transmission gates and a pair of MIMs to vss behind NMOS
+switches, split in the ratio of the node's common-mode capacitance to what the cells leave,
+so the common-mode loops scale with the node. Every square is at least 1.0 µm. The capbank
+bench gives steps of 2.000%, 1.999% and 2.000% of the three node totals at tt, and the code
+sweep at a fixed Vc (0.5556 V, tt) gives an edge from 5.114 MHz at code 0 to 3.826 MHz at
+code 15, monotonic, with the edge times 0.85 + 0.02·code constant within 0.64%.
+
+3.9 Node 1 could not hold its common-mode capacitance
+-----------------------------------------------------
+The lower-Q ladder needs 6.40 pF per side on node 1, against 7.33 before, and the unit pins
+and wire take 1.61 pF of it. With 5.0 pF to vss, code 0 would have needed a negative p-n MIM,
+so node 1 now draws 4.6 pF to vss at the middle code.
+
+3.10 Code search pinned to the end of the bank
+----------------------------------------------
+With the wider bank, Vc still moves only about 35 mV from code 7 to code 1 at tt (0.522 V to
+0.556 V). Every code tried tuned below 0.8 V, so the search for the code nearest 0.8 V went
+to the end of the bank, and a search limited to codes 1 to 14 chose code 1. At code 1 the
+nodes hold 13% less than the ladder's capacitance, the units tune to a lower gm, and the
+noise bench gave 203.8 µVrms at tt against 200. The search now aims at the Vc at which one
+unit gives the 130 µS that the ladder is sized for (tcell_gm at tt, 0.5209 V), over codes 1
+to 14, and chooses code 7 (0.5218 V). The code then measures how far the drawn nodes are off
+the ladder, and Vc is centred by the unit's own gm(Vc).
+
+3.11 Switch corner read negative at the fast corners
+----------------------------------------------------
+At ff_cold and ff_hot the loss added by switching a bit on is a small difference of two
+nearly equal admittances, and its sign flipped, so the corner read -59434 MHz. The capbank
+bench now takes the size of the loss change.
 
 4. Benches
 ==========

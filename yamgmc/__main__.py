@@ -11,8 +11,9 @@ import numpy as np
 from . import measure
 from .raw import RawError, read
 
-# Ripple is read up to the ripple edge, which lies 1.1551 times below the -3 dB edge of the prototype.
-EDGE_TO_RIPPLE = 1.1551
+# Ripple is read up to the ripple edge, which lies 1.2349 times below the -3 dB edge of the
+# ellip(3, 0.25 dB) prototype that design/ladder.py prints.
+EDGE_TO_RIPPLE = 1.2349
 
 
 def differential(data, pair):
