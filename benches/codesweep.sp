@@ -5,7 +5,7 @@ yamgmc edge per capacitor code at a fixed Vc
 .include testbench.inc
 
 * Vc of the chosen code tuned at tt (benches/code.sp)
-.param vc_fixed = 0.5218
+.param vc_fixed = 0.72
 vfixed   fixed  0  {vc_fixed}
 rfixed   fixed  0  1meg
 

@@ -19,7 +19,15 @@ rivc     ivc     vss    60k
 xbias    iref  vcm  vcb  bn  bp  bl  bc  ivc  vdd  vss  bias
 vip      inp   vcm  dc 0  ac 0.5
 vin      inn   vcm  dc 0  ac 0.5 180
-xcore    inp   inn  outp  outn  vcb  vcm  bn  bp  bl  bc  vdd  vss  gm_core
+* The drawn gm_core keeps no device names to probe, so the unit here is the
+* schematic tcell with its cmfb. Its clamps stay off with the outputs at vcm.
+.include ../cells/tcell.spice
+.include ../cells/cmfb.spice
+.subckt unit inp inn outp outn vcb vcm bn bp bl bc vdd vss
+xtcell   inp   inn  outp  outn  vcb  trim  bn  bp  bl  bc  vdd  vss  tcell
+xcmfb    outp  outn  cm    cm    vcm  trim  bn  bp  bl  bc  vdd  vss  cmfb
+.ends unit
+xcore    inp   inn  outp  outn  vcb  vcm  bn  bp  bl  bc  vdd  vss  unit
 
 * The short holds the differential output at zero for DC and AC, and the
 * CMFB holds the common mode, so the short carries the unit output current.

@@ -46,8 +46,8 @@ def tuned_vc(code):
     result = subprocess.run(["signoff", "sim", CONFIG, "ac", "--corner", CORNER],
                             cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
-    below = "cannot reach 5 MHz" in output and "vc = 0.4 V" in output
-    above = "cannot reach 5 MHz" in output and "vc = 1.2 V" in output
+    below = "stays below 5 MHz down to vc = 0.4 V" in output
+    above = "stays above 5 MHz up to vc = 1.2 V" in output
     match = re.findall(rf"^ac {CORNER}:.*\bvc_v=([-+0-9.eE]+)", output, re.M)
     if match:
         return float(match[-1])

@@ -35,7 +35,7 @@ EDGE_HZ     = 5.0e6         # -3 dB edge
 LOAD_PF     = 0.5           # bench load on each output
 STOP_BAND   = (15e6, 100e6)
 WIRE_PF     = 0.05          # routing of one node, per side
-UNIT_VCB    = 0.5           # vcb of the pin capacitance run
+UNIT_VCB    = 0.73          # vcb of the pin capacitance run
 
 # Unit outputs and inputs on each node (Gin is two units).
 NODE_PINS = {1: (4, 2), 2: (2, 2), 3: (2, 2)}

@@ -6,7 +6,7 @@
 outputs and to the node on its inputs, at tt with vcb at the filter's tuned
 value, for the parasitic estimates of design/ladder.py.
 
-    build/venv/bin/python design/unit_caps.py [--vcb 0.47]
+    build/venv/bin/python design/unit_caps.py [--vcb 0.73]
 """
 
 import argparse
@@ -65,7 +65,7 @@ print out_pf in_pf out_us
 """
 
 
-def measure(vcb=0.47):
+def measure(vcb=0.73):
     """Per-side output and input capacitance (pF) and output conductance (uS)."""
     with tempfile.TemporaryDirectory() as work:
         deck = Path(work) / "caps.sp"
@@ -79,7 +79,7 @@ def measure(vcb=0.47):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--vcb", type=float, default=0.47)
+    parser.add_argument("--vcb", type=float, default=0.73)
     args = parser.parse_args()
     figures = measure(args.vcb)
     print(f"per-side output capacitance  {figures['out_pf']:.3f} pF")

@@ -5,6 +5,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -40,6 +41,10 @@ def run_ac(args):
 
     # Runs of the same tuned filter with its input common mode shifted
     for name, raw in args.shifted:
+        # The deck writes no shifted run whose node common modes left vcm, so its rows read nothing.
+        if not Path(raw).exists():
+            print(f"note: no {name} run in {raw}, so its figures are not read", file=sys.stderr)
+            continue
         freq, response = ac_response(raw, args)
         shifted_edge = measure.edge(freq, response)
         values[f"ripple_{name}_db"] = measure.ripple(freq, response, shifted_edge / EDGE_TO_RIPPLE)
