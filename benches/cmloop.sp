@@ -77,11 +77,17 @@ xmlr1   qd    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=7.2 l=2    nf=1  a
 xmlq    qd    qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmupp   outp  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=60  l=0.5  nf=30 ad=8.99  as=8.99  pd=70.99 ps=70.99
 xmupn   outn  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=60  l=0.5  nf=30 ad=8.99  as=8.99  pd=70.99 ps=70.99
+cwtrim trim vss 62f
+cwcm cm vss 113f
+cwqa qa vss 77f
+cwqd qd vss 89f
+cwoutp outp vss 135f
+cwoutn outn vss 135f
 .ends gm_core_open
 
 .subckt yamgmc_open inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss
-xgina inp inn n1p n1n vcbi vcm bn bp bl bc vdd vss gm_core_open
-xginb inp inn n1p n1n vcbi vcm bn bp bl bc vdd vss gm_core_open
+xgina inp inn n1p n1n vcb vcm bn bp bl bc vdd vss gm_core_open
+xginb inp inn n1p n1n vcb vcm bn bp bl bc vdd vss gm_core_open
 xgs n1p n1n n1n n1p vcb vcm bn bp bl bc vdd vss gm_core_open
 xgl outp outn outn outp vcb vcm bn bp bl bc vdd vss gm_core_open
 x12 n1p n1n n2p n2n vcb vcm bn bp bl bc vdd vss gm_core_open
@@ -123,7 +129,6 @@ cw3p    outp  vss   50f
 cw3n    outn  vss   50f
 xbias   iref  vcm   vcb   bn    bp    bl    bc    ivc   vdd   vss  bias
 xvcbuf  vc    vcb   vcb   ivc   vdd   vss   vcbuf
-xvcbufi vc    vcbi  vcbi  inp   inn   vcm   bp    vdd   vss   vcbufi
 .ends yamgmc_open
 
 .save v(xdut.xgina.trim) v(xdut.xgina.gates) v(xdut.x12.trim) v(xdut.x12.gates) v(xdut.xgl.trim) v(xdut.xgl.gates)

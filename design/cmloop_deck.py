@@ -31,6 +31,12 @@ NODES = {1: ("n1p", "n1n"), 2: ("n2p", "n2n"), 3: ("outp", "outn")}
 
 SWEEP = "ac dec 50 10k 1g"
 
+# Capacitance to ground of the nets of gm_core that the opened copy reaches,
+# from the extraction of the drawn core (make extract), rounded. The schematic
+# cells carry no wire loads, and without these the trim line read a crossing
+# near 300 MHz.
+NET_LOADS = {"trim": "62f", "cm": "113f", "qa": "77f", "qd": "89f", "outp": "135f", "outn": "135f"}
+
 
 # ----------------------------------------------------------------------------
 # Netlist text
@@ -93,6 +99,7 @@ def open_core(core_text):
         out.append(line)
     if opened != 1:
         raise SystemExit(f"error: gm_core holds {opened} tcell instances, expected one")
+    out += [f"cw{net} {net} vss {value}" for net, value in NET_LOADS.items()]
     out.append(".ends gm_core_open")
     return out
 

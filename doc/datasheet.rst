@@ -11,8 +11,8 @@ yamgmc datasheet
 
 yamgmc is a tunable third-order elliptic Gm-C low-pass filter for the zero-IF baseband of a
 low-power receiver on SKY130. Its -3 dB edge is 5.0 MHz, held by a control voltage Vc on the
-composite-II transconductors, with 0.5 dB of passband ripple and a transmission zero near
-15 MHz. It runs from 1.71 to 1.89 V over -20 to 85 °C.
+composite-II transconductors, with a ladder synthesised for 0.25 dB of passband ripple
+(0.5 dB at most over the corners) and a transmission zero at 15 MHz. It runs from 1.71 to 1.89 V over -20 to 85 °C.
 
 Eight identical transconductors simulate a doubly terminated LC ladder. Each is a composite
 transistor II (N1 and P1 with the composite diode N2/P2 in their sources), whose gm is set by
@@ -37,7 +37,7 @@ The pins are listed below.
      - 1.71 to 1.89 V
    * - inp, inn
      - input
-     - differential input, common mode at vcm
+     - differential input, common mode vcm ± 50 mV
    * - outp, outn
      - output
      - differential output, 0.5 pF per side
@@ -49,10 +49,10 @@ The pins are listed below.
      - common-mode reference, 0.875 V, gate load only
    * - iref
      - input
-     - 10 µA sunk into the bias block
+     - 10 µA ± 10% sunk into the bias block
    * - code3 to code0
      - input
-     - capacitor code, static CMOS levels, 0 (all low) in this release
+     - capacitor code, static CMOS levels, 1 in this release
 
 3. Characteristics
 ==================

@@ -280,6 +280,16 @@ operating point had node 2 at 0.973 V and the output at 0.812 V (DC gain +0.99 d
 code 7) found no usable edge for the same reason. The operating point of every AC bench must come from a
 settled state before these rows can hold.
 
+2.5 Input common-mode buffer stopped every operating point
+----------------------------------------------------------
+With vcbufi driving the P1 gates of the two input units, no operating point of the filter
+converged by gmin or source stepping, at any Vc tried, and every one came from ngspice's
+transient fallback, which left the node common modes 90 to 290 mV off vcm at ff_cold and
+ff_hot and took minutes a point. The same deck with those gates on vcb converged by true gmin
+stepping in 21 s, and nodesets on vcbi did not help. vcbufi is therefore built and holds its
+block rows (vcbiloop) but is not connected in the top, and the input common-mode rows stay
+open.
+
 3. Capacitor bank and ladder
 ============================
 
@@ -411,6 +421,14 @@ copies from their own supply, held at 0 V during the search, did not shorten an 
 point. The deck now holds one filter whose every unit carries a series injection source
 with no DC, searches Vc on it, and measures node 1, 2 and 3 in turn with the sources of
 that node's units at AC 1 (68 s at tt, worst margin 65.1° at node 2).
+
+4.6 Common-mode loop crossing near 300 MHz
+------------------------------------------
+Once the drawn core replaced the schematic's estimated wire loads, the opened schematic copy
+in the cmloop deck had no capacitance on its trim line, and every node read a crossing near
+295 MHz with a margin of -131° at tt. The generator now puts the extracted capacitance of
+the trim, cm, clamp and output nets of the drawn core on its opened copy, which gives 58.8°
+at tt (node 2, 8.3 MHz).
 
 5. Layout
 =========

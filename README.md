@@ -7,8 +7,10 @@
 yamgmc is a third-order elliptic Gm-C low-pass channel filter for the zero-IF baseband of a
 low-power receiver, at transistor level on the SKY130 PDK. Its -3 dB edge is 5.0 MHz, held
 within 3% at every corner from 1.71 to 1.89 V and -20 to 85 °C by one control voltage Vc on
-the composite-II transconductors, with 0.5 dB passband ripple and a transmission zero near
-15 MHz. A 4-bit capacitor code is chosen once at the typical corner.
+the composite-II transconductors. The ladder is synthesised for 0.25 dB of passband ripple
+against the 0.5 dB limit, with a transmission zero at 15 MHz. A 4-bit capacitor code is
+chosen once at the typical corner. The transconductor core gm_core is drawn, and every filter
+bench simulates its eight instances from the extracted netlist.
 
 ## 1. Block diagram
 
@@ -22,7 +24,8 @@ Gin is two of them in parallel so that the passband gain is 0 dB.
                  C1, Gs   <------------   CL     <------------ C3, Gl
                    |          G21                  G32           |
                    +----------------------- C2 ------------------+
- vc --> vcbuf --> vcb (all P1 gates)      iref --> bias --> bn, bp, bl, bc
+ vc --> vcbuf --> vcb (P1 gates)          iref --> bias --> bn, bp, bl, bc
+ vc, inp, inn --> vcbufi --> vcbi (P1 gates of Gin)
  code[3:0] --> three capbank (C1, CL, C3)
 ```
 
@@ -33,21 +36,22 @@ The blocks are listed in the table below, one SPICE subcircuit a file in cells/.
 | tcell | cells/tcell.spice | composite-II transconductor, N1, N2, P1, P2 per half, IB sink and source, cascoded PMOS loads with a CMFB trim part |
 | cmfb | cells/cmfb.spice | resistive sense with a capacitor across each Rcm, single-stage trim amplifier |
 | gm_core | cells/gm_core.spice | one tcell, its cmfb and the common-mode clamps (the layout core) |
-| bias | cells/bias.spice | cascode mirror from iref and the replica composite half that sets the load current |
-| vcbuf | cells/vcbuf.spice | two-stage Miller follower from vc to the vcb line of all sixteen P1 gates |
-| capbank | cells/capbank.spice | 4-bit binary cap_mim_m3_1 bank with LVT transmission gates and code inverters |
-| yamgmc | cells/yamgmc.spice | the top: eight gm_core, three capbank, fixed MIM, C2, bias and vcbuf |
+| bias | cells/bias.spice | cascode mirror from iref and the replica composite half that sets the load current, its loop compensated at the replica drain |
+| vcbuf | cells/vcbuf.spice | two-stage Miller follower from vc to the vcb line of the twelve P1 gates outside Gin |
+| vcbufi | cells/vcbufi.spice | the same follower with two half pairs on inp and inn, driving vcbi = vc plus the input common mode less vcm to the four P1 gates of Gin |
+| capbank | cells/capbank.spice | 4-bit binary cap_mim_m3_1 bank, p-n and to-vss branches, each step 2% of its node's whole capacitance |
+| yamgmc | cells/yamgmc.spice | the top: eight gm_core, three capbank, fixed MIM, C2, bias, vcbuf and vcbufi |
 
 The top-level ports are listed below.
 
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
-| inp, inn | input | differential input, common mode at vcm |
+| inp, inn | input | differential input, common mode vcm ± 50 mV |
 | outp, outn | output | differential output, 0.5 pF per side |
 | vc | input | tuning voltage, 0.4 to 1.2 V, high impedance |
 | vcm | input | common-mode reference, 0.875 V, gate load only |
-| iref | input | 10 µA sunk into the bias block |
+| iref | input | 10 µA ± 10% sunk into the bias block |
 | code3 to code0 | input | capacitor code, static CMOS levels |
 
 ## 2. Results
@@ -101,6 +105,8 @@ corner, printing its figures. `make test` runs the tests of the measurement pack
 | `make decks` | regenerates benches/cmloop.sp from the cells |
 | `make sweep` | the filter benches at every corner, outside CI |
 | `make gds` | the gm_core layout, written to build/gds/gm_core.gds |
+| `make extract` | LVS and extraction of gm_core, with the fingers merged into build/extracted/gm_core_merged.spice |
+| `make crossings` | each block's shortest bench at ten crossing corners, outside CI, written to doc/crossings.rst |
 | `make layout-png` | doc/gm_core_layout.png from the built GDS |
 
 signoff is a tool that the project needs and does not contain. It runs the benches at each
