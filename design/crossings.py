@@ -36,9 +36,7 @@ def corners():
 
 def run(corner, benches):
     folder = OUT / corner
-    # iref at its nominal value: the iref rows belong to the five corners
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--at", "iref_scale=1",
-               "--out", str(folder.relative_to(ROOT))]
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--out", str(folder.relative_to(ROOT))]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sim.log").write_text(result.stdout + result.stderr)
@@ -77,9 +75,10 @@ def write_table(found, names, benches):
              "==================",
              "",
              f"The table below was written on {stamp} by ``make crossings``, which runs",
-             f"``signoff sim {CONFIG} {' '.join(benches)} --corner CORNER --at iref_scale=1``",
-             "at each crossing",
-             "corner, outside CI, on the schematic. A value marked MISSED is outside its row's",
+             f"``signoff sim {CONFIG} {' '.join(benches)} --corner CORNER`` at each",
+             "crossing corner, outside CI, with the drawn core extracted and the other blocks on",
+             "their schematics. The ac bench also runs with iref 10% low and high there. A value",
+             "marked MISSED is outside its row's",
              "limit, and one marked NOT MEASURED gave no figure; both are kept as they came.",
              "",
              ".. list-table::",

@@ -12,7 +12,8 @@ yamgmc design review
 The plan was read against the specification by reviewers with no part in it, who worked
 concrete cases by hand at the worst corner with real loads. Each finding is listed below
 with its failing case, its severity, the fix taken into the design and the test or run that
-covers it. Findings R9 and R10 came from a second reading of the revised plan.
+covers it. Findings R9 and R10 came from a second reading of the revised plan, and R11 to R24
+from a reading of the first transistor-level filter and of the plan for the layout and model.
 
 .. list-table::
    :header-rows: 1
@@ -111,8 +112,9 @@ covers it. Findings R9 and R10 came from a second reading of the revised plan.
      - With the input common mode 50 mV high the DC gain was +3.2 dB and the ripple
        1.47 dB at ff_cold, because the input units' gm follows their input common mode.
      - serious
-     - The P1 gates of the two input units are driven from their own line, vc plus the
-       input common mode less vcm (vcbufi), and the datasheet states vcm ± 50 mV.
+     - vcbufi drives vc plus the input common mode less vcm and holds its block rows, but
+       with it on the input units' P1 gates no operating point of the filter converged
+       without the transient fallback, so it is not connected yet and the rows stay open.
      - ac and tone decks rerun at vcm ± 50 mV at their own tuned Vc, project rows
        ripple_incm_high, ripple_incm_low, function_incm_high, function_incm_low.
    * - R13
@@ -129,7 +131,7 @@ covers it. Findings R9 and R10 came from a second reading of the revised plan.
        1.3 V at 3.5 MHz with the clamps engaged, while the startup row read only the
        settling after the pulse.
      - serious
-     - See the row cm_hold and doc/notes.rst for the state of the clamps.
+     - Not fixed yet: the row cm_hold reads the oscillation and stays open.
      - startup bench with +0.3 V and -0.3 V shifts held 8 µs each, project row cm_hold
        (peak-to-peak over the last 2 µs of each shift) and the startup row after each.
    * - R15
@@ -141,8 +143,8 @@ covers it. Findings R9 and R10 came from a second reading of the revised plan.
    * - R16
      - Noise read 211 µVrms at ff_hot and offset 4.23 mV sigma against 200 µVrms and 3 mV.
      - serious
-     - Gate lag resistors shortened, wider P1, lower-Q ladder, and the current sources
-       sized for matching and noise; see doc/notes.rst for the attempts.
+     - Gate lag resistors shortened, wider P1 and a lower-Q ladder; both rows still miss,
+       with the attempts in doc/notes.rst.
      - noise bench at every corner, offset bench with 30 samples.
    * - R17
      - The bias replica loop was held stable by a 40 pF MIM.

@@ -225,6 +225,19 @@ hundred fF, and 1 pF at the replica drain gives a worst margin of 62.9° (vcb = 
 the new biasloop bench, 66.4° to 81.0° at the other corners. biasring shows bl within
 0.03 mV peak to peak from 4 µs after a 1 µs supply ramp at every corner.
 
+1.23 Failures of the merged filter in the clean-clone run
+---------------------------------------------------------
+The first clean-clone run with the re-centred unit, the 0.25 dB ladder, the new bias block
+and the drawn core (README section 2) left these open, each listed in signoff/pending. At
+ff_cold the unit block benches found 123 µS at vcb = 0.4 V, below the 130 µS they search for,
+although the unit alone gave 208 µS there before the bias block took its new load line. The
+bias loop bench found no crossover at tt and two more corners after the same merge, and bl
+rang 1.6 mV after the ramp at ss_cold. Two offset samples, the ac runs at ss_hot with iref
+10% low, twotone at ff_cold and cmloop at ff_hot stopped on the node common-mode check of the
+Vc search, which is the second DC solution of note 2.5 seen at single points of the search.
+The startup bench did not settle at ff_cold and one more corner. Noise now meets its row at
+every corner (198.3 µVrms at ff_hot, 179.6 at tt).
+
 2. Vc buffer
 ============
 

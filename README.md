@@ -56,38 +56,81 @@ The top-level ports are listed below.
 
 ## 2. Results
 
-Every figure below was simulated on the schematic, since no layout is drawn yet, by the CI
-run of 2026-12-23 (`.ci/run` on a clean clone, which calls `signoff run signoff/yamgmc.toml`).
-A figure in bold is not met, and its row is listed in signoff/pending with the reason. The
-locked rows come first, then the project's own.
+The table below comes from the run of 2026-12-23 of `.ci/run` on a clean clone of main with an
+empty HOME (commit "Disconnect the input common-mode buffer ..."), printed by
+`design/results_table.py` from its `build/signoff/yamgmc/spec`. gm_core is simulated from its
+extracted netlist in every filter bench (Magic's extraction with the fingers merged, `make
+extract`), and bias, vcbuf, vcbufi and capbank from their schematics. The unit block benches
+(tcell_gm, headroom) and the opened copy in cmloop use the schematic unit, because the drawn
+core has no device names to probe and no trim line to open. The source column is the one that
+signoff writes. A row missing here gave no figure at one corner or more and is listed in
+signoff/pending with its reason, as is every row that misses at any corner (im3, pm_cm,
+startup, offset, x_margin, z_margin, gm_series, tuning_iref, cm_hold, pm_bias, ripple,
+bias_ring and the four input common-mode rows). The code is 1, from the code search of the
+same day (benches/code.sp).
 
-| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| edge | 4.85 to 5.15 | MHz | 5.000 | 5.001 | 5.000 | 5.002 | 5.003 |
-| tuning (Vc) | 0.4 to 1.2 | V | 0.526 | 0.565 | 0.443 | 0.584 | 0.503 |
-| **offset** | 3 at most (sigma of 30) | mV | **4.23** | | | | |
-| im3 | -40 at most | dBc | -49.8 | -48.3 | -58.2 | -42.8 | -50.3 |
-| **noise** | 200 at most | µVrms | 188.6 | 167.9 | 173.1 | **200.6** | **211.4** |
-| stopband | 30 at least | dB | 41.2 | 41.0 | 40.8 | 41.4 | 41.3 |
-| pm_vc | 50 at least | deg | 95.9 | 99.3 | 96.8 | 94.5 | 92.5 |
-| pm_cm | 50 at least | deg | 64.8 | 67.1 | 61.5 | 62.8 | 59.2 |
-| power | 5.5 at most | mW | 4.72 | | | | |
-| function_tt, function | -1 to 1 | dB | -0.47 | -0.38 | -0.62 | -0.37 | -0.53 |
-| startup | 20 at most | µs | 4.70 | 4.52 | 5.89 | 4.08 | 5.12 |
-| **ripple** | 0.5 at most | dB | 0.490 | 0.479 | 0.494 | **0.544** | **0.503** |
-| latch | 20 at most | µs | 0.55 | 0.76 | 0.89 | 0.61 | 0.70 |
-| x_margin | 0.02 at least | V | 0.064 | 0.059 | 0.026 | 0.101 | 0.062 |
-| z_margin | 0.02 at least | V | 0.51 | 0.22 | 0.45 | 0.60 | 0.81 |
-| gm_series | 0.9 to 1.1 | | 1.051 | 1.059 | 1.077 | 1.041 | 1.069 |
-| switch_corner | 200 at least | MHz | 5926 | 2291 | 3259 | 14347 | 12690 |
-| vc_follow | 2 at most | mV | 0.039 | 0.027 | 0.050 | 0.033 | 0.058 |
-| im3 stretch | -50 at most | dBc | -49.8 | -48.3 | -58.2 | -42.8 | -50.3 |
+| row | unit | source | tt | ss_cold | ss_hot | ff_cold | ff_hot | other |
+|---|---|---|---|---|---|---|---|---|
+| edge | MHz | schematic | 4.99 | 4.989 | 5.007 | 5.018 | 4.996 |  |
+| tuning | V | schematic | 0.7355 | 0.7605 | 0.6605 | 0.787 | 0.7089 |  |
+| noise | uVrms | schematic | 179.6 | 162.8 | 168 | 187 | 198.3 |  |
+| stopband | dB | schematic | 40.42 | 40.07 | 39.74 | 40.95 | 40.82 |  |
+| pm_vc | deg | schematic | 90.57 | 93.71 | 91.77 | 88.84 | 87.55 |  |
+| power | mW | schematic | 4.689 |  |  |  |  |  |
+| function_tt | dB | schematic | -0.3818 |  |  |  |  |  |
+| function | dB | schematic | -0.3818 | -0.2999 | -0.5142 | -0.2968 | -0.4557 |  |
+| ripple | dB | schematic | 0.3683 | 0.3725 | 0.2782 | 0.5216 | 0.3976 |  |
+| latch | us | schematic | 0.7654 | 1.056 | 1.415 | 0.8 | 0.83 |  |
+| switch_corner | MHz | schematic | 1865 | 715.2 | 990.8 | 2412 | 1818 |  |
+| vc_follow | mV | schematic | 0.03857 | 0.02664 | 0.04959 | 0.03293 | 0.0581 |  |
+| vc_dc_follow | mV | schematic | 0.03887 | 0.02712 | 0.05008 | 0.0331 | 0.05809 |  |
+| ripple_incm_high | dB | schematic | 0.4145 | 0.4304 | 0.2971 | 0.5962 | 0.4427 |  |
+| ripple_incm_low | dB | schematic | 0.3413 | 0.3332 | 0.2619 | 0.5677 | 0.3899 |  |
+| function_incm_high | dB | schematic | 0.8032 | 1.015 | 0.1658 | 1.435 | 0.6276 |  |
+| function_incm_low | dB | schematic | -1.88 | -1.955 | -1.379 | -2.5 | -1.813 |  |
+| bias_ring | mV | schematic | 0.3444 | 1.597 | 0.33 | 0.3646 | 0.1127 |  |
+| pm_vcbi | deg | schematic | 96 | 98.46 | 96.77 | 95.01 | 93.86 |  |
+| vcbi_follow | mV | schematic | 5.175 | 6.663 | 5.31 | 4.892 | 3.768 |  |
+| bank_step | % | schematic | 1.987 |  |  |  |  |  |
+| bank_step_spread | % | schematic | 2.208 | 2.401 | 2.496 | 3.39 | 3.481 |  |
+| code_monotonic |  | schematic | 1 | 1 | 1 | 1 | 1 |  |
 
-The model rows (model_edge, sfdr_model) and the code register's rows (logic_bench,
-logic_setup, logic_hold, logic_route) are not built yet and stand in signoff/pending, as do
-the drawn gm_core and the four planted faults. The stretch row of IM3 is printed and gates
-nothing. The whole CI run took 11 minutes 40 seconds on 8 cores, 700 s of it in `make test`.
+That run exited non-zero, because its pending list still held the rows of the previous filter,
+and signoff/pending was then set to the items that failed in it. The gm_core configuration was
+run after it on the same clone and ended SIGNOFF PASS: DRC (KLayout and Magic), LVS, pex,
+the row gm_5mhz and its layout fault, with a core area of 37876 µm².
+`make crossings` ran beside it at low priority, and its results are in doc/crossings.rst.
 
+The run took 36 min 23 s on 8 cores and 259 CPU minutes, above the 25 minutes aimed at and
+the specification's 30, with `make crossings` sharing the cores. The CPU time of each bench,
+from `design/cpu_table.py`, is given below. Most of it goes into operating points that need
+true gmin stepping or ngspice's transient fallback (about 3 s and up to minutes each).
+
+| bench | runs | CPU (s) | per run (s) |
+|---|---|---|---|
+| offset | 30 | 4868 | 162 |
+| tone | 5 | 2297 | 459 |
+| ac | 9 | 1751 | 195 |
+| twotone | 5 | 1259 | 252 |
+| startup | 5 | 1192 | 238 |
+| latch | 5 | 1035 | 207 |
+| noise | 5 | 1033 | 207 |
+| codesweep | 5 | 1020 | 204 |
+| cmloop | 5 | 472 | 94 |
+| power | 1 | 252 | 252 |
+| biasring | 5 | 161 | 32 |
+| vcbiloop | 5 | 142 | 28 |
+| vcloop | 5 | 67 | 13 |
+| biasloop | 5 | 31 | 6 |
+| capbank | 5 | 8 | 2 |
+| vcfollow | 5 | 7 | 1 |
+| headroom | 5 | 4 | 1 |
+| tcell_gm | 5 | 4 | 1 |
+| all | 115 | 15603 | |
+
+The model rows, the code register's rows and two planted faults are not built yet and stand in
+signoff/pending. The planted fault in the Vc buffer (inputs swapped) is caught by the
+vc_dc_follow row, and the planted layout fault (N1 drains swapped) by LVS.
 
 ## 3. Use
 
