@@ -7,7 +7,7 @@ VPY      := $(VENV)/bin/python
 CONFIG   := signoff/yamgmc.toml
 CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all venv gmid code decks gds extract layout-png run test sweep crossings clean
+.PHONY: all venv gmid code decks nodeset gds extract layout-png run test sweep crossings clean
 
 all: test
 
@@ -34,6 +34,10 @@ code: venv
 # Regenerates the common-mode loop bench from the cells.
 decks: venv
 	$(VPY) design/cmloop_deck.py
+
+# Operating-point guesses of the filter from its five corners, into benches/nodeset.inc.
+nodeset: venv extract
+	$(VPY) design/nodeset.py
 
 # ----------------------------------------------------------------------------
 # Layout

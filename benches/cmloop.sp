@@ -42,9 +42,9 @@ rsn      sn    inn  500  noisy=0
 cloadp   outp  vss  0.5p
 cloadn   outn  vss  0.5p
 
-* Node common modes as the starting guess of every operating point, since the
-* ladder's common mode has more than one DC solution
-.nodeset v(xdut.n1p)={vcm} v(xdut.n1n)={vcm} v(xdut.n2p)={vcm} v(xdut.n2n)={vcm} v(outp)={vcm} v(outn)={vcm}
+* Corner solutions as the starting guess of every operating point, since the
+* ladder's common mode has more than one DC solution and gmin stepping from a
+* poor guess can land on the other one
 
 * Differential drive, switched off while a loop is measured
 vsp  sp  vcmsrc  dc 0  ac 0.5
@@ -86,8 +86,8 @@ cwoutn outn vss 135f
 .ends gm_core_open
 
 .subckt yamgmc_open inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss
-xgina inp inn n1p n1n vcb vcm bn bp bl bc vdd vss gm_core_open
-xginb inp inn n1p n1n vcb vcm bn bp bl bc vdd vss gm_core_open
+xgina inp inn n1p n1n vcbi vcm bn bp bl bc vdd vss gm_core_open
+xginb inp inn n1p n1n vcbi vcm bn bp bl bc vdd vss gm_core_open
 xgs n1p n1n n1n n1p vcb vcm bn bp bl bc vdd vss gm_core_open
 xgl outp outn outn outp vcb vcm bn bp bl bc vdd vss gm_core_open
 x12 n1p n1n n2p n2n vcb vcm bn bp bl bc vdd vss gm_core_open
@@ -129,6 +129,7 @@ cw3p    outp  vss   50f
 cw3n    outn  vss   50f
 xbias   iref  vcm   vcb   bn    bp    bl    bc    ivc   vdd   vss  bias
 xvcbuf  vc    vcb   vcb   ivc   vdd   vss   vcbuf
+xvcbufi vc    vcbi  vcbi  inp   inn   vcm   bp    vdd   vss   vcbufi
 .ends yamgmc_open
 
 .save v(xdut.xgina.trim) v(xdut.xgina.gates) v(xdut.x12.trim) v(xdut.x12.gates) v(xdut.xgl.trim) v(xdut.xgl.gates)

@@ -36,6 +36,7 @@ rsn      sn    inn  500  noisy=0
 cloadp   outp  vss  0.5p
 cloadn   outn  vss  0.5p
 
-* Node common modes as the starting guess of every operating point, since the
-* ladder's common mode has more than one DC solution
-.nodeset v(xdut.n1p)={vcm} v(xdut.n1n)={vcm} v(xdut.n2p)={vcm} v(xdut.n2n)={vcm} v(outp)={vcm} v(outn)={vcm}
+* Corner solutions as the starting guess of every operating point, since the
+* ladder's common mode has more than one DC solution and gmin stepping from a
+* poor guess can land on the other one
+.include nodeset.inc

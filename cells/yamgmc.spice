@@ -21,11 +21,10 @@
 * ============================================================================
 * Transconductors
 * ============================================================================
-* input, two units for 0 dB passband gain. vcbufi is not connected: with it on
-* the P1 gates of these units, no operating point of the filter converged
-* without ngspice's transient fallback.
-xgina   inp   inn   n1p   n1n   vcb vcm bn bp bl bc vdd vss  gm_core
-xginb   inp   inn   n1p   n1n   vcb vcm bn bp bl bc vdd vss  gm_core
+* input, two units for 0 dB passband gain, their P1 gates on vcbi so that
+* their gm does not follow the input common mode
+xgina   inp   inn   n1p   n1n   vcbi vcm bn bp bl bc vdd vss  gm_core
+xginb   inp   inn   n1p   n1n   vcbi vcm bn bp bl bc vdd vss  gm_core
 
 * source and load terminations, outputs crossed onto their own inputs
 xgs     n1p   n1n   n1n   n1p   vcb vcm bn bp bl bc vdd vss  gm_core
@@ -92,5 +91,6 @@ cw3n    outn  vss   50f
 * ============================================================================
 xbias   iref  vcm   vcb   bn    bp    bl    bc    ivc   vdd   vss  bias
 xvcbuf  vc    vcb   vcb   ivc   vdd   vss   vcbuf
+xvcbufi vc    vcbi  vcbi  inp   inn   vcm   bp    vdd   vss   vcbufi
 
 .ends yamgmc

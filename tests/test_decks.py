@@ -27,3 +27,54 @@ def test_every_filter_deck_tunes_with_the_shared_vc_search():
     own = [name for name in decks if "alter vvc" in (ROOT / "benches" / f"{name}.sp").read_text().split(".include vcsearch.inc")[0]]
     assert not missing, f"no shared Vc search in {missing}"
     assert not own, f"a Vc search of its own in {own}"
+
+
+# ----------------------------------------------------------------------------
+# Operating-point guesses
+# ----------------------------------------------------------------------------
+def subcircuits(paths):
+    """Instances and nets of every subcircuit in the given netlists, later files first."""
+    found = {}
+    for path in paths:
+        name = None
+        for raw_line in path.read_text().splitlines():
+            line = raw_line.split("$")[0].strip().lower()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            if words[0] == ".subckt":
+                name = words[1]
+                found[name] = {"nets": set(words[2:]), "instances": {}}
+            elif words[0] == ".ends":
+                name = None
+            elif name and words[0][0] in "xmrcdvi":
+                nodes = [word for word in words[1:] if "=" not in word]
+                found[name]["instances"][words[0]] = nodes[-1]
+                found[name]["nets"].update(nodes[:-1] if words[0][0] == "x" else nodes[:2])
+    return found
+
+
+def test_every_nodeset_names_a_node_of_the_filter():
+    extracted = ROOT / "build" / "extracted" / "gm_core_merged.spice"
+    assert extracted.is_file(), "build/extracted/gm_core_merged.spice is missing: run make extract"
+    cells = sorted((ROOT / "cells").glob("*.spice"))
+    netlists = subcircuits([path for path in cells if path.name != "gm_core.spice"] + [extracted])
+
+    lines = [line for line in (ROOT / "benches" / "nodeset.inc").read_text().splitlines()
+             if line.startswith(".nodeset")]
+    assert len(lines) > 100
+    unknown = []
+    for line in lines:
+        path = line.split("v(", 1)[1].split(")", 1)[0].lower().split(".")
+        if path[0] != "xdut":
+            if path[0] not in ("outp", "outn"):
+                unknown.append(".".join(path))
+            continue
+        cell = "yamgmc"
+        for instance in path[1:-1]:
+            cell = netlists.get(cell, {"instances": {}})["instances"].get(instance)
+            if cell is None:
+                break
+        if cell is None or path[-1] not in netlists.get(cell, {"nets": set()})["nets"]:
+            unknown.append(".".join(path))
+    assert not unknown, f"nodesets on nodes that the filter does not have: {unknown[:10]}"
