@@ -7,7 +7,7 @@ VPY      := $(VENV)/bin/python
 CONFIG   := signoff/yamgmc.toml
 CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all venv gmid code decks gds extract layout-png run test sweep crossings clean
+.PHONY: all venv gmid code decks gds extract layout-png rtl flow run test sweep crossings clean
 
 all: test
 
@@ -49,6 +49,17 @@ extract: gds
 
 layout-png: gds
 	$(VPY) layout/plot_gds.py build/gds/gm_core.gds doc/gm_core_layout.png
+
+# ----------------------------------------------------------------------------
+# Code register
+# ----------------------------------------------------------------------------
+# Icarus testbench and reset test; signoff runs both as the rtl bench.
+rtl:
+	python3 rtl/bench.py
+
+# ORFS on sky130hd into build/flow, slack and violations; the flow bench.
+flow:
+	rtl/flow.sh
 
 # ----------------------------------------------------------------------------
 # Simulation and tests

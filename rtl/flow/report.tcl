@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# report.tcl  slack and violations of the routed code register
+# ----------------------------------------------------------------------------
+set root    $::env(CODE_REG_ROOT)
+set results $::env(CODE_REG_RESULTS)
+set reports $::env(CODE_REG_REPORTS)
+set libs    $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+proc figure {name value} {
+  puts "FIGURE $name = $value"
+}
+
+proc count_lines {path pattern} {
+  if {![file exists $path]} {
+    error "$path is missing"
+  }
+  set handle [open $path]
+  set count 0
+  while {[gets $handle line] >= 0} {
+    if {[regexp -- $pattern $line]} {
+      incr count
+    }
+  }
+  close $handle
+  return $count
+}
+
+# ============================================================================
+# Design and corners
+# ============================================================================
+read_db $results/6_final.odb
+define_corners slow fast
+read_liberty -corner slow $libs/sky130_fd_sc_hd__ss_100C_1v60.lib
+read_liberty -corner fast $libs/sky130_fd_sc_hd__ff_n40C_1v95.lib
+read_sdc $root/rtl/flow/constraint.sdc
+set_propagated_clock [all_clocks]
+read_spef $results/6_final.spef
+
+check_setup -verbose
+report_checks -path_delay max -corner slow -format full_clock_expanded
+report_checks -path_delay min -corner fast -format full_clock_expanded
+
+# ============================================================================
+# Slack
+# ============================================================================
+set setup_worst ""
+set hold_worst ""
+foreach corner {slow fast} {
+  set setup [sta::worst_slack -max -corner $corner]
+  set hold  [sta::worst_slack -min -corner $corner]
+  figure setup_slack_${corner}_ns [format %.4f $setup]
+  figure hold_slack_${corner}_ns  [format %.4f $hold]
+  if {$setup_worst eq "" || $setup < $setup_worst} { set setup_worst $setup }
+  if {$hold_worst eq ""  || $hold < $hold_worst}   { set hold_worst $hold }
+}
+figure setup_slack_ns [format %.4f $setup_worst]
+figure hold_slack_ns  [format %.4f $hold_worst]
+
+# ============================================================================
+# Violations
+# ============================================================================
+# The detailed router writes one "violation type" line per marker, and the
+# DRC target one <value> per KLayout item.
+set route [count_lines $reports/5_route_drc.rpt {violation type}]
+set drc   [count_lines $reports/6_drc.lyrdb {<value>}]
+set antenna [check_antennas -verbose]
+figure route_violations   $route
+figure drc_violations     $drc
+figure antenna_violations $antenna
+figure violations [expr {$route + $drc + $antenna}]
