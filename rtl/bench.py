@@ -8,6 +8,7 @@ A compile error, a simulator crash or a testbench that ends without its
 result line exits non-zero, so no such run can read as zero failures.
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -15,6 +16,7 @@ import sys
 from pathlib import Path
 
 SOURCES = ["rtl/code_reg.sv", "rtl/tb/capbank_model.sv"]
+CELL_MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 BENCHES = ["code_reg_tb", "code_reg_reset_tb"]
 RESULT = re.compile(r"^RESULT failures=(\d+) checks=(\d+)$", re.MULTILINE)
 
@@ -47,15 +49,28 @@ def node_totals(path):
     return totals
 
 
-def run_bench(name, work, code, totals):
+def netlist_sources(netlist):
+    if not Path(netlist).is_file():
+        die(f"{netlist} is missing")
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_MODELS
+    for model in ("primitives.v", "sky130_fd_sc_hd.v"):
+        if not (models / model).is_file():
+            die(f"{models / model} is missing")
+    return (["-DFUNCTIONAL", "-DUNIT_DELAY=#1"],
+            [netlist, "rtl/tb/capbank_model.sv",
+             str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v")])
+
+
+def run_bench(name, work, code, totals, defines, sources):
     binary = work / f"{name}.vvp"
     compile_command = ["iverilog", "-g2012", "-Wall", "-o", str(binary), "-s", name]
+    compile_command += defines
     if name == "code_reg_tb":
         compile_command += [f"-P{name}.C1_TOTAL_FF={totals['c1']}",
                             f"-P{name}.CL_TOTAL_FF={totals['cl']}",
                             f"-P{name}.C3_TOTAL_FF={totals['c3']}"]
     # The testbench goes first, so its timescale covers the sources too.
-    compile_command += [f"rtl/tb/{name}.sv"] + SOURCES
+    compile_command += [f"rtl/tb/{name}.sv"] + sources
     built = subprocess.run(compile_command, capture_output=True, text=True)
     (work / f"{name}.compile.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0:
@@ -82,14 +97,22 @@ def run_bench(name, work, code, totals):
 
 
 def main():
-    work = Path(os.environ.get("SIGNOFF_DIR", "build/rtl"))
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--netlist", help="gate-level netlist of code_reg in place of the RTL")
+    parser.add_argument("--work", help="folder for binaries and logs")
+    args = parser.parse_args()
+
+    work = Path(args.work or os.environ.get("SIGNOFF_DIR", "build/rtl"))
     work.mkdir(parents=True, exist_ok=True)
+    defines, sources = [], SOURCES
+    if args.netlist:
+        defines, sources = netlist_sources(args.netlist)
     code = reset_code("benches/code.sp")
     totals = node_totals("cells/yamgmc.spice")
 
     total_failures = 0
     for name in BENCHES:
-        failures, checks = run_bench(name, work, code, totals)
+        failures, checks = run_bench(name, work, code, totals, defines, sources)
         short = name.removeprefix("code_reg_").removesuffix("tb").rstrip("_") or "main"
         print(f"{short}_failures = {failures}")
         print(f"{short}_checks = {checks}")

@@ -45,4 +45,25 @@ if [ "$(printf '%s\n' "$figures" | grep -c ' = ')" -ne 10 ]; then
   echo "flow: expected ten figures in $work/report.log" >&2
   exit 1
 fi
+
+# Both testbenches on the routed netlist, functional with unit delays. A
+# netlist that fails them stops the bench, since its slack would mean nothing.
+if ! python3 "$root/rtl/bench.py" --netlist "$results/6_final.v" --work "$work/netlist" \
+    >"$work/netlist.log" 2>&1; then
+  cat "$work/netlist.log" >&2
+  echo "flow: the testbenches did not run on the routed netlist" >&2
+  exit 1
+fi
+netlist_failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$work/netlist.log")
+if [ -z "$netlist_failures" ]; then
+  echo "flow: no failure count in $work/netlist.log" >&2
+  exit 1
+fi
+
 printf '%s\n' "$figures"
+echo "netlist_failures = $netlist_failures"
+if [ "$netlist_failures" -ne 0 ]; then
+  cat "$work/netlist.log" >&2
+  echo "flow: the routed netlist fails $netlist_failures checks" >&2
+  exit 1
+fi

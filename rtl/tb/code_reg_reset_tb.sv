@@ -5,7 +5,10 @@
 
 module code_reg_reset_tb;
 
-  localparam real HALF_NS = 50.0;
+  localparam real HALF_NS   = 50.0;
+  // Outputs are read 10 ns after an edge, so that the same checks hold on
+  // the routed netlist, whose cells switch with unit delays.
+  localparam real SETTLE_NS = 10.0;
 
   logic       sclk  = 1'b0;
   logic       rst_n = 1'bx;
@@ -77,13 +80,13 @@ module code_reg_reset_tb;
 
     // power-up with every input unknown and no clock
     #5 rst_n = 1'b0;
-    #5 armed = 1'b1;
+    #(SETTLE_NS) armed = 1'b1;
     check_reset("after reset with no clock");
 
     // clock running under reset, data and strobe still unknown
     run = 1'b1;
     repeat (4) begin
-      @(posedge sclk) #1;
+      @(posedge sclk) #(SETTLE_NS);
       check_reset("under reset with unknown inputs");
     end
 
@@ -94,20 +97,20 @@ module code_reg_reset_tb;
       load = 1'b1;
     end
     #(HALF_NS / 2) rst_n = 1'b1;
-    #1 check_reset("after release");
-    @(posedge sclk) #1;
+    #(SETTLE_NS) check_reset("after release");
+    @(posedge sclk) #(SETTLE_NS);
     check(code === 4'b0000, $sformatf("code %b after a strobe straight after reset, expected 0000", code));
 
     // release with the strobe low keeps the reset code
     @(negedge sclk) rst_n = 1'b0;
-    #1 check_reset("after a second reset");
+    #(SETTLE_NS) check_reset("after a second reset");
     @(negedge sclk) begin
       load = 1'b0;
       sdi  = 1'b0;
     end
     #(HALF_NS / 2) rst_n = 1'b1;
     repeat (4) begin
-      @(posedge sclk) #1;
+      @(posedge sclk) #(SETTLE_NS);
       check_reset("after release with the strobe low");
     end
 
@@ -119,13 +122,13 @@ module code_reg_reset_tb;
     @(negedge sclk) load = 1'b0;
     check(code === ~reset_code, $sformatf("code %b after loading %b", code, ~reset_code));
     @(posedge sclk) #(HALF_NS / 2) rst_n = 1'b0;
-    #1 check_reset("after an asynchronous reset between edges");
+    #(SETTLE_NS) check_reset("after an asynchronous reset between edges");
 
     // strobe and data active under reset change nothing
     load = 1'b1;
     sdi  = 1'b1;
     repeat (3) begin
-      @(posedge sclk) #1;
+      @(posedge sclk) #(SETTLE_NS);
       check_reset("with the strobe asserted under reset");
     end
 

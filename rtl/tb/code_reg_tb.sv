@@ -11,6 +11,9 @@ module code_reg_tb;
   parameter real C3_TOTAL_FF = 6398.7;
 
   localparam real HALF_NS   = 50.0;
+  // Outputs are read 10 ns after an edge, so that the same checks hold on
+  // the routed netlist, whose cells switch with unit delays.
+  localparam real SETTLE_NS = 10.0;
   localparam real TOLERANCE = 1.0e-9;
 
   logic       sclk  = 1'b0;
@@ -89,7 +92,7 @@ module code_reg_tb;
   task automatic shift_word(input logic [3:0] word, input logic [3:0] held);
     for (int bit_index = 3; bit_index >= 0; bit_index--) begin
       @(negedge sclk) sdi = word[bit_index];
-      @(posedge sclk) #1;
+      @(posedge sclk) #(SETTLE_NS);
       check(code === held, $sformatf("code moved from %b to %b while shifting", held, code));
     end
   endtask
