@@ -8,6 +8,7 @@ root=$(pwd)
 work=$root/build/flow
 results=$work/results/sky130hd/code_reg/base
 reports=$work/reports/sky130hd/code_reg/base
+logs=$work/logs/sky130hd/code_reg/base
 
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
@@ -34,7 +35,7 @@ if ! flow_make drc >"$work/drc.log" 2>&1; then
 fi
 
 # slack at each corner and the violations of the routed block
-CODE_REG_ROOT="$root" CODE_REG_RESULTS="$results" CODE_REG_REPORTS="$reports" \
+CODE_REG_ROOT="$root" CODE_REG_RESULTS="$results" CODE_REG_REPORTS="$reports" CODE_REG_LOGS="$logs" \
   openroad -no_init -no_splash -exit "$root/rtl/flow/report.tcl" >"$work/report.log" 2>&1 || {
   tail -n 40 "$work/report.log" >&2
   echo "flow: report stopped, see $work/report.log" >&2

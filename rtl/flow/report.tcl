@@ -25,6 +25,19 @@ proc count_lines {path pattern} {
   return $count
 }
 
+proc metric {path name} {
+  if {![file exists $path]} {
+    error "$path is missing"
+  }
+  set handle [open $path]
+  set text [read $handle]
+  close $handle
+  if {![regexp -- "\"$name\":\\s*(\\d+)" $text -> value]} {
+    error "$path holds no $name"
+  }
+  return $value
+}
+
 # ============================================================================
 # Design and corners
 # ============================================================================
@@ -59,9 +72,13 @@ figure hold_slack_ns  [format %.4f $hold_worst]
 # ============================================================================
 # Violations
 # ============================================================================
-# The detailed router writes one "violation type" line per marker, and the
-# DRC target one <value> per KLayout item.
-set route [count_lines $reports/5_route_drc.rpt {violation type}]
+# The router's last count, or its marker report where that holds more, and
+# one <value> per item of the KLayout DRC.
+set route [metric $::env(CODE_REG_LOGS)/5_2_route.json detailedroute__route__drc_errors]
+set markers [count_lines $reports/5_route_drc.rpt {violation type}]
+if {$markers > $route} {
+  set route $markers
+}
 set drc   [count_lines $reports/6_drc.lyrdb {<value>}]
 set antenna [check_antennas -verbose]
 figure route_violations   $route
