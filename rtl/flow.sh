@@ -42,8 +42,8 @@ CODE_REG_ROOT="$root" CODE_REG_RESULTS="$results" CODE_REG_REPORTS="$reports" CO
   exit 1
 }
 figures=$(sed -n 's/^FIGURE //p' "$work/report.log")
-if [ "$(printf '%s\n' "$figures" | grep -c ' = ')" -ne 10 ]; then
-  echo "flow: expected ten figures in $work/report.log" >&2
+if [ "$(printf '%s\n' "$figures" | grep -c ' = ')" -ne 13 ]; then
+  echo "flow: expected thirteen figures in $work/report.log" >&2
   exit 1
 fi
 

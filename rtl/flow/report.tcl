@@ -42,9 +42,12 @@ proc metric {path name} {
 # Design and corners
 # ============================================================================
 read_db $results/6_final.odb
-define_corners slow fast
-read_liberty -corner slow $libs/sky130_fd_sc_hd__ss_100C_1v60.lib
-read_liberty -corner fast $libs/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# The flow repairs against slow and fast. The cold slow view is timed here as
+# well, because at 1.60 V the cells can be slower cold than hot.
+define_corners slow slow_cold fast
+read_liberty -corner slow      $libs/sky130_fd_sc_hd__ss_100C_1v60.lib
+read_liberty -corner slow_cold $libs/sky130_fd_sc_hd__ss_n40C_1v60.lib
+read_liberty -corner fast      $libs/sky130_fd_sc_hd__ff_n40C_1v95.lib
 read_sdc $root/rtl/flow/constraint.sdc
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
@@ -58,7 +61,7 @@ report_checks -path_delay min -corner fast -format full_clock_expanded
 # ============================================================================
 set setup_worst ""
 set hold_worst ""
-foreach corner {slow fast} {
+foreach corner {slow slow_cold fast} {
   set setup [sta::worst_slack -max -corner $corner]
   set hold  [sta::worst_slack -min -corner $corner]
   figure setup_slack_${corner}_ns [format %.4f $setup]
@@ -85,3 +88,19 @@ figure route_violations   $route
 figure drc_violations     $drc
 figure antenna_violations $antenna
 figure violations [expr {$route + $drc + $antenna}]
+
+# Slew, capacitance and fanout limits from the flow's own final report,
+# printed apart from the layout's count. The same counts taken in this
+# session crashed openroad.
+set electrical 0
+foreach kind {slew fanout cap} {
+  set found [count_lines $reports/6_finish.rpt "^max $kind violation count \\d+$"]
+  if {$found != 1} {
+    error "6_finish.rpt holds $found max $kind counts"
+  }
+  set handle [open $reports/6_finish.rpt]
+  regexp -line -- "^max $kind violation count (\\d+)$" [read $handle] -> count
+  close $handle
+  incr electrical $count
+}
+figure electrical_violations $electrical
