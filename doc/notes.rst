@@ -455,3 +455,135 @@ reported 77 N-diffusion edges further than 15 µm from a P-tap (LU.2) and 69 P-d
 further than 15 µm from an N-tap (LU.3), all in the middle of the 40 to 80 µm rows. A tap
 strap of the ring's own type now runs under every row after the first, joined to the ring
 at both ends, which leaves every diffusion within 12 µm of a tap.
+
+7. Code register
+================
+
+The capacitor code is held in code_reg (rtl/code_reg.sv), a 4-bit register that is loaded
+over a three-wire serial interface and drives code3 to code0 of the filter. A word is shifted
+in MSB first on each rising edge of sclk while load is low, and a rising edge with load high
+copies the shift register to the code. The host changes sdi and load on the falling edge of
+sclk, which runs at 10 MHz at most. An asynchronous reset (rst_n low) sets the code to the one
+that the code search chose at tt (code 1, benches/code.sp) and clears the shift register. The
+ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - sclk
+     - input
+     - serial clock, 10 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low, to code 1
+   * - sdi
+     - input
+     - serial data, MSB first
+   * - load
+     - input
+     - strobe, high at a rising edge of sclk to copy the word to the code
+   * - code[3:0]
+     - output
+     - capacitor code to code3 to code0
+
+Note that the shift register moves on every rising edge with load low, so the host must stop
+sclk after a load or send a whole word before the next one (note 7.4).
+
+7.1 Logic bench
+---------------
+The rtl bench (``python3 rtl/bench.py``, ``make rtl``) compiles two testbenches with Icarus 13
+and counts their failures. code_reg_tb loads every code from 0 to 15 and back to 0, and checks
+that the code holds while the next word is shifted, that it equals the word after the strobe,
+and that the behavioural banks of nodes 1, 2 and 3 give their node total times
+0.85 + 0.02·code, with each step equal to 2% of the total times the code step.
+code_reg_reset_tb asserts reset with every input unknown and no clock, runs the clock under
+reset, releases reset with the strobe high and low, and resets between edges after a load.
+Any unknown output after the first reset is a failure. The expected reset code is read from
+benches/code.sp and the node totals from cells/yamgmc.spice. A compile error, a simulator
+crash or a missing result line exits non-zero. ``signoff sim signoff/yamgmc.toml rtl --corner
+tt`` of 2026-12-23 gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Checks
+     - Failures
+   * - code_reg_tb
+     - 373
+     - 0
+   * - code_reg_reset_tb
+     - 54
+     - 0
+
+The planted fault tests/faults/code_reg_stale_reset.patch resets the register to code 7, the
+code of the earlier code search (note 3.10). Applied by hand with ``patch -p1`` to a copy of
+the branch, the same command gave 16 failures (1 in code_reg_tb and 15 in the reset test),
+and the logic_bench row missed. signoff's own faults check was not run on it.
+
+7.2 Flow
+--------
+rtl/flow.sh runs the kit's stock OpenROAD-flow-scripts (``make finish`` and ``make drc``) on
+sky130hd with rtl/flow/config.mk and rtl/flow/constraint.sdc, in build/flow of the project.
+The flow repairs against two corners, slow (sky130_fd_sc_hd__ss_100C_1v60) and fast
+(sky130_fd_sc_hd__ff_n40C_1v95), with a hold margin of 0.2 ns and a setup margin of 0.5 ns.
+The SDC sets a 100 ns clock with 0.5 ns of uncertainty, input delays of 0 to 20 ns after the
+falling edge, output delays of 0 to 20 ns, a 50 fF load on each code output and 5% derates,
+early and late, on cells and nets. The core is fixed at 40 by 40 µm. rtl/flow/report.tcl then
+reads the routed database and its SPEF with the slow, fast and also the cold slow view
+(sky130_fd_sc_hd__ss_n40C_1v60), because at 1.60 V the cold view can be the slower one. It
+counts the router's violations, the antenna violations of check_antennas and the items of the
+flow's KLayout DRC. Last, both testbenches are run on the routed netlist with the kit's
+functional cell models and unit delays, and a failure there stops the bench. The flow's
+``make lvs`` fails as installed and is not run, so the routed block has no LVS.
+``signoff sim signoff/yamgmc.toml flow --corner tt`` of 2026-12-23 ran in 69 s and gave the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - slow cold
+     - fast
+     - Unit
+   * - setup slack
+     - 26.81
+     - 26.33
+     - 28.64
+     - ns
+   * - hold slack
+     - 1.419
+     - 1.492
+     - 0.186
+     - ns
+
+The same run counted 0 routing, 0 antenna and 0 KLayout DRC violations, 0 slew, capacitance
+and fanout violations in the flow's final report, and 0 failures of the testbenches on the
+routed netlist. The block holds 7 dfrtp_1, 1 dfstp_1 and 8 mux2_4 after synthesis. The worst
+hold path runs from a code register to its output port at the fast corner, through the
+clkdlybuf4s15_1 that the flow placed on that port.
+
+7.3 Register read too early on the routed netlist
+-------------------------------------------------
+The first testbenches read the code 1 ns after a clock or reset edge. On the routed netlist
+with unit delays the reset test gave 3 failures, because the two clock buffers, the register
+and the output buffer take 4 ns. Both testbenches now read 10 ns after an edge, which changes
+nothing on the RTL.
+
+7.4 A second strobe one clock later loads a shifted word
+--------------------------------------------------------
+The first code_reg_tb strobed a second time one clock after the first load and read a code
+moved by one bit, 28 failures in all. The register shifts on every rising edge with load low,
+so that clock shifted sdi into the word. This is the interface as designed, and the testbench
+now holds load over two edges to test a repeated load. A host must not pause load for a
+clock between strobes.
+
+7.5 Electrical counts crashed openroad
+--------------------------------------
+sta::max_slew_violation_count in the report session, with three corners loaded, stopped
+openroad with a stack trace. The report now reads the slew, capacitance and fanout counts from
+the flow's own final report, 6_finish.rpt, and fails if a count is missing.
