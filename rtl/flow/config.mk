@@ -15,8 +15,8 @@ export NUM_CORES          = 2
 # ----------------------------------------------------------------------------
 # Timing corners
 # ----------------------------------------------------------------------------
-# The slow view is the lowest supply at 100 C of the kit's 1.60 V set and the
-# fast one the highest supply at -40 C, both wider than the filter's range.
+# ss at 1.60 V and 100 C, ff at 1.95 V and -40 C, both beyond the filter's
+# 1.71 to 1.89 V and -20 to 85 C
 SKY130HD_LIB              = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
@@ -29,8 +29,8 @@ export TNS_END_PERCENT    = 100
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# A fixed 40 um core, because the utilisation of eight flops gives a core
-# narrower than one pitch of the met4 and met5 supply stripes.
+# A fixed 40 um core holds at least one met4 and one met5 supply stripe, whose
+# pitch is 27.2 um. The cells take about 330 um2 of it.
 export DIE_AREA           = 0 0 50 50
 export CORE_AREA          = 5 5 45 45
 export PLACE_DENSITY      = 0.50
