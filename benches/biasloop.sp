@@ -19,10 +19,10 @@ rvcb   vcbsrc  vcb  1k
 xbias  iref vcm  vcb  bn   bp   blspare bc   ivc  vdd  vss  bias
 rivc   ivc  vss  60k
 
-* Opened replica loop. The series source sits at the load gate, which draws
+* Opened replica loop. The series source sits at the follower gate, which draws
 * no current, so the ratio of its two sides is the whole loop gain.
-xrep   vcm  vcb  bn   bp   bc   blf  blg  bl   vdd  vss  bias_replica
-vinj   blg  blf  dc 0  ac 1
+xrep   vcm  vcb  bn   bp   bc   rd   rg   bl   vdd  vss  bias_replica
+vinj   rg   rd   dc 0  ac 1
 
 * The load line of the eight units, outputs crossed onto their inputs as Gs is
 xu1    a1   b1   b1   a1   vcb  vcm  bn   bp   bl   bc   vdd  vss  gm_core
@@ -37,37 +37,19 @@ cwire  bl   vss  1p
 
 .control
 set num_threads=1
-save blf blg bl
-setplot const
-let pm_deg = 1000
-let ugf_mhz = 0
-let gain_db = 0
-let pm_try = 0
-let ugf_try = 0
-let dc_try = 0
+save rd rg bl
 
-* Vc span of the corners' tuned values and both ends of the range
-foreach vcval 0.45 0.6 0.8 1.0
+* Both ends of the datasheet's Vc operating range and two points between, one
+* raw file each for the signed margin of the yamgmc package. Below about 0.5 V
+* the loads cannot carry the replica N1 current and the loop stops regulating.
+let index = 0
+foreach vcval 0.6 0.7 0.8 1.0
   alterparam vcset = $vcval
   reset
+  let index = index + 1
   ac dec 40 1k 1g
-  let loop = -v(blf) / v(blg)
-  let loop_db = db(loop)
-  let loop_deg = 180 / pi * cph(loop)
-  let const.dc_try = loop_db[0]
-  meas ac ugf_try when loop_db=0 fall=1
-  let const.ugf_try = ugf_try
-  meas ac phase_try find loop_deg at=ugf_try
-  let const.pm_try = 180 + phase_try - 360 * floor((loop_deg[0] + 180) / 360)
-  setplot const
-  echo "vcb = $vcval V: dc gain $&dc_try dB, crossover $&ugf_try Hz, margin $&pm_try deg"
-  if pm_try < pm_deg
-    let pm_deg = pm_try
-    let ugf_mhz = ugf_try / 1e6
-    let gain_db = dc_try
-  end
+  set rawfile = biasloop{$&index}.raw
+  write $rawfile v(rd) v(rg)
 end
-
-print pm_deg ugf_mhz gain_db
 .endc
 .end

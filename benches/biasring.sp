@@ -30,7 +30,7 @@ cwire  bl   vss  1p
 
 .control
 set num_threads=1
-save bl xbias.blf
+save bl xbias.xrep.blf
 tran 2n 8u 0 2n uic
 
 * Ringing is the swing of bl over the last 3 us, and settling the last time

@@ -30,7 +30,7 @@
 .nodeset v(xdut.x12.qd)={1.68952 + (vdd - 1.8) * (vdd < 1.8 ? 0.9781 : 0.9773)}
 .nodeset v(xdut.x12.trim)={0.64088 + (vdd - 1.8) * (vdd < 1.8 ? 1.1810 : 1.4349)}
 .nodeset v(xdut.x12.xcmfb_sb)={1.30017 + (vdd - 1.8) * (vdd < 1.8 ? 1.9286 : 2.1066)}
-.nodeset v(xdut.x12.xcmfb_sd)={1.34997 + (vdd - 1.8) * (vdd < 1.8 ? 1.9455 : 2.1120)}
+.nodeset v(xdut.x12.xcmfb_sd)={1.34997 + (vdd - 1.8) * (vdd < 1.8 ? 1.9455 : 2.1119)}
 .nodeset v(xdut.x12.xcmfb_tail)={0.35098 + (vdd - 1.8) * (vdd < 1.8 ? 0.2396 : 0.3119)}
 .nodeset v(xdut.x12.xcmfb_tc)={1.55901 + (vdd - 1.8) * (vdd < 1.8 ? 1.1337 : 1.1596)}
 .nodeset v(xdut.x12.xcmfb_tg)={0.68527 + (vdd - 1.8) * (vdd < 1.8 ? -0.1987 : -0.2544)}
@@ -105,7 +105,7 @@
 .nodeset v(xdut.x32.qd)={1.68952 + (vdd - 1.8) * (vdd < 1.8 ? 0.9781 : 0.9773)}
 .nodeset v(xdut.x32.trim)={0.64088 + (vdd - 1.8) * (vdd < 1.8 ? 1.1810 : 1.4349)}
 .nodeset v(xdut.x32.xcmfb_sb)={1.30017 + (vdd - 1.8) * (vdd < 1.8 ? 1.9286 : 2.1066)}
-.nodeset v(xdut.x32.xcmfb_sd)={1.34997 + (vdd - 1.8) * (vdd < 1.8 ? 1.9455 : 2.1120)}
+.nodeset v(xdut.x32.xcmfb_sd)={1.34997 + (vdd - 1.8) * (vdd < 1.8 ? 1.9455 : 2.1119)}
 .nodeset v(xdut.x32.xcmfb_tail)={0.35098 + (vdd - 1.8) * (vdd < 1.8 ? 0.2396 : 0.3119)}
 .nodeset v(xdut.x32.xcmfb_tc)={1.55901 + (vdd - 1.8) * (vdd < 1.8 ? 1.1337 : 1.1596)}
 .nodeset v(xdut.x32.xcmfb_tg)={0.68527 + (vdd - 1.8) * (vdd < 1.8 ? -0.1987 : -0.2544)}
@@ -119,10 +119,10 @@
 .nodeset v(xdut.x32.xtcell_yb)={0.74091 + (vdd - 1.8) * (vdd < 1.8 ? 0.0308 : 0.0149)}
 .nodeset v(xdut.x32.xtcell_za)={1.15881 + (vdd - 1.8) * (vdd < 1.8 ? -0.8456 : -1.0179)}
 .nodeset v(xdut.x32.xtcell_zb)={1.15881 + (vdd - 1.8) * (vdd < 1.8 ? -0.8456 : -1.0179)}
-.nodeset v(xdut.xbias.blf)={0.52452 + (vdd - 1.8) * (vdd < 1.8 ? 1.0992 : 1.2969)}
 .nodeset v(xdut.xbias.bq)={0.70436 + (vdd - 1.8) * (vdd < 1.8 ? 1.0808 : 1.2952)}
+.nodeset v(xdut.xbias.rd)={1.15079 + (vdd - 1.8) * (vdd < 1.8 ? 1.0288 : 1.2221)}
+.nodeset v(xdut.xbias.xrep.blf)={0.52452 + (vdd - 1.8) * (vdd < 1.8 ? 1.0992 : 1.2969)}
 .nodeset v(xdut.xbias.xrep.rc)={1.57978 + (vdd - 1.8) * (vdd < 1.8 ? 1.1473 : 1.1737)}
-.nodeset v(xdut.xbias.xrep.rn)={1.15079 + (vdd - 1.8) * (vdd < 1.8 ? 1.0288 : 1.2221)}
 .nodeset v(xdut.xbias.xrep.rx)={0.24083 + (vdd - 1.8) * (vdd < 1.8 ? 0.2214 : 0.2685)}
 .nodeset v(xdut.xbias.xrep.ry)={0.74483 + (vdd - 1.8) * (vdd < 1.8 ? 0.0324 : 0.0184)}
 .nodeset v(xdut.xbias.xrep.rz)={1.16187 + (vdd - 1.8) * (vdd < 1.8 ? -0.8443 : -1.0152)}

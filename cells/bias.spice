@@ -23,7 +23,7 @@ xrbc    bq    bc    vss         sky130_fd_pr__res_high_po_0p35 l=70             
 xmbcn   bc    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 5 uA
 
 * ---------------------------------------------------------------- replica loop
-xrep    vcm   vcb   bn    bp    bc    blf   blf   bl    vdd   vss   bias_replica
+xrep    vcm   vcb   bn    bp    bc    rd    rd    bl    vdd   vss   bias_replica
 
 * estimated wire loads
 cwbn    bn    vss   200f
@@ -39,8 +39,11 @@ cwbc    bc    vss   100f
 * The follower drives the replica load gate directly (blf) and the load line
 * of the eight units (bl) through xrbl. The units' gates then stay outside the
 * loop, whose second pole sits at a few hundred fF instead of the whole line.
-* The bias block joins blf and blg; benches/biasloop.sp opens them.
-.subckt bias_replica vcm vcb bn bp bc blf blg bl vdd vss
+* The bias block joins the replica drain rd to the follower gate rg, and
+* benches/biasloop.sp opens the loop there, where a high-impedance node drives a
+* gate. Opened at the load gate, the follower's output impedance against the
+* gate capacitance read a loop gain above 0 dB again beyond 40 MHz.
+.subckt bias_replica vcm vcb bn bp bc rd rg bl vdd vss
 
 * ---------------------------------------------------------------- replica half
 * Half-scale copy of a tcell half with N1 at vcm and P1 at vcb. Its N1 current
@@ -49,23 +52,23 @@ xmrsrc  rz    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=50  l=2    nf=5  a
 xmrp2   ry    ry    rz    rz    sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5  nf=20 ad=30.45 as=30.45 pd=216.1 ps=216.1 $ half of xmp2a
 xmrn2   ry    ry    rx    vss   sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5  nf=20 ad=30.45 as=30.45 pd=216.1 ps=216.1 $ half of xmn2a
 xmrsnk  rx    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=44  l=2    nf=4  ad=7.975 as=7.975 pd=56.45 ps=56.45 $ half of xmsnka
-xmrn1   rn    vcm   rx    vss   sky130_fd_pr__nfet_01v8_lvt w=10  l=3    nf=2  ad=2.175 as=2.175 pd=15.87 ps=15.87 $ half of xmn1a
+xmrn1   rd    vcm   rx    vss   sky130_fd_pr__nfet_01v8_lvt w=10  l=3    nf=2  ad=2.175 as=2.175 pd=15.87 ps=15.87 $ half of xmn1a
 xmrp1   vss   vcb   rz    rz    sky130_fd_pr__pfet_01v8_lvt w=180 l=1    nf=18 ad=27.55 as=27.55 pd=195.5 ps=195.5 $ half of xmp1a
 
 * ---------------------------------------------------------------- load line
 * A follower closes the load loop instead of a diode, so the replica N1 drain
-* (rn) sits one VGS above bl. A diode at rn put N1 in triode at ss_cold.
-xmrld   rc    blg   vdd   vdd   sky130_fd_pr__pfet_01v8     w=20  l=4    nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74 $ five load units
-xmrcas  rn    bc    rc    vdd   sky130_fd_pr__pfet_01v8     w=5   l=0.5  nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ half of xmcasa
-xmsf    vdd   rn    blf   vss   sky130_fd_pr__nfet_01v8_lvt w=4   l=1    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ follower, rn one VGS above bl
+* (rd) sits one VGS above bl. A diode at rd put N1 in triode at ss_cold.
+xmrld   rc    blf   vdd   vdd   sky130_fd_pr__pfet_01v8     w=20  l=4    nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74 $ five load units
+xmrcas  rd    bc    rc    vdd   sky130_fd_pr__pfet_01v8     w=5   l=0.5  nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ half of xmcasa
+xmsf    vdd   rg    blf   vss   sky130_fd_pr__nfet_01v8_lvt w=4   l=1    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ follower, rd one VGS above bl
 xmsfn   blf   bn    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 5 uA follower sink
 xrbl    blf   bl    vss         sky130_fd_pr__res_high_po_0p35 l=20                                                 $ 20 kOhm, isolates the unit gates
 
 * ---------------------------------------------------------------- compensation
-xcrn    rn    vss             sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                   $ 1 pF, dominant pole of the loop
+xcrn    rd    vss             sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                   $ 1 pF, dominant pole of the loop
 
 * estimated wire loads
 cwblf   blf   vss   20f
-cwrn    rn    vss   20f
+cwrd    rd    vss   20f
 
 .ends bias_replica

@@ -140,6 +140,32 @@ def bench_lines(testbench_text):
     return out
 
 
+def open_nodesets(nodeset_text, units):
+    """The filter's operating-point guesses in the names of the opened schematic units.
+
+    The drawn core flattens tcell and cmfb into xtcell_NAME and xcmfb_NAME, and the opened
+    unit splits the trim line into trim and gates, which sit at the same DC level.
+    """
+    out = []
+    for raw in nodeset_text.splitlines():
+        if not raw.startswith(".nodeset"):
+            continue
+        node, value = raw[len(".nodeset v("):].split(")=", 1)
+        parts = node.split(".")
+        if len(parts) == 3 and parts[0] == "xdut" and parts[1] in units:
+            name = parts[2]
+            for prefix in ("xtcell", "xcmfb"):
+                if name.startswith(prefix + "_"):
+                    name = prefix + "." + name[len(prefix) + 1:]
+            names = ["trim", "gates"] if name == "trim" else [name]
+            out += [f".nodeset v(xdut.{parts[1]}.{each})={value}" for each in names]
+        else:
+            out.append(raw)
+    if not out:
+        raise SystemExit("error: benches/nodeset.inc holds no nodesets")
+    return out
+
+
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
@@ -152,14 +178,16 @@ def deck():
              "* " + "-" * 76,
              "* cmloop.sp  CMFB return ratio, every loop of a node opened",
              "* " + "-" * 76,
-             "* Written by design/cmloop_deck.py from cells/gm_core.spice, cells/yamgmc.spice",
-             "* and benches/testbench.inc; edit the generator, not this file. The units are",
+             "* Written by design/cmloop_deck.py from cells/gm_core.spice, cells/yamgmc.spice,",
+             "* benches/testbench.inc and benches/nodeset.inc; edit the generator, not this file. The units are",
              "* the schematic of gm_core, since a drawn core has no trim line to open.",
              ".include ../cells/yamgmc.spice",
              ".include ../cells/tcell.spice",
              ".include ../cells/cmfb.spice",
              ".include code.sp"]
     lines += bench_lines((BENCHES / "testbench.inc").read_text())
+    units = sorted({name for names in drivers.values() for name in names} | {"xgina", "xginb"})
+    lines += open_nodesets((BENCHES / "nodeset.inc").read_text(), units)
     lines += ["",
               "* Differential drive, switched off while a loop is measured",
               "vsp  sp  vcmsrc  dc 0  ac 0.5",

@@ -32,6 +32,9 @@ TARGET = ROOT / "benches" / "nodeset.inc"
 # Node common modes of a usable solution, as in the Vc search
 CM_LIMIT_MV = 40.0
 
+# Seed of the first pass
+SEED = ["xdut.n1p", "xdut.n1n", "xdut.n2p", "xdut.n2n", "outp", "outn"]
+
 CM_LINE = re.compile(r"node(?P<node>[123])_cm_mv=(?P<value>[-+0-9.eE]+)")
 KEPT = re.compile(r"^v\((?P<node>(xdut\.[a-z0-9_.]+|outp|outn))\)$")
 DROPPED = re.compile(r"net_|#|\.x0\.rb|^xdut\.x[a-z0-9]*\.x[0-9]|^xdut\.xbank")
@@ -71,11 +74,7 @@ def solve(corner):
     return corner, values
 
 
-def main():
-    supplies = corners()
-    with ThreadPoolExecutor(max_workers=len(supplies)) as pool:
-        solutions = dict(pool.map(solve, supplies))
-
+def write(solutions, supplies, passes):
     # Mean solution at each supply
     levels = sorted(set(supplies.values()))
     if len(levels) != 3:
@@ -100,7 +99,20 @@ def main():
         above = (mean[high][node] - base) / (high - middle)
         lines.append(f".nodeset v({node})={{{base:.5f} + (vdd - {middle}) * (vdd < {middle} ? {below:.4f} : {above:.4f})}}")
     TARGET.write_text("\n".join(lines) + "\n")
-    print(f"wrote {TARGET.relative_to(ROOT)}: {len(nodes)} nodes")
+    print(f"wrote {TARGET.relative_to(ROOT)}: {len(nodes)} nodes, pass {passes}")
+
+
+def main():
+    supplies = corners()
+
+    # Two passes, the first from the ladder nodes alone at vcm, so that no guess
+    # of an earlier netlist is left in the file.
+    TARGET.write_text("* seed of design/nodeset.py\n" + "".join(
+        f".nodeset v({node})={{vcm}}\n" for node in SEED))
+    for passes in (1, 2):
+        with ThreadPoolExecutor(max_workers=len(supplies)) as pool:
+            solutions = dict(pool.map(solve, supplies))
+        write(solutions, supplies, passes)
 
 
 if __name__ == "__main__":
