@@ -43,9 +43,9 @@ rsn      sn    inn  500
 cloadp   outp  vss  0.5p
 cloadn   outn  vss  0.5p
 
-* Node common modes as the starting guess of every operating point, since the
-* ladder's common mode has more than one DC solution
-.nodeset v(xdut.n1p)={vcm} v(xdut.n1n)={vcm} v(xdut.n2p)={vcm} v(xdut.n2n)={vcm} v(outp)={vcm} v(outn)={vcm}
+* Corner solutions as the starting guess of every operating point of the Vc
+* search, since the ladder's common mode has more than one DC solution
+.include nodeset.inc
 
 
 .save v(outp) v(outn) v(sp) v(sn) v(xdut.n1p) v(xdut.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.vcb)
