@@ -303,6 +303,14 @@ stepping in 21 s, and nodesets on vcbi did not help. vcbufi is therefore built a
 block rows (vcbiloop) but is not connected in the top, and the input common-mode rows stay
 open.
 
+2.6 Input common-mode buffer connected again
+--------------------------------------------
+With the operating-point guesses of note 4.7 every operating point of the filter with vcbufi
+on the input units' P1 gates converges by Newton alone at the five corners, so vcbufi drives
+vcbi again. The tone bench at ff_cold then reads +0.11 dB and -0.71 dB with the input
+common mode 50 mV high and low, against +1.45 and -2.51 dB with the input units on vcb
+(``signoff sim signoff/yamgmc.toml ac tone --corner ff_cold``).
+
 3. Capacitor bank and ladder
 ============================
 
@@ -442,6 +450,48 @@ in the cmloop deck had no capacitance on its trim line, and every node read a cr
 295 MHz with a margin of -131° at tt. The generator now puts the extracted capacitance of
 the trim, cm, clamp and output nets of the drawn core on its opened copy, which gives 58.8°
 at tt (node 2, 8.3 MHz).
+
+4.7 Operating points from gmin stepping and the second solution
+---------------------------------------------------------------
+Every operating point of the filter failed its first Newton iteration from the nodesets of
+the six ladder nodes, and took true gmin stepping (about 9 s each at tt, 10 to 24 of them a
+deck) or, at ss_cold and in many shifted and mismatch runs, the transient fallback. From a
+guess of every named node at its tt solution, Newton converged at once at tt, ff_hot and
+ss_hot, but at ss_cold the first point still fell back to a transient, and gmin stepping
+settled on other solutions: at 0.45 V at ss_cold and ff_cold node 2 sat at 0.98 to 0.99 V
+with nodes 1 and 3 near 0.76 V, and at 0.6 V at ss_cold node 2 sat at 0.76 V with nodes 1
+and 3 near 0.9 V. The bias and CMFB nodes move by up to 0.28 V between the corners.
+design/nodeset.py (make nodeset) now solves the filter at the five corners and writes each
+named node's guess as a line through the mean solution at 1.71, 1.8 and 1.89 V, in vdd,
+into benches/nodeset.inc, which testbench.inc, startup.sp and the opened copy in cmloop.sp
+include. With it every operating point at 0.6, 0.73 and 0.9 V converged by Newton alone at
+every corner, with the node common modes at vcm, and the ac bench at ss_cold took 54 CPU
+seconds for its three runs against 195 s a run before. A nodeset on a hierarchical node that
+the netlist lacks stops ngspice, and a test checks every guessed node against the cells and
+the extraction.
+
+4.8 Bias loop read above 0 dB beyond 40 MHz
+-------------------------------------------
+With the loop of note 1.22 opened at the load gate, the signed margin of the yamgmc package
+read a second crossing near 40 MHz and -93° at tt, where the series source saw the
+follower's output impedance against the gate capacitance of the loads, not the loop. The
+injection moved to the follower gate, a gate driven by the high-impedance replica drain
+(rd), and the bench reads the signed margin of each Vc point from its own raw file: 75.2° to
+77.6° worst over the five corners, each near vcb = 0.7 V. At vcb = 0.45 V the loop gain stays
+below 0 dB at tt and ss_cold, because the five load units at full gate drive cannot carry the
+replica N1 current there, so the loads of every unit leave regulation below about 0.5 V.
+The datasheet therefore gives a Vc operating range of 0.6 to 1.0 V, which holds every tuned
+Vc (0.66 to 0.80 V with iref ±10%), and the bench holds both its ends.
+
+4.9 Slow bias lines after the supply ramp
+-----------------------------------------
+biasring reads 1.60 mV of bl swing from 5 to 8 µs at ss_cold against 1 mV. The swing is the
+tail of a settling, not a ring. The bn and bp lines carry the gates of sixteen sinks and
+sixteen sources (about 25 pF each), driven by reference diodes of about 60 µS, so they
+settle with a time constant near 0.4 µs, longer at ss_cold, and bl follows them (0.178 V at
+4 µs, 0.163 V at 5 µs, 0.1615 V at 6 µs). The row stays open. A follower that drives each
+line from its reference diode would shorten the tail, at the cost of a second pole in that
+mirror.
 
 5. Layout
 =========
