@@ -7,7 +7,7 @@ VPY      := $(VENV)/bin/python
 CONFIG   := signoff/yamgmc.toml
 CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all venv gmid code decks gds extract layout-png run test sweep crossings clean
+.PHONY: all venv gmid code decks gds extract model layout-png run test sweep crossings clean
 
 all: test
 
@@ -51,12 +51,21 @@ layout-png: gds
 	$(VPY) layout/plot_gds.py build/gds/gm_core.gds doc/gm_core_layout.png
 
 # ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+model: build/model/gm_unit.osdi
+
+build/model/gm_unit.osdi: model/gm_unit.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# ----------------------------------------------------------------------------
 # Simulation and tests
 # ----------------------------------------------------------------------------
 run: venv
 	signoff sim $(CONFIG) ac tone twotone noise power --corner tt
 
-test: venv extract
+test: venv extract model
 	$(VPY) -m pytest -q tests
 	signoff run $(CONFIG)
 	signoff run signoff/gm_core.toml

@@ -207,7 +207,13 @@ def main(argv=None):
                       help="raw file, node that returns the loop and node that injects it; repeat for each loop")
     loop.set_defaults(run=run_loop)
 
+    model = figures.add_parser("model", help="gm_unit fit from gm_core block benches, model filter against the transistors")
+    model.add_argument("--osdi", default=str(Path(__file__).resolve().parent.parent / "build" / "model" / "gm_unit.osdi"))
+
     args = parser.parse_args(argv)
+    if args.figure == "model":
+        from . import modelbench
+        return modelbench.main(args)
     try:
         values = args.run(args)
     except (RawError, measure.MeasureError) as error:
