@@ -49,11 +49,13 @@ module gm_unit(inp, inn, outp, outn, vcb, vcm, vss);
             gm = gmin;
 
         // Input and its phase. The lag node obeys
-        // V(lag) + tlag/2 ddt(V(lag)) = vd - tlag/2 ddt(vd), unit magnitude at
-        // every frequency. Its current is scaled to 1 mS to keep the matrix even.
+        // V(lag) + tlag/2 ddt(V(lag)) = vd - tlag/2 ddt(vd) + tlead ddt(vd),
+        // an all-pass for a lag and a zero for a lead. Its current is scaled
+        // to 1 mS to keep the matrix even. A ddt() outside a contribution
+        // stopped the filter's transient at its first step, so none is used.
         vd = V(inp, inn) - vos;
-        I(lag, vss) <+ 1e-3 * (V(lag, vss) - vd + 0.5 * tlag * ddt(V(lag, vss) + vd));
-        vx = V(lag, vss) + tlead * ddt(V(lag, vss));
+        I(lag, vss) <+ 1e-3 * (V(lag, vss) - vd + 0.5 * tlag * ddt(V(lag, vss) + vd) - tlead * ddt(vd));
+        vx = V(lag, vss);
 
         // Output current of each side
         iside = 0.5 * (gm * vx + g3 * vx * vx * vx);

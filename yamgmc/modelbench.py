@@ -190,9 +190,9 @@ vsn  sn  incm  dc 0  ac 0.5 180
 .end
 """
 
-# The model filter stops at 20 ps with reltol=1e-4 (timestep too small on vss), so
-# this deck keeps the default; the products it reads lie 50 dB above its noise floor.
 MODEL_TWOTONE = """
+.option reltol=1e-4
+
 * Two tones, 100 mV peak differential each
 vsp1  sp   sp2     dc 0  sin(0 0.05 {f1})
 vsp2  sp2  vcmsrc  dc 0  sin(0 0.05 {f2})
