@@ -455,3 +455,77 @@ reported 77 N-diffusion edges further than 15 µm from a P-tap (LU.2) and 69 P-d
 further than 15 µm from an N-tap (LU.3), all in the middle of the 40 to 80 µm rows. A tap
 strap of the ring's own type now runs under every row after the first, joined to the ring
 at both ends, which leaves every diffusion within 12 µm of a tap.
+
+6. Model
+========
+
+The model of one transconductor is the Verilog-A module gm_unit (model/gm_unit.va), built by
+OpenVAF into build/model/ (``make model``). The ``model`` bench
+(``signoff sim signoff/yamgmc.toml model --corner CORNER``) runs the transistor filter's own
+Vc search and .ac, simulates block benches of the extracted gm_core with the bias block at the
+Vc found, fits the parameters (yamgmc/fit.py), and then simulates the model filter at that Vc
+with no retune. The model top is cells/yamgmc.spice with every gm_core replaced by gm_unit,
+the same MIMs, banks and code, and the bias block and Vc buffer taken out, so the units' vcb
+is the vc pin. A second Vc search on the model gives vc_retune_mv, and a 40 µs two-tone record
+on the model gives sfdr_db.
+
+The parameters and the block bench that gives each are listed below. Every admittance is per
+side, read at 5 MHz with the inputs at vcm, at the tuned Vc unless a range is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Parameter
+     - Meaning
+     - Block bench
+   * - vc0, gm0 to gm4
+     - gm per half at 5 MHz, a quartic in u = vcb - vc0 - kcm (vicm - vcm)
+     - gm_core outputs shorted, vcb from Vc - 0.15 V to Vc + 0.15 V in 25 mV steps
+   * - kcm
+     - share of an input common-mode shift that acts on gm as a vcb shift
+     - input common mode at vcm and vcm ± 10 mV
+   * - ocm0, acm
+     - output common mode against vcm, and its slope on the input common mode
+     - the same runs, outputs shorted, CMFB closed
+   * - g3, vos
+     - third-order term of the side current (gm v + g3 v³)/2 with v = vd - vos
+     - DC sweep of ±0.3 V differential, odd terms of a quintic fit
+   * - ocm2
+     - output common-mode shift per square volt of differential input
+     - the same sweep, quartic fit within ±0.15 V
+   * - tlag, tlead
+     - phase of gm at 5 MHz against 100 kHz, an all-pass for a lag and a zero for a lead
+     - outputs shorted
+   * - go, cout
+     - output conductance and capacitance
+     - outputs driven p to n, inputs at vcm
+   * - gin, cin
+     - input conductance and capacitance
+     - inputs driven, outputs shorted
+
+6.1 Model edge 3.1% high with the outputs at vcm
+------------------------------------------------
+The first model held each output common mode exactly at vcm and took gm from a sweep with the
+inputs at vcm. At tt its edge at the transistors' Vc was 5.14 MHz against 4.99 MHz (3.1%).
+The transistor nodes sit 7 to 10 mV below vcm, which is the CMFB's own error, and the
+composite unit's gm follows its input common mode by about Keq (400 µS/V), so every unit
+in the filter ran 2 to 4% below the block bench. The block bench now also runs the inputs at
+vcm ± 10 mV. The model's gm acts on the composite drive (kcm = 0.93 at tt), and each output
+common mode is held at vcm + ocm0 + acm (vicm - vcm) (ocm0 = -13.4 mV, acm = -0.68 at tt).
+The model nodes then sit within 0.2 mV of the transistor nodes at tt, and the edge error is
+0.45%.
+
+6.2 Block bench off by 0.7% outside signoff
+-------------------------------------------
+The fit was first tried in a bare ngspice run, which gave gm 0.7% above the same deck run by
+signoff. signoff's .spiceinit sets ngbehavior=hsa, which changes how the kit's models are
+read. Every run of the bench now goes through signoff, whose init its ngspice calls inherit.
+
+6.3 Model transient stopped at its first step
+---------------------------------------------
+The first gm_unit took its phase lead as tlead·ddt(V(lag)) in an expression that fed the
+cubic. The model filter's transient then stopped at 20 ps with a timestep too small on vss,
+at ss_hot and at tt with reltol=1e-4, although a single unit ran. The lead now sits in the
+node equation of the phase section, so no ddt() stands outside a contribution, and the
+two-tone record runs at reltol=1e-4 as the transistor twotone deck does.

@@ -34,9 +34,11 @@ module gm_unit(inp, inn, outp, outn, vcb, vcm, vss);
     parameter real gin  = 0.0   from [0:inf);
     parameter real cin  = 0.31e-12 from [0:inf);
 
-    // output common mode held at vcm + ocm0 + acm (vicm - vcm), as the CMFB holds it
+    // output common mode held at vcm + ocm0 + acm (vicm - vcm) + ocm2 vd^2,
+    // as the CMFB holds it
     parameter real ocm0 = 0.0;
     parameter real acm  = 0.0;
+    parameter real ocm2 = 0.0;
     parameter real gcm  = 1e-3 from (0:inf);
 
     real vicm, u, gm, vd, vx, iside, vocm, vtarget;
@@ -60,7 +62,7 @@ module gm_unit(inp, inn, outp, outn, vcb, vcm, vss);
         // Output current of each side
         iside = 0.5 * (gm * vx + g3 * vx * vx * vx);
         vocm  = 0.5 * (V(outp, vss) + V(outn, vss));
-        vtarget = V(vcm, vss) + ocm0 + acm * (vicm - V(vcm, vss));
+        vtarget = V(vcm, vss) + ocm0 + acm * (vicm - V(vcm, vss)) + ocm2 * vd * vd;
 
         I(outp, vss) <+ -iside + go * (V(outp, vss) - vocm) + gcm * (vocm - vtarget) + cout * ddt(V(outp, vss));
         I(outn, vss) <+  iside + go * (V(outn, vss) - vocm) + gcm * (vocm - vtarget) + cout * ddt(V(outn, vss));

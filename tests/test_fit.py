@@ -118,6 +118,20 @@ def test_common_mode_recovers_its_gains(kcm, acm, ocm0):
     assert found["ocm0"] == pytest.approx(ocm0, abs=1e-9)
 
 
+@pytest.mark.parametrize("ocm2", [-0.26, 0.4])
+def test_common_mode_square_ignores_the_clamped_ends(ocm2):
+    vd = np.linspace(-0.3, 0.3, 61)
+    output = -0.013 + ocm2 * vd ** 2
+    output[np.abs(vd) > 0.2] -= 0.07
+    assert fit.common_mode_square(vd, output, 0.15) == pytest.approx(ocm2, rel=1e-6)
+
+
+def test_common_mode_square_needs_inner_points():
+    vd = np.linspace(-0.3, 0.3, 7)
+    with pytest.raises(fit.FitError, match="points within"):
+        fit.common_mode_square(vd, vd ** 2, 0.05)
+
+
 # ----------------------------------------------------------------------------
 # Missing and garbled inputs
 # ----------------------------------------------------------------------------

@@ -169,3 +169,17 @@ def common_mode(shift, output, gm, slope_vcb):
     acm, ocm0 = np.polyfit(shift, output, 1)
     slope_cm = np.polyfit(shift, gm, 1)[0]
     return {"kcm": float(-slope_cm / slope_vcb), "ocm0": float(ocm0), "acm": float(acm)}
+
+
+def common_mode_square(vd, output, span, degree=4):
+    """ocm2 of the output common mode output = ocm(0) + ocm2 vd^2 + ..., from |vd| <= span.
+
+    The clamps act beyond about 0.1 V of common-mode shift, so only the inner part of the
+    sweep is fitted.
+    """
+    vd, output = _checked("output common mode", vd, output, least=degree + 3)
+    inside = np.abs(vd) <= span
+    if inside.sum() < degree + 3:
+        raise FitError(f"output common mode: {inside.sum()} points within {span:g} V of zero input")
+    coefficients = np.polynomial.polynomial.polyfit(vd[inside], output[inside], degree)
+    return float(coefficients[2])

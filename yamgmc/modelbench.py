@@ -19,6 +19,7 @@ LOW_FREQ = 100e3
 VC_STEP = 0.025
 VC_SPAN = 6
 TRANSFER_SPAN = 0.3
+OCM_SPAN = 0.15
 ICM_LIST = "-0.01 0 0.01"
 TONES = (1.0e6, 1.2e6)
 TONE_SETTLE = 10e-6
@@ -143,7 +144,8 @@ alter vicm dc = 0
 dc vip {half_low} {half_high} {half_step}
 let vd = v(inp) - v(inn)
 let side = i(vshort)
-wrdata transfer.txt vd side
+let ocm = v(outp) - v(vcm)
+wrdata transfer.txt vd side ocm
 .endc
 .end
 """
@@ -334,19 +336,20 @@ def fit_unit(folder, vc, vcm):
     table = fit.read_table(folder / "common.txt", 4)
     common = fit.common_mode(table[:, 1], table[:, 2], table[:, 3], coefficients[1])
 
-    table = fit.read_table(folder / "transfer.txt", 3)
+    table = fit.read_table(folder / "transfer.txt", 4)
     large = fit.transfer(table[:, 1], table[:, 2])
+    ocm2 = fit.common_mode_square(table[:, 1], table[:, 3], OCM_SPAN)
 
     parameters = {"vc0": vc}
     parameters.update({f"gm{k}": float(value) for k, value in enumerate(coefficients)})
     parameters.update({"g3": large["g3"], "vos": large["vos"], "tlag": tlag, "tlead": tlead,
                        "go": go, "cout": cout, "gin": gin, "cin": cin,
-                       "kcm": common["kcm"], "ocm0": common["ocm0"], "acm": common["acm"]})
+                       "kcm": common["kcm"], "ocm0": common["ocm0"], "acm": common["acm"], "ocm2": ocm2})
     record = {"gm_us": coefficients[0] * 1e6, "gm_low_us": abs(forward_low[tuned]) * 1e6,
               "gm_dc_us": large["gm"] * 1e6, "g3_ua_v3": large["g3"] * 1e6, "vos_uv": large["vos"] * 1e6,
               "phase_deg": phase, "go_us": go * 1e6, "cout_ff": cout * 1e15, "gin_us": gin * 1e6,
               "cin_ff": cin * 1e15, "keq_us_v": keq * 1e6, "vteq_v": vteq,
-              "kcm": common["kcm"], "ocm0_mv": common["ocm0"] * 1e3, "acm": common["acm"]}
+              "kcm": common["kcm"], "ocm0_mv": common["ocm0"] * 1e3, "acm": common["acm"], "ocm2": ocm2}
     return parameters, record
 
 
