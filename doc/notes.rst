@@ -529,3 +529,13 @@ cubic. The model filter's transient then stopped at 20 ps with a timestep too sm
 at ss_hot and at tt with reltol=1e-4, although a single unit ran. The lead now sits in the
 node equation of the phase section, so no ddt() stands outside a contribution, and the
 two-tone record runs at reltol=1e-4 as the transistor twotone deck does.
+
+6.4 Planted fault stopped the transistor search
+-----------------------------------------------
+The first planted fault for model_edge narrowed the second folded source of the Vc buffer,
+which holds vcb about 19 mV above vc. At tt the model bench read an edge error of 7.16%, but
+at ff_hot the transistor filter's Vc search stopped at vc = 0.68 V with a node common mode
+100 mV off vcm, the second DC solution of note 2.5, so the fault gave no figure there. The
+fault now narrows the first folded source, whose offset of about -18 mV moves vcb the other
+way, and the search finds its Vc at ff_hot (edge error 6.43%) and ff_cold (7.37%). Whether
+the clean filter stops the same way at a vcb near 0.70 V was not run.
