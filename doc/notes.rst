@@ -504,6 +504,76 @@ side, read at 5 MHz with the inputs at vcm, at the tuned Vc unless a range is gi
      - input conductance and capacitance
      - inputs driven, outputs shorted
 
+The figures below come from ``signoff sim signoff/yamgmc.toml model --corner CORNER`` at each
+corner, run on 2026-12-23 with the cells of this revision. The edges are -3 dB edges of the
+.ac runs, the model's at the transistors' Vc with no retune. vc_retune_mv is read to the
+1.6 mV step of the shared Vc search. CPU is the bench's ngspice time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 14 14 14 10 10 10
+
+   * - Corner
+     - Vc (V)
+     - Edge, transistors (MHz)
+     - Edge, model (MHz)
+     - edge_error_pct
+     - vc_retune_mv
+     - sfdr_db
+     - IM3, model (dBc)
+     - CPU (s)
+   * - tt
+     - 0.7355
+     - 4.990
+     - 5.012
+     - 0.45
+     - 0
+     - 43.7
+     - -48.0
+     - 200
+   * - ss_cold
+     - 0.7605
+     - 4.989
+     - 5.017
+     - 0.56
+     - 1.6
+     - 42.8
+     - -46.5
+     - 299
+   * - ss_hot
+     - 0.6605
+     - 5.007
+     - 5.023
+     - 0.32
+     - 1.6
+     - 48.1
+     - -55.2
+     - 302
+   * - ff_cold
+     - 0.7870
+     - 5.018
+     - 5.041
+     - 0.46
+     - 1.6
+     - 38.8
+     - -41.8
+     - 253
+   * - ff_hot
+     - 0.7089
+     - 4.996
+     - 5.018
+     - 0.44
+     - 1.6
+     - 44.4
+     - -48.8
+     - 165
+
+The edge row (2% at most) is met at every corner. The stretch row on the model's SFDR
+(50 dB at least) is missed at every corner. For comparison, ``signoff sim
+signoff/yamgmc.toml twotone --corner tt`` on the transistors gave an IM3 of -48.0 dBc and an
+SFDR of 42.9 dB. With the planted fault of note 6.4 the bench read an edge error of 6.28%
+(tt), 6.26% (ss_cold), 5.50% (ss_hot), 7.37% (ff_cold) and 6.43% (ff_hot).
+
 6.1 Model edge 3.1% high with the outputs at vcm
 ------------------------------------------------
 The first model held each output common mode exactly at vcm and took gm from a sweep with the
@@ -539,3 +609,15 @@ at ff_hot the transistor filter's Vc search stopped at vc = 0.68 V with a node c
 fault now narrows the first folded source, whose offset of about -18 mV moves vcb the other
 way, and the search finds its Vc at ff_hot (edge error 6.43%) and ff_cold (7.37%). Whether
 the clean filter stops the same way at a vcb near 0.70 V was not run.
+
+6.5 Model IM3 16 dB below the transistors
+-----------------------------------------
+With only the cubic term g3, the model filter gave an IM3 of -64.2 dBc and an SFDR of 55.9 dB
+at tt, against -48.0 dBc and 42.9 dB from the transistor twotone bench. The unit's output
+common mode falls with the square of its differential input (-0.26 V/V² at tt, 1 mV at
+60 mV), and the next units' gm follows their input common mode through kcm, so the common
+mode at the difference and sum frequencies mixes with the signal into third-order products
+that an odd cubic cannot give. The model now holds its output common mode at
+vcm + ocm0 + acm (vicm - vcm) + ocm2 vd², with ocm2 from the same DC sweep, and gives
+-48.0 dBc and 43.7 dB at tt. The model therefore misses the 50 dB SFDR stretch row, as the
+transistors miss the -50 dBc IM3 stretch row.
