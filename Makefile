@@ -7,7 +7,7 @@ VPY      := $(VENV)/bin/python
 CONFIG   := signoff/yamgmc.toml
 CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all venv gmid code decks nodeset gds extract layout-png rtl flow run test sweep crossings clean
+.PHONY: all venv gmid code decks nodeset gds extract model layout-png rtl flow run test sweep crossings clean
 
 all: test
 
@@ -66,12 +66,21 @@ flow:
 	rtl/flow.sh
 
 # ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+model: build/model/gm_unit.osdi
+
+build/model/gm_unit.osdi: model/gm_unit.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# ----------------------------------------------------------------------------
 # Simulation and tests
 # ----------------------------------------------------------------------------
 run: venv
 	signoff sim $(CONFIG) ac tone twotone noise power --corner tt
 
-test: venv extract
+test: venv extract model
 	$(VPY) -m pytest -q tests
 	signoff run $(CONFIG)
 	signoff run signoff/gm_core.toml

@@ -506,6 +506,172 @@ further than 15 µm from an N-tap (LU.3), all in the middle of the 40 to 80 µm 
 strap of the ring's own type now runs under every row after the first, joined to the ring
 at both ends, which leaves every diffusion within 12 µm of a tap.
 
+6. Model
+========
+
+The model of one transconductor is the Verilog-A module gm_unit (model/gm_unit.va), built by
+OpenVAF into build/model/ (``make model``). The ``model`` bench
+(``signoff sim signoff/yamgmc.toml model --corner CORNER``) runs the transistor filter's own
+Vc search and .ac, simulates block benches of the extracted gm_core with the bias block at the
+Vc found, fits the parameters (yamgmc/fit.py), and then simulates the model filter at that Vc
+with no retune. The model top is cells/yamgmc.spice with every gm_core replaced by gm_unit,
+the same MIMs, banks and code, and the bias block and Vc buffer taken out, so the units' vcb
+is the vc pin. A second Vc search on the model gives vc_retune_mv, and a 40 µs two-tone record
+on the model gives sfdr_db.
+
+The parameters and the block bench that gives each are listed below. Every admittance is per
+side, read at 5 MHz with the inputs at vcm, at the tuned Vc unless a range is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Parameter
+     - Meaning
+     - Block bench
+   * - vc0, gm0 to gm4
+     - gm per half at 5 MHz, a quartic in u = vcb - vc0 - kcm (vicm - vcm)
+     - gm_core outputs shorted, vcb from Vc - 0.15 V to Vc + 0.15 V in 25 mV steps
+   * - kcm
+     - share of an input common-mode shift that acts on gm as a vcb shift
+     - input common mode at vcm and vcm ± 10 mV
+   * - ocm0, acm
+     - output common mode against vcm, and its slope on the input common mode
+     - the same runs, outputs shorted, CMFB closed
+   * - g3, vos
+     - third-order term of the side current (gm v + g3 v³)/2 with v = vd - vos
+     - DC sweep of ±0.3 V differential, odd terms of a quintic fit
+   * - ocm2
+     - output common-mode shift per square volt of differential input
+     - the same sweep, quartic fit within ±0.15 V
+   * - tlag, tlead
+     - phase of gm at 5 MHz against 100 kHz, an all-pass for a lag and a zero for a lead
+     - outputs shorted
+   * - go, cout
+     - output conductance and capacitance
+     - outputs driven p to n, inputs at vcm
+   * - gin, cin
+     - input conductance and capacitance
+     - inputs driven, outputs shorted
+
+The figures below come from ``signoff sim signoff/yamgmc.toml model --corner CORNER`` at each
+corner, run on 2026-12-23 with the cells of this revision. The edges are -3 dB edges of the
+.ac runs, the model's at the transistors' Vc with no retune. vc_retune_mv is read to the
+1.6 mV step of the shared Vc search. CPU is the bench's ngspice time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 14 14 14 10 10 10
+
+   * - Corner
+     - Vc (V)
+     - Edge, transistors (MHz)
+     - Edge, model (MHz)
+     - edge_error_pct
+     - vc_retune_mv
+     - sfdr_db
+     - IM3, model (dBc)
+     - CPU (s)
+   * - tt
+     - 0.7355
+     - 4.990
+     - 5.012
+     - 0.45
+     - 0
+     - 43.7
+     - -48.0
+     - 200
+   * - ss_cold
+     - 0.7605
+     - 4.989
+     - 5.017
+     - 0.56
+     - 1.6
+     - 42.8
+     - -46.5
+     - 299
+   * - ss_hot
+     - 0.6605
+     - 5.007
+     - 5.023
+     - 0.32
+     - 1.6
+     - 48.1
+     - -55.2
+     - 302
+   * - ff_cold
+     - 0.7870
+     - 5.018
+     - 5.041
+     - 0.46
+     - 1.6
+     - 38.8
+     - -41.8
+     - 253
+   * - ff_hot
+     - 0.7089
+     - 4.996
+     - 5.018
+     - 0.44
+     - 1.6
+     - 44.4
+     - -48.8
+     - 165
+
+The edge row (2% at most) is met at every corner. The stretch row on the model's SFDR
+(50 dB at least) is missed at every corner. For comparison, ``signoff sim
+signoff/yamgmc.toml twotone --corner tt`` on the transistors gave an IM3 of -48.0 dBc and an
+SFDR of 42.9 dB. With the planted fault of note 6.4 the bench read an edge error of 6.28%
+(tt), 6.26% (ss_cold), 5.50% (ss_hot), 7.37% (ff_cold) and 6.43% (ff_hot).
+
+6.1 Model edge 3.1% high with the outputs at vcm
+------------------------------------------------
+The first model held each output common mode exactly at vcm and took gm from a sweep with the
+inputs at vcm. At tt its edge at the transistors' Vc was 5.14 MHz against 4.99 MHz (3.1%).
+The transistor nodes sit 7 to 10 mV below vcm, which is the CMFB's own error, and the
+composite unit's gm follows its input common mode by about Keq (400 µS/V), so every unit
+in the filter ran 2 to 4% below the block bench. The block bench now also runs the inputs at
+vcm ± 10 mV. The model's gm acts on the composite drive (kcm = 0.93 at tt), and each output
+common mode is held at vcm + ocm0 + acm (vicm - vcm) (ocm0 = -13.4 mV, acm = -0.68 at tt).
+The model nodes then sit within 0.2 mV of the transistor nodes at tt, and the edge error is
+0.45%.
+
+6.2 Block bench off by 0.7% outside signoff
+-------------------------------------------
+The fit was first tried in a bare ngspice run, which gave gm 0.7% above the same deck run by
+signoff. signoff's .spiceinit sets ngbehavior=hsa, which changes how the kit's models are
+read. Every run of the bench now goes through signoff, whose init its ngspice calls inherit.
+
+6.3 Model transient stopped at its first step
+---------------------------------------------
+The first gm_unit took its phase lead as tlead·ddt(V(lag)) in an expression that fed the
+cubic. The model filter's transient then stopped at 20 ps with a timestep too small on vss,
+at ss_hot and at tt with reltol=1e-4, although a single unit ran. The lead now sits in the
+node equation of the phase section, so no ddt() stands outside a contribution, and the
+two-tone record runs at reltol=1e-4 as the transistor twotone deck does.
+
+6.4 Planted fault stopped the transistor search
+-----------------------------------------------
+The first planted fault for model_edge narrowed the second folded source of the Vc buffer,
+which holds vcb about 19 mV above vc. At tt the model bench read an edge error of 7.16%, but
+at ff_hot the transistor filter's Vc search stopped at vc = 0.68 V with a node common mode
+100 mV off vcm, the second DC solution of note 2.5, so the fault gave no figure there. The
+fault now narrows the first folded source, whose offset of about -18 mV moves vcb the other
+way, and the search finds its Vc at ff_hot (edge error 6.43%) and ff_cold (7.37%). Whether
+the clean filter stops the same way at a vcb near 0.70 V was not run.
+
+6.5 Model IM3 16 dB below the transistors
+-----------------------------------------
+With only the cubic term g3, the model filter gave an IM3 of -64.2 dBc and an SFDR of 55.9 dB
+at tt, against -48.0 dBc and 42.9 dB from the transistor twotone bench. The unit's output
+common mode falls with the square of its differential input (-0.26 V/V² at tt, 1 mV at
+60 mV), and the next units' gm follows their input common mode through kcm, so the common
+mode at the difference and sum frequencies mixes with the signal into third-order products
+that an odd cubic cannot give. The model now holds its output common mode at
+vcm + ocm0 + acm (vicm - vcm) + ocm2 vd², with ocm2 from the same DC sweep, and gives
+-48.0 dBc and 43.7 dB at tt. The model therefore misses the 50 dB SFDR stretch row, as the
+transistors miss the -50 dBc IM3 stretch row.
+
 7. Code register
 ================
 
