@@ -241,8 +241,10 @@ def model_top(text, model_name):
             if len(words) != len(GM_CORE_PORTS) + 2:
                 raise BenchError(f"a gm_core instance without {len(GM_CORE_PORTS)} ports: {line}")
             nets = dict(zip(GM_CORE_PORTS, words[1:-1]))
-            if nets["vcb"] != "vcb":
-                raise BenchError(f"a gm_core instance off the vcb line: {line}")
+            # vcbi equals vc while the input common mode sits at vcm, as in every
+            # run of the model filter, so the input units take vc as well.
+            if nets["vcb"] not in ("vcb", "vcbi"):
+                raise BenchError(f"a gm_core instance off the vcb and vcbi lines: {line}")
             nets["vcb"] = "vc"
             lines.append(" ".join(["n" + words[0][1:]] + [nets[port] for port in UNIT_PORTS] + [model_name]))
             units += 1
