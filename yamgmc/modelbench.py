@@ -267,6 +267,15 @@ def model_testbench(text, top_path):
     if len(include.findall(text)) != 1 or len(dut.findall(text)) != 1:
         raise BenchError("testbench.inc has no single include of the top and no single xdut line")
     text = include.sub(f".include {top_path}", text)
+
+    # The transistors' guesses name nodes inside the units, which the model top
+    # lacks and which ngspice then refuses, so its ladder nodes start at vcm.
+    guesses = re.compile(r"^\.include\s+\S*nodeset\.inc\s*$", re.M)
+    if len(guesses.findall(text)) != 1:
+        raise BenchError("testbench.inc has no single include of nodeset.inc")
+    ladder = " ".join(f"v(xdut.{node})={{vcm}}" for node in ("n1p", "n1n", "n2p", "n2n")) + \
+        " v(outp)={vcm} v(outn)={vcm}"
+    text = guesses.sub(f".nodeset {ladder}", text)
     return dut.sub(r"\1yamgmc_model", text)
 
 
