@@ -6,8 +6,10 @@ VENV     := build/venv
 VPY      := $(VENV)/bin/python
 CONFIG   := signoff/yamgmc.toml
 CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
+RUN      ?= build/signoff/yamgmc/spec
+CURVES   ?= build/curves/spec
 
-.PHONY: all venv gmid code decks nodeset gds extract layout-png rtl flow run test sweep crossings clean
+.PHONY: all venv gmid code decks nodeset gds extract layout-png rtl flow run test sweep crossings curves datasheet clean
 
 all: test
 
@@ -85,6 +87,20 @@ sweep: venv
 # Each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.rst.
 crossings: venv
 	$(VPY) design/crossings.py
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# gm(Vc) of the unit and the filter's edge against Vc at every corner, outside CI.
+curves: venv extract
+	signoff sim design/curves.toml gm_vc edge_vc --corner $(shell echo $(CORNERS) | tr ' ' ',') -j 2 --out $(patsubst %/spec,%,$(CURVES))
+
+# Characteristics table and curves of doc/datasheet.rst from the run in RUN
+# (a spec folder) and the sweeps in CURVES.
+datasheet: venv gds
+	$(VPY) design/datasheet.py $(RUN) $(if $(COMMAND),--command "$(COMMAND)")
+	$(VPY) design/plots.py $(RUN) doc --curves $(CURVES)
+	$(VPY) layout/plot_gds.py build/gds/gm_core.gds doc/gm_core_layout.png
 
 clean:
 	rm -rf build

@@ -22,5 +22,9 @@ save all
 noise v(outp,outn) vin dec 20 10k 5meg
 let noise_uvrms = inoise_total * 1e6
 print noise_uvrms
+
+* Input noise density, in the plot before the totals
+setplot previous
+write noise.raw inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -29,21 +29,31 @@ source, target = sys.argv[1], sys.argv[2]
 library = gdstk.read_gds(source)
 cell = library.top_level()[0]
 polygons = cell.get_polygons()
+(x0, y0), (x1, y1) = cell.bounding_box()
 
-figure, axes = plt.subplots(figsize=(6, 9), dpi=110)
+# A cell taller than wide is drawn turned by 90 degrees, so that it fills a
+# landscape picture of 600 by 400 pixels.
+turned = (y1 - y0) > (x1 - x0)
+def points(polygon):
+    return polygon.points[:, ::-1] if turned else polygon.points
+
+figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
 for (layer, datatype), name, color, alpha in STYLE:
-    shapes = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]
+    shapes = [points(p) for p in polygons if p.layer == layer and p.datatype == datatype]
     if shapes:
         axes.add_collection(PolyCollection(shapes, facecolor=color, edgecolor="none",
                                            alpha=alpha, label=name))
 
-(x0, y0), (x1, y1) = cell.bounding_box()
+if turned:
+    x0, y0, x1, y1 = y0, x0, y1, x1
 axes.set_xlim(x0 - 2, x1 + 2)
 axes.set_ylim(y0 - 2, y1 + 2)
 axes.set_aspect("equal")
-axes.set_xlabel("x (um)")
-axes.set_ylabel("y (um)")
-axes.set_title(f"{cell.name}, {x1 - x0:.0f} um by {y1 - y0:.0f} um")
-axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
+axes.set_xlabel("y (um)" if turned else "x (um)")
+axes.set_ylabel("x (um)" if turned else "y (um)")
+width, height = (y1 - y0, x1 - x0) if turned else (x1 - x0, y1 - y0)
+axes.set_title(f"{cell.name}, {width:.0f} um wide by {height:.0f} um tall"
+               + (", drawn turned by 90 degrees" if turned else ""), fontsize=9)
+axes.legend(loc="upper left", bbox_to_anchor=(0.0, -0.25), ncol=5, fontsize=7, frameon=False)
 figure.tight_layout()
-figure.savefig(target)
+figure.savefig(target, metadata={"Software": "layout/plot_gds.py", "Source": source})
