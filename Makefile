@@ -98,8 +98,8 @@ curves: venv extract
 # Characteristics table and curves of doc/datasheet.rst from the run in RUN
 # (a spec folder) and the sweeps in CURVES.
 datasheet: venv gds
-	$(VPY) design/datasheet.py $(RUN) $(if $(COMMAND),--command "$(COMMAND)")
 	$(VPY) design/plots.py $(RUN) doc --curves $(CURVES)
+	$(VPY) design/datasheet.py $(RUN) --curves $(CURVES) $(if $(COMMAND),--command "$(COMMAND)")
 	$(VPY) layout/plot_gds.py build/gds/gm_core.gds doc/gm_core_layout.png
 
 clean:

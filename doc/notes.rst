@@ -587,3 +587,22 @@ clock between strobes.
 sta::max_slew_violation_count in the report session, with three corners loaded, stopped
 openroad with a stack trace. The report now reads the slew, capacitance and fanout counts from
 the flow's own final report, 6_finish.rpt, and fails if a count is missing.
+
+8. Datasheet
+============
+
+8.1 Node common mode off vcm at the low end of the Vc range
+-----------------------------------------------------------
+The edge sweep of the datasheet (``signoff sim design/curves.toml gm_vc edge_vc --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot``, extracted core, code 1) checks the node common modes
+against vcm at every point, as the Vc search does. Inside the Vc operating range of 0.6 to
+1.0 V the worst node sat 106 mV off vcm at 0.60 V at tt, 260 and 96 mV off at 0.60 and
+0.65 V at ss_cold, and 106 and 95 mV off at 0.60 and 0.65 V at ff_cold. From 0.4 to 0.55 V
+every corner was 116 to 966 mV off, and ff_cold and ff_hot were 90 to 103 mV off from 1.05 V
+up. The unit alone (gm_vc) keeps a monotonic gm from 0.6 to 1.0 V at every corner, and at
+ff_cold its gm peaks near 0.5 V. The sweep takes each operating point from the nodeset guesses
+of benches/nodeset.inc, which hold the tuned corner solutions, so these points may be the
+second DC solution of the ladder rather than its settled state. No transient was run to tell
+the two apart. Every tuned Vc lies above the points found, so no row is read there, and the
+datasheet marks them on the edge curve and states the range over which the edge was read at
+vcm.
