@@ -183,14 +183,15 @@ def summary(row, corners, figures, status):
         else:
             typ = f"{number(typical[0])} to {number(typical[-1])}"
 
-    notes = [status.get(row["name"], "not run") if inside or not figures else "run at other corners only"]
+    state = status.get(row["name"], "not run") if inside or not figures else "run at other corners only"
+    extra = []
     if missing:
-        notes.append("no figure at " + ", ".join(missing))
+        extra.append("no figure at " + ", ".join(missing))
     outside = len(figures) - len(inside)
     if outside:
-        notes.append(f"{outside} figures at other corners left out")
+        extra.append(f"{outside} figures at other corners left out")
     source = ", ".join(sorted({netlist for _, netlist in inside.values()})) or "none"
-    return [row["name"], limit_text(row), low, typ, high, row.get("unit", ""), source, "; ".join(notes)]
+    return [row["name"], limit_text(row), low, typ, high, row.get("unit", ""), source, state + (f" ({'; '.join(extra)})" if extra else "")]
 
 
 def where_text(row, corners):
