@@ -166,14 +166,14 @@ offset                sigma over 3 mV, 3.82 mV on 30 samples (5.50 mV on the 6 o
 im3                   no figure at ff_cold in the last full run, the node common mode left vcm
 pm_cm                 no figure at ff_hot in the last full run, 58.8° at tt
 startup               no figure at ff_cold and one more corner, the node common modes still ringing
-ripple                0.522 dB at ff_cold against 0.5 dB
+ripple                0.522 dB at ff_cold against 0.5 dB, 0.550 dB in the run below
 x_margin, z_margin    no figure at ff_cold, the unit bench reaches only 123 µS at 0.4 V
 gm_series             no figure at ff_cold, for the same reason
-ripple_incm_high      0.596 dB at ff_cold against 0.5 dB, measured with vcbufi not connected
-ripple_incm_low       0.568 dB at ff_cold against 0.5 dB, measured with vcbufi not connected
+ripple_incm_high      0.596 dB at ff_cold against 0.5 dB, 0.555 dB in the run below
+ripple_incm_low       0.568 dB at ff_cold against 0.5 dB, 0.547 dB in the run below
 function_incm_high    1.435 dB at ff_cold against 1 dB, measured with vcbufi not connected
 function_incm_low     -2.500 dB at ff_cold against -1 dB, measured with vcbufi not connected
-tuning_iref           no figure at ss_hot with iref 10% low and one more run
+tuning_iref           no figure at ss_hot with iref 10% low, met in the run below
 cm_hold               no figure at ff_cold and one more corner, the clamps ring
 pm_bias               no crossover found at tt and two more corners after the bias merge
 bias_ring             1.60 mV peak to peak of bl at ss_cold against 1 mV
@@ -189,8 +189,12 @@ vcbufi_in_top         listed as not connected, see the note below
 
 Note that some rows lag the design. The code register, its testbenches, its flow and its
 planted fault now exist (section 4), and vcbufi drives the P1 gates of Gin again, but these
-rows stay open until a full sign-off run judges them. The input common-mode rows were met at
-tt in the run of section 5 and have not been run at the other corners since vcbufi was
+rows stay open until a full sign-off run judges them. The run below is ``signoff sim
+signoff/yamgmc.toml ac noise --corner ss_hot,ff_cold`` of 2026-12-23, with vcbufi connected.
+It tuned at 0.632 to 0.685 V at ss_hot and 0.773 to 0.801 V at ff_cold with iref 10% low and
+high, and missed the ripple rows at ff_cold only (0.268 to 0.284 dB at ss_hot). The input
+common-mode rows were met at tt in the run of section 5, and the tone rows with a shifted
+input common mode have not been run at the other corners since vcbufi was
 connected. The sweep of section 6.2 also found a node common mode more than 40 mV off vcm at
 the low end of the Vc operating range, at 0.60 V at tt and at 0.60 and 0.65 V at ss_cold and
 ff_cold, so the filter's edge is read from a state at vcm only from 0.65 V (tt) and 0.70 V

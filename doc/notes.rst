@@ -606,3 +606,13 @@ second DC solution of the ladder rather than its settled state. No transient was
 the two apart. Every tuned Vc lies above the points found, so no row is read there, and the
 datasheet marks them on the edge curve and states the range over which the edge was read at
 vcm.
+
+8.2 Ripple and offset in the datasheet runs
+-------------------------------------------
+The runs behind the datasheet met every row they hold except these, which the pending list
+already carries. ``signoff sim signoff/yamgmc.toml ac noise --corner ss_hot,ff_cold`` gave a
+ripple of 0.550 dB at ff_cold, and 0.555 and 0.547 dB with the input common mode 50 mV high
+and low, against 0.5 dB, with vcbufi connected (0.268 to 0.284 dB at ss_hot). ``signoff sim
+signoff/yamgmc.toml ac tone twotone noise offset --corner tt --samples 6`` gave an offset sigma
+of 5.50 mV over its 6 samples, against 3 mV, with samples from -5.10 to 8.63 mV. No fix was
+tried for either, because the datasheet work changes no cell.
