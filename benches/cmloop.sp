@@ -57,26 +57,26 @@ vsn  sn  vcmsrc  dc 0  ac 0.5 180
 xtcell inp inn outp outn vcb gates bn bp bl bc vdd vss tcell
 vinject gates trim dc 0 ac 0
 xcmfb   outp  outn  cm    cm    vcm   trim  bn    bp    bl    bc    vdd   vss   cmfb
-xmkt    kt    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmk1    kd1   cm    kt    vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmk2    kd2   vcm   kt    vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmkd1   kd1   kd1   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmkd2   kd2   kd2   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmkc1   qa    kd1   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmkr1   qa    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=3.2 l=2    nf=1  ad=0.928 as=0.928 pd=6.98  ps=6.98
-xmkq    qa    qa    vss   vss   sky130_fd_pr__nfet_01v8     w=0.5 l=0.5  nf=1  ad=0.145 as=0.145 pd=1.58  ps=1.58
+xmkt    kt    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=20  l=4    nf=2  ad=4.35  as=4.35  pd=30.87 ps=30.87
+xmk1    kd1   cm    kt    vss   sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1    nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58
+xmk2    kd2   vcm   kt    vss   sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1    nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58
+xmkd1   kd1   kd1   vdd   vdd   sky130_fd_pr__pfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmkd2   kd2   kd2   vdd   vdd   sky130_fd_pr__pfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmkc1   qa    kd1   vdd   vdd   sky130_fd_pr__pfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmkr1   qa    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=16  l=4    nf=2  ad=3.48  as=3.48  pd=24.87 ps=24.87
+xmkq    qa    qa    vss   vss   sky130_fd_pr__nfet_01v8     w=1.25 l=0.5  nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08
 xmdnp   outp  qa    vss   vss   sky130_fd_pr__nfet_01v8     w=25  l=0.5  nf=5  ad=4.35  as=4.35  pd=31.74 ps=31.74
 xmdnn   outn  qa    vss   vss   sky130_fd_pr__nfet_01v8     w=25  l=0.5  nf=5  ad=4.35  as=4.35  pd=31.74 ps=31.74
-xmlt    lt    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=9   l=2    nf=1  ad=2.61  as=2.61  pd=18.58 ps=18.58
-xml1    ld1   cm    lt    lt    sky130_fd_pr__pfet_01v8_lvt w=16  l=0.5  nf=4  ad=2.9   as=2.9   pd=21.45 ps=21.45
-xml2    ld2   vcm   lt    lt    sky130_fd_pr__pfet_01v8_lvt w=16  l=0.5  nf=4  ad=2.9   as=2.9   pd=21.45 ps=21.45
-xmld1   ld1   ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmld2   ld2   ld2   vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmlc1   qd    ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmlr1   qd    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=7.2 l=2    nf=1  ad=2.088 as=2.088 pd=14.98 ps=14.98
-xmlq    qd    qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmupp   outp  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=60  l=0.5  nf=30 ad=8.99  as=8.99  pd=70.99 ps=70.99
-xmupn   outn  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=60  l=0.5  nf=30 ad=8.99  as=8.99  pd=70.99 ps=70.99
+xmlt    lt    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=45  l=4    nf=3  ad=8.7   as=8.7   pd=61.16 ps=61.16
+xml1    ld1   cm    lt    lt    sky130_fd_pr__pfet_01v8_lvt w=40  l=0.5  nf=10 ad=6.38  as=6.38  pd=47.19 ps=47.19
+xml2    ld2   vcm   lt    lt    sky130_fd_pr__pfet_01v8_lvt w=40  l=0.5  nf=10 ad=6.38  as=6.38  pd=47.19 ps=47.19
+xmld1   ld1   ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmld2   ld2   ld2   vss   vss   sky130_fd_pr__nfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmlc1   qd    ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmlr1   qd    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=36  l=4    nf=3  ad=6.96  as=6.96  pd=49.16 ps=49.16
+xmlq    qd    qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=5   l=0.5  nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58
+xmupp   outp  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=30  l=0.5  nf=15 ad=4.64  as=4.64  pd=36.64 ps=36.64
+xmupn   outn  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=30  l=0.5  nf=15 ad=4.64  as=4.64  pd=36.64 ps=36.64
 cwtrim trim vss 62f
 cwcm cm vss 113f
 cwqa qa vss 77f

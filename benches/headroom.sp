@@ -37,48 +37,114 @@ vshort   outp  outn  dc 0  ac 0
 set num_threads=1
 
 * ---------------------------------------------------------------- vcb search
-* gm falls as vcb rises. The unit gm is the current of one output per volt
-* on one input, twice the short current per volt of differential input.
+* gm falls as vcb rises on the useful branch. The search starts at the
+* nominal vcb and steps outward by 50 mV until gm brackets 130 uS, then
+* bisects. At ff_cold gm peaks near vcb = 0.5 V, so a bracket from 0.4 V
+* would start on the wrong branch. It fails at 0.4 or 1.2 V without a
+* bracket, and when gm turns over before the bracket. The unit gm is the
+* current of one output per volt on one input, twice the short current per
+* volt of differential input.
 setplot const
 let gm_try = 0
 let gm_goal = 130e-6
-let vc_lo = 0.4
-let vc_hi = 1.2
-let search = 0
-while search < 16
+let vc_floor = 0.4
+let vc_ceiling = 1.2
+let vc_step = 0.05
+let vc_try = 0.735
+let vc_prev = vc_try
+let gm_prev = 0
+let vc_lo = vc_try
+let vc_hi = vc_try
+let direction = 0
+let stage = 0
+let halvings = 0
+let count = 0
+while count < 32
   setplot const
-  let vc_try = (vc_lo + vc_hi) / 2
-  if search = 0
-    let vc_try = vc_lo
-  end
-  if search = 1
-    let vc_try = vc_hi
-  end
   alter vvcb dc = vc_try
   ac lin 1 100k 100k
   let gm_try = 2 * mag(i(vshort))
   let const.gm_try = gm_try
   setplot const
-  if search = 0
-    if gm_try < gm_goal
-      echo "error: gm is $&gm_try S at vcb = 0.4 V, below 130 uS"
-      quit 1
-    end
-  end
-  if search = 1
+
+  * First point sets the direction, then steps, then halvings
+  if stage = 0
+    let direction = -1
     if gm_try > gm_goal
-      echo "error: gm is $&gm_try S at vcb = 1.2 V, above 130 uS"
-      quit 1
+      let direction = 1
     end
-  end
-  if search > 1
-    if gm_try > gm_goal
-      let vc_lo = vc_try
+    let stage = 1
+  else
+    if stage = 1
+      if direction > 0
+        if gm_try > gm_prev
+          echo "error: gm rose with vcb before it fell to 130 uS (vcb in V, gm in S)"
+          print vc_try gm_try
+          quit 1
+        end
+        if gm_try <= gm_goal
+          let vc_lo = vc_prev
+          let vc_hi = vc_try
+          let stage = 2
+        end
+      else
+        if gm_try < gm_prev
+          echo "error: gm fell with vcb before it rose to 130 uS, past the gm peak (vcb in V, gm in S)"
+          print vc_try gm_try
+          quit 1
+        end
+        if gm_try >= gm_goal
+          let vc_lo = vc_try
+          let vc_hi = vc_prev
+          let stage = 2
+        end
+      end
     else
-      let vc_hi = vc_try
+      if gm_try > gm_goal
+        let vc_lo = vc_try
+      else
+        let vc_hi = vc_try
+      end
+      let halvings = halvings + 1
     end
   end
-  let search = search + 1
+  if halvings >= 12
+    break
+  end
+
+  * Next point
+  if stage = 1
+    if direction > 0
+      if vc_try > vc_ceiling - 1e-6
+        echo "error: gm stays above 130 uS up to vcb = 1.2 V (S)"
+        print gm_try
+        quit 1
+      end
+    else
+      if vc_try < vc_floor + 1e-6
+        echo "error: gm stays below 130 uS down to vcb = 0.4 V (S)"
+        print gm_try
+        quit 1
+      end
+    end
+    let vc_prev = vc_try
+    let gm_prev = gm_try
+    let vc_try = vc_try + direction * vc_step
+    if vc_try > vc_ceiling
+      let vc_try = vc_ceiling
+    end
+    if vc_try < vc_floor
+      let vc_try = vc_floor
+    end
+  else
+    let vc_try = (vc_lo + vc_hi) / 2
+  end
+  let count = count + 1
+end
+setplot const
+if halvings < 12
+  echo "error: the vcb search ran out of points"
+  quit 1
 end
 let vc_v = (vc_lo + vc_hi) / 2
 alter vvcb dc = vc_v

@@ -8,19 +8,19 @@
 
 * ---------------------------------------------------------------- reference
 xmrefc  iref  iref  bn    vss   sky130_fd_pr__nfet_01v8_lvt w=4   l=1    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ stacked diode, iref sits near 1.4 V
-xmref   bn    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=8   l=2    nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 10 uA, one eleventh of a sink
+xmref   bn    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=16  l=4    nf=1  ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 10 uA, one eleventh of a sink
 
 * ---------------------------------------------------------------- source line
-xmbpn   bp    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=8.8 l=2    nf=1  ad=2.552 as=2.552 pd=18.18 ps=18.18 $ 11 uA into the bp diode
-xmbpd   bp    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ one tenth of a source, 110 uA each
-xmivc   ivc   bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=9   l=2    nf=1  ad=2.61  as=2.61  pd=18.58 ps=18.58 $ 10 uA into the Vc buffer
+xmbpn   bp    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=17.6 l=4    nf=1  ad=5.104 as=5.104 pd=35.78 ps=35.78 $ 11 uA into the bp diode
+xmbpd   bp    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=20  l=4    nf=1  ad=5.8   as=5.8   pd=40.58 ps=40.58 $ one tenth of a source, 110 uA each
+xmivc   ivc   bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=18  l=4    nf=1  ad=5.22  as=5.22  pd=36.58 ps=36.58 $ 10 uA into the Vc buffer
 
 * ---------------------------------------------------------------- cascode line
 * bc sits one cascode VSG and 0.35 V (5 uA in xrbc) below vdd, which sets the
 * drain voltage of every load unit.
 xmbcd   bq    bq    vdd   vdd   sky130_fd_pr__pfet_01v8     w=2.5 l=0.5  nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58  $ density of a tcell cascode
 xrbc    bq    bc    vss         sky130_fd_pr__res_high_po_0p35 l=70                                                 $ 70 kOhm
-xmbcn   bc    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 5 uA
+xmbcn   bc    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=8   l=4    nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 5 uA
 
 * ---------------------------------------------------------------- replica loop
 xrep    vcm   vcb   bn    bp    bc    blf   blf   bl    vdd   vss   bias_replica
@@ -45,10 +45,10 @@ cwbc    bc    vss   100f
 * ---------------------------------------------------------------- replica half
 * Half-scale copy of a tcell half with N1 at vcm and P1 at vcb. Its N1 current
 * sets bl through five load units.
-xmrsrc  rz    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=50  l=2    nf=5  ad=8.7   as=8.7   pd=61.74 ps=61.74 $ half of xmsrca
+xmrsrc  rz    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=100 l=4    nf=5  ad=17.4  as=17.4  pd=121.7 ps=121.7 $ half of xmsrca
 xmrp2   ry    ry    rz    rz    sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5  nf=20 ad=30.45 as=30.45 pd=216.1 ps=216.1 $ half of xmp2a
 xmrn2   ry    ry    rx    vss   sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5  nf=20 ad=30.45 as=30.45 pd=216.1 ps=216.1 $ half of xmn2a
-xmrsnk  rx    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=44  l=2    nf=4  ad=7.975 as=7.975 pd=56.45 ps=56.45 $ half of xmsnka
+xmrsnk  rx    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=88  l=4    nf=4  ad=15.95 as=15.95 pd=111.4 ps=111.4 $ half of xmsnka
 xmrn1   rn    vcm   rx    vss   sky130_fd_pr__nfet_01v8_lvt w=10  l=3    nf=2  ad=2.175 as=2.175 pd=15.87 ps=15.87 $ half of xmn1a
 xmrp1   vss   vcb   rz    rz    sky130_fd_pr__pfet_01v8_lvt w=180 l=1    nf=18 ad=27.55 as=27.55 pd=195.5 ps=195.5 $ half of xmp1a
 
@@ -58,7 +58,7 @@ xmrp1   vss   vcb   rz    rz    sky130_fd_pr__pfet_01v8_lvt w=180 l=1    nf=18 a
 xmrld   rc    blg   vdd   vdd   sky130_fd_pr__pfet_01v8     w=20  l=4    nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74 $ five load units
 xmrcas  rn    bc    rc    vdd   sky130_fd_pr__pfet_01v8     w=5   l=0.5  nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ half of xmcasa
 xmsf    vdd   rn    blf   vss   sky130_fd_pr__nfet_01v8_lvt w=4   l=1    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ follower, rn one VGS above bl
-xmsfn   blf   bn    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 5 uA follower sink
+xmsfn   blf   bn    vss   vss   sky130_fd_pr__nfet_01v8     w=8   l=4    nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 5 uA follower sink
 xrbl    blf   bl    vss         sky130_fd_pr__res_high_po_0p35 l=20                                                 $ 20 kOhm, isolates the unit gates
 
 * ---------------------------------------------------------------- compensation

@@ -11,14 +11,14 @@ import gdstk
 # ----------------------------------------------------------------------------
 # w, l, nf as in cells/tcell.spice, cells/cmfb.spice and cells/gm_core.spice
 SIZES = {
-    "msrc":  (100,  2,    10),
+    "msrc":  (200,  4,    10),
     "mp2":   (400,  0.5,  40),
     "mn2":   (400,  0.5,  40),
-    "msnk":  (88,   2,    8),
+    "msnk":  (176,  4,    8),
     "mn1":   (20,   3,    4),
     "mp1":   (360,  1,    36),
     "mfix":  (28,   4,    7),
-    "mtrm":  (3,    1,    3),
+    "mtrm":  (3,    1.5,  3),
     "mcas":  (10,   0.5,  2),
     "mtref": (8,    4,    2),
     "mtcas": (2,    0.5,  1),
@@ -30,23 +30,23 @@ SIZES = {
     "msd":   (4,    0.5,  1),
     "mcp":   (12,   0.5,  3),
     "msb":   (8,    0.5,  2),
-    "mtrd":  (3,    1,    3),
-    "mkt":   (4,    2,    1),
-    "mk":    (1,    1,    1),
-    "mkd":   (4,    2,    1),
-    "mkc1":  (4,    2,    1),
-    "mkr1":  (3.2,  2,    1),
-    "mkq":   (0.5,  0.5,  1),
+    "mtrd":  (3,    1.5,  3),
+    "mkt":   (20,   4,    2),
+    "mk":    (2.5,  1,    1),
+    "mkd":   (10,   2,    1),
+    "mkc1":  (10,   2,    1),
+    "mkr1":  (16,   4,    2),
+    "mkq":   (1.25, 0.5,  1),
     "mdn":   (25,   0.5,  5),
-    "mlt":   (9,    2,    1),
-    "ml":    (16,   0.5,  4),
-    "mld":   (4,    2,    1),
-    "mlc1":  (4,    2,    1),
-    "mlr1":  (7.2,  2,    1),
-    "mlq":   (2,    0.5,  1),
-    "mup":   (60,   0.5,  30),
+    "mlt":   (45,   4,    3),
+    "ml":    (40,   0.5,  10),
+    "mld":   (10,   2,    1),
+    "mlc1":  (10,   2,    1),
+    "mlr1":  (36,   4,    3),
+    "mlq":   (5,    0.5,  1),
+    "mup":   (30,   0.5,  15),
 }
-RG_L       = 4.0      # gate resistors, res_high_po_0p35
+RG_L       = 6.0      # gate resistors, res_high_po_0p35
 RCM_L      = 1000     # sense resistors, res_high_po_0p35
 RCM_SEGS   = 20       # segments of each sense resistor, even
 CAP_W      = 10       # sense capacitors, cap_mim_m3_1
@@ -116,10 +116,10 @@ PORTS = "inp inn outp outn vcb vcm bn bp bl bc vdd vss".split()
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
-    "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
-    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20),
-    "polyres": (66, 13),
+    "via1":  (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3":  (70, 44), "m4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm":  (94, 20), "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20),
+    "polyres":(66, 13),
 }
 GRID       = 0.005
 SD         = 0.29     # source/drain strip, licon 0.17 plus 0.06 to each gate
