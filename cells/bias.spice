@@ -8,7 +8,7 @@
 
 * ---------------------------------------------------------------- reference
 xmrefc  iref  iref  bn    vss   sky130_fd_pr__nfet_01v8_lvt w=4   l=1    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ stacked diode, iref sits near 1.4 V
-xmref   bn    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=16  l=4    nf=1  ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 10 uA, one eleventh of a sink
+xmref   bn    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=16  l=4    nf=1  ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 10 uA, one eleventh of a sink, at its L = 4
 
 * ---------------------------------------------------------------- source line
 xmbpn   bp    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=17.6 l=4    nf=1  ad=5.104 as=5.104 pd=35.78 ps=35.78 $ 11 uA into the bp diode

@@ -7,7 +7,7 @@
 .subckt vcbufi vc fb vcbi inp inn vcm bp vdd vss
 
 * ---------------------------------------------------------------- bias -----
-xmiv   ib   bp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=18  l=4    nf=1  ad=5.22  as=5.22  pd=36.58 ps=36.58 $ 10 uA, as xmivc in bias
+xmiv   ib   bp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=18  l=4   nf=1  ad=5.22  as=5.22  pd=36.58 ps=36.58   $ 10 uA, as xmivc in bias
 xmib   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=10  l=2   nf=2  ad=2.175 as=2.175 pd=15.87 ps=15.87   $ ib diode, two 5 uA units
 xmtail tail ib   vss  vss  sky130_fd_pr__nfet_01v8     w=5   l=2   nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58   $ 5 uA tail, L=2 for CMRR
 xmtl1  tl1  ib   vss  vss  sky130_fd_pr__nfet_01v8     w=2.5 l=2   nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58    $ 2.5 uA, half tail
