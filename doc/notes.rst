@@ -238,6 +238,107 @@ Vc search, which is the second DC solution of note 2.5 seen at single points of 
 The startup bench did not settle at ff_cold and one more corner. Noise now meets its row at
 every corner (198.3 µVrms at ff_hot, 179.6 at tt).
 
+1.24 Offset after the longer IB devices
+---------------------------------------
+The sink and source IB of note 1.21 mirror references of L = 2, and a longer sink alone broke
+that ratio (note 1.20). The reference diode and every mirror of bn and bp now run at L = 4
+with twice the width: the unit sinks and sources, the replica, the cascode and follower
+sinks, the clamp tails and the feeds of both Vc buffers. The ratios hold, and the sink and
+source shares of the estimate halve. The trim loads and the CMFB trim diode went from 3/1 to
+3/1.5 µm. At a fixed L the mismatch current of a load hardly moves with its width, so L is
+the lever, and 1.5 µm is where the trim line still keeps its pole: the cmloop bench reads
+55.2° at tt (node 2) with 3/1.5 µm and 50.4° with 3/2 µm, and the trim node sits at 0.40 V
+at ss_cold. P2 at 600 and 800 µm gave no gain. The table gives the offset sigma of one unit
+alone over 30 fixed-seed samples at tt (plain ngspice decks of the bias and gm_core
+schematics, outputs shorted, vcb at 0.737 V), which reads 1.29 times below the filter run of
+note 1.21.
+
+=======================================  ==================
+cells                                    unit sigma (mV)
+=======================================  ==================
+note 1.21                                2.97
+sinks, sources and mirrors at L = 4      2.47
+trim loads 3/1.5 µm (kept)               2.18
+trim loads 3/2 µm                        2.09
+=======================================  ==================
+
+The offset bench (``signoff sim signoff/yamgmc.toml offset --corner tt --samples 30``, extracted
+core) gives a sigma of 2.88 mV over its 30 samples, every sample with a figure, against
+3.82 mV with 2 samples lost before. The worst sample reads 7.2 mV. That meets 3 mV, short of
+the 2.5 mV aimed for, and the trim loads (0.74 mV per side in the estimate), N1 (0.71 mV) and
+P2 (0.70 mV) now lead.
+
+1.25 Unit phase after the longer sink
+-------------------------------------
+The L = 4 sink works with only about 0.1 V across it above its vdsat, where its gate-drain
+capacitance is still large, so x carries 0.33 pF of sink drain against 0.07 pF for the
+88/2 µm sink (operating point at tt). With the 4.0 µm gate resistors the unit phase at 5 MHz
+moved from -0.55° to +0.31° at tt and from -0.08° to +0.92° at ss_cold (tcell_gm). The gate
+resistors went to 6.0 µm (7.2 kΩ), which brings the phase back to -0.67° to +0.16° over the five
+corners (table of note 1.26). The longer resistors add
+noise, but the sink flicker falls with the sink area by more: the unit's own input noise
+from 10 kHz to 5 MHz at ff_hot is 111.3 µVrms against 116.8 µVrms before
+(design/unit_sensitivity.py).
+
+1.26 Unit block benches searched from 0.4 V
+-------------------------------------------
+At ff_cold gm(vcb) peaks near 0.5 V, and tcell_gm and headroom tried vcb = 0.4 V first, found
+123 µS there and stopped. Both benches now start at the nominal 0.735 V, step outward by
+50 mV until gm brackets 130 µS and then bisect twelve times. They fail at 0.4 or 1.2 V
+without a bracket, and when gm turns over before the bracket. The table gives the figures of the
+final cells (``signoff sim signoff/yamgmc.toml tcell_gm headroom --corner CORNER``).
+
+=========  ========  ============  ============  ========  ===========
+corner     vcb (V)   x margin (V)  z margin (V)  gm ratio  phase (deg)
+=========  ========  ============  ============  ========  ===========
+tt         0.734     0.064         0.383         1.034     -0.40
+ss_cold    0.785     0.060         0.099         1.046     +0.16
+ss_hot     0.687     0.027         0.332         1.054     -0.67
+ff_cold    0.771     0.098         0.457         1.026     -0.22
+ff_hot     0.671     0.061         0.692         1.036     -0.55
+=========  ========  ============  ============  ========  ===========
+
+1.27 Common-mode relaxation with the clamps engaged
+---------------------------------------------------
+In the startup bench at ff_cold the +0.3 V input common-mode shift set the node common modes
+into an oscillation near 2.2 MHz, node 2 from 0.37 to 1.40 V, which went on after the shift
+ended, so neither startup nor cm_hold gave a figure. Node 2 has no termination. Once the
+CMFBs of G12 and G32 run out of trim range, nothing holds its common mode until the clamps
+engage 0.1 V out, and the loop through node 3 (G23 and G32) adds a negative conductance. The
+high clamp then had to act through a 50 to 1 mirror fed by at most 1 µA, and at the onset
+its qa diode is a high impedance against the gates of two 25/0.5 µm devices, so it responded
+late, node 2 overshot, node 3 was driven into its low clamp and the nodes relaxed from one
+clamp to the other. The low clamp, 30 to 1 into two 60 µm devices, did the same for the
+-0.3 V shift. The schematic core held both shifts, the extracted core did not, and dropping
+only the extracted capacitance of the clamp nets removed the oscillation. One unit in cmnode
+held even with 1 pF per side, so the fault needs the ladder's loops.
+
+Both clamps now run 2.5 times the tail current with the pair, mirror and reference scaled
+with it. The high clamp mirrors 2.5 µA of excess 20 to 1 into the same 25/0.5 µm devices
+(50 µA), and the low clamp mirrors 5 µA of excess 6 to 1 into 30/0.5 µm devices (30 µA).
+This costs about 33 µA of static current per unit. Transients of the filter with the
+extracted core at ff_cold, Vc at 0.787 V and the input common mode held 0.3 V high or low for
+8 µs (plain ngspice decks, clamp devices of the extraction resized) read a peak-to-peak over
+the last 2 µs of the shift of 559 and 1001 mV on node 2 before and 0.0 mV after, and a 2 times
+scaling still left 298 and 393 mV. The startup bench at tt with the drawn core of these
+cells gives a settling of 5.59 µs and 0.0065 mV peak to peak over the held shifts
+(435 mV before), and the power bench 5.25 mW at tt, against 4.69 mW before and 5.5 mW in
+the specification. At ff_cold the bench now stops in its Vc search (note 1.28).
+
+1.28 Operating point at ff_cold on the second DC solution
+---------------------------------------------------------
+With the cells of notes 1.24 to 1.27 the Vc searches of the startup and cmloop benches at
+ff_cold stopped on the node common-mode check at vc = 0.78 and 0.797 V, with a node 94 to
+97 mV off vcm. At those points true gmin stepping failed and source stepping landed on the
+second DC solution of note 2.5, while a plain ngspice operating point of the same filter at
+the same Vc and nodesets converged by true gmin stepping with every node within 8 mV of vcm.
+The noise bench at ff_hot stopped the same way at vc = 0.68 V (node 92 mV off vcm), where it gave
+198.3 µVrms before, and so did the ac run at tt with iref 10% low. A plain ngspice operating
+point at ff_hot, 0.68 V, again settles within 9 mV of vcm, with the clamps of note 1.27 and
+with the former clamp sizes alike. The fault is the one of note 1.23, met at more points of
+the searches now, and stays open. The ac bench at tt gives an edge of 4.995 MHz at
+vc = 0.732 V, 39.9 dB of stopband and 0.386 dB of ripple.
+
 2. Vc buffer
 ============
 
