@@ -250,8 +250,8 @@ the lever, and 1.5 µm is where the trim line still keeps its pole: the cmloop b
 55.2° at tt (node 2) with 3/1.5 µm and 50.4° with 3/2 µm, and the trim node sits at 0.40 V
 at ss_cold. P2 at 600 and 800 µm gave no gain. The table gives the offset sigma of one unit
 alone over 30 fixed-seed samples at tt (plain ngspice decks of the bias and gm_core
-schematics, outputs shorted, vcb at 0.737 V), which reads 1.29 times below the filter run of
-note 1.21.
+schematics, outputs shorted, vcb at 0.737 V). The filter run of note 1.21 read 1.29 times the
+unit figure of its cells.
 
 =======================================  ==================
 cells                                    unit sigma (mV)
@@ -323,7 +323,8 @@ the last 2 µs of the shift of 559 and 1001 mV on node 2 before and 0.0 mV after
 scaling still left 298 and 393 mV. The startup bench at tt with the drawn core of these
 cells gives a settling of 5.59 µs and 0.0065 mV peak to peak over the held shifts
 (435 mV before), and the power bench 5.25 mW at tt, against 4.69 mW before and 5.5 mW in
-the specification. At ff_cold the bench now stops in its Vc search (note 1.28).
+the specification. At ff_cold and ss_hot the bench now stops in its Vc search (note 1.28). The noise bench
+gives 167.3 µVrms at tt, against 179.6 µVrms before.
 
 1.28 Operating point at ff_cold on the second DC solution
 ---------------------------------------------------------
