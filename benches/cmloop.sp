@@ -45,255 +45,255 @@ cloadn   outn  vss  0.5p
 * Corner solutions as the starting guess of every operating point, since the
 * ladder's common mode has more than one DC solution and gmin stepping from a
 * poor guess can land on the other one
-.nodeset v(outn)={0.86699 + (vdd - 1.8) * (vdd < 1.8 ? 0.0027 : -0.0041)}
-.nodeset v(outp)={0.86699 + (vdd - 1.8) * (vdd < 1.8 ? 0.0027 : -0.0041)}
-.nodeset v(xdut.bc)={0.39137 + (vdd - 1.8) * (vdd < 1.8 ? 1.3366 : 1.5911)}
-.nodeset v(xdut.bl)={0.52452 + (vdd - 1.8) * (vdd < 1.8 ? 1.0992 : 1.2969)}
-.nodeset v(xdut.bn)={0.68797 + (vdd - 1.8) * (vdd < 1.8 ? -0.1620 : -0.1929)}
-.nodeset v(xdut.bp)={0.52469 + (vdd - 1.8) * (vdd < 1.8 ? 1.0354 : 1.2097)}
-.nodeset v(xdut.ivc)={0.67515 + (vdd - 1.8) * (vdd < 1.8 ? -0.1524 : -0.1899)}
-.nodeset v(xdut.n1n)={0.86485 + (vdd - 1.8) * (vdd < 1.8 ? 0.0038 : -0.0067)}
-.nodeset v(xdut.n1p)={0.86485 + (vdd - 1.8) * (vdd < 1.8 ? 0.0038 : -0.0067)}
-.nodeset v(xdut.n2n)={0.86799 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0013)}
-.nodeset v(xdut.n2p)={0.86799 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0013)}
+.nodeset v(outn)={0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063)}
+.nodeset v(outp)={0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063)}
+.nodeset v(xdut.bc)={0.35080 + (vdd - 1.8) * (vdd < 1.8 ? 1.3877 : 1.6836)}
+.nodeset v(xdut.bl)={0.52433 + (vdd - 1.8) * (vdd < 1.8 ? 1.0815 : 1.2799)}
+.nodeset v(xdut.bn)={0.67501 + (vdd - 1.8) * (vdd < 1.8 ? -0.1550 : -0.1827)}
+.nodeset v(xdut.bp)={0.51283 + (vdd - 1.8) * (vdd < 1.8 ? 1.0244 : 1.2027)}
+.nodeset v(xdut.ivc)={0.67532 + (vdd - 1.8) * (vdd < 1.8 ? -0.1553 : -0.1932)}
+.nodeset v(xdut.n1n)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.n1p)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.n2n)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
+.nodeset v(xdut.n2p)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
 .nodeset v(xdut.vcb)={0.73003 + (vdd - 1.8) * (vdd < 1.8 ? 0.0000 : 0.0001)}
 .nodeset v(xdut.vcbi)={0.73002 + (vdd - 1.8) * (vdd < 1.8 ? 0.0001 : 0.0001)}
-.nodeset v(xdut.x12.cm)={0.86799 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0013)}
-.nodeset v(xdut.x12.kd1)={0.62360 + (vdd - 1.8) * (vdd < 1.8 ? 1.0236 : 1.2054)}
-.nodeset v(xdut.x12.kd2)={0.61472 + (vdd - 1.8) * (vdd < 1.8 ? 1.0237 : 1.2013)}
-.nodeset v(xdut.x12.kt)={0.22037 + (vdd - 1.8) * (vdd < 1.8 ? 0.2662 : 0.2858)}
-.nodeset v(xdut.x12.ld1)={0.69651 + (vdd - 1.8) * (vdd < 1.8 ? -0.1565 : -0.1942)}
-.nodeset v(xdut.x12.ld2)={0.68941 + (vdd - 1.8) * (vdd < 1.8 ? -0.1525 : -0.1946)}
-.nodeset v(xdut.x12.lt)={1.28640 + (vdd - 1.8) * (vdd < 1.8 ? -0.8920 : -1.0685)}
-.nodeset v(xdut.x12.qa)={0.05754 + (vdd - 1.8) * (vdd < 1.8 ? -0.0064 : 0.0087)}
-.nodeset v(xdut.x12.qd)={1.68952 + (vdd - 1.8) * (vdd < 1.8 ? 0.9781 : 0.9773)}
-.nodeset v(xdut.x12.trim)={0.64088 + (vdd - 1.8) * (vdd < 1.8 ? 1.1810 : 1.4349)}
-.nodeset v(xdut.x12.gates)={0.64088 + (vdd - 1.8) * (vdd < 1.8 ? 1.1810 : 1.4349)}
-.nodeset v(xdut.x12.xcmfb.sb)={1.30017 + (vdd - 1.8) * (vdd < 1.8 ? 1.9286 : 2.1066)}
-.nodeset v(xdut.x12.xcmfb.sd)={1.34997 + (vdd - 1.8) * (vdd < 1.8 ? 1.9455 : 2.1119)}
-.nodeset v(xdut.x12.xcmfb.tail)={0.35098 + (vdd - 1.8) * (vdd < 1.8 ? 0.2396 : 0.3119)}
-.nodeset v(xdut.x12.xcmfb.tc)={1.55901 + (vdd - 1.8) * (vdd < 1.8 ? 1.1337 : 1.1596)}
-.nodeset v(xdut.x12.xcmfb.tg)={0.68527 + (vdd - 1.8) * (vdd < 1.8 ? -0.1987 : -0.2544)}
-.nodeset v(xdut.x12.xtcell.ca)={1.57157 + (vdd - 1.8) * (vdd < 1.8 ? 1.1414 : 1.1557)}
-.nodeset v(xdut.x12.xtcell.cb)={1.57157 + (vdd - 1.8) * (vdd < 1.8 ? 1.1414 : 1.1557)}
-.nodeset v(xdut.x12.xtcell.ga)={0.86485 + (vdd - 1.8) * (vdd < 1.8 ? 0.0038 : -0.0067)}
-.nodeset v(xdut.x12.xtcell.gb)={0.86485 + (vdd - 1.8) * (vdd < 1.8 ? 0.0038 : -0.0067)}
-.nodeset v(xdut.x12.xtcell.xa)={0.23610 + (vdd - 1.8) * (vdd < 1.8 ? 0.2201 : 0.2642)}
-.nodeset v(xdut.x12.xtcell.xb)={0.23610 + (vdd - 1.8) * (vdd < 1.8 ? 0.2201 : 0.2642)}
-.nodeset v(xdut.x12.xtcell.ya)={0.74006 + (vdd - 1.8) * (vdd < 1.8 ? 0.0311 : 0.0141)}
-.nodeset v(xdut.x12.xtcell.yb)={0.74006 + (vdd - 1.8) * (vdd < 1.8 ? 0.0311 : 0.0141)}
-.nodeset v(xdut.x12.xtcell.za)={1.15814 + (vdd - 1.8) * (vdd < 1.8 ? -0.8453 : -1.0185)}
-.nodeset v(xdut.x12.xtcell.zb)={1.15814 + (vdd - 1.8) * (vdd < 1.8 ? -0.8453 : -1.0185)}
-.nodeset v(xdut.x21.cm)={0.86485 + (vdd - 1.8) * (vdd < 1.8 ? 0.0038 : -0.0067)}
-.nodeset v(xdut.x21.kd1)={0.62569 + (vdd - 1.8) * (vdd < 1.8 ? 1.0226 : 1.2097)}
-.nodeset v(xdut.x21.kd2)={0.61283 + (vdd - 1.8) * (vdd < 1.8 ? 1.0242 : 1.1974)}
-.nodeset v(xdut.x21.kt)={0.21910 + (vdd - 1.8) * (vdd < 1.8 ? 0.2668 : 0.2836)}
-.nodeset v(xdut.x21.ld1)={0.69804 + (vdd - 1.8) * (vdd < 1.8 ? -0.1581 : -0.1918)}
-.nodeset v(xdut.x21.ld2)={0.68777 + (vdd - 1.8) * (vdd < 1.8 ? -0.1511 : -0.1973)}
-.nodeset v(xdut.x21.lt)={1.28483 + (vdd - 1.8) * (vdd < 1.8 ? -0.8911 : -1.0711)}
-.nodeset v(xdut.x21.qa)={0.05579 + (vdd - 1.8) * (vdd < 1.8 ? -0.0056 : 0.0051)}
-.nodeset v(xdut.x21.qd)={1.68624 + (vdd - 1.8) * (vdd < 1.8 ? 0.9800 : 0.9715)}
-.nodeset v(xdut.x21.trim)={0.62384 + (vdd - 1.8) * (vdd < 1.8 ? 1.1922 : 1.4169)}
-.nodeset v(xdut.x21.gates)={0.62384 + (vdd - 1.8) * (vdd < 1.8 ? 1.1922 : 1.4169)}
-.nodeset v(xdut.x21.xcmfb.sb)={1.29749 + (vdd - 1.8) * (vdd < 1.8 ? 1.9291 : 2.1026)}
-.nodeset v(xdut.x21.xcmfb.sd)={1.35933 + (vdd - 1.8) * (vdd < 1.8 ? 1.9425 : 2.1197)}
-.nodeset v(xdut.x21.xcmfb.tail)={0.34978 + (vdd - 1.8) * (vdd < 1.8 ? 0.2403 : 0.3098)}
-.nodeset v(xdut.x21.xcmfb.tc)={1.55901 + (vdd - 1.8) * (vdd < 1.8 ? 1.1337 : 1.1596)}
-.nodeset v(xdut.x21.xcmfb.tg)={0.68527 + (vdd - 1.8) * (vdd < 1.8 ? -0.1987 : -0.2544)}
-.nodeset v(xdut.x21.xtcell.ca)={1.57392 + (vdd - 1.8) * (vdd < 1.8 ? 1.1401 : 1.1577)}
-.nodeset v(xdut.x21.xtcell.cb)={1.57392 + (vdd - 1.8) * (vdd < 1.8 ? 1.1401 : 1.1577)}
-.nodeset v(xdut.x21.xtcell.ga)={0.86799 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0013)}
-.nodeset v(xdut.x21.xtcell.gb)={0.86799 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0013)}
-.nodeset v(xdut.x21.xtcell.xa)={0.23733 + (vdd - 1.8) * (vdd < 1.8 ? 0.2195 : 0.2660)}
-.nodeset v(xdut.x21.xtcell.xb)={0.23733 + (vdd - 1.8) * (vdd < 1.8 ? 0.2195 : 0.2660)}
-.nodeset v(xdut.x21.xtcell.ya)={0.74130 + (vdd - 1.8) * (vdd < 1.8 ? 0.0305 : 0.0159)}
-.nodeset v(xdut.x21.xtcell.yb)={0.74130 + (vdd - 1.8) * (vdd < 1.8 ? 0.0305 : 0.0159)}
-.nodeset v(xdut.x21.xtcell.za)={1.15912 + (vdd - 1.8) * (vdd < 1.8 ? -0.8458 : -1.0171)}
-.nodeset v(xdut.x21.xtcell.zb)={1.15912 + (vdd - 1.8) * (vdd < 1.8 ? -0.8458 : -1.0171)}
-.nodeset v(xdut.x23.cm)={0.86699 + (vdd - 1.8) * (vdd < 1.8 ? 0.0027 : -0.0041)}
-.nodeset v(xdut.x23.kd1)={0.62427 + (vdd - 1.8) * (vdd < 1.8 ? 1.0231 : 1.2075)}
-.nodeset v(xdut.x23.kd2)={0.61411 + (vdd - 1.8) * (vdd < 1.8 ? 1.0240 : 1.1994)}
-.nodeset v(xdut.x23.kt)={0.21996 + (vdd - 1.8) * (vdd < 1.8 ? 0.2665 : 0.2847)}
-.nodeset v(xdut.x23.ld1)={0.69700 + (vdd - 1.8) * (vdd < 1.8 ? -0.1571 : -0.1929)}
-.nodeset v(xdut.x23.ld2)={0.68889 + (vdd - 1.8) * (vdd < 1.8 ? -0.1519 : -0.1961)}
-.nodeset v(xdut.x23.lt)={1.28589 + (vdd - 1.8) * (vdd < 1.8 ? -0.8915 : -1.0699)}
-.nodeset v(xdut.x23.qa)={0.05697 + (vdd - 1.8) * (vdd < 1.8 ? -0.0060 : 0.0069)}
-.nodeset v(xdut.x23.qd)={1.68848 + (vdd - 1.8) * (vdd < 1.8 ? 0.9789 : 0.9744)}
-.nodeset v(xdut.x23.trim)={0.63531 + (vdd - 1.8) * (vdd < 1.8 ? 1.1859 : 1.4230)}
-.nodeset v(xdut.x23.gates)={0.63531 + (vdd - 1.8) * (vdd < 1.8 ? 1.1859 : 1.4230)}
-.nodeset v(xdut.x23.xcmfb.sb)={1.29930 + (vdd - 1.8) * (vdd < 1.8 ? 1.9290 : 2.1044)}
-.nodeset v(xdut.x23.xcmfb.sd)={1.35288 + (vdd - 1.8) * (vdd < 1.8 ? 1.9440 : 2.1172)}
-.nodeset v(xdut.x23.xcmfb.tail)={0.35059 + (vdd - 1.8) * (vdd < 1.8 ? 0.2399 : 0.3108)}
-.nodeset v(xdut.x23.xcmfb.tc)={1.55901 + (vdd - 1.8) * (vdd < 1.8 ? 1.1337 : 1.1596)}
-.nodeset v(xdut.x23.xcmfb.tg)={0.68527 + (vdd - 1.8) * (vdd < 1.8 ? -0.1987 : -0.2544)}
-.nodeset v(xdut.x23.xtcell.ca)={1.57233 + (vdd - 1.8) * (vdd < 1.8 ? 1.1408 : 1.1571)}
-.nodeset v(xdut.x23.xtcell.cb)={1.57233 + (vdd - 1.8) * (vdd < 1.8 ? 1.1408 : 1.1571)}
-.nodeset v(xdut.x23.xtcell.ga)={0.86799 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0013)}
-.nodeset v(xdut.x23.xtcell.gb)={0.86799 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0013)}
-.nodeset v(xdut.x23.xtcell.xa)={0.23733 + (vdd - 1.8) * (vdd < 1.8 ? 0.2195 : 0.2660)}
-.nodeset v(xdut.x23.xtcell.xb)={0.23733 + (vdd - 1.8) * (vdd < 1.8 ? 0.2195 : 0.2660)}
-.nodeset v(xdut.x23.xtcell.ya)={0.74131 + (vdd - 1.8) * (vdd < 1.8 ? 0.0305 : 0.0159)}
-.nodeset v(xdut.x23.xtcell.yb)={0.74131 + (vdd - 1.8) * (vdd < 1.8 ? 0.0305 : 0.0159)}
-.nodeset v(xdut.x23.xtcell.za)={1.15912 + (vdd - 1.8) * (vdd < 1.8 ? -0.8458 : -1.0171)}
-.nodeset v(xdut.x23.xtcell.zb)={1.15912 + (vdd - 1.8) * (vdd < 1.8 ? -0.8458 : -1.0171)}
-.nodeset v(xdut.x32.cm)={0.86799 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0013)}
-.nodeset v(xdut.x32.kd1)={0.62360 + (vdd - 1.8) * (vdd < 1.8 ? 1.0236 : 1.2054)}
-.nodeset v(xdut.x32.kd2)={0.61472 + (vdd - 1.8) * (vdd < 1.8 ? 1.0237 : 1.2013)}
-.nodeset v(xdut.x32.kt)={0.22037 + (vdd - 1.8) * (vdd < 1.8 ? 0.2662 : 0.2858)}
-.nodeset v(xdut.x32.ld1)={0.69651 + (vdd - 1.8) * (vdd < 1.8 ? -0.1565 : -0.1942)}
-.nodeset v(xdut.x32.ld2)={0.68941 + (vdd - 1.8) * (vdd < 1.8 ? -0.1525 : -0.1946)}
-.nodeset v(xdut.x32.lt)={1.28640 + (vdd - 1.8) * (vdd < 1.8 ? -0.8920 : -1.0685)}
-.nodeset v(xdut.x32.qa)={0.05754 + (vdd - 1.8) * (vdd < 1.8 ? -0.0064 : 0.0087)}
-.nodeset v(xdut.x32.qd)={1.68952 + (vdd - 1.8) * (vdd < 1.8 ? 0.9781 : 0.9773)}
-.nodeset v(xdut.x32.trim)={0.64088 + (vdd - 1.8) * (vdd < 1.8 ? 1.1810 : 1.4349)}
-.nodeset v(xdut.x32.gates)={0.64088 + (vdd - 1.8) * (vdd < 1.8 ? 1.1810 : 1.4349)}
-.nodeset v(xdut.x32.xcmfb.sb)={1.30017 + (vdd - 1.8) * (vdd < 1.8 ? 1.9286 : 2.1066)}
-.nodeset v(xdut.x32.xcmfb.sd)={1.34997 + (vdd - 1.8) * (vdd < 1.8 ? 1.9455 : 2.1119)}
-.nodeset v(xdut.x32.xcmfb.tail)={0.35098 + (vdd - 1.8) * (vdd < 1.8 ? 0.2396 : 0.3119)}
-.nodeset v(xdut.x32.xcmfb.tc)={1.55901 + (vdd - 1.8) * (vdd < 1.8 ? 1.1337 : 1.1596)}
-.nodeset v(xdut.x32.xcmfb.tg)={0.68527 + (vdd - 1.8) * (vdd < 1.8 ? -0.1987 : -0.2544)}
-.nodeset v(xdut.x32.xtcell.ca)={1.57157 + (vdd - 1.8) * (vdd < 1.8 ? 1.1414 : 1.1557)}
-.nodeset v(xdut.x32.xtcell.cb)={1.57157 + (vdd - 1.8) * (vdd < 1.8 ? 1.1414 : 1.1557)}
-.nodeset v(xdut.x32.xtcell.ga)={0.86699 + (vdd - 1.8) * (vdd < 1.8 ? 0.0027 : -0.0041)}
-.nodeset v(xdut.x32.xtcell.gb)={0.86699 + (vdd - 1.8) * (vdd < 1.8 ? 0.0027 : -0.0041)}
-.nodeset v(xdut.x32.xtcell.xa)={0.23694 + (vdd - 1.8) * (vdd < 1.8 ? 0.2198 : 0.2650)}
-.nodeset v(xdut.x32.xtcell.xb)={0.23694 + (vdd - 1.8) * (vdd < 1.8 ? 0.2198 : 0.2650)}
-.nodeset v(xdut.x32.xtcell.ya)={0.74091 + (vdd - 1.8) * (vdd < 1.8 ? 0.0308 : 0.0149)}
-.nodeset v(xdut.x32.xtcell.yb)={0.74091 + (vdd - 1.8) * (vdd < 1.8 ? 0.0308 : 0.0149)}
-.nodeset v(xdut.x32.xtcell.za)={1.15881 + (vdd - 1.8) * (vdd < 1.8 ? -0.8456 : -1.0179)}
-.nodeset v(xdut.x32.xtcell.zb)={1.15881 + (vdd - 1.8) * (vdd < 1.8 ? -0.8456 : -1.0179)}
-.nodeset v(xdut.xbias.bq)={0.70436 + (vdd - 1.8) * (vdd < 1.8 ? 1.0808 : 1.2952)}
-.nodeset v(xdut.xbias.rd)={1.15079 + (vdd - 1.8) * (vdd < 1.8 ? 1.0288 : 1.2221)}
-.nodeset v(xdut.xbias.xrep.blf)={0.52452 + (vdd - 1.8) * (vdd < 1.8 ? 1.0992 : 1.2969)}
-.nodeset v(xdut.xbias.xrep.rc)={1.57978 + (vdd - 1.8) * (vdd < 1.8 ? 1.1473 : 1.1737)}
-.nodeset v(xdut.xbias.xrep.rx)={0.24083 + (vdd - 1.8) * (vdd < 1.8 ? 0.2214 : 0.2685)}
-.nodeset v(xdut.xbias.xrep.ry)={0.74483 + (vdd - 1.8) * (vdd < 1.8 ? 0.0324 : 0.0184)}
-.nodeset v(xdut.xbias.xrep.rz)={1.16187 + (vdd - 1.8) * (vdd < 1.8 ? -0.8443 : -1.0152)}
-.nodeset v(xdut.xgina.cm)={0.86485 + (vdd - 1.8) * (vdd < 1.8 ? 0.0038 : -0.0067)}
-.nodeset v(xdut.xgina.kd1)={0.62569 + (vdd - 1.8) * (vdd < 1.8 ? 1.0226 : 1.2097)}
-.nodeset v(xdut.xgina.kd2)={0.61283 + (vdd - 1.8) * (vdd < 1.8 ? 1.0242 : 1.1974)}
-.nodeset v(xdut.xgina.kt)={0.21910 + (vdd - 1.8) * (vdd < 1.8 ? 0.2668 : 0.2836)}
-.nodeset v(xdut.xgina.ld1)={0.69804 + (vdd - 1.8) * (vdd < 1.8 ? -0.1581 : -0.1918)}
-.nodeset v(xdut.xgina.ld2)={0.68777 + (vdd - 1.8) * (vdd < 1.8 ? -0.1511 : -0.1973)}
-.nodeset v(xdut.xgina.lt)={1.28483 + (vdd - 1.8) * (vdd < 1.8 ? -0.8911 : -1.0711)}
-.nodeset v(xdut.xgina.qa)={0.05579 + (vdd - 1.8) * (vdd < 1.8 ? -0.0056 : 0.0051)}
-.nodeset v(xdut.xgina.qd)={1.68624 + (vdd - 1.8) * (vdd < 1.8 ? 0.9800 : 0.9715)}
-.nodeset v(xdut.xgina.trim)={0.62384 + (vdd - 1.8) * (vdd < 1.8 ? 1.1922 : 1.4169)}
-.nodeset v(xdut.xgina.gates)={0.62384 + (vdd - 1.8) * (vdd < 1.8 ? 1.1922 : 1.4169)}
-.nodeset v(xdut.xgina.xcmfb.sb)={1.29749 + (vdd - 1.8) * (vdd < 1.8 ? 1.9291 : 2.1026)}
-.nodeset v(xdut.xgina.xcmfb.sd)={1.35933 + (vdd - 1.8) * (vdd < 1.8 ? 1.9425 : 2.1197)}
-.nodeset v(xdut.xgina.xcmfb.tail)={0.34978 + (vdd - 1.8) * (vdd < 1.8 ? 0.2403 : 0.3098)}
-.nodeset v(xdut.xgina.xcmfb.tc)={1.55901 + (vdd - 1.8) * (vdd < 1.8 ? 1.1337 : 1.1596)}
-.nodeset v(xdut.xgina.xcmfb.tg)={0.68527 + (vdd - 1.8) * (vdd < 1.8 ? -0.1987 : -0.2544)}
-.nodeset v(xdut.xgina.xtcell.ca)={1.57392 + (vdd - 1.8) * (vdd < 1.8 ? 1.1401 : 1.1577)}
-.nodeset v(xdut.xgina.xtcell.cb)={1.57392 + (vdd - 1.8) * (vdd < 1.8 ? 1.1401 : 1.1577)}
-.nodeset v(xdut.xgina.xtcell.ga)={0.87500 + (vdd - 1.8) * (vdd < 1.8 ? -0.0000 : 0.0000)}
-.nodeset v(xdut.xgina.xtcell.gb)={0.87500 + (vdd - 1.8) * (vdd < 1.8 ? -0.0000 : 0.0000)}
-.nodeset v(xdut.xgina.xtcell.xa)={0.24010 + (vdd - 1.8) * (vdd < 1.8 ? 0.2189 : 0.2661)}
-.nodeset v(xdut.xgina.xtcell.xb)={0.24010 + (vdd - 1.8) * (vdd < 1.8 ? 0.2189 : 0.2661)}
-.nodeset v(xdut.xgina.xtcell.ya)={0.74409 + (vdd - 1.8) * (vdd < 1.8 ? 0.0300 : 0.0160)}
-.nodeset v(xdut.xgina.xtcell.yb)={0.74409 + (vdd - 1.8) * (vdd < 1.8 ? 0.0300 : 0.0160)}
-.nodeset v(xdut.xgina.xtcell.za)={1.16129 + (vdd - 1.8) * (vdd < 1.8 ? -0.8460 : -1.0169)}
-.nodeset v(xdut.xgina.xtcell.zb)={1.16129 + (vdd - 1.8) * (vdd < 1.8 ? -0.8460 : -1.0169)}
-.nodeset v(xdut.xginb.cm)={0.86485 + (vdd - 1.8) * (vdd < 1.8 ? 0.0038 : -0.0067)}
-.nodeset v(xdut.xginb.kd1)={0.62569 + (vdd - 1.8) * (vdd < 1.8 ? 1.0226 : 1.2097)}
-.nodeset v(xdut.xginb.kd2)={0.61283 + (vdd - 1.8) * (vdd < 1.8 ? 1.0242 : 1.1974)}
-.nodeset v(xdut.xginb.kt)={0.21910 + (vdd - 1.8) * (vdd < 1.8 ? 0.2668 : 0.2836)}
-.nodeset v(xdut.xginb.ld1)={0.69804 + (vdd - 1.8) * (vdd < 1.8 ? -0.1581 : -0.1918)}
-.nodeset v(xdut.xginb.ld2)={0.68777 + (vdd - 1.8) * (vdd < 1.8 ? -0.1511 : -0.1973)}
-.nodeset v(xdut.xginb.lt)={1.28483 + (vdd - 1.8) * (vdd < 1.8 ? -0.8911 : -1.0711)}
-.nodeset v(xdut.xginb.qa)={0.05579 + (vdd - 1.8) * (vdd < 1.8 ? -0.0056 : 0.0051)}
-.nodeset v(xdut.xginb.qd)={1.68624 + (vdd - 1.8) * (vdd < 1.8 ? 0.9800 : 0.9715)}
-.nodeset v(xdut.xginb.trim)={0.62384 + (vdd - 1.8) * (vdd < 1.8 ? 1.1922 : 1.4169)}
-.nodeset v(xdut.xginb.gates)={0.62384 + (vdd - 1.8) * (vdd < 1.8 ? 1.1922 : 1.4169)}
-.nodeset v(xdut.xginb.xcmfb.sb)={1.29749 + (vdd - 1.8) * (vdd < 1.8 ? 1.9291 : 2.1026)}
-.nodeset v(xdut.xginb.xcmfb.sd)={1.35933 + (vdd - 1.8) * (vdd < 1.8 ? 1.9425 : 2.1197)}
-.nodeset v(xdut.xginb.xcmfb.tail)={0.34978 + (vdd - 1.8) * (vdd < 1.8 ? 0.2403 : 0.3098)}
-.nodeset v(xdut.xginb.xcmfb.tc)={1.55901 + (vdd - 1.8) * (vdd < 1.8 ? 1.1337 : 1.1596)}
-.nodeset v(xdut.xginb.xcmfb.tg)={0.68527 + (vdd - 1.8) * (vdd < 1.8 ? -0.1987 : -0.2544)}
-.nodeset v(xdut.xginb.xtcell.ca)={1.57392 + (vdd - 1.8) * (vdd < 1.8 ? 1.1401 : 1.1577)}
-.nodeset v(xdut.xginb.xtcell.cb)={1.57392 + (vdd - 1.8) * (vdd < 1.8 ? 1.1401 : 1.1577)}
-.nodeset v(xdut.xginb.xtcell.ga)={0.87500 + (vdd - 1.8) * (vdd < 1.8 ? -0.0000 : 0.0000)}
-.nodeset v(xdut.xginb.xtcell.gb)={0.87500 + (vdd - 1.8) * (vdd < 1.8 ? -0.0000 : 0.0000)}
-.nodeset v(xdut.xginb.xtcell.xa)={0.24010 + (vdd - 1.8) * (vdd < 1.8 ? 0.2189 : 0.2661)}
-.nodeset v(xdut.xginb.xtcell.xb)={0.24010 + (vdd - 1.8) * (vdd < 1.8 ? 0.2189 : 0.2661)}
-.nodeset v(xdut.xginb.xtcell.ya)={0.74409 + (vdd - 1.8) * (vdd < 1.8 ? 0.0300 : 0.0160)}
-.nodeset v(xdut.xginb.xtcell.yb)={0.74409 + (vdd - 1.8) * (vdd < 1.8 ? 0.0300 : 0.0160)}
-.nodeset v(xdut.xginb.xtcell.za)={1.16129 + (vdd - 1.8) * (vdd < 1.8 ? -0.8460 : -1.0169)}
-.nodeset v(xdut.xginb.xtcell.zb)={1.16129 + (vdd - 1.8) * (vdd < 1.8 ? -0.8460 : -1.0169)}
-.nodeset v(xdut.xgl.cm)={0.86699 + (vdd - 1.8) * (vdd < 1.8 ? 0.0027 : -0.0041)}
-.nodeset v(xdut.xgl.kd1)={0.62427 + (vdd - 1.8) * (vdd < 1.8 ? 1.0231 : 1.2075)}
-.nodeset v(xdut.xgl.kd2)={0.61411 + (vdd - 1.8) * (vdd < 1.8 ? 1.0240 : 1.1994)}
-.nodeset v(xdut.xgl.kt)={0.21996 + (vdd - 1.8) * (vdd < 1.8 ? 0.2665 : 0.2847)}
-.nodeset v(xdut.xgl.ld1)={0.69700 + (vdd - 1.8) * (vdd < 1.8 ? -0.1571 : -0.1929)}
-.nodeset v(xdut.xgl.ld2)={0.68889 + (vdd - 1.8) * (vdd < 1.8 ? -0.1519 : -0.1961)}
-.nodeset v(xdut.xgl.lt)={1.28589 + (vdd - 1.8) * (vdd < 1.8 ? -0.8915 : -1.0699)}
-.nodeset v(xdut.xgl.qa)={0.05697 + (vdd - 1.8) * (vdd < 1.8 ? -0.0060 : 0.0069)}
-.nodeset v(xdut.xgl.qd)={1.68848 + (vdd - 1.8) * (vdd < 1.8 ? 0.9789 : 0.9744)}
-.nodeset v(xdut.xgl.trim)={0.63531 + (vdd - 1.8) * (vdd < 1.8 ? 1.1859 : 1.4230)}
-.nodeset v(xdut.xgl.gates)={0.63531 + (vdd - 1.8) * (vdd < 1.8 ? 1.1859 : 1.4230)}
-.nodeset v(xdut.xgl.xcmfb.sb)={1.29930 + (vdd - 1.8) * (vdd < 1.8 ? 1.9290 : 2.1044)}
-.nodeset v(xdut.xgl.xcmfb.sd)={1.35288 + (vdd - 1.8) * (vdd < 1.8 ? 1.9440 : 2.1172)}
-.nodeset v(xdut.xgl.xcmfb.tail)={0.35059 + (vdd - 1.8) * (vdd < 1.8 ? 0.2399 : 0.3108)}
-.nodeset v(xdut.xgl.xcmfb.tc)={1.55901 + (vdd - 1.8) * (vdd < 1.8 ? 1.1337 : 1.1596)}
-.nodeset v(xdut.xgl.xcmfb.tg)={0.68527 + (vdd - 1.8) * (vdd < 1.8 ? -0.1987 : -0.2544)}
-.nodeset v(xdut.xgl.xtcell.ca)={1.57233 + (vdd - 1.8) * (vdd < 1.8 ? 1.1408 : 1.1571)}
-.nodeset v(xdut.xgl.xtcell.cb)={1.57233 + (vdd - 1.8) * (vdd < 1.8 ? 1.1408 : 1.1571)}
-.nodeset v(xdut.xgl.xtcell.ga)={0.86699 + (vdd - 1.8) * (vdd < 1.8 ? 0.0027 : -0.0041)}
-.nodeset v(xdut.xgl.xtcell.gb)={0.86699 + (vdd - 1.8) * (vdd < 1.8 ? 0.0027 : -0.0041)}
-.nodeset v(xdut.xgl.xtcell.xa)={0.23693 + (vdd - 1.8) * (vdd < 1.8 ? 0.2198 : 0.2650)}
-.nodeset v(xdut.xgl.xtcell.xb)={0.23693 + (vdd - 1.8) * (vdd < 1.8 ? 0.2198 : 0.2650)}
-.nodeset v(xdut.xgl.xtcell.ya)={0.74091 + (vdd - 1.8) * (vdd < 1.8 ? 0.0308 : 0.0149)}
-.nodeset v(xdut.xgl.xtcell.yb)={0.74091 + (vdd - 1.8) * (vdd < 1.8 ? 0.0308 : 0.0149)}
-.nodeset v(xdut.xgl.xtcell.za)={1.15881 + (vdd - 1.8) * (vdd < 1.8 ? -0.8456 : -1.0179)}
-.nodeset v(xdut.xgl.xtcell.zb)={1.15881 + (vdd - 1.8) * (vdd < 1.8 ? -0.8456 : -1.0179)}
-.nodeset v(xdut.xgs.cm)={0.86485 + (vdd - 1.8) * (vdd < 1.8 ? 0.0038 : -0.0067)}
-.nodeset v(xdut.xgs.kd1)={0.62569 + (vdd - 1.8) * (vdd < 1.8 ? 1.0226 : 1.2097)}
-.nodeset v(xdut.xgs.kd2)={0.61283 + (vdd - 1.8) * (vdd < 1.8 ? 1.0242 : 1.1974)}
-.nodeset v(xdut.xgs.kt)={0.21910 + (vdd - 1.8) * (vdd < 1.8 ? 0.2668 : 0.2836)}
-.nodeset v(xdut.xgs.ld1)={0.69804 + (vdd - 1.8) * (vdd < 1.8 ? -0.1581 : -0.1918)}
-.nodeset v(xdut.xgs.ld2)={0.68777 + (vdd - 1.8) * (vdd < 1.8 ? -0.1511 : -0.1973)}
-.nodeset v(xdut.xgs.lt)={1.28483 + (vdd - 1.8) * (vdd < 1.8 ? -0.8911 : -1.0711)}
-.nodeset v(xdut.xgs.qa)={0.05579 + (vdd - 1.8) * (vdd < 1.8 ? -0.0056 : 0.0051)}
-.nodeset v(xdut.xgs.qd)={1.68624 + (vdd - 1.8) * (vdd < 1.8 ? 0.9800 : 0.9715)}
-.nodeset v(xdut.xgs.trim)={0.62384 + (vdd - 1.8) * (vdd < 1.8 ? 1.1922 : 1.4169)}
-.nodeset v(xdut.xgs.gates)={0.62384 + (vdd - 1.8) * (vdd < 1.8 ? 1.1922 : 1.4169)}
-.nodeset v(xdut.xgs.xcmfb.sb)={1.29749 + (vdd - 1.8) * (vdd < 1.8 ? 1.9291 : 2.1026)}
-.nodeset v(xdut.xgs.xcmfb.sd)={1.35933 + (vdd - 1.8) * (vdd < 1.8 ? 1.9425 : 2.1197)}
-.nodeset v(xdut.xgs.xcmfb.tail)={0.34978 + (vdd - 1.8) * (vdd < 1.8 ? 0.2403 : 0.3098)}
-.nodeset v(xdut.xgs.xcmfb.tc)={1.55901 + (vdd - 1.8) * (vdd < 1.8 ? 1.1337 : 1.1596)}
-.nodeset v(xdut.xgs.xcmfb.tg)={0.68527 + (vdd - 1.8) * (vdd < 1.8 ? -0.1987 : -0.2544)}
-.nodeset v(xdut.xgs.xtcell.ca)={1.57392 + (vdd - 1.8) * (vdd < 1.8 ? 1.1401 : 1.1577)}
-.nodeset v(xdut.xgs.xtcell.cb)={1.57392 + (vdd - 1.8) * (vdd < 1.8 ? 1.1401 : 1.1577)}
-.nodeset v(xdut.xgs.xtcell.ga)={0.86485 + (vdd - 1.8) * (vdd < 1.8 ? 0.0038 : -0.0067)}
-.nodeset v(xdut.xgs.xtcell.gb)={0.86485 + (vdd - 1.8) * (vdd < 1.8 ? 0.0038 : -0.0067)}
-.nodeset v(xdut.xgs.xtcell.xa)={0.23609 + (vdd - 1.8) * (vdd < 1.8 ? 0.2201 : 0.2642)}
-.nodeset v(xdut.xgs.xtcell.xb)={0.23609 + (vdd - 1.8) * (vdd < 1.8 ? 0.2201 : 0.2642)}
-.nodeset v(xdut.xgs.xtcell.ya)={0.74005 + (vdd - 1.8) * (vdd < 1.8 ? 0.0311 : 0.0141)}
-.nodeset v(xdut.xgs.xtcell.yb)={0.74005 + (vdd - 1.8) * (vdd < 1.8 ? 0.0311 : 0.0141)}
-.nodeset v(xdut.xgs.xtcell.za)={1.15813 + (vdd - 1.8) * (vdd < 1.8 ? -0.8453 : -1.0185)}
-.nodeset v(xdut.xgs.xtcell.zb)={1.15813 + (vdd - 1.8) * (vdd < 1.8 ? -0.8453 : -1.0185)}
-.nodeset v(xdut.xvcbuf.cz)={0.63544 + (vdd - 1.8) * (vdd < 1.8 ? -0.1364 : -0.1780)}
-.nodeset v(xdut.xvcbuf.d1)={1.51142 + (vdd - 1.8) * (vdd < 1.8 ? 1.1873 : 1.2199)}
-.nodeset v(xdut.xvcbuf.d2)={1.51154 + (vdd - 1.8) * (vdd < 1.8 ? 1.1874 : 1.2200)}
-.nodeset v(xdut.xvcbuf.n1)={0.62884 + (vdd - 1.8) * (vdd < 1.8 ? -0.1386 : -0.1905)}
-.nodeset v(xdut.xvcbuf.o1)={0.63544 + (vdd - 1.8) * (vdd < 1.8 ? -0.1364 : -0.1780)}
-.nodeset v(xdut.xvcbuf.pb)={0.72616 + (vdd - 1.8) * (vdd < 1.8 ? 1.0271 : 1.2233)}
-.nodeset v(xdut.xvcbuf.pc)={0.95659 + (vdd - 1.8) * (vdd < 1.8 ? 2.1004 : 2.3130)}
-.nodeset v(xdut.xvcbuf.rc)={1.52031 + (vdd - 1.8) * (vdd < 1.8 ? 1.2238 : 1.2584)}
-.nodeset v(xdut.xvcbuf.tail)={0.65148 + (vdd - 1.8) * (vdd < 1.8 ? 0.2757 : 0.3541)}
-.nodeset v(xdut.xvcbufi.cz)={0.63544 + (vdd - 1.8) * (vdd < 1.8 ? -0.1364 : -0.1780)}
-.nodeset v(xdut.xvcbufi.d1)={1.51481 + (vdd - 1.8) * (vdd < 1.8 ? 1.1783 : 1.2098)}
-.nodeset v(xdut.xvcbufi.d2)={1.51486 + (vdd - 1.8) * (vdd < 1.8 ? 1.1786 : 1.2102)}
-.nodeset v(xdut.xvcbufi.ib)={0.67515 + (vdd - 1.8) * (vdd < 1.8 ? -0.1524 : -0.1899)}
-.nodeset v(xdut.xvcbufi.n1)={0.63238 + (vdd - 1.8) * (vdd < 1.8 ? -0.1500 : -0.2011)}
-.nodeset v(xdut.xvcbufi.o1)={0.63544 + (vdd - 1.8) * (vdd < 1.8 ? -0.1364 : -0.1780)}
-.nodeset v(xdut.xvcbufi.pb)={0.72616 + (vdd - 1.8) * (vdd < 1.8 ? 1.0271 : 1.2233)}
-.nodeset v(xdut.xvcbufi.pc)={0.95659 + (vdd - 1.8) * (vdd < 1.8 ? 2.1004 : 2.3130)}
-.nodeset v(xdut.xvcbufi.rc)={1.52031 + (vdd - 1.8) * (vdd < 1.8 ? 1.2238 : 1.2584)}
-.nodeset v(xdut.xvcbufi.tail)={0.65159 + (vdd - 1.8) * (vdd < 1.8 ? 0.2753 : 0.3537)}
-.nodeset v(xdut.xvcbufi.tl1)={0.77698 + (vdd - 1.8) * (vdd < 1.8 ? 0.2795 : 0.3571)}
-.nodeset v(xdut.xvcbufi.tl2)={0.77698 + (vdd - 1.8) * (vdd < 1.8 ? 0.2795 : 0.3571)}
+.nodeset v(xdut.x12.cm)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
+.nodeset v(xdut.x12.kd1)={0.59867 + (vdd - 1.8) * (vdd < 1.8 ? 1.0294 : 1.2203)}
+.nodeset v(xdut.x12.kd2)={0.58802 + (vdd - 1.8) * (vdd < 1.8 ? 1.0289 : 1.2148)}
+.nodeset v(xdut.x12.kt)={0.22250 + (vdd - 1.8) * (vdd < 1.8 ? 0.2308 : 0.2512)}
+.nodeset v(xdut.x12.ld1)={0.69049 + (vdd - 1.8) * (vdd < 1.8 ? -0.1480 : -0.1827)}
+.nodeset v(xdut.x12.ld2)={0.68226 + (vdd - 1.8) * (vdd < 1.8 ? -0.1447 : -0.1848)}
+.nodeset v(xdut.x12.lt)={1.28630 + (vdd - 1.8) * (vdd < 1.8 ? -0.8923 : -1.0688)}
+.nodeset v(xdut.x12.qa)={0.05589 + (vdd - 1.8) * (vdd < 1.8 ? -0.0067 : 0.0090)}
+.nodeset v(xdut.x12.qd)={1.68994 + (vdd - 1.8) * (vdd < 1.8 ? 0.9805 : 0.9782)}
+.nodeset v(xdut.x12.trim)={0.57708 + (vdd - 1.8) * (vdd < 1.8 ? 1.1714 : 1.4275)}
+.nodeset v(xdut.x12.gates)={0.57708 + (vdd - 1.8) * (vdd < 1.8 ? 1.1714 : 1.4275)}
+.nodeset v(xdut.x12.xcmfb.sb)={1.29784 + (vdd - 1.8) * (vdd < 1.8 ? 1.9180 : 2.0939)}
+.nodeset v(xdut.x12.xcmfb.sd)={1.35012 + (vdd - 1.8) * (vdd < 1.8 ? 1.9424 : 2.1055)}
+.nodeset v(xdut.x12.xcmfb.tail)={0.34993 + (vdd - 1.8) * (vdd < 1.8 ? 0.2351 : 0.3059)}
+.nodeset v(xdut.x12.xcmfb.tc)={1.52720 + (vdd - 1.8) * (vdd < 1.8 ? 1.1853 : 1.2467)}
+.nodeset v(xdut.x12.xcmfb.tg)={0.68637 + (vdd - 1.8) * (vdd < 1.8 ? -0.1905 : -0.2448)}
+.nodeset v(xdut.x12.xtcell.ca)={1.53999 + (vdd - 1.8) * (vdd < 1.8 ? 1.1926 : 1.2411)}
+.nodeset v(xdut.x12.xtcell.cb)={1.53999 + (vdd - 1.8) * (vdd < 1.8 ? 1.1926 : 1.2411)}
+.nodeset v(xdut.x12.xtcell.ga)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.x12.xtcell.gb)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.x12.xtcell.xa)={0.23374 + (vdd - 1.8) * (vdd < 1.8 ? 0.2097 : 0.2519)}
+.nodeset v(xdut.x12.xtcell.xb)={0.23374 + (vdd - 1.8) * (vdd < 1.8 ? 0.2097 : 0.2519)}
+.nodeset v(xdut.x12.xtcell.ya)={0.73797 + (vdd - 1.8) * (vdd < 1.8 ? 0.0190 : 0.0002)}
+.nodeset v(xdut.x12.xtcell.yb)={0.73797 + (vdd - 1.8) * (vdd < 1.8 ? 0.0190 : 0.0002)}
+.nodeset v(xdut.x12.xtcell.za)={1.15698 + (vdd - 1.8) * (vdd < 1.8 ? -0.8575 : -1.0323)}
+.nodeset v(xdut.x12.xtcell.zb)={1.15698 + (vdd - 1.8) * (vdd < 1.8 ? -0.8575 : -1.0323)}
+.nodeset v(xdut.x21.cm)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.x21.kd1)={0.60098 + (vdd - 1.8) * (vdd < 1.8 ? 1.0287 : 1.2256)}
+.nodeset v(xdut.x21.kd2)={0.58594 + (vdd - 1.8) * (vdd < 1.8 ? 1.0292 : 1.2101)}
+.nodeset v(xdut.x21.kt)={0.22113 + (vdd - 1.8) * (vdd < 1.8 ? 0.2312 : 0.2482)}
+.nodeset v(xdut.x21.ld1)={0.69211 + (vdd - 1.8) * (vdd < 1.8 ? -0.1494 : -0.1795)}
+.nodeset v(xdut.x21.ld2)={0.68050 + (vdd - 1.8) * (vdd < 1.8 ? -0.1436 : -0.1884)}
+.nodeset v(xdut.x21.lt)={1.28459 + (vdd - 1.8) * (vdd < 1.8 ? -0.8916 : -1.0723)}
+.nodeset v(xdut.x21.qa)={0.05416 + (vdd - 1.8) * (vdd < 1.8 ? -0.0062 : 0.0049)}
+.nodeset v(xdut.x21.qd)={1.68642 + (vdd - 1.8) * (vdd < 1.8 ? 0.9819 : 0.9707)}
+.nodeset v(xdut.x21.trim)={0.55446 + (vdd - 1.8) * (vdd < 1.8 ? 1.1808 : 1.3979)}
+.nodeset v(xdut.x21.gates)={0.55446 + (vdd - 1.8) * (vdd < 1.8 ? 1.1808 : 1.3979)}
+.nodeset v(xdut.x21.xcmfb.sb)={1.29498 + (vdd - 1.8) * (vdd < 1.8 ? 1.9180 : 2.0885)}
+.nodeset v(xdut.x21.xcmfb.sd)={1.36039 + (vdd - 1.8) * (vdd < 1.8 ? 1.9418 : 2.1183)}
+.nodeset v(xdut.x21.xcmfb.tail)={0.34866 + (vdd - 1.8) * (vdd < 1.8 ? 0.2356 : 0.3033)}
+.nodeset v(xdut.x21.xcmfb.tc)={1.52720 + (vdd - 1.8) * (vdd < 1.8 ? 1.1853 : 1.2467)}
+.nodeset v(xdut.x21.xcmfb.tg)={0.68637 + (vdd - 1.8) * (vdd < 1.8 ? -0.1905 : -0.2448)}
+.nodeset v(xdut.x21.xtcell.ca)={1.54264 + (vdd - 1.8) * (vdd < 1.8 ? 1.1913 : 1.2435)}
+.nodeset v(xdut.x21.xtcell.cb)={1.54264 + (vdd - 1.8) * (vdd < 1.8 ? 1.1913 : 1.2435)}
+.nodeset v(xdut.x21.xtcell.ga)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
+.nodeset v(xdut.x21.xtcell.gb)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
+.nodeset v(xdut.x21.xtcell.xa)={0.23510 + (vdd - 1.8) * (vdd < 1.8 ? 0.2094 : 0.2546)}
+.nodeset v(xdut.x21.xtcell.xb)={0.23510 + (vdd - 1.8) * (vdd < 1.8 ? 0.2094 : 0.2546)}
+.nodeset v(xdut.x21.xtcell.ya)={0.73934 + (vdd - 1.8) * (vdd < 1.8 ? 0.0187 : 0.0029)}
+.nodeset v(xdut.x21.xtcell.yb)={0.73934 + (vdd - 1.8) * (vdd < 1.8 ? 0.0187 : 0.0029)}
+.nodeset v(xdut.x21.xtcell.za)={1.15806 + (vdd - 1.8) * (vdd < 1.8 ? -0.8576 : -1.0301)}
+.nodeset v(xdut.x21.xtcell.zb)={1.15806 + (vdd - 1.8) * (vdd < 1.8 ? -0.8576 : -1.0301)}
+.nodeset v(xdut.x23.cm)={0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063)}
+.nodeset v(xdut.x23.kd1)={0.59936 + (vdd - 1.8) * (vdd < 1.8 ? 1.0291 : 1.2228)}
+.nodeset v(xdut.x23.kd2)={0.58739 + (vdd - 1.8) * (vdd < 1.8 ? 1.0291 : 1.2126)}
+.nodeset v(xdut.x23.kt)={0.22208 + (vdd - 1.8) * (vdd < 1.8 ? 0.2310 : 0.2498)}
+.nodeset v(xdut.x23.ld1)={0.69098 + (vdd - 1.8) * (vdd < 1.8 ? -0.1486 : -0.1811)}
+.nodeset v(xdut.x23.ld2)={0.68173 + (vdd - 1.8) * (vdd < 1.8 ? -0.1442 : -0.1865)}
+.nodeset v(xdut.x23.lt)={1.28578 + (vdd - 1.8) * (vdd < 1.8 ? -0.8919 : -1.0705)}
+.nodeset v(xdut.x23.qa)={0.05536 + (vdd - 1.8) * (vdd < 1.8 ? -0.0064 : 0.0071)}
+.nodeset v(xdut.x23.qd)={1.68888 + (vdd - 1.8) * (vdd < 1.8 ? 0.9812 : 0.9747)}
+.nodeset v(xdut.x23.trim)={0.57010 + (vdd - 1.8) * (vdd < 1.8 ? 1.1757 : 1.4098)}
+.nodeset v(xdut.x23.gates)={0.57010 + (vdd - 1.8) * (vdd < 1.8 ? 1.1757 : 1.4098)}
+.nodeset v(xdut.x23.xcmfb.sb)={1.29696 + (vdd - 1.8) * (vdd < 1.8 ? 1.9182 : 2.0912)}
+.nodeset v(xdut.x23.xcmfb.sd)={1.35312 + (vdd - 1.8) * (vdd < 1.8 ? 1.9416 : 2.1126)}
+.nodeset v(xdut.x23.xcmfb.tail)={0.34954 + (vdd - 1.8) * (vdd < 1.8 ? 0.2354 : 0.3046)}
+.nodeset v(xdut.x23.xcmfb.tc)={1.52720 + (vdd - 1.8) * (vdd < 1.8 ? 1.1853 : 1.2467)}
+.nodeset v(xdut.x23.xcmfb.tg)={0.68637 + (vdd - 1.8) * (vdd < 1.8 ? -0.1905 : -0.2448)}
+.nodeset v(xdut.x23.xtcell.ca)={1.54080 + (vdd - 1.8) * (vdd < 1.8 ? 1.1920 : 1.2428)}
+.nodeset v(xdut.x23.xtcell.cb)={1.54080 + (vdd - 1.8) * (vdd < 1.8 ? 1.1920 : 1.2428)}
+.nodeset v(xdut.x23.xtcell.ga)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
+.nodeset v(xdut.x23.xtcell.gb)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
+.nodeset v(xdut.x23.xtcell.xa)={0.23510 + (vdd - 1.8) * (vdd < 1.8 ? 0.2094 : 0.2546)}
+.nodeset v(xdut.x23.xtcell.xb)={0.23510 + (vdd - 1.8) * (vdd < 1.8 ? 0.2094 : 0.2546)}
+.nodeset v(xdut.x23.xtcell.ya)={0.73935 + (vdd - 1.8) * (vdd < 1.8 ? 0.0187 : 0.0029)}
+.nodeset v(xdut.x23.xtcell.yb)={0.73935 + (vdd - 1.8) * (vdd < 1.8 ? 0.0187 : 0.0029)}
+.nodeset v(xdut.x23.xtcell.za)={1.15807 + (vdd - 1.8) * (vdd < 1.8 ? -0.8576 : -1.0300)}
+.nodeset v(xdut.x23.xtcell.zb)={1.15807 + (vdd - 1.8) * (vdd < 1.8 ? -0.8576 : -1.0300)}
+.nodeset v(xdut.x32.cm)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
+.nodeset v(xdut.x32.kd1)={0.59867 + (vdd - 1.8) * (vdd < 1.8 ? 1.0294 : 1.2203)}
+.nodeset v(xdut.x32.kd2)={0.58802 + (vdd - 1.8) * (vdd < 1.8 ? 1.0289 : 1.2148)}
+.nodeset v(xdut.x32.kt)={0.22250 + (vdd - 1.8) * (vdd < 1.8 ? 0.2308 : 0.2512)}
+.nodeset v(xdut.x32.ld1)={0.69049 + (vdd - 1.8) * (vdd < 1.8 ? -0.1480 : -0.1827)}
+.nodeset v(xdut.x32.ld2)={0.68226 + (vdd - 1.8) * (vdd < 1.8 ? -0.1447 : -0.1848)}
+.nodeset v(xdut.x32.lt)={1.28630 + (vdd - 1.8) * (vdd < 1.8 ? -0.8923 : -1.0688)}
+.nodeset v(xdut.x32.qa)={0.05589 + (vdd - 1.8) * (vdd < 1.8 ? -0.0067 : 0.0090)}
+.nodeset v(xdut.x32.qd)={1.68994 + (vdd - 1.8) * (vdd < 1.8 ? 0.9805 : 0.9782)}
+.nodeset v(xdut.x32.trim)={0.57708 + (vdd - 1.8) * (vdd < 1.8 ? 1.1714 : 1.4275)}
+.nodeset v(xdut.x32.gates)={0.57708 + (vdd - 1.8) * (vdd < 1.8 ? 1.1714 : 1.4275)}
+.nodeset v(xdut.x32.xcmfb.sb)={1.29784 + (vdd - 1.8) * (vdd < 1.8 ? 1.9180 : 2.0939)}
+.nodeset v(xdut.x32.xcmfb.sd)={1.35012 + (vdd - 1.8) * (vdd < 1.8 ? 1.9424 : 2.1055)}
+.nodeset v(xdut.x32.xcmfb.tail)={0.34993 + (vdd - 1.8) * (vdd < 1.8 ? 0.2351 : 0.3059)}
+.nodeset v(xdut.x32.xcmfb.tc)={1.52720 + (vdd - 1.8) * (vdd < 1.8 ? 1.1853 : 1.2467)}
+.nodeset v(xdut.x32.xcmfb.tg)={0.68637 + (vdd - 1.8) * (vdd < 1.8 ? -0.1905 : -0.2448)}
+.nodeset v(xdut.x32.xtcell.ca)={1.53999 + (vdd - 1.8) * (vdd < 1.8 ? 1.1926 : 1.2411)}
+.nodeset v(xdut.x32.xtcell.cb)={1.53999 + (vdd - 1.8) * (vdd < 1.8 ? 1.1926 : 1.2411)}
+.nodeset v(xdut.x32.xtcell.ga)={0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063)}
+.nodeset v(xdut.x32.xtcell.gb)={0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063)}
+.nodeset v(xdut.x32.xtcell.xa)={0.23469 + (vdd - 1.8) * (vdd < 1.8 ? 0.2096 : 0.2533)}
+.nodeset v(xdut.x32.xtcell.xb)={0.23469 + (vdd - 1.8) * (vdd < 1.8 ? 0.2096 : 0.2533)}
+.nodeset v(xdut.x32.xtcell.ya)={0.73893 + (vdd - 1.8) * (vdd < 1.8 ? 0.0189 : 0.0016)}
+.nodeset v(xdut.x32.xtcell.yb)={0.73893 + (vdd - 1.8) * (vdd < 1.8 ? 0.0189 : 0.0016)}
+.nodeset v(xdut.x32.xtcell.za)={1.15774 + (vdd - 1.8) * (vdd < 1.8 ? -0.8575 : -1.0311)}
+.nodeset v(xdut.x32.xtcell.zb)={1.15774 + (vdd - 1.8) * (vdd < 1.8 ? -0.8575 : -1.0311)}
+.nodeset v(xdut.xbias.bq)={0.69533 + (vdd - 1.8) * (vdd < 1.8 ? 1.0863 : 1.3103)}
+.nodeset v(xdut.xbias.rd)={1.15620 + (vdd - 1.8) * (vdd < 1.8 ? 1.0007 : 1.1932)}
+.nodeset v(xdut.xbias.xrep.blf)={0.52433 + (vdd - 1.8) * (vdd < 1.8 ? 1.0815 : 1.2799)}
+.nodeset v(xdut.xbias.xrep.rc)={1.54904 + (vdd - 1.8) * (vdd < 1.8 ? 1.1964 : 1.2589)}
+.nodeset v(xdut.xbias.xrep.rx)={0.23917 + (vdd - 1.8) * (vdd < 1.8 ? 0.2124 : 0.2587)}
+.nodeset v(xdut.xbias.xrep.ry)={0.74345 + (vdd - 1.8) * (vdd < 1.8 ? 0.0218 : 0.0069)}
+.nodeset v(xdut.xbias.xrep.rz)={1.16129 + (vdd - 1.8) * (vdd < 1.8 ? -0.8552 : -1.0269)}
+.nodeset v(xdut.xgina.cm)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.xgina.kd1)={0.60098 + (vdd - 1.8) * (vdd < 1.8 ? 1.0287 : 1.2256)}
+.nodeset v(xdut.xgina.kd2)={0.58594 + (vdd - 1.8) * (vdd < 1.8 ? 1.0292 : 1.2101)}
+.nodeset v(xdut.xgina.kt)={0.22113 + (vdd - 1.8) * (vdd < 1.8 ? 0.2312 : 0.2482)}
+.nodeset v(xdut.xgina.ld1)={0.69211 + (vdd - 1.8) * (vdd < 1.8 ? -0.1494 : -0.1795)}
+.nodeset v(xdut.xgina.ld2)={0.68050 + (vdd - 1.8) * (vdd < 1.8 ? -0.1436 : -0.1884)}
+.nodeset v(xdut.xgina.lt)={1.28459 + (vdd - 1.8) * (vdd < 1.8 ? -0.8916 : -1.0723)}
+.nodeset v(xdut.xgina.qa)={0.05416 + (vdd - 1.8) * (vdd < 1.8 ? -0.0062 : 0.0049)}
+.nodeset v(xdut.xgina.qd)={1.68642 + (vdd - 1.8) * (vdd < 1.8 ? 0.9819 : 0.9707)}
+.nodeset v(xdut.xgina.trim)={0.55446 + (vdd - 1.8) * (vdd < 1.8 ? 1.1808 : 1.3979)}
+.nodeset v(xdut.xgina.gates)={0.55446 + (vdd - 1.8) * (vdd < 1.8 ? 1.1808 : 1.3979)}
+.nodeset v(xdut.xgina.xcmfb.sb)={1.29498 + (vdd - 1.8) * (vdd < 1.8 ? 1.9180 : 2.0885)}
+.nodeset v(xdut.xgina.xcmfb.sd)={1.36039 + (vdd - 1.8) * (vdd < 1.8 ? 1.9418 : 2.1183)}
+.nodeset v(xdut.xgina.xcmfb.tail)={0.34866 + (vdd - 1.8) * (vdd < 1.8 ? 0.2356 : 0.3033)}
+.nodeset v(xdut.xgina.xcmfb.tc)={1.52720 + (vdd - 1.8) * (vdd < 1.8 ? 1.1853 : 1.2467)}
+.nodeset v(xdut.xgina.xcmfb.tg)={0.68637 + (vdd - 1.8) * (vdd < 1.8 ? -0.1905 : -0.2448)}
+.nodeset v(xdut.xgina.xtcell.ca)={1.54264 + (vdd - 1.8) * (vdd < 1.8 ? 1.1913 : 1.2435)}
+.nodeset v(xdut.xgina.xtcell.cb)={1.54264 + (vdd - 1.8) * (vdd < 1.8 ? 1.1913 : 1.2435)}
+.nodeset v(xdut.xgina.xtcell.ga)={0.87500 + (vdd - 1.8) * (vdd < 1.8 ? 0.0000 : -0.0000)}
+.nodeset v(xdut.xgina.xtcell.gb)={0.87500 + (vdd - 1.8) * (vdd < 1.8 ? 0.0000 : -0.0000)}
+.nodeset v(xdut.xgina.xtcell.xa)={0.23841 + (vdd - 1.8) * (vdd < 1.8 ? 0.2095 : 0.2556)}
+.nodeset v(xdut.xgina.xtcell.xb)={0.23841 + (vdd - 1.8) * (vdd < 1.8 ? 0.2095 : 0.2556)}
+.nodeset v(xdut.xgina.xtcell.ya)={0.74268 + (vdd - 1.8) * (vdd < 1.8 ? 0.0189 : 0.0039)}
+.nodeset v(xdut.xgina.xtcell.yb)={0.74268 + (vdd - 1.8) * (vdd < 1.8 ? 0.0189 : 0.0039)}
+.nodeset v(xdut.xgina.xtcell.za)={1.16069 + (vdd - 1.8) * (vdd < 1.8 ? -0.8572 : -1.0290)}
+.nodeset v(xdut.xgina.xtcell.zb)={1.16069 + (vdd - 1.8) * (vdd < 1.8 ? -0.8572 : -1.0290)}
+.nodeset v(xdut.xginb.cm)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.xginb.kd1)={0.60098 + (vdd - 1.8) * (vdd < 1.8 ? 1.0287 : 1.2256)}
+.nodeset v(xdut.xginb.kd2)={0.58594 + (vdd - 1.8) * (vdd < 1.8 ? 1.0292 : 1.2101)}
+.nodeset v(xdut.xginb.kt)={0.22113 + (vdd - 1.8) * (vdd < 1.8 ? 0.2312 : 0.2482)}
+.nodeset v(xdut.xginb.ld1)={0.69211 + (vdd - 1.8) * (vdd < 1.8 ? -0.1494 : -0.1795)}
+.nodeset v(xdut.xginb.ld2)={0.68050 + (vdd - 1.8) * (vdd < 1.8 ? -0.1436 : -0.1884)}
+.nodeset v(xdut.xginb.lt)={1.28459 + (vdd - 1.8) * (vdd < 1.8 ? -0.8916 : -1.0723)}
+.nodeset v(xdut.xginb.qa)={0.05416 + (vdd - 1.8) * (vdd < 1.8 ? -0.0062 : 0.0049)}
+.nodeset v(xdut.xginb.qd)={1.68642 + (vdd - 1.8) * (vdd < 1.8 ? 0.9819 : 0.9707)}
+.nodeset v(xdut.xginb.trim)={0.55446 + (vdd - 1.8) * (vdd < 1.8 ? 1.1808 : 1.3979)}
+.nodeset v(xdut.xginb.gates)={0.55446 + (vdd - 1.8) * (vdd < 1.8 ? 1.1808 : 1.3979)}
+.nodeset v(xdut.xginb.xcmfb.sb)={1.29498 + (vdd - 1.8) * (vdd < 1.8 ? 1.9180 : 2.0885)}
+.nodeset v(xdut.xginb.xcmfb.sd)={1.36039 + (vdd - 1.8) * (vdd < 1.8 ? 1.9418 : 2.1183)}
+.nodeset v(xdut.xginb.xcmfb.tail)={0.34866 + (vdd - 1.8) * (vdd < 1.8 ? 0.2356 : 0.3033)}
+.nodeset v(xdut.xginb.xcmfb.tc)={1.52720 + (vdd - 1.8) * (vdd < 1.8 ? 1.1853 : 1.2467)}
+.nodeset v(xdut.xginb.xcmfb.tg)={0.68637 + (vdd - 1.8) * (vdd < 1.8 ? -0.1905 : -0.2448)}
+.nodeset v(xdut.xginb.xtcell.ca)={1.54264 + (vdd - 1.8) * (vdd < 1.8 ? 1.1913 : 1.2435)}
+.nodeset v(xdut.xginb.xtcell.cb)={1.54264 + (vdd - 1.8) * (vdd < 1.8 ? 1.1913 : 1.2435)}
+.nodeset v(xdut.xginb.xtcell.ga)={0.87500 + (vdd - 1.8) * (vdd < 1.8 ? 0.0000 : -0.0000)}
+.nodeset v(xdut.xginb.xtcell.gb)={0.87500 + (vdd - 1.8) * (vdd < 1.8 ? 0.0000 : -0.0000)}
+.nodeset v(xdut.xginb.xtcell.xa)={0.23841 + (vdd - 1.8) * (vdd < 1.8 ? 0.2095 : 0.2556)}
+.nodeset v(xdut.xginb.xtcell.xb)={0.23841 + (vdd - 1.8) * (vdd < 1.8 ? 0.2095 : 0.2556)}
+.nodeset v(xdut.xginb.xtcell.ya)={0.74268 + (vdd - 1.8) * (vdd < 1.8 ? 0.0189 : 0.0039)}
+.nodeset v(xdut.xginb.xtcell.yb)={0.74268 + (vdd - 1.8) * (vdd < 1.8 ? 0.0189 : 0.0039)}
+.nodeset v(xdut.xginb.xtcell.za)={1.16069 + (vdd - 1.8) * (vdd < 1.8 ? -0.8572 : -1.0290)}
+.nodeset v(xdut.xginb.xtcell.zb)={1.16069 + (vdd - 1.8) * (vdd < 1.8 ? -0.8572 : -1.0290)}
+.nodeset v(xdut.xgl.cm)={0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063)}
+.nodeset v(xdut.xgl.kd1)={0.59936 + (vdd - 1.8) * (vdd < 1.8 ? 1.0291 : 1.2228)}
+.nodeset v(xdut.xgl.kd2)={0.58739 + (vdd - 1.8) * (vdd < 1.8 ? 1.0291 : 1.2126)}
+.nodeset v(xdut.xgl.kt)={0.22208 + (vdd - 1.8) * (vdd < 1.8 ? 0.2310 : 0.2498)}
+.nodeset v(xdut.xgl.ld1)={0.69098 + (vdd - 1.8) * (vdd < 1.8 ? -0.1486 : -0.1811)}
+.nodeset v(xdut.xgl.ld2)={0.68173 + (vdd - 1.8) * (vdd < 1.8 ? -0.1442 : -0.1865)}
+.nodeset v(xdut.xgl.lt)={1.28578 + (vdd - 1.8) * (vdd < 1.8 ? -0.8919 : -1.0705)}
+.nodeset v(xdut.xgl.qa)={0.05536 + (vdd - 1.8) * (vdd < 1.8 ? -0.0064 : 0.0071)}
+.nodeset v(xdut.xgl.qd)={1.68888 + (vdd - 1.8) * (vdd < 1.8 ? 0.9812 : 0.9747)}
+.nodeset v(xdut.xgl.trim)={0.57010 + (vdd - 1.8) * (vdd < 1.8 ? 1.1757 : 1.4098)}
+.nodeset v(xdut.xgl.gates)={0.57010 + (vdd - 1.8) * (vdd < 1.8 ? 1.1757 : 1.4098)}
+.nodeset v(xdut.xgl.xcmfb.sb)={1.29696 + (vdd - 1.8) * (vdd < 1.8 ? 1.9182 : 2.0912)}
+.nodeset v(xdut.xgl.xcmfb.sd)={1.35312 + (vdd - 1.8) * (vdd < 1.8 ? 1.9416 : 2.1126)}
+.nodeset v(xdut.xgl.xcmfb.tail)={0.34954 + (vdd - 1.8) * (vdd < 1.8 ? 0.2354 : 0.3046)}
+.nodeset v(xdut.xgl.xcmfb.tc)={1.52720 + (vdd - 1.8) * (vdd < 1.8 ? 1.1853 : 1.2467)}
+.nodeset v(xdut.xgl.xcmfb.tg)={0.68637 + (vdd - 1.8) * (vdd < 1.8 ? -0.1905 : -0.2448)}
+.nodeset v(xdut.xgl.xtcell.ca)={1.54080 + (vdd - 1.8) * (vdd < 1.8 ? 1.1920 : 1.2428)}
+.nodeset v(xdut.xgl.xtcell.cb)={1.54080 + (vdd - 1.8) * (vdd < 1.8 ? 1.1920 : 1.2428)}
+.nodeset v(xdut.xgl.xtcell.ga)={0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063)}
+.nodeset v(xdut.xgl.xtcell.gb)={0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063)}
+.nodeset v(xdut.xgl.xtcell.xa)={0.23469 + (vdd - 1.8) * (vdd < 1.8 ? 0.2096 : 0.2533)}
+.nodeset v(xdut.xgl.xtcell.xb)={0.23469 + (vdd - 1.8) * (vdd < 1.8 ? 0.2096 : 0.2533)}
+.nodeset v(xdut.xgl.xtcell.ya)={0.73893 + (vdd - 1.8) * (vdd < 1.8 ? 0.0189 : 0.0016)}
+.nodeset v(xdut.xgl.xtcell.yb)={0.73893 + (vdd - 1.8) * (vdd < 1.8 ? 0.0189 : 0.0016)}
+.nodeset v(xdut.xgl.xtcell.za)={1.15774 + (vdd - 1.8) * (vdd < 1.8 ? -0.8575 : -1.0311)}
+.nodeset v(xdut.xgl.xtcell.zb)={1.15774 + (vdd - 1.8) * (vdd < 1.8 ? -0.8575 : -1.0311)}
+.nodeset v(xdut.xgs.cm)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.xgs.kd1)={0.60098 + (vdd - 1.8) * (vdd < 1.8 ? 1.0287 : 1.2256)}
+.nodeset v(xdut.xgs.kd2)={0.58594 + (vdd - 1.8) * (vdd < 1.8 ? 1.0292 : 1.2101)}
+.nodeset v(xdut.xgs.kt)={0.22113 + (vdd - 1.8) * (vdd < 1.8 ? 0.2312 : 0.2482)}
+.nodeset v(xdut.xgs.ld1)={0.69211 + (vdd - 1.8) * (vdd < 1.8 ? -0.1494 : -0.1795)}
+.nodeset v(xdut.xgs.ld2)={0.68050 + (vdd - 1.8) * (vdd < 1.8 ? -0.1436 : -0.1884)}
+.nodeset v(xdut.xgs.lt)={1.28459 + (vdd - 1.8) * (vdd < 1.8 ? -0.8916 : -1.0723)}
+.nodeset v(xdut.xgs.qa)={0.05416 + (vdd - 1.8) * (vdd < 1.8 ? -0.0062 : 0.0049)}
+.nodeset v(xdut.xgs.qd)={1.68642 + (vdd - 1.8) * (vdd < 1.8 ? 0.9819 : 0.9707)}
+.nodeset v(xdut.xgs.trim)={0.55446 + (vdd - 1.8) * (vdd < 1.8 ? 1.1808 : 1.3979)}
+.nodeset v(xdut.xgs.gates)={0.55446 + (vdd - 1.8) * (vdd < 1.8 ? 1.1808 : 1.3979)}
+.nodeset v(xdut.xgs.xcmfb.sb)={1.29498 + (vdd - 1.8) * (vdd < 1.8 ? 1.9180 : 2.0885)}
+.nodeset v(xdut.xgs.xcmfb.sd)={1.36039 + (vdd - 1.8) * (vdd < 1.8 ? 1.9418 : 2.1183)}
+.nodeset v(xdut.xgs.xcmfb.tail)={0.34866 + (vdd - 1.8) * (vdd < 1.8 ? 0.2356 : 0.3033)}
+.nodeset v(xdut.xgs.xcmfb.tc)={1.52720 + (vdd - 1.8) * (vdd < 1.8 ? 1.1853 : 1.2467)}
+.nodeset v(xdut.xgs.xcmfb.tg)={0.68637 + (vdd - 1.8) * (vdd < 1.8 ? -0.1905 : -0.2448)}
+.nodeset v(xdut.xgs.xtcell.ca)={1.54264 + (vdd - 1.8) * (vdd < 1.8 ? 1.1913 : 1.2435)}
+.nodeset v(xdut.xgs.xtcell.cb)={1.54264 + (vdd - 1.8) * (vdd < 1.8 ? 1.1913 : 1.2435)}
+.nodeset v(xdut.xgs.xtcell.ga)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.xgs.xtcell.gb)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.xgs.xtcell.xa)={0.23373 + (vdd - 1.8) * (vdd < 1.8 ? 0.2097 : 0.2519)}
+.nodeset v(xdut.xgs.xtcell.xb)={0.23373 + (vdd - 1.8) * (vdd < 1.8 ? 0.2097 : 0.2519)}
+.nodeset v(xdut.xgs.xtcell.ya)={0.73796 + (vdd - 1.8) * (vdd < 1.8 ? 0.0190 : 0.0002)}
+.nodeset v(xdut.xgs.xtcell.yb)={0.73796 + (vdd - 1.8) * (vdd < 1.8 ? 0.0190 : 0.0002)}
+.nodeset v(xdut.xgs.xtcell.za)={1.15697 + (vdd - 1.8) * (vdd < 1.8 ? -0.8575 : -1.0323)}
+.nodeset v(xdut.xgs.xtcell.zb)={1.15697 + (vdd - 1.8) * (vdd < 1.8 ? -0.8575 : -1.0323)}
+.nodeset v(xdut.xvcbuf.cz)={0.63558 + (vdd - 1.8) * (vdd < 1.8 ? -0.1387 : -0.1805)}
+.nodeset v(xdut.xvcbuf.d1)={1.51076 + (vdd - 1.8) * (vdd < 1.8 ? 1.2002 : 1.2311)}
+.nodeset v(xdut.xvcbuf.d2)={1.51089 + (vdd - 1.8) * (vdd < 1.8 ? 1.2002 : 1.2312)}
+.nodeset v(xdut.xvcbuf.n1)={0.62899 + (vdd - 1.8) * (vdd < 1.8 ? -0.1410 : -0.1932)}
+.nodeset v(xdut.xvcbuf.o1)={0.63558 + (vdd - 1.8) * (vdd < 1.8 ? -0.1387 : -0.1805)}
+.nodeset v(xdut.xvcbuf.pb)={0.72599 + (vdd - 1.8) * (vdd < 1.8 ? 1.0298 : 1.2265)}
+.nodeset v(xdut.xvcbuf.pc)={0.95562 + (vdd - 1.8) * (vdd < 1.8 ? 2.1190 : 2.3300)}
+.nodeset v(xdut.xvcbuf.rc)={1.51963 + (vdd - 1.8) * (vdd < 1.8 ? 1.2371 : 1.2700)}
+.nodeset v(xdut.xvcbuf.tail)={0.65136 + (vdd - 1.8) * (vdd < 1.8 ? 0.2778 : 0.3563)}
+.nodeset v(xdut.xvcbufi.cz)={0.63558 + (vdd - 1.8) * (vdd < 1.8 ? -0.1387 : -0.1805)}
+.nodeset v(xdut.xvcbufi.d1)={1.51416 + (vdd - 1.8) * (vdd < 1.8 ? 1.1911 : 1.2209)}
+.nodeset v(xdut.xvcbufi.d2)={1.51421 + (vdd - 1.8) * (vdd < 1.8 ? 1.1914 : 1.2213)}
+.nodeset v(xdut.xvcbufi.ib)={0.67532 + (vdd - 1.8) * (vdd < 1.8 ? -0.1553 : -0.1932)}
+.nodeset v(xdut.xvcbufi.n1)={0.63253 + (vdd - 1.8) * (vdd < 1.8 ? -0.1524 : -0.2039)}
+.nodeset v(xdut.xvcbufi.o1)={0.63558 + (vdd - 1.8) * (vdd < 1.8 ? -0.1387 : -0.1805)}
+.nodeset v(xdut.xvcbufi.pb)={0.72599 + (vdd - 1.8) * (vdd < 1.8 ? 1.0298 : 1.2265)}
+.nodeset v(xdut.xvcbufi.pc)={0.95562 + (vdd - 1.8) * (vdd < 1.8 ? 2.1190 : 2.3300)}
+.nodeset v(xdut.xvcbufi.rc)={1.51963 + (vdd - 1.8) * (vdd < 1.8 ? 1.2371 : 1.2700)}
+.nodeset v(xdut.xvcbufi.tail)={0.65147 + (vdd - 1.8) * (vdd < 1.8 ? 0.2774 : 0.3559)}
+.nodeset v(xdut.xvcbufi.tl1)={0.77686 + (vdd - 1.8) * (vdd < 1.8 ? 0.2816 : 0.3593)}
+.nodeset v(xdut.xvcbufi.tl2)={0.77686 + (vdd - 1.8) * (vdd < 1.8 ? 0.2816 : 0.3593)}
 
 * Differential drive, switched off while a loop is measured
 vsp  sp  vcmsrc  dc 0  ac 0.5
@@ -306,26 +306,26 @@ vsn  sn  vcmsrc  dc 0  ac 0.5 180
 xtcell inp inn outp outn vcb gates bn bp bl bc vdd vss tcell
 vinject gates trim dc 0 ac 0
 xcmfb   outp  outn  cm    cm    vcm   trim  bn    bp    bl    bc    vdd   vss   cmfb
-xmkt    kt    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmk1    kd1   cm    kt    vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmk2    kd2   vcm   kt    vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmkd1   kd1   kd1   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmkd2   kd2   kd2   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmkc1   qa    kd1   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmkr1   qa    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=3.2 l=2    nf=1  ad=0.928 as=0.928 pd=6.98  ps=6.98
-xmkq    qa    qa    vss   vss   sky130_fd_pr__nfet_01v8     w=0.5 l=0.5  nf=1  ad=0.145 as=0.145 pd=1.58  ps=1.58
+xmkt    kt    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=20  l=4    nf=2  ad=4.35  as=4.35  pd=30.87 ps=30.87
+xmk1    kd1   cm    kt    vss   sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1    nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58
+xmk2    kd2   vcm   kt    vss   sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1    nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58
+xmkd1   kd1   kd1   vdd   vdd   sky130_fd_pr__pfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmkd2   kd2   kd2   vdd   vdd   sky130_fd_pr__pfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmkc1   qa    kd1   vdd   vdd   sky130_fd_pr__pfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmkr1   qa    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=16  l=4    nf=2  ad=3.48  as=3.48  pd=24.87 ps=24.87
+xmkq    qa    qa    vss   vss   sky130_fd_pr__nfet_01v8     w=1.25 l=0.5  nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08
 xmdnp   outp  qa    vss   vss   sky130_fd_pr__nfet_01v8     w=25  l=0.5  nf=5  ad=4.35  as=4.35  pd=31.74 ps=31.74
 xmdnn   outn  qa    vss   vss   sky130_fd_pr__nfet_01v8     w=25  l=0.5  nf=5  ad=4.35  as=4.35  pd=31.74 ps=31.74
-xmlt    lt    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=9   l=2    nf=1  ad=2.61  as=2.61  pd=18.58 ps=18.58
-xml1    ld1   cm    lt    lt    sky130_fd_pr__pfet_01v8_lvt w=16  l=0.5  nf=4  ad=2.9   as=2.9   pd=21.45 ps=21.45
-xml2    ld2   vcm   lt    lt    sky130_fd_pr__pfet_01v8_lvt w=16  l=0.5  nf=4  ad=2.9   as=2.9   pd=21.45 ps=21.45
-xmld1   ld1   ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmld2   ld2   ld2   vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmlc1   qd    ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmlr1   qd    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=7.2 l=2    nf=1  ad=2.088 as=2.088 pd=14.98 ps=14.98
-xmlq    qd    qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmupp   outp  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=60  l=0.5  nf=30 ad=8.99  as=8.99  pd=70.99 ps=70.99
-xmupn   outn  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=60  l=0.5  nf=30 ad=8.99  as=8.99  pd=70.99 ps=70.99
+xmlt    lt    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=45  l=4    nf=3  ad=8.7   as=8.7   pd=61.16 ps=61.16
+xml1    ld1   cm    lt    lt    sky130_fd_pr__pfet_01v8_lvt w=40  l=0.5  nf=10 ad=6.38  as=6.38  pd=47.19 ps=47.19
+xml2    ld2   vcm   lt    lt    sky130_fd_pr__pfet_01v8_lvt w=40  l=0.5  nf=10 ad=6.38  as=6.38  pd=47.19 ps=47.19
+xmld1   ld1   ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmld2   ld2   ld2   vss   vss   sky130_fd_pr__nfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmlc1   qd    ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmlr1   qd    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=36  l=4    nf=3  ad=6.96  as=6.96  pd=49.16 ps=49.16
+xmlq    qd    qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=5   l=0.5  nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58
+xmupp   outp  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=30  l=0.5  nf=15 ad=4.64  as=4.64  pd=36.64 ps=36.64
+xmupn   outn  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=30  l=0.5  nf=15 ad=4.64  as=4.64  pd=36.64 ps=36.64
 cwtrim trim vss 62f
 cwcm cm vss 113f
 cwqa qa vss 77f

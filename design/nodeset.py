@@ -102,17 +102,26 @@ def write(solutions, supplies, passes):
     print(f"wrote {TARGET.relative_to(ROOT)}: {len(nodes)} nodes, pass {passes}")
 
 
+def solve_all(supplies):
+    with ThreadPoolExecutor(max_workers=len(supplies)) as pool:
+        return dict(pool.map(solve, supplies))
+
+
 def main():
     supplies = corners()
 
-    # Two passes, the first from the ladder nodes alone at vcm, so that no guess
-    # of an earlier netlist is left in the file.
-    TARGET.write_text("* seed of design/nodeset.py\n" + "".join(
-        f".nodeset v({node})={{vcm}}\n" for node in SEED))
-    for passes in (1, 2):
-        with ThreadPoolExecutor(max_workers=len(supplies)) as pool:
-            solutions = dict(pool.map(solve, supplies))
-        write(solutions, supplies, passes)
+    # The first pass starts from the committed guesses, or from the ladder nodes
+    # alone at vcm where those fail, so that no guess of an earlier netlist is
+    # left in the file after the second.
+    try:
+        solutions = solve_all(supplies)
+    except SystemExit as error:
+        print(f"first pass from the committed guesses failed, starting from the seed\n{error}")
+        TARGET.write_text("* seed of design/nodeset.py\n" + "".join(
+            f".nodeset v({node})={{vcm}}\n" for node in SEED))
+        solutions = solve_all(supplies)
+    write(solutions, supplies, 1)
+    write(solve_all(supplies), supplies, 2)
 
 
 if __name__ == "__main__":
