@@ -22,13 +22,13 @@
 .nodeset v(xdut.x12.cm)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
 .nodeset v(xdut.x12.kd1)={0.59867 + (vdd - 1.8) * (vdd < 1.8 ? 1.0294 : 1.2203)}
 .nodeset v(xdut.x12.kd2)={0.58802 + (vdd - 1.8) * (vdd < 1.8 ? 1.0289 : 1.2148)}
-.nodeset v(xdut.x12.kt)={0.22250 + (vdd - 1.8) * (vdd < 1.8 ? 0.2308 : 0.2512)}
+.nodeset v(xdut.x12.kt)={0.22250 + (vdd - 1.8) * (vdd < 1.8 ? 0.2308 : 0.2511)}
 .nodeset v(xdut.x12.ld1)={0.69049 + (vdd - 1.8) * (vdd < 1.8 ? -0.1480 : -0.1827)}
 .nodeset v(xdut.x12.ld2)={0.68226 + (vdd - 1.8) * (vdd < 1.8 ? -0.1447 : -0.1848)}
 .nodeset v(xdut.x12.lt)={1.28630 + (vdd - 1.8) * (vdd < 1.8 ? -0.8923 : -1.0688)}
 .nodeset v(xdut.x12.qa)={0.05589 + (vdd - 1.8) * (vdd < 1.8 ? -0.0067 : 0.0090)}
 .nodeset v(xdut.x12.qd)={1.68994 + (vdd - 1.8) * (vdd < 1.8 ? 0.9805 : 0.9782)}
-.nodeset v(xdut.x12.trim)={0.57708 + (vdd - 1.8) * (vdd < 1.8 ? 1.1714 : 1.4275)}
+.nodeset v(xdut.x12.trim)={0.57708 + (vdd - 1.8) * (vdd < 1.8 ? 1.1714 : 1.4274)}
 .nodeset v(xdut.x12.xcmfb_sb)={1.29784 + (vdd - 1.8) * (vdd < 1.8 ? 1.9180 : 2.0939)}
 .nodeset v(xdut.x12.xcmfb_sd)={1.35012 + (vdd - 1.8) * (vdd < 1.8 ? 1.9424 : 2.1055)}
 .nodeset v(xdut.x12.xcmfb_tail)={0.34993 + (vdd - 1.8) * (vdd < 1.8 ? 0.2351 : 0.3059)}
@@ -97,13 +97,13 @@
 .nodeset v(xdut.x32.cm)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
 .nodeset v(xdut.x32.kd1)={0.59867 + (vdd - 1.8) * (vdd < 1.8 ? 1.0294 : 1.2203)}
 .nodeset v(xdut.x32.kd2)={0.58802 + (vdd - 1.8) * (vdd < 1.8 ? 1.0289 : 1.2148)}
-.nodeset v(xdut.x32.kt)={0.22250 + (vdd - 1.8) * (vdd < 1.8 ? 0.2308 : 0.2512)}
+.nodeset v(xdut.x32.kt)={0.22250 + (vdd - 1.8) * (vdd < 1.8 ? 0.2308 : 0.2511)}
 .nodeset v(xdut.x32.ld1)={0.69049 + (vdd - 1.8) * (vdd < 1.8 ? -0.1480 : -0.1827)}
 .nodeset v(xdut.x32.ld2)={0.68226 + (vdd - 1.8) * (vdd < 1.8 ? -0.1447 : -0.1848)}
 .nodeset v(xdut.x32.lt)={1.28630 + (vdd - 1.8) * (vdd < 1.8 ? -0.8923 : -1.0688)}
 .nodeset v(xdut.x32.qa)={0.05589 + (vdd - 1.8) * (vdd < 1.8 ? -0.0067 : 0.0090)}
 .nodeset v(xdut.x32.qd)={1.68994 + (vdd - 1.8) * (vdd < 1.8 ? 0.9805 : 0.9782)}
-.nodeset v(xdut.x32.trim)={0.57708 + (vdd - 1.8) * (vdd < 1.8 ? 1.1714 : 1.4275)}
+.nodeset v(xdut.x32.trim)={0.57708 + (vdd - 1.8) * (vdd < 1.8 ? 1.1714 : 1.4274)}
 .nodeset v(xdut.x32.xcmfb_sb)={1.29784 + (vdd - 1.8) * (vdd < 1.8 ? 1.9180 : 2.0939)}
 .nodeset v(xdut.x32.xcmfb_sd)={1.35012 + (vdd - 1.8) * (vdd < 1.8 ? 1.9424 : 2.1055)}
 .nodeset v(xdut.x32.xcmfb_tail)={0.34993 + (vdd - 1.8) * (vdd < 1.8 ? 0.2351 : 0.3059)}

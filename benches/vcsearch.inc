@@ -2,8 +2,10 @@
 * vcsearch.inc  Vc search from the nominal Vc and node common-mode check
 * ----------------------------------------------------------------------------
 * The search starts at the nominal Vc of vvc, steps outward by 50 mV until the
-* -3 dB edge brackets 5 MHz, then bisects five times. It fails at 0.4 or 1.2 V
-* without a bracket, and when the edge turns over before the bracket, which
+* -3 dB edge brackets 5 MHz, then bisects five times. A step whose node common
+* modes are off vcm is halved, down to 12.5 mV, before the search fails. It
+* fails at 0.4 or 1.2 V without a bracket, and when the edge turns over before
+* the bracket, which
 * means that gm(Vc) has passed its peak. Every point it uses has its node
 * common modes checked against vcm first, so that no figure is read from a
 * second DC solution of the ladder. It leaves vvc and const.vc_v at the result.
@@ -21,6 +23,7 @@ let edge_goal = 5e6
 let vc_floor = 0.4
 let vc_ceiling = 1.2
 let vc_step = 0.05
+let min_step = 0.0125
 let bisections = 5
 let cm_limit = 0.04
 let vc_try = 0
@@ -61,6 +64,17 @@ while count < 24
   end
   setplot const
   if cm_worst > cm_limit
+    * While stepping out, halve the step from the last good point twice
+    * before failing, since the end of the range where the common modes hold
+    * can lie inside a 50 mV step.
+    if phase = 1
+      if vc_step > min_step + 1e-6
+        let vc_step = vc_step / 2
+        let vc_try = vc_prev + direction * vc_step
+        let count = count + 1
+        continue
+      end
+    end
     echo "error: a node common mode is off vcm by more than the CMFB error at this vc (V, V)"
     print vc_try cm_worst
     quit 1

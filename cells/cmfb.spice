@@ -11,8 +11,8 @@
 * pole in band.
 xrcmp   outp  tap   vss         sky130_fd_pr__res_high_po_0p35 l=1000                                                $ 1 MOhm
 xrcmn   outn  tap   vss         sky130_fd_pr__res_high_po_0p35 l=1000                                                $ 1 MOhm
-xccmp   outp  tap                sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                $ 0.2 pF against about 0.1 pF at the tap
-xccmn   outn  tap                sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                $ 0.2 pF
+xccmp   outp  tap                sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                                $ 0.39 pF, lead at the sense for the node 2 CM loop at ff_hot
+xccmn   outn  tap                sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                                $ 0.39 pF
 
 * ---------------------------------------------------------------- tail and top
 xmtref  tc    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=8   l=4    nf=2  ad=1.74  as=1.74  pd=12.87 ps=12.87 $ two load units, 0.2 I1

@@ -8,11 +8,11 @@
 * Written by design/ladder.py --write from the unit pins that design/unit_caps.py
 * measures. Per node: fixed p-n squares, common-mode squares to vss, and the
 * bank's p-n and vss unit squares with their switch widths (um).
-.param c1_fixed_w = 2.14   c1_cm_w  = 30.36  c1_pn_w = 1.00  c1_gnd_w = 7.49  c1_tg_w = 0.42  c1_sw_w = 1.17
+.param c1_fixed_w = 2.80   c1_cm_w  = 26.89  c1_pn_w = 1.00  c1_gnd_w = 7.49  c1_tg_w = 0.42  c1_sw_w = 1.17
 .param c1_total = 6.3987p
-.param cl_fixed_w = 6.36   cl_cm_w  = 26.98  cl_pn_w = 1.50  cl_gnd_w = 6.46  cl_tg_w = 0.42  cl_sw_w = 0.87
+.param cl_fixed_w = 4.63   cl_cm_w  = 26.71  cl_pn_w = 1.17  cl_gnd_w = 6.75  cl_tg_w = 0.42  cl_sw_w = 0.95
 .param cl_total = 5.5187p
-.param c3_fixed_w = 13.59  c3_cm_w  = 20.07  c3_pn_w = 3.29  c3_gnd_w = 3.34  c3_tg_w = 1.42  c3_sw_w = 0.42
+.param c3_fixed_w = 12.76  c3_cm_w  = 19.87  c3_pn_w = 3.25  c3_gnd_w = 3.49  c3_tg_w = 1.39  c3_sw_w = 0.42
 .param c3_total = 6.3987p
 .param c2_w       = 12.98
 

@@ -42,7 +42,7 @@ NODE_PINS = {1: (4, 2), 2: (2, 2), 3: (2, 2)}
 
 # Common-mode capacitance per side to vss at the middle code, which slows the
 # CMFB loops to a crossover near 20 MHz, and the fixed pieces that draw it.
-CM_PF     = {1: 4.6, 2: 3.6, 3: 1.0}
+CM_PF     = {1: 3.8, 2: 3.6, 3: 1.0}
 CM_PIECES = {1: 2, 2: 2, 3: 1}
 
 # Lag network studied against the unit's phase lead (pF per side).

@@ -337,8 +337,34 @@ The noise bench at ff_hot stopped the same way at vc = 0.68 V (node 92 mV off vc
 198.3 µVrms before, and so did the ac run at tt with iref 10% low. A plain ngspice operating
 point at ff_hot, 0.68 V, again settles within 9 mV of vcm, with the clamps of note 1.27 and
 with the former clamp sizes alike. The fault is the one of note 1.23, met at more points of
-the searches now, and stays open. The ac bench at tt gives an edge of 4.995 MHz at
+the searches now. With the operating-point guesses of note 4.7 every one of these operating
+points converges by Newton alone with the node common modes at vcm, and the clean-clone run
+gives figures for startup, noise and cmloop at every corner. The ac bench at tt gives an edge of 4.995 MHz at
 vc = 0.732 V, 39.9 dB of stopband and 0.386 dB of ripple.
+
+1.29 Held input common-mode shift with vcbufi connected
+-------------------------------------------------------
+With vcbufi driving the input units' P1 gates (note 2.6), the clamps of note 1.27 hold the
+-0.3 V shift at every corner, but the +0.3 V shift sets nodes 2 and 3 relaxing again: at
+ff_hot node 2 swings from 0.87 to 1.22 V and node 3 from 0.57 to 0.88 V over the last 2 µs
+of the shift, and cm_hold reads about 400 mV at ss_hot, ff_cold and ff_hot (0.007 mV at
+ss_cold), from ``signoff sim signoff/yamgmc.toml startup --corner CORNER``. vcbufi lifts
+vcbi with the input common mode, so the input units' z nodes rise by 0.3 V towards vdd, their
+source IB leaves saturation and the units push a common-mode current into node 1 that the
+runs of note 1.27, made with the input units on vcb, did not see. The row stays open. A limit
+on vcbi above the datasheet's input common-mode range (vcm ± 50 mV) is the next step.
+
+1.30 Common-mode margin of node 2 after the longer trim loads
+-------------------------------------------------------------
+The trim loads of note 1.24 lowered the node 2 common-mode margin to 47.6° at ff_hot in the
+clean-clone run, against 50°. Three changes were run with the cmloop bench at ff_hot. Sense
+capacitors of 14 µm (0.39 pF) across each Rcm in place of 10 µm gave 51.9°, and 18 µm gave
+51.7°. Moving 0.6 pF of node 2's p-n MIM into its common-mode MIM alone gave 49.2°. The
+14 µm capacitors are kept. They add about 0.19 pF to each unit output, so design/ladder.py
+was rerun with the new unit pins and node 1 now carries 3.8 pF of common-mode capacitance
+in place of 4.6 pF, the most that its cells leave room for, which gives 51.8° at ff_hot,
+54.1° at ff_cold, 56.6° at tt and 57.7° at ss_hot. The drawn core grew to 48708 µm² and
+signoff/gm_core.toml passes.
 
 2. Vc buffer
 ============
@@ -505,6 +531,19 @@ At ff_cold and ff_hot the loss added by switching a bit on is a small difference
 nearly equal admittances, and its sign flipped, so the corner read -59434 MHz. The capbank
 bench now takes the size of the loss change.
 
+3.12 Passband droop at ff_cold
+------------------------------
+The ripple row reads 0.577 dB at ff_cold against 0.5 dB, and 0.27 to 0.42 dB at the other
+corners (``signoff sim signoff/yamgmc.toml ac --corner ff_cold``). The response is not
+equiripple there: it falls from -0.25 dB at DC to -0.90 dB at the ripple edge (4.05 MHz) and
+has no peak in between, so the loss of the units (finite gm/go and the Rcm pair, which the
+low resistor corner lowers) rounds the edge. design/ladder.py shows the size of the effect:
+a unit gain gm/go of 30 alone takes the 0.25 dB prototype to 0.50 dB, and a predistortion of
+the node capacitors brings that to 0.44 dB. Three attempts are recorded: the 0.25 dB ladder
+(note 3.7 and R15, 0.544 to 0.522 dB), the gate-lag resistors against the unit's lead
+(notes 1.19 and 1.25), and the connected vcbufi, which left the row at 0.55 to 0.58 dB. The
+predistortion was not run on the transistors. The row stays open.
+
 4. Benches
 ==========
 
@@ -591,9 +630,30 @@ biasring reads 1.60 mV of bl swing from 5 to 8 µs at ss_cold against 1 mV. The 
 tail of a settling, not a ring. The bn and bp lines carry the gates of sixteen sinks and
 sixteen sources (about 25 pF each), driven by reference diodes of about 60 µS, so they
 settle with a time constant near 0.4 µs, longer at ss_cold, and bl follows them (0.178 V at
-4 µs, 0.163 V at 5 µs, 0.1615 V at 6 µs). The row stays open. A follower that drives each
-line from its reference diode would shorten the tail, at the cost of a second pole in that
-mirror.
+4 µs, 0.163 V at 5 µs, 0.1615 V at 6 µs). With the L = 4 mirrors of note 1.24 the bp line
+carries about four times that gate capacitance, and after the ramp it slews down from vdd on
+the 11 µA of its diode branch: at tt bp reaches its final 0.51 V only near 10 µs and bl swings
+by 619 mV between 5 and 8 µs (531 to 683 mV over the corners in the clean-clone run), while
+the filter's own start-up row still settles within 6.1 µs. The row stays open. A larger
+current in the bp branch, or a follower that drives each line from its reference diode,
+would shorten the slew, at the cost of power (5.37 mW at tt against 5.5 mW) or a second pole
+in that mirror.
+
+4.10 Code sweep read from the transient fallback
+------------------------------------------------
+After the unit merge the code sweep at ff_cold read 5.92 MHz at code 12 between 5.65 MHz at
+code 11 and 5.48 MHz at code 13, so code_monotonic read 0. The operating points of codes
+other than 1 start from the nodesets of note 4.7 with the banks' switch nodes left out, and
+at ff_cold two of them fell back to a transient, which left code 12 on another state. The
+other fifteen codes fall monotonically. The row stays open until the bank nodes get guesses
+that follow the code.
+
+4.11 Vc search stopped at the low end of the common-mode range
+--------------------------------------------------------------
+The ac run at ss_hot with iref 10% low stepped from 0.63 V (4.90 MHz) to 0.58 V, where a node
+common mode sat 47.8 mV off vcm with Newton converged, and stopped. The search now halves a
+step whose common modes are off, down to 12.5 mV, before it fails, and tunes that run at
+0.622 V with every node within 12.3 mV of vcm.
 
 5. Layout
 =========

@@ -49,8 +49,8 @@ SIZES = {
 RG_L       = 6.0      # gate resistors, res_high_po_0p35
 RCM_L      = 1000     # sense resistors, res_high_po_0p35
 RCM_SEGS   = 20       # segments of each sense resistor, even
-CAP_W      = 10       # sense capacitors, cap_mim_m3_1
-CAP_L      = 10
+CAP_W      = 14       # sense capacitors, cap_mim_m3_1
+CAP_L      = 14
 
 # ----------------------------------------------------------------------------
 # Devices
