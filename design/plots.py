@@ -76,22 +76,30 @@ def sweep(path, names):
 # ----------------------------------------------------------------------------
 # Tuned response
 # ----------------------------------------------------------------------------
+def corner_raws(folder, bench):
+    """(number, corner, raw file) of every corner that wrote BENCH.raw, and the corners that did not."""
+    found, missing = [], []
+    for number, corner in enumerate(CORNERS):
+        raw = folder / bench / corner / f"{bench}.raw"
+        if raw.exists():
+            found.append((number, corner, raw))
+        else:
+            missing.append(corner)
+    if not found:
+        raise SystemExit(f"error: no {bench}.raw under {folder / bench}")
+    return found, missing
+
+
 def response_plot(spec, out):
     figure, (whole, passband) = plt.subplots(1, 2, figsize=SIZE)
-    missing = []
-    for corner in CORNERS:
-        raw = spec / "ac" / corner / "ac.raw"
-        if not raw.exists():
-            missing.append(corner)
-            continue
+    found, missing = corner_raws(spec, "ac")
+    for number, corner, raw in found:
         data = read(raw, ["v(outp)", "v(outn)", "v(sp)", "v(sn)"])
         gain = 20 * np.log10(np.abs((data["v(outp)"] - data["v(outn)"]) / (data["v(sp)"] - data["v(sn)"])))
         freq = data["axis"].real / 1e6
         whole.semilogx(freq, gain, label=corner, linewidth=1)
         band = freq <= 6
         passband.plot(freq[band], gain[band], linewidth=1)
-    if len(missing) == len(CORNERS):
-        raise SystemExit(f"error: no ac.raw under {spec / 'ac'}")
     whole.set(xlabel="frequency (MHz)", ylabel="gain (dB)", ylim=(-70, 5), xlim=(0.01, 200))
     passband.set(xlabel="frequency (MHz)", ylim=(-4, 0.5))
     passband.axvline(5.0, color="grey", linewidth=0.5)
@@ -136,16 +144,10 @@ def twotone_plot(spec, out):
 # ----------------------------------------------------------------------------
 def noise_plot(spec, out):
     figure, axes = plt.subplots(figsize=SIZE)
-    missing = []
-    for corner in CORNERS:
-        raw = spec / "noise" / corner / "noise.raw"
-        if not raw.exists():
-            missing.append(corner)
-            continue
+    found, missing = corner_raws(spec, "noise")
+    for number, corner, raw in found:
         data = read(raw, ["inoise_spectrum"])
         axes.loglog(data["axis"].real, np.abs(data["inoise_spectrum"]) * 1e9, label=corner, linewidth=1)
-    if len(missing) == len(CORNERS):
-        raise SystemExit(f"error: no noise.raw under {spec / 'noise'}")
     axes.set(xlabel="frequency (Hz)", ylabel="input noise (nV/√Hz)", xlim=(1e4, 5e6))
     axes.legend(fontsize=7)
     missing_note(axes, missing, "noise.raw")
@@ -198,16 +200,10 @@ def offset_plot(spec, out):
 # ----------------------------------------------------------------------------
 def gm_vc_plot(curves, out):
     figure, axes = plt.subplots(figsize=SIZE)
-    missing = []
-    for corner in CORNERS:
-        raw = curves / "gm_vc" / corner / "gm_vc.raw"
-        if not raw.exists():
-            missing.append(corner)
-            continue
+    found, missing = corner_raws(curves, "gm_vc")
+    for number, corner, raw in found:
         data = sweep(raw, ["vc_v", "gm_us"])
         axes.plot(data["vc_v"], data["gm_us"], label=corner, linewidth=1)
-    if len(missing) == len(CORNERS):
-        raise SystemExit(f"error: no gm_vc.raw under {curves / 'gm_vc'}")
     axes.axvspan(*OPERATING, color="grey", alpha=0.15, label="operating range")
     axes.axhline(130, color="grey", linewidth=0.5)
     axes.set(xlabel="Vc (V)", ylabel="unit gm at 100 kHz (µS)", xlim=(0.4, 1.2))
@@ -219,12 +215,8 @@ def gm_vc_plot(curves, out):
 
 def edge_vc_plot(curves, out):
     figure, axes = plt.subplots(figsize=SIZE)
-    missing = []
-    for number, corner in enumerate(CORNERS):
-        raw = curves / "edge_vc" / corner / "edge_vc.raw"
-        if not raw.exists():
-            missing.append(corner)
-            continue
+    found, missing = corner_raws(curves, "edge_vc")
+    for number, corner, raw in found:
         data = sweep(raw, ["vc_v", "edge_hz", "node_cm_mv"])
         color = f"C{number}"
         usable = (data["edge_hz"] > 0) & (data["node_cm_mv"] <= CM_LIMIT_MV)
@@ -232,8 +224,6 @@ def edge_vc_plot(curves, out):
         axes.plot(data["vc_v"][usable], data["edge_hz"][usable] / 1e6, "o-", color=color, markersize=3,
                   linewidth=1, label=corner)
         axes.plot(data["vc_v"][off], data["edge_hz"][off] / 1e6, "x", color=color, markersize=5)
-    if len(missing) == len(CORNERS):
-        raise SystemExit(f"error: no edge_vc.raw under {curves / 'edge_vc'}")
     axes.plot([], [], "kx", label=f"node common mode over {CM_LIMIT_MV:.0f} mV off vcm")
     axes.axvspan(*OPERATING, color="grey", alpha=0.15)
     axes.axhline(5.0, color="grey", linewidth=0.5)

@@ -101,8 +101,9 @@ Every figure below comes from ngspice on transistors. In the filter benches the 
 instances are simulated from their extracted netlist (Magic, capacitance only) and bias,
 vcbuf, vcbufi and capbank from their schematics with estimated wire loads. signoff writes
 "schematic" in the source column whenever any block of a bench is a schematic. The unit
-block benches (tcell_gm, headroom) and cmloop use the schematic unit. No figure comes from the
-model, which is not written yet.
+block benches (tcell_gm, headroom) and cmloop use the schematic unit. The model rows compare
+the Verilog-A model gm_unit, fitted at each corner from block benches of the extracted core,
+with the transistor filter at the same corner and Vc.
 
 .. include:: characteristics.rst
 
@@ -146,8 +147,9 @@ figures included, are kept in the table "yamgmc crossings", written by ``make cr
 =========
 
 gm_core is drawn by layout/gm_core.py with the composite pairs common-centroid, and measures
-116.0 by 326.4 µm, an area of 37876 µm² (``signoff run signoff/gm_core.toml`` of 2026-12-23,
-which passed DRC in KLayout and Magic, LVS in netgen and the gm_5mhz row). The rest of the
+132.6 by 367.4 µm, an area of 48708 µm² (``signoff run signoff/gm_core.toml`` in the
+clean-clone CI run of 2026-12-23, which passed DRC in KLayout and Magic, LVS in netgen, the
+gm_5mhz row and its planted layout fault). The rest of the
 filter is not drawn.
 
 .. figure:: gm_core_layout.png
@@ -157,45 +159,26 @@ filter is not drawn.
 9. Known limits
 ===============
 
-The rows below are open in the project's pending list, and none of them may be taken as met.
+The rows below are open in the project's pending list after the clean-clone CI run of
+2026-12-23, and none of them may be taken as met. Every other row of the specification and
+of the project is met at every corner in that run.
 
-====================  ===========================================================================
-Item                  State
-====================  ===========================================================================
-offset                sigma over 3 mV, 3.82 mV on 30 samples (5.50 mV on the 6 of section 5)
-im3                   no figure at ff_cold in the last full run, the node common mode left vcm
-pm_cm                 no figure at ff_hot in the last full run, 58.8° at tt
-startup               no figure at ff_cold and one more corner, the node common modes still ringing
-ripple                0.522 dB at ff_cold against 0.5 dB, 0.550 dB in the run below
-x_margin, z_margin    no figure at ff_cold, the unit bench reaches only 123 µS at 0.4 V
-gm_series             no figure at ff_cold, for the same reason
-ripple_incm_high      0.596 dB at ff_cold against 0.5 dB, 0.555 dB in the run below
-ripple_incm_low       0.568 dB at ff_cold against 0.5 dB, 0.547 dB in the run below
-function_incm_high    1.435 dB at ff_cold against 1 dB, measured with vcbufi not connected
-function_incm_low     -2.500 dB at ff_cold against -1 dB, measured with vcbufi not connected
-tuning_iref           no figure at ss_hot with iref 10% low, met in the run below
-cm_hold               no figure at ff_cold and one more corner, the clamps ring
-pm_bias               no crossover found at tt and two more corners after the bias merge
-bias_ring             1.60 mV peak to peak of bl at ss_cold against 1 mV
-model_edge, model     the Verilog-A model and its bench are not written
-fault_circuit_model   the planted circuit fault that must move a model figure is not written
-logic_bench           listed as not written, see the note below
-logic_setup, hold     listed as not written, see the note below
-logic_route           listed as not written, see the note below
-code_register         listed as not written, see the note below
-fault_logic           listed as not written, see the note below
-vcbufi_in_top         listed as not connected, see the note below
-====================  ===========================================================================
+================  ===============================================================================
+Row               State
+================  ===============================================================================
+ripple            0.577 dB at ff_cold against 0.5 dB, 0.27 to 0.42 dB at the other corners
+ripple_incm_high  0.588 dB at ff_cold with the input common mode 50 mV high, as the ripple row
+ripple_incm_low   0.565 dB at ff_cold with the input common mode 50 mV low, as the ripple row
+cm_hold           357 to 411 mV peak to peak at tt, ss_hot, ff_cold and ff_hot while a +0.3 V
+                  input common-mode shift is held, 0.007 mV at ss_cold; the -0.3 V shift holds
+bias_ring         532 to 683 mV of bl from 5 to 8 µs after a 1 µs supply ramp, because the bp
+                  line slews for about 10 µs; the filter's start-up row settles within 6.1 µs
+code_monotonic    code 12 at ff_cold is read from a transient operating point; the other codes
+                  fall monotonically
+================  ===============================================================================
 
-Note that some rows lag the design. The code register, its testbenches, its flow and its
-planted fault now exist (section 4), and vcbufi drives the P1 gates of Gin again, but these
-rows stay open until a full sign-off run judges them. The run below is ``signoff sim
-signoff/yamgmc.toml ac noise --corner ss_hot,ff_cold`` of 2026-12-23, with vcbufi connected.
-It tuned at 0.632 to 0.685 V at ss_hot and 0.773 to 0.801 V at ff_cold with iref 10% low and
-high, and missed the ripple rows at ff_cold only (0.268 to 0.284 dB at ss_hot). The input
-common-mode rows were met at tt in the run of section 5, and the tone rows with a shifted
-input common mode have not been run at the other corners since vcbufi was
-connected. The sweep of section 6.2 also found a node common mode more than 40 mV off vcm at
-the low end of the Vc operating range, at 0.60 V at tt and at 0.60 and 0.65 V at ss_cold and
-ff_cold, so the filter's edge is read from a state at vcm only from 0.65 V (tt) and 0.70 V
-(ss_cold, ff_cold) upward. The tuned Vc of every corner lies above these points.
+The stretch rows are printed and gate nothing: IM3 reaches -42.8 dBc at ff_cold against the
+-50 dBc stretch, and the model's SFDR 39.9 to 49.1 dB against 50 dB, because the model
+reproduces the transistors' distortion. The power at tt is 5.38 mW against 5.5 mW. Below
+about 0.62 V (ss_hot with iref 10% low) the node common modes leave vcm by more than the
+CMFB's own error, so the Vc operating range must not be extended downward.

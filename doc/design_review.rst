@@ -112,9 +112,11 @@ from a reading of the first transistor-level filter and of the plan for the layo
      - With the input common mode 50 mV high the DC gain was +3.2 dB and the ripple
        1.47 dB at ff_cold, because the input units' gm follows their input common mode.
      - serious
-     - vcbufi drives vc plus the input common mode less vcm and holds its block rows, but
-       with it on the input units' P1 gates no operating point of the filter converged
-       without the transient fallback, so it is not connected yet and the rows stay open.
+     - vcbufi drives vc plus the input common mode less vcm onto the input units' P1
+       gates. It was first left out because no operating point converged without the
+       transient fallback with it, and is connected since the corner nodesets of R13.
+       Function holds at both ends; ripple at both ends misses with the ripple row at
+       ff_cold.
      - ac and tone decks rerun at vcm ± 50 mV at their own tuned Vc, project rows
        ripple_incm_high, ripple_incm_low, function_incm_high, function_incm_low.
    * - R13
@@ -123,15 +125,20 @@ from a reading of the first transistor-level filter and of the plan for the layo
      - serious
      - Every point of the Vc search and the tuned point check the common modes of nodes
        1, 2 and 3 against vcm within 40 mV before any figure is read, in every filter
-       deck, and the cmloop deck checks its own filter the same way.
-     - benches/vcsearch.inc, included by every filter deck (test_decks), and the notes
-       that signoff prints on any transient operating point.
+       deck, and the cmloop deck checks its own filter the same way. Every operating point
+       starts from nodesets of every named node, piecewise linear in vdd through the five
+       corner solutions (design/nodeset.py), and converges by Newton alone.
+     - benches/vcsearch.inc, included by every filter deck (test_decks), benches/nodeset.inc
+       with a test that every guessed node exists, and the notes that signoff prints on any
+       transient operating point (only codesweep in the last run).
    * - R14, R22
      - A held +0.3 V input common-mode pulse made the node common modes swing from 0.45 to
        1.3 V at 3.5 MHz with the clamps engaged, while the startup row read only the
        settling after the pulse.
      - serious
-     - Not fixed yet: the row cm_hold reads the oscillation and stays open.
+     - Clamps at 2.5 times the tail current with shorter mirror ratios hold both shifts
+       with the input units on vcb. With vcbufi connected the +0.3 V shift still relaxes at
+       three corners, and cm_hold stays open.
      - startup bench with +0.3 V and -0.3 V shifts held 8 µs each, project row cm_hold
        (peak-to-peak over the last 2 µs of each shift) and the startup row after each.
    * - R15
@@ -143,14 +150,18 @@ from a reading of the first transistor-level filter and of the plan for the layo
    * - R16
      - Noise read 211 µVrms at ff_hot and offset 4.23 mV sigma against 200 µVrms and 3 mV.
      - serious
-     - Gate lag resistors shortened, wider P1 and a lower-Q ladder; both rows still miss,
-       with the attempts in doc/notes.rst.
+     - Gate lag resistors shortened, wider P1, a lower-Q ladder, IB mirrors and their
+       references at L = 4 and longer trim loads. Both rows are met (188.1 µVrms worst,
+       2.87 mV sigma).
      - noise bench at every corner, offset bench with 30 samples.
    * - R17
      - The bias replica loop was held stable by a 40 pF MIM.
      - moderate
-     - Loop compensated by design, the 40 pF MIM removed.
-     - biasloop bench, project row pm_bias at every corner, biasring transient.
+     - Loop compensated by design, the 40 pF MIM removed, and the loop opened at the
+       follower gate, where a high-impedance node drives a gate.
+     - biasloop bench read by the signed margin over the Vc operating range, project row
+       pm_bias at every corner, biasring transient (open: the bp line slews after the
+       ramp).
    * - R18
      - The loop measure folded its sign, so a loop at -230° at crossover read 50°.
      - moderate
@@ -171,14 +182,18 @@ from a reading of the first transistor-level filter and of the plan for the layo
    * - R21
      - A model unit without pin capacitance and excess phase lands its edge 15 to 25% high.
      - serious
-     - Not built yet: the Verilog-A model carries its pin capacitance and phase.
-     - the model bench, listed in signoff/pending.
+     - The Verilog-A model gm_unit carries each side's input and output capacitance and
+       the unit's excess phase, fitted from small-signal admittances of the extracted core.
+     - the model bench at every corner (model_edge, within 0.34 to 0.67% of the
+       transistors' edge in the clean-clone run) and the planted Vc buffer fault.
    * - R23
      - CI took 24 min 39 s, with cmloop alone over 7 minutes a corner.
      - serious
      - The shared search of R20, the shifted common modes measured inside the ac and tone
        decks, cmloop on one filter measured a node at a time (68 s at tt), and the drawn
        core simulated from its extraction with the fingers merged.
+       Operating points from the corner nodesets of R13, so that none needs gmin
+       stepping: the last clean-clone run took 983 s and 65 CPU minutes in its decks.
      - the README's table of CPU time per bench from the clean-clone CI run.
    * - R24
      - The layout was to wait for a frozen unit.

@@ -347,8 +347,8 @@ vc = 0.732 V, 39.9 dB of stopband and 0.386 dB of ripple.
 With vcbufi driving the input units' P1 gates (note 2.6), the clamps of note 1.27 hold the
 -0.3 V shift at every corner, but the +0.3 V shift sets nodes 2 and 3 relaxing again: at
 ff_hot node 2 swings from 0.87 to 1.22 V and node 3 from 0.57 to 0.88 V over the last 2 µs
-of the shift, and cm_hold reads about 400 mV at ss_hot, ff_cold and ff_hot (0.007 mV at
-ss_cold), from ``signoff sim signoff/yamgmc.toml startup --corner CORNER``. vcbufi lifts
+of the shift, and cm_hold reads 357 to 411 mV at tt, ss_hot, ff_cold and ff_hot (0.007 mV
+at ss_cold), from ``signoff sim signoff/yamgmc.toml startup --corner CORNER``. vcbufi lifts
 vcbi with the input common mode, so the input units' z nodes rise by 0.3 V towards vdd, their
 source IB leaves saturation and the units push a common-mode current into node 1 that the
 runs of note 1.27, made with the input units on vcb, did not see. The row stays open. A limit

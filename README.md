@@ -41,6 +41,8 @@ The blocks are listed in the table below, one SPICE subcircuit a file in cells/.
 | vcbufi | cells/vcbufi.spice | the same follower with two half pairs on inp and inn, driving vcbi = vc plus the input common mode less vcm to the four P1 gates of Gin |
 | capbank | cells/capbank.spice | 4-bit binary cap_mim_m3_1 bank, p-n and to-vss branches, each step 2% of its node's whole capacitance |
 | yamgmc | cells/yamgmc.spice | the top: eight gm_core, three capbank, fixed MIM, C2, bias, vcbuf and vcbufi |
+| code_reg | rtl/code_reg.sv | 4-bit capacitor code register with a three-wire serial load, reset to code 1 |
+| gm_unit | model/gm_unit.va | Verilog-A model of one unit for OpenVAF, fitted at each corner by the model bench |
 
 The top-level ports are listed below.
 
@@ -57,80 +59,98 @@ The top-level ports are listed below.
 ## 2. Results
 
 The table below comes from the run of 2026-12-23 of `.ci/run` on a clean clone of main with an
-empty HOME (commit "Disconnect the input common-mode buffer ..."), printed by
-`design/results_table.py` from its `build/signoff/yamgmc/spec`. gm_core is simulated from its
-extracted netlist in every filter bench (Magic's extraction with the fingers merged, `make
-extract`), and bias, vcbuf, vcbufi and capbank from their schematics. The unit block benches
-(tcell_gm, headroom) and the opened copy in cmloop use the schematic unit, because the drawn
-core has no device names to probe and no trim line to open. The source column is the one that
-signoff writes. A row missing here gave no figure at one corner or more and is listed in
-signoff/pending with its reason, as is every row that misses at any corner (im3, pm_cm,
-startup, offset, x_margin, z_margin, gm_series, tuning_iref, cm_hold, pm_bias, ripple,
-bias_ring and the four input common-mode rows). The code is 1, from the code search of the
-same day (benches/code.sp).
+empty HOME (commit "Larger sense capacitors for the node 2 common-mode margin ..."), printed
+by `design/results_table.py` from its `build/signoff/yamgmc/spec`. gm_core is simulated from
+its extracted netlist in every filter bench (Magic's extraction with the fingers merged,
+`make extract`), and bias, vcbuf, vcbufi and capbank from their schematics. The unit block
+benches (tcell_gm, headroom) and the opened copy in cmloop use the schematic unit, because the
+drawn core has no device names to probe and no trim line to open. The source column is the
+one that signoff writes. The model rows compare the Verilog-A model with the transistors at
+each corner, and the logic rows come from Icarus and the OpenROAD flow at one corner. The
+code is 1, from the code search of the same day (benches/code.sp). The run ended `SIGNOFF
+OPEN`: every row that misses (ripple and both shifted ripple rows at ff_cold, cm_hold,
+bias_ring, code_monotonic at ff_cold) is listed in signoff/pending with its reason, and the
+stretch rows (im3_stretch, sfdr_model) are printed and gate nothing. The gm_core configuration
+ended `SIGNOFF PASS` on the same clone: DRC (KLayout and Magic), LVS, pex, the row gm_5mhz and
+its layout fault, with a core area of 48708 µm². The three planted faults of the filter
+configuration (Vc buffer inputs swapped, a narrow Vc buffer source, a stale reset code) were
+each caught.
 
 | row | unit | source | tt | ss_cold | ss_hot | ff_cold | ff_hot | other |
 |---|---|---|---|---|---|---|---|---|
-| edge | MHz | schematic | 4.99 | 4.989 | 5.007 | 5.018 | 4.996 |  |
-| tuning | V | schematic | 0.7355 | 0.7605 | 0.6605 | 0.787 | 0.7089 |  |
-| noise | uVrms | schematic | 179.6 | 162.8 | 168 | 187 | 198.3 |  |
-| stopband | dB | schematic | 40.42 | 40.07 | 39.74 | 40.95 | 40.82 |  |
-| pm_vc | deg | schematic | 90.57 | 93.71 | 91.77 | 88.84 | 87.55 |  |
-| power | mW | schematic | 4.689 |  |  |  |  |  |
-| function_tt | dB | schematic | -0.3818 |  |  |  |  |  |
-| function | dB | schematic | -0.3818 | -0.2999 | -0.5142 | -0.2968 | -0.4557 |  |
-| ripple | dB | schematic | 0.3683 | 0.3725 | 0.2782 | 0.5216 | 0.3976 |  |
-| latch | us | schematic | 0.7654 | 1.056 | 1.415 | 0.8 | 0.83 |  |
-| switch_corner | MHz | schematic | 1865 | 715.2 | 990.8 | 2412 | 1818 |  |
+| edge | MHz | schematic | 4.987 | 5.002 | 4.991 | 5.006 | 5.014 |  |
+| tuning | V | schematic | 0.7308 | 0.7573 | 0.6558 | 0.7839 | 0.7011 |  |
+| offset | mV | schematic |  |  |  |  |  | tt, sigma of 30 samples 2.863 |
+| im3 | dBc | schematic | -48.56 | -46.81 | -55.07 | -42.78 | -49.69 |  |
+| noise | uVrms | schematic | 166.8 | 146.8 | 160.7 | 169.7 | 186.7 |  |
+| stopband | dB | schematic | 40 | 39.54 | 39.3 | 40.56 | 40.46 |  |
+| pm_vc | deg | schematic | 90.29 | 93.8 | 91.59 | 88.55 | 87.12 |  |
+| pm_cm | deg | schematic | 56.65 | 58.69 | 57.68 | 54.15 | 51.76 |  |
+| power | mW | schematic | 5.378 |  |  |  |  |  |
+| function_tt | dB | schematic | -0.3533 |  |  |  |  |  |
+| function | dB | schematic | -0.3533 | -0.2744 | -0.4681 | -0.2813 | -0.4291 |  |
+| startup | us | schematic | 5.595 | 6.085 | 5.65 | 5.555 | 5.394 |  |
+| model_edge | % | schematic | 0.7013 | 0.4609 | 0.3433 | 0.6045 | 0.5878 |  |
+| logic_bench |  | configured | 0 |  |  |  |  |  |
+| logic_setup | ns | configured | 26.33 |  |  |  |  |  |
+| logic_hold | ns | configured | 0.1858 |  |  |  |  |  |
+| logic_route |  | configured | 0 |  |  |  |  |  |
+| im3_stretch | dBc | schematic | -48.56 | -46.81 | -55.07 | -42.78 | -49.69 |  |
+| sfdr_model | dB | schematic | 44.26 | 43.01 | 49.07 | 39.86 | 45.32 |  |
+| ripple | dB | schematic | 0.3867 | 0.3637 | 0.2686 | 0.5771 | 0.4194 |  |
+| latch | us | schematic | 1.409 | 1.658 | 1.359 | 1.139 | 1.039 |  |
+| x_margin | V | schematic | 0.06438 | 0.05964 | 0.02755 | 0.0979 | 0.06094 |  |
+| z_margin | V | schematic | 0.383 | 0.09921 | 0.3309 | 0.4577 | 0.6917 |  |
+| gm_series |  | schematic | 1.034 | 1.046 | 1.054 | 1.026 | 1.036 |  |
+| switch_corner | MHz | schematic | 1901 | 785.4 | 1005 | 2483 | 1871 |  |
 | vc_follow | mV | schematic | 0.03857 | 0.02664 | 0.04959 | 0.03293 | 0.0581 |  |
-| vc_dc_follow | mV | schematic | 0.03887 | 0.02712 | 0.05008 | 0.0331 | 0.05809 |  |
-| ripple_incm_high | dB | schematic | 0.4145 | 0.4304 | 0.2971 | 0.5962 | 0.4427 |  |
-| ripple_incm_low | dB | schematic | 0.3413 | 0.3332 | 0.2619 | 0.5677 | 0.3899 |  |
-| function_incm_high | dB | schematic | 0.8032 | 1.015 | 0.1658 | 1.435 | 0.6276 |  |
-| function_incm_low | dB | schematic | -1.88 | -1.955 | -1.379 | -2.5 | -1.813 |  |
-| bias_ring | mV | schematic | 0.3444 | 1.597 | 0.33 | 0.3646 | 0.1127 |  |
-| pm_vcbi | deg | schematic | 96 | 98.46 | 96.77 | 95.01 | 93.86 |  |
-| vcbi_follow | mV | schematic | 5.175 | 6.663 | 5.31 | 4.892 | 3.768 |  |
-| bank_step | % | schematic | 1.987 |  |  |  |  |  |
-| bank_step_spread | % | schematic | 2.208 | 2.401 | 2.496 | 3.39 | 3.481 |  |
-| code_monotonic |  | schematic | 1 | 1 | 1 | 1 | 1 |  |
+| vc_dc_follow | mV | schematic | 0.03882 | 0.02698 | 0.04999 | 0.03308 | 0.05822 |  |
+| ripple_incm_high | dB | schematic | 0.397 | 0.3763 | 0.2687 | 0.5878 | 0.426 |  |
+| ripple_incm_low | dB | schematic | 0.3759 | 0.3812 | 0.2613 | 0.5647 | 0.4116 |  |
+| function_incm_high | dB | schematic | -0.1522 | 0.02087 | -0.5094 | 0.1084 | -0.2956 |  |
+| function_incm_low | dB | schematic | -0.4758 | -0.4467 | -0.2351 | -0.6617 | -0.5037 |  |
+| tuning_iref | V | schematic |  |  |  |  |  | ss_hot iref_scale=0.9 0.6218; ss_hot iref_scale=1.1 0.6808; ff_cold iref_scale=0.9 0.7683; ff_cold iref_scale=1.1 0.798 |
+| cm_hold | mV | schematic | 363 | 0.00689 | 403.2 | 411.1 | 357.2 |  |
+| pm_bias | deg | schematic | 74.65 | 74.22 | 76.93 | 72.68 | 75.41 |  |
+| bias_ring | mV | schematic | 619.6 | 531.9 | 594.6 | 648.5 | 683.2 |  |
+| pm_vcbi | deg | schematic | 96.1 | 98.6 | 96.84 | 95.09 | 93.83 |  |
+| vcbi_follow | mV | schematic | 5.174 | 6.657 | 5.309 | 4.914 | 3.768 |  |
+| bank_step | % | schematic | 1.984 |  |  |  |  |  |
+| bank_step_spread | % | schematic | 2.223 | 2.076 | 2.181 | 3.234 | 3.247 |  |
+| code_monotonic |  | schematic | 1 | 1 | 1 | 0 | 1 |  |
 
-That run exited non-zero, because its pending list still held the rows of the previous filter,
-and signoff/pending was then set to the items that failed in it. The gm_core configuration was
-run after it on the same clone and ended SIGNOFF PASS: DRC (KLayout and Magic), LVS, pex,
-the row gm_5mhz and its layout fault, with a core area of 37876 µm².
-`make crossings` ran beside it at low priority, and its results are in doc/crossings.rst.
-
-The run took 36 min 23 s on 8 cores and 259 CPU minutes, above the 25 minutes aimed at and
-the specification's 30, with `make crossings` sharing the cores. The CPU time of each bench,
-from `design/cpu_table.py`, is given below. Most of it goes into operating points that need
-true gmin stepping or ngspice's transient fallback (about 3 s and up to minutes each).
+The run took 983 s (16 min 23 s) on 8 cores from `make test` to the last verdict. The CPU time
+of each deck bench, from `design/cpu_table.py`, is given below. The command benches are not in
+it: the model bench took 56 to 65 CPU seconds a corner (its own cpu_s figure), the flow about
+70 s and the logic bench a few seconds. Every operating point now converges by Newton alone
+from the corner nodesets of benches/nodeset.inc, where it took true gmin stepping or the
+transient fallback before (259 CPU minutes in the previous clean-clone run).
 
 | bench | runs | CPU (s) | per run (s) |
 |---|---|---|---|
-| offset | 30 | 4868 | 162 |
-| tone | 5 | 2297 | 459 |
-| ac | 9 | 1751 | 195 |
-| twotone | 5 | 1259 | 252 |
-| startup | 5 | 1192 | 238 |
-| latch | 5 | 1035 | 207 |
-| noise | 5 | 1033 | 207 |
-| codesweep | 5 | 1020 | 204 |
-| cmloop | 5 | 472 | 94 |
-| power | 1 | 252 | 252 |
-| biasring | 5 | 161 | 32 |
-| vcbiloop | 5 | 142 | 28 |
-| vcloop | 5 | 67 | 13 |
+| offset | 30 | 902 | 30 |
+| tone | 5 | 864 | 173 |
+| twotone | 5 | 527 | 105 |
+| codesweep | 5 | 336 | 67 |
+| startup | 5 | 303 | 61 |
+| ac | 9 | 265 | 29 |
+| latch | 5 | 193 | 39 |
+| biasring | 5 | 104 | 21 |
+| noise | 5 | 101 | 20 |
+| vcbiloop | 5 | 93 | 19 |
+| vcloop | 5 | 79 | 16 |
+| cmloop | 5 | 61 | 12 |
 | biasloop | 5 | 31 | 6 |
-| capbank | 5 | 8 | 2 |
-| vcfollow | 5 | 7 | 1 |
-| headroom | 5 | 4 | 1 |
+| power | 1 | 27 | 27 |
+| capbank | 5 | 7 | 1 |
+| vcfollow | 5 | 6 | 1 |
+| headroom | 5 | 5 | 1 |
 | tcell_gm | 5 | 4 | 1 |
-| all | 115 | 15603 | |
+| all | 115 | 3909 | |
 
-The model rows, the code register's rows and two planted faults are not built yet and stand in
-signoff/pending. The planted fault in the Vc buffer (inputs swapped) is caught by the
-vc_dc_follow row, and the planted layout fault (N1 drains swapped) by LVS.
+The datasheet is doc/datasheet.rst, with its characteristics tables and plots generated from
+the same run (`make datasheet`), and doc/crossings.rst holds the crossing corners of `make
+crossings`.
 
 ## 3. Use
 
@@ -146,6 +166,12 @@ corner, printing its figures. `make test` runs the tests of the measurement pack
 | `make gmid` | gm/ID tables of the kit's MOS flavours into build/gmid/ |
 | `make code` | capacitor code search at tt, written to benches/code.sp |
 | `make decks` | regenerates benches/cmloop.sp from the cells |
+| `make nodeset` | operating-point guesses of the filter from its five corners, written to benches/nodeset.inc |
+| `make model` | compiles model/gm_unit.va with OpenVAF into build/model/ |
+| `make rtl` | Icarus testbench and reset test of the code register |
+| `make flow` | the code register through OpenROAD-flow-scripts on sky130hd into build/flow/ |
+| `make curves` | gm(Vc) of the unit and the filter edge against Vc at the five corners, outside CI |
+| `make datasheet RUN=... CURVES=...` | characteristics tables and plots of doc/datasheet.rst from a run folder |
 | `make sweep` | the filter benches at every corner, outside CI |
 | `make gds` | the gm_core layout, written to build/gds/gm_core.gds |
 | `make extract` | LVS and extraction of gm_core, with the fingers merged into build/extracted/gm_core_merged.spice |
@@ -162,10 +188,12 @@ listed in signoff/pending, which CI prints, with the reason for each row.
 | folder | contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE |
+| rtl/ | the code register in SystemVerilog, its testbenches and its flow script |
+| model/ | the Verilog-A model of the unit |
 | benches/ | plain ngspice decks, one per figure group |
 | layout/ | the gdstk script that draws gm_core and the script that plots it |
 | design/ | gm/ID sweep, sizing scripts, ladder synthesis, code search, bench generator |
 | yamgmc/ | Python measurement package (raw files, edge, stopband, ripple, IM3, settling) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, with the project's own inputs in tests/cases/ |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, design review table, design notes and crossings table |
