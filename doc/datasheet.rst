@@ -122,18 +122,22 @@ The curves below are drawn from the raw files and logs of the run named in secti
 
 gm_vc and edge_vc sweep Vc from 0.4 to 1.2 V at every corner outside CI (``make curves``,
 design/curves.toml), on the extracted core, the edge at the fixed code 1. The table below
-gives what the run of 2026-12-23 showed. The operating point of each edge point is checked
-against vcm as in the Vc search of the benches.
+gives the run of 2026-12-23 made after the clean-clone CI run on the same commit. The
+operating point of each edge point is checked against vcm as in the Vc search of the benches.
 
 =======  ===================  ======================  =============================
 Corner   gm at 0.6 / 1.0 V    gm monotonic 0.6-1.0 V  node common mode within 40 mV
 =======  ===================  ======================  =============================
-tt       181 / 31 µS          yes                     0.65 to 1.2 V
-ss_cold  218 / 45 µS          yes                     0.70 to 1.2 V
-ss_hot   159 / 31 µS          yes                     0.60 to 1.2 V
-ff_cold  206 / 28 µS          yes                     0.55 and 0.70 to 1.05 V
-ff_hot   152 / 25 µS          yes                     0.60 to 1.0 V
+tt       181 / 30 µS          yes                     0.65 to 1.2 V
+ss_cold  219 / 44 µS          yes                     0.70 to 1.2 V
+ss_hot   159 / 30 µS          yes                     0.65 to 1.2 V
+ff_cold  207 / 28 µS          yes                     0.70 to 1.1 V
+ff_hot   152 / 26 µS          yes                     0.60 to 1.0 V
 =======  ===================  ======================  =============================
+
+Every tuned Vc lies inside the range of its corner where the node common modes hold. The Vc
+search of the benches halves its step near the low end, so the run at ss_hot with iref 10%
+low tunes at 0.622 V with every node within 12.3 mV of vcm.
 
 7. Crossings
 ============
