@@ -5,10 +5,10 @@
 * -3 dB edge brackets 5 MHz, then bisects five times. A step whose node common
 * modes are off vcm is halved, down to 12.5 mV, before the search fails. It
 * fails at 0.4 or 1.2 V without a bracket, and when the edge turns over before
-* the bracket, which
-* means that gm(Vc) has passed its peak. Every point it uses has its node
-* common modes checked against vcm first, so that no figure is read from a
-* second DC solution of the ladder. It leaves vvc and const.vc_v at the result.
+* the bracket, which means that gm(Vc) has passed its peak. Every point it
+* uses has its node common modes checked against vcm first, so that no figure
+* is read from a second DC solution of the ladder. It leaves vvc and const.vc_v
+* at the result.
 * signoff reads an included file without $ text, so messages here print their
 * values on the next line.
 
