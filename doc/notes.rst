@@ -609,7 +609,9 @@ include. With it every operating point at 0.6, 0.73 and 0.9 V converged by Newto
 every corner, with the node common modes at vcm, and the ac bench at ss_cold took 54 CPU
 seconds for its three runs against 195 s a run before. A nodeset on a hierarchical node that
 the netlist lacks stops ngspice, and a test checks every guessed node against the cells and
-the extraction.
+the extraction. After the unit of note 1.24 was merged, a first pass from the six ladder
+nodes at vcm alone settled at ss_cold with a node 107 mV off vcm, so the generator now starts
+from the committed guesses and falls back to that seed only when they fail.
 
 4.8 Bias loop read above 0 dB beyond 40 MHz
 -------------------------------------------
@@ -833,6 +835,15 @@ that an odd cubic cannot give. The model now holds its output common mode at
 vcm + ocm0 + acm (vicm - vcm) + ocm2 vd², with ocm2 from the same DC sweep, and gives
 -48.0 dBc and 43.7 dB at tt. The model therefore misses the 50 dB SFDR stretch row, as the
 transistors miss the -50 dBc IM3 stretch row.
+
+6.6 Model top after the filter's nodesets and vcbufi
+----------------------------------------------------
+Once testbench.inc took the nodesets of note 4.7 and the input units moved to vcbi, the
+model bench stopped twice at tt. Its model top rejected the two input units as off the vcb
+line, and ngspice then stopped on the nodesets of nodes inside the units, which the model top
+does not have. The input units of the model take vc, which equals vcbi while the input common
+mode sits at vcm as in every model run, and the model testbench puts the six ladder nodes at
+vcm in place of the include of the nodesets. The bench then reads 0.34% at tt.
 
 7. Code register
 ================
