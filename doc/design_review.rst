@@ -193,7 +193,7 @@ from a reading of the first transistor-level filter and of the plan for the layo
        decks, cmloop on one filter measured a node at a time (68 s at tt), and the drawn
        core simulated from its extraction with the fingers merged.
        Operating points from the corner nodesets of R13, so that none needs gmin
-       stepping: the last clean-clone run took 983 s and 65 CPU minutes in its decks.
+       stepping: the last clean-clone run took 1017 s and 71 CPU minutes in its decks.
      - the README's table of CPU time per bench from the clean-clone CI run.
    * - R24
      - The layout was to wait for a frozen unit.

@@ -59,7 +59,7 @@ The top-level ports are listed below.
 ## 2. Results
 
 The table below comes from the run of 2026-12-23 of `.ci/run` on a clean clone of main with an
-empty HOME (commit "Larger sense capacitors for the node 2 common-mode margin ..."), printed
+empty HOME (commit "Rewrap the Vc search's header comment"), printed
 by `design/results_table.py` from its `build/signoff/yamgmc/spec`. gm_core is simulated from
 its extracted netlist in every filter bench (Magic's extraction with the fingers merged,
 `make extract`), and bias, vcbuf, vcbufi and capbank from their schematics. The unit block
@@ -119,37 +119,37 @@ each caught.
 | bank_step_spread | % | schematic | 2.223 | 2.076 | 2.181 | 3.234 | 3.247 |  |
 | code_monotonic |  | schematic | 1 | 1 | 1 | 0 | 1 |  |
 
-The run took 983 s (16 min 23 s) on 8 cores from `make test` to the last verdict. The CPU time
+The run took 1017 s (16 min 57 s) on 8 cores from `make test` to the last verdict, as `.ci/run` printed it. The CPU time
 of each deck bench, from `design/cpu_table.py`, is given below. The command benches are not in
-it: the model bench took 56 to 65 CPU seconds a corner (its own cpu_s figure), the flow about
-70 s and the logic bench a few seconds. Every operating point now converges by Newton alone
-from the corner nodesets of benches/nodeset.inc, where it took true gmin stepping or the
-transient fallback before (259 CPU minutes in the previous clean-clone run).
+it: the model bench took 64 to 74 CPU seconds a corner (its own cpu_s figure), the flow about
+70 s and the logic bench a few seconds. Every operating point except two codes of the code
+sweep at ff_cold now converges by Newton alone from the corner nodesets of
+benches/nodeset.inc, where it took true gmin stepping or the transient fallback before (259 CPU minutes in the previous clean-clone run).
 
 | bench | runs | CPU (s) | per run (s) |
 |---|---|---|---|
-| offset | 30 | 902 | 30 |
-| tone | 5 | 864 | 173 |
-| twotone | 5 | 527 | 105 |
-| codesweep | 5 | 336 | 67 |
-| startup | 5 | 303 | 61 |
-| ac | 9 | 265 | 29 |
-| latch | 5 | 193 | 39 |
-| biasring | 5 | 104 | 21 |
-| noise | 5 | 101 | 20 |
-| vcbiloop | 5 | 93 | 19 |
-| vcloop | 5 | 79 | 16 |
-| cmloop | 5 | 61 | 12 |
-| biasloop | 5 | 31 | 6 |
-| power | 1 | 27 | 27 |
-| capbank | 5 | 7 | 1 |
-| vcfollow | 5 | 6 | 1 |
-| headroom | 5 | 5 | 1 |
-| tcell_gm | 5 | 4 | 1 |
-| all | 115 | 3909 | |
+| tone | 5 | 941 | 188 |
+| offset | 30 | 871 | 29 |
+| twotone | 5 | 634 | 127 |
+| codesweep | 5 | 347 | 69 |
+| startup | 5 | 322 | 64 |
+| ac | 9 | 279 | 31 |
+| latch | 5 | 248 | 50 |
+| biasring | 5 | 164 | 33 |
+| noise | 5 | 119 | 24 |
+| vcbiloop | 5 | 117 | 23 |
+| vcloop | 5 | 75 | 15 |
+| cmloop | 5 | 71 | 14 |
+| biasloop | 5 | 35 | 7 |
+| power | 1 | 31 | 31 |
+| capbank | 5 | 10 | 2 |
+| vcfollow | 5 | 9 | 2 |
+| headroom | 5 | 8 | 2 |
+| tcell_gm | 5 | 6 | 1 |
+| all | 115 | 4289 | |
 
 The datasheet is doc/datasheet.rst, with its characteristics tables and plots generated from
-the same run (`make datasheet`), and doc/crossings.rst holds the crossing corners of `make
+an earlier clean-clone run of the same day on commit "Larger sense capacitors ..." (`make datasheet`), whose figures this run repeated, and doc/crossings.rst holds the crossing corners of `make
 crossings`.
 
 ## 3. Use
