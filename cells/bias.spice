@@ -7,12 +7,12 @@
 .subckt bias iref vcm vcb bn bp bl bc ivc vdd vss
 
 * ---------------------------------------------------------------- reference
-xmrefc  iref  iref  bn    vss   sky130_fd_pr__nfet_01v8_lvt w=4   l=1    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ stacked diode, iref sits near 1.4 V
-xmref   bn    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=16  l=4    nf=1  ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 10 uA, one eleventh of a sink, at its L = 4
+xmrefc  iref  iref  bn    vss   sky130_fd_pr__nfet_01v8_lvt w=32  l=2    nf=16 ad=4.93  as=4.93  pd=38.93 ps=38.93 $ stacked diode, 2 um fingers that the start-up copies match
+xmref   bn    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=32  l=4    nf=2  ad=6.96  as=6.96  pd=48.87 ps=48.87 $ iref and 10 uA of copies, two elevenths of a sink
 
 * ---------------------------------------------------------------- source line
-xmbpn   bp    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=17.6 l=4    nf=1  ad=5.104 as=5.104 pd=35.78 ps=35.78 $ 11 uA into the bp diode
-xmbpd   bp    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=20  l=4    nf=1  ad=5.8   as=5.8   pd=40.58 ps=40.58 $ one tenth of a source, 110 uA each
+xmbpn   bp    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=35.2 l=4    nf=2  ad=7.656 as=7.656 pd=53.67 ps=53.67 $ 22 uA into the bp diode
+xmbpd   bp    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=40  l=4    nf=2  ad=8.7   as=8.7   pd=60.87 ps=60.87 $ one fifth of a source, for the settling of the bp line
 xmivc   ivc   bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=18  l=4    nf=1  ad=5.22  as=5.22  pd=36.58 ps=36.58 $ 10 uA into the Vc buffer
 
 * ---------------------------------------------------------------- cascode line
@@ -22,6 +22,27 @@ xmbcd   bq    bq    vdd   vdd   sky130_fd_pr__pfet_01v8     w=2.5 l=0.5  nf=1  a
 xrbc    bq    bc    vss         sky130_fd_pr__res_high_po_0p35 l=70                                                 $ 70 kOhm
 xmbcn   bc    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=8   l=4    nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 5 uA
 
+* ---------------------------------------------------------------- start-up
+* Copies of the stacked diode carry fixed shares of iref as soon as iref flows,
+* while the bias lines still charge. Each line gets a kick that stays on until
+* its own diode carries most of its final current, and is off in operation.
+xmsra   ka    iref  bn    vss   sky130_fd_pr__nfet_01v8_lvt w=24  l=2    nf=12 ad=3.77  as=3.77  pd=29.77 ps=29.77 $ 7.5 uA through xmref, raises the gm of the bn line
+xmsma   ka    ka    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=32  l=4    nf=8  ad=5.22  as=5.22  pd=38.61 ps=38.61 $ diode of the copy
+xmsmb   kn    ka    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=4   l=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 0.94 uA, one eighth
+xmsdn   kn    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2.5 uA on a settled bn, so kn falls at 75 %
+xmsip   gk    kn    vdd   vdd   sky130_fd_pr__pfet_01v8     w=1   l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmsin   gk    kn    vss   vss   sky130_fd_pr__nfet_01v8     w=0.5 l=0.5  nf=1  ad=0.145 as=0.145 pd=1.58  ps=1.58
+xmskn   bn    gk    vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=1    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ bn kick
+
+* The bp detector takes its reference from iref, not from bn, so that the bp
+* line is pulled down during the supply ramp and the units start while bn is
+* still being charged.
+xmssp   kp    iref  bn    vss   sky130_fd_pr__nfet_01v8_lvt w=8   l=2    nf=4  ad=1.45  as=1.45  pd=11.45 ps=11.45 $ 2.5 uA, four fingers of xmrefc
+xmsdp   kp    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=5.6 l=4    nf=1  ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 3.1 uA on a settled bp, so kp rises at 80 %
+xmsjp   gp    kp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=1   l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmsjn   gp    kp    vss   vss   sky130_fd_pr__nfet_01v8     w=0.5 l=0.5  nf=1  ad=0.145 as=0.145 pd=1.58  ps=1.58
+xmskp   bp    gp    vss   vss   sky130_fd_pr__nfet_01v8     w=3   l=1    nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ bp kick
+
 * ---------------------------------------------------------------- replica loop
 xrep    vcm   vcb   bn    bp    bc    rd    rd    bl    vdd   vss   bias_replica
 
@@ -30,6 +51,10 @@ cwbn    bn    vss   200f
 cwbp    bp    vss   200f
 cwbl    bl    vss   100f
 cwbc    bc    vss   100f
+cwkn    kn    vss   5f
+cwkp    kp    vss   5f
+cwgk    gk    vss   10f
+cwgp    gp    vss   10f
 
 .ends bias
 
@@ -61,7 +86,7 @@ xmrp1   vss   vcb   rz    rz    sky130_fd_pr__pfet_01v8_lvt w=180 l=1    nf=18 a
 xmrld   rc    blf   vdd   vdd   sky130_fd_pr__pfet_01v8     w=20  l=4    nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74 $ five load units
 xmrcas  rd    bc    rc    vdd   sky130_fd_pr__pfet_01v8     w=5   l=0.5  nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ half of xmcasa
 xmsf    vdd   rg    blf   vss   sky130_fd_pr__nfet_01v8_lvt w=4   l=1    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ follower, rd one VGS above bl
-xmsfn   blf   bn    vss   vss   sky130_fd_pr__nfet_01v8     w=8   l=4    nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 5 uA follower sink
+xmsfn   blf   bn    vss   vss   sky130_fd_pr__nfet_01v8     w=16  l=4    nf=2  ad=3.48  as=3.48  pd=24.87 ps=24.87 $ 10 uA, slews the load gates down within 1 us
 xrbl    blf   bl    vss         sky130_fd_pr__res_high_po_0p35 l=20                                                 $ 20 kOhm, isolates the unit gates
 
 * ---------------------------------------------------------------- compensation
