@@ -657,6 +657,29 @@ common mode sat 47.8 mV off vcm with Newton converged, and stopped. The search n
 step whose common modes are off, down to 12.5 mV, before it fails, and tunes that run at
 0.622 V with every node within 12.3 mV of vcm.
 
+4.12 Start-up of the bias lines
+-------------------------------
+The bias lines of note 4.9 slewed on their own diode branches after the ramp, bn on iref alone
+for about 6 µs and bp on 11 µA for about 10 µs, and then settled with the diodes' gm against
+about 100 pF each, with time constants of 0.6 to 1.2 µs. The units' start also coupled 20 to
+36 mV into bn through the sinks' gate-drain capacitance after bn had reached its level. The
+bias block now has a start-up part. Copies of the stacked diode carry 10 µA of iref into the
+reference from the start of the ramp, which doubles the gm of the bn line. A PMOS kick charges
+bn until its diode carries 75% of its final current, and an NMOS kick pulls bp down until its
+diode carries 80%, judged against a copy of iref so that bp settles during the ramp, while bn
+is still being charged. Both kicks are off in operation (kn 0.03 to 0.04 V, kp 1.55 to 1.80 V
+over the corners). The bp branch went from 11 to 22 µA and the follower sink of the replica
+from 5 to 10 µA. Each of those two alone left 1.3 to 13 mV at some corner, and a bp kick of
+0.5 µm left 3.4 mV at ss_cold. ``signoff sim signoff/yamgmc.toml biasring --corner CORNER``
+reads 0.079 mV at tt, 0.368 mV at ss_cold, 0.091 mV at ss_hot, 0.112 mV at ff_cold and
+0.095 mV at ff_hot. The filter's start-up at tt settles in 1.82 µs (startup bench), pm_bias
+reads 75.3° at tt and ss_cold and 75.6° at ff_hot, and power at tt rose from 5.38 to 5.42 mW.
+
+Two traps were met on the way. The 01v8 LVT model stops on a negative Pclm for W = 6 µm in two
+or three fingers at L = 2 µm, so the copies use 2 µm fingers in multiples that the model
+accepts (four and twelve). Plain ngspice without the kit's ngbehavior=hsa gave bl 7 mV lower
+than signoff's runs with the same deck, so trial runs outside signoff use the same .spiceinit.
+
 5. Layout
 =========
 
