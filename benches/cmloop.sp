@@ -294,6 +294,66 @@ cloadn   outn  vss  0.5p
 .nodeset v(xdut.xvcbufi.tail)={0.65147 + (vdd - 1.8) * (vdd < 1.8 ? 0.2774 : 0.3559)}
 .nodeset v(xdut.xvcbufi.tl1)={0.77686 + (vdd - 1.8) * (vdd < 1.8 ? 0.2816 : 0.3593)}
 .nodeset v(xdut.xvcbufi.tl2)={0.77686 + (vdd - 1.8) * (vdd < 1.8 ? 0.2816 : 0.3593)}
+.nodeset v(xdut.xbank1.a0)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.xbank1.b0)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.xbank1.g0)={(1 - code0) * (0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100))}
+.nodeset v(xdut.xbank1.h0)={(1 - code0) * (0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100))}
+.nodeset v(xdut.xbank1.codeb0)={(1 - code0) * vdd}
+.nodeset v(xdut.xbank1.a1)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.xbank1.b1)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.xbank1.g1)={(1 - code1) * (0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100))}
+.nodeset v(xdut.xbank1.h1)={(1 - code1) * (0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100))}
+.nodeset v(xdut.xbank1.codeb1)={(1 - code1) * vdd}
+.nodeset v(xdut.xbank1.a2)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.xbank1.b2)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.xbank1.g2)={(1 - code2) * (0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100))}
+.nodeset v(xdut.xbank1.h2)={(1 - code2) * (0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100))}
+.nodeset v(xdut.xbank1.codeb2)={(1 - code2) * vdd}
+.nodeset v(xdut.xbank1.a3)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.xbank1.b3)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.xbank1.g3)={(1 - code3) * (0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100))}
+.nodeset v(xdut.xbank1.h3)={(1 - code3) * (0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100))}
+.nodeset v(xdut.xbank1.codeb3)={(1 - code3) * vdd}
+.nodeset v(xdut.xbank2.a0)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
+.nodeset v(xdut.xbank2.b0)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
+.nodeset v(xdut.xbank2.g0)={(1 - code0) * (0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029))}
+.nodeset v(xdut.xbank2.h0)={(1 - code0) * (0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029))}
+.nodeset v(xdut.xbank2.codeb0)={(1 - code0) * vdd}
+.nodeset v(xdut.xbank2.a1)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
+.nodeset v(xdut.xbank2.b1)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
+.nodeset v(xdut.xbank2.g1)={(1 - code1) * (0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029))}
+.nodeset v(xdut.xbank2.h1)={(1 - code1) * (0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029))}
+.nodeset v(xdut.xbank2.codeb1)={(1 - code1) * vdd}
+.nodeset v(xdut.xbank2.a2)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
+.nodeset v(xdut.xbank2.b2)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
+.nodeset v(xdut.xbank2.g2)={(1 - code2) * (0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029))}
+.nodeset v(xdut.xbank2.h2)={(1 - code2) * (0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029))}
+.nodeset v(xdut.xbank2.codeb2)={(1 - code2) * vdd}
+.nodeset v(xdut.xbank2.a3)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
+.nodeset v(xdut.xbank2.b3)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
+.nodeset v(xdut.xbank2.g3)={(1 - code3) * (0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029))}
+.nodeset v(xdut.xbank2.h3)={(1 - code3) * (0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029))}
+.nodeset v(xdut.xbank2.codeb3)={(1 - code3) * vdd}
+.nodeset v(xdut.xbank3.a0)={0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063)}
+.nodeset v(xdut.xbank3.b0)={0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063)}
+.nodeset v(xdut.xbank3.g0)={(1 - code0) * (0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063))}
+.nodeset v(xdut.xbank3.h0)={(1 - code0) * (0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063))}
+.nodeset v(xdut.xbank3.codeb0)={(1 - code0) * vdd}
+.nodeset v(xdut.xbank3.a1)={0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063)}
+.nodeset v(xdut.xbank3.b1)={0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063)}
+.nodeset v(xdut.xbank3.g1)={(1 - code1) * (0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063))}
+.nodeset v(xdut.xbank3.h1)={(1 - code1) * (0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063))}
+.nodeset v(xdut.xbank3.codeb1)={(1 - code1) * vdd}
+.nodeset v(xdut.xbank3.a2)={0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063)}
+.nodeset v(xdut.xbank3.b2)={0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063)}
+.nodeset v(xdut.xbank3.g2)={(1 - code2) * (0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063))}
+.nodeset v(xdut.xbank3.h2)={(1 - code2) * (0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063))}
+.nodeset v(xdut.xbank3.codeb2)={(1 - code2) * vdd}
+.nodeset v(xdut.xbank3.a3)={0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063)}
+.nodeset v(xdut.xbank3.b3)={0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063)}
+.nodeset v(xdut.xbank3.g3)={(1 - code3) * (0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063))}
+.nodeset v(xdut.xbank3.h3)={(1 - code3) * (0.86577 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063))}
+.nodeset v(xdut.xbank3.codeb3)={(1 - code3) * vdd}
 
 * Differential drive, switched off while a loop is measured
 vsp  sp  vcmsrc  dc 0  ac 0.5
