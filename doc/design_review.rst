@@ -125,12 +125,15 @@ from a reading of the first transistor-level filter and of the plan for the layo
      - serious
      - Every point of the Vc search and the tuned point check the common modes of nodes
        1, 2 and 3 against vcm within 40 mV before any figure is read, in every filter
-       deck, and the cmloop deck checks its own filter the same way. Every operating point
-       starts from nodesets of every named node, piecewise linear in vdd through the five
-       corner solutions (design/nodeset.py), and converges by Newton alone.
+       deck, and the cmloop deck checks its own filter the same way. The code sweep checks
+       every code in the operating point of its AC run. Every operating point starts from
+       nodesets of every named node, piecewise linear in vdd through the five corner
+       solutions, with the bank switch nodes set by the code (design/nodeset.py), and
+       converges by Newton alone.
      - benches/vcsearch.inc, included by every filter deck (test_decks), benches/nodeset.inc
-       with a test that every guessed node exists, and the notes that signoff prints on any
-       transient operating point (only codesweep in the last run).
+       with tests that every guessed node exists and that the switch nodes follow the code,
+       and the notes that signoff prints on any transient operating point (only codesweep
+       in the last clean-clone run, before the switch-node guesses).
    * - R14, R22
      - A held +0.3 V input common-mode pulse made the node common modes swing from 0.45 to
        1.3 V at 3.5 MHz with the clamps engaged, while the startup row read only the

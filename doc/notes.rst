@@ -657,6 +657,54 @@ common mode sat 47.8 mV off vcm with Newton converged, and stopped. The search n
 step whose common modes are off, down to 12.5 mV, before it fails, and tunes that run at
 0.622 V with every node within 12.3 mV of vcm.
 
+4.13 Bank switch nodes without guesses
+--------------------------------------
+The code sweep of note 4.10, rerun at ff_cold on commit "README run, CI time and CPU table
+from the last clean-clone run", converged by Newton at codes 0 to 7 and failed its first
+Newton solve at every code with bit 3 set. Codes 8, 9, 11, 13, 14 and 15 fell back to a
+transient, code 10 took true gmin stepping, and code 12 took source stepping, which settled on
+another state (5.916 MHz and 0.61 dB of ripple, between 5.649 MHz at code 11 and 5.477 MHz at
+code 13). The run took 251 s. The cause is that the generator of note 4.7 left every node
+inside the banks without a guess. A guess at the node's own level for every switch node,
+whatever the code, was tried first in a scratch copy of the deck, and the first operating
+point at code 1 then failed Newton too, because the to-vss plates of a set bit belong at 0 V.
+
+design/nodeset.py now writes the 60 switch nodes of the three banks from their node's guess
+and the code parameters of benches/code.sp. The plates of a p-n branch (a, b) sit at the
+node, a to-vss plate (g, h) sits at the node when its bit is clear and at 0 V when it is set,
+and the bit's inverter output (codeb) sits at vdd times the complement of the bit. The
+generator checks each against the solved bank nodes at the chosen code, and they agree
+within 0.1 mV at all five corners. The code sweep now sets each code with alterparam and
+reset, so that the guesses follow it, and checks the node common modes of the operating
+point that each AC run linearised (kept by the keepopinfo option). A code with a node 1, 2 or
+3 common mode more than 40 mV off vcm, the limit of the Vc search, stops the run with an
+error. A scratch copy with a 5 mV limit stopped at code 0 at tt, 11.5 mV off.
+
+The table gives the sweep at each corner from the final deck. Every operating point
+converged by Newton alone, and no log holds gmin stepping, source stepping or a transient.
+At ff_cold codes 0 to 7 read exactly as before, the other codes with bit 3 set moved by
+0.005% or less, and code 12 reads 5.560 MHz.
+
+=========  ===================  ====================  =========  ====================
+corner     code 0 edge (MHz)    code 15 edge (MHz)    monotonic  worst node cm (mV)
+=========  ===================  ====================  =========  ====================
+tt         5.294                4.082                 1          11.5
+ss_cold    5.931                4.510                 1          11.1
+ss_hot     4.174                3.181                 1          12.5
+ff_cold    6.821                5.316                 1          10.4
+ff_hot     4.786                3.744                 1          14.4
+=========  ===================  ====================  =========  ====================
+
+4.14 Code sweep slowed by a check operating point
+-------------------------------------------------
+The first cut of the check of note 4.13 ran an operating point of its own before each AC run,
+which then solves its operating point again. Run side by side with the sweep of note 4.10 at
+tt, it took 43.8 s of CPU against 33.8 s (user and system time of ``signoff sim``), 30% more.
+Reading the common modes from the operating point that keepopinfo keeps with the AC run adds
+no analysis. In a second pair of runs the final sweep took 32.9 s against 31.7 s for the old
+one, 4% more. At ff_cold it took 26 s against 251 s (run folder times, as
+design/cpu_table.py gives them).
+
 5. Layout
 =========
 

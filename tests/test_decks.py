@@ -78,3 +78,30 @@ def test_every_nodeset_names_a_node_of_the_filter():
         if cell is None or path[-1] not in netlists.get(cell, {"nets": set()})["nets"]:
             unknown.append(".".join(path))
     assert not unknown, f"nodesets on nodes that the filter does not have: {unknown[:10]}"
+
+
+def test_every_bank_switch_node_follows_its_code_bit():
+    top = (ROOT / "cells" / "yamgmc.spice").read_text().lower().splitlines()
+    banks = [line.split()[0] for line in top if line.startswith("x") and "capbank" in line.split()]
+    assert len(banks) == 3
+
+    guesses = {}
+    for line in (ROOT / "benches" / "nodeset.inc").read_text().splitlines():
+        if line.startswith(".nodeset"):
+            node, value = line[len(".nodeset v("):].split(")=", 1)
+            guesses[node.lower()] = value
+
+    missing, fixed, coded = [], [], []
+    for bank in banks:
+        for bit in range(4):
+            for kind in ("a", "b", "g", "h", "codeb"):
+                node = f"xdut.{bank}.{kind}{bit}"
+                if node not in guesses:
+                    missing.append(node)
+                elif kind in ("a", "b") and "code" in guesses[node]:
+                    coded.append(node)
+                elif kind not in ("a", "b") and f"(1 - code{bit})" not in guesses[node]:
+                    fixed.append(node)
+    assert not missing, f"bank switch nodes without a guess: {missing[:10]}"
+    assert not fixed, f"switch nodes whose guess ignores their code bit: {fixed[:10]}"
+    assert not coded, f"p-n plates whose guess depends on the code: {coded[:10]}"
