@@ -695,6 +695,11 @@ ff_cold    6.821                5.316                 1          10.4
 ff_hot     4.786                3.744                 1          14.4
 =========  ===================  ====================  =========  ====================
 
+The other benches run at the chosen code, where the new guesses match the solution. The ac
+bench at tt and ff_cold printed the same figures with the old and the new nodeset.inc (edge
+4.987 and 5.006 MHz at Vc 0.7308 and 0.7839 V), and startup (5.59 µs), latch (1.41 µs) and
+cmloop (56.6°) at tt read as in the last clean-clone run.
+
 4.14 Code sweep slowed by a check operating point
 -------------------------------------------------
 The first cut of the check of note 4.13 ran an operating point of its own before each AC run,
