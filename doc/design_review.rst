@@ -163,8 +163,8 @@ from a reading of the first transistor-level filter and of the plan for the layo
      - Loop compensated by design, the 40 pF MIM removed, and the loop opened at the
        follower gate, where a high-impedance node drives a gate.
      - biasloop bench read by the signed margin over the Vc operating range, project row
-       pm_bias at every corner, biasring transient (open: the bp line slews after the
-       ramp).
+       pm_bias at every corner, and the biasring transient with the start-up kicks of
+       the bn and bp lines (project row bias_ring at every corner).
    * - R18
      - The loop measure folded its sign, so a loop at -230° at crossover read 50°.
      - moderate
