@@ -439,6 +439,70 @@ vcbi again. The tone bench at ff_cold then reads +0.11 dB and -0.71 dB with the 
 common mode 50 mV high and low, against +1.45 and -2.51 dB with the input units on vcb
 (``signoff sim signoff/yamgmc.toml ac tone --corner ff_cold``).
 
+2.7 Held input common-mode shift beyond the range of vcbufi
+-----------------------------------------------------------
+The cm_hold row read 357 to 411 mV at tt, ss_hot, ff_cold and ff_hot on the +0.3 V shift
+(note 1.29). Copies of the startup deck with more nodes saved show that vcbufi did not lift
+vcbi by 0.3 V. Its bare native pairs ran out near 0.13 V, and vcbi rose by 0.128 V at tt and
+by 0.158 V at ff_hot. The input units' z nodes rose by 0.17 to 0.19 V, not 0.3 V, and their
+source IB kept 0.46 V (tt) and 0.75 V (ff_hot) across it, so the reading of note 1.29 does
+not hold. The N1 gates rose by 0.3 V and the x nodes by only 0.18 to 0.19 V, so N1 of both
+input units conducted more and pulled node 1 down to 0.70 to 0.78 V. The trim lines of
+node 1 fell by 0.15 V, the low clamps engaged and nodes 2 and 3
+relaxed from clamp to clamp (node 2 from 0.87 to 1.22 V at ff_hot). With the input units' P1
+gates on vcb the same deck at ff_hot still relaxed (node 2 from 0.89 to 1.21 V), so the fault
+is the input common mode that vcbi leaves uncorrected, not vcbi itself. In two more copies at
+ff_hot vcbi was driven by a behavioural source as a test only. With vcbi at vc plus the whole
+shift, node 1 held at 0.861 V and every node was still within 1 mV. With the shift clipped at
+0.22 V, node 2 still swung from 0.84 to 1.22 V. A limit on vcbi therefore cannot mend the
+row, and vcbi must follow the shift over its whole 0.3 V.
+
+Each pair of vcbufi is now degenerated. The main pair and each half pair have split tail
+sinks with high_po_0p35 poly between their sources, one 150 µm unit for the main pair and two
+for each half pair at half the current, so that the gain from the input common mode to vcbi
+stays at one and no pair runs out within ±0.3 V. A DC sweep of the buffer alone at tt (a
+plain ngspice copy of the vcbiloop deck without its unit loads) follows within 4 mV from -0.3
+to +0.3 V of shift at vc = 0.4, 0.73 and 1.2 V, and within 0.5 mV at ±50 mV, against 5 mV
+before. No current is added. The loop now crosses over at 0.14 to 0.23 MHz, against 0.79 to
+0.97 MHz at tt before. The results in the table below come from
+``signoff sim signoff/yamgmc.toml startup vcbiloop --corner CORNER`` after
+``design/nodeset.py`` was rerun. The column before is the same startup run on the previous
+commit, except at ff_cold, where it is the clean-clone run of the README.
+
+=========  ===============  ==============  ==========  ================  =======
+corner     cm_hold before   cm_hold after   settle_us   vcbi_follow (mV)  pm_vcbi
+=========  ===============  ==============  ==========  ================  =======
+tt         363.0 mV         0.12 mV         5.59        0.35              91.3°
+ss_cold    0.007 mV         423.4 mV        6.08        1.30              91.8°
+ss_hot     403.2 mV         0.53 mV         5.76        0.48              91.5°
+ff_cold    411.1 mV         0.28 mV         5.52        0.23              91.2°
+ff_hot     357.2 mV         0.65 mV         5.44        0.58              91.0°
+=========  ===============  ==============  ==========  ================  =======
+
+The power bench at tt gives 5.378 mW as before. The ac bench at tt gives 0.392 and 0.381 dB
+of ripple with the input common mode 50 mV high and low. At ff_cold the figures are 0.581
+and 0.584 dB, which miss 0.5 dB with the ripple row itself (note 3.12). The tone bench gives
+-0.41 and -0.17 dB at tt and -0.30 and -0.22 dB at ff_cold, against -0.15 and -0.48 dB and
++0.11 and -0.66 dB in the clean-clone run.
+
+2.8 Held shift at ss_cold with vcbi following
+---------------------------------------------
+With the buffer of note 2.7 the +0.3 V shift at ss_cold sets nodes 2 and 3 relaxing
+(cm_hold 423.4 mV, node 2 from 0.86 to 1.29 V), where the bare pairs held it. At ss_cold the
+input units' z node sits at 1.364 V against a 1.71 V supply, and following the shift takes it
+to 1.597 V, so the source IB enters triode with 0.11 V across it. The x nodes then rise by
+only 0.22 V, and node 1 sits near 0.77 V, at the onset of its low clamps. A plain ngspice
+copy of the same deck rang down to 33 mV over the last 2 µs, so the case is marginal. Two
+shorter units (86 and 110 µm, copies of the startup deck) let vcbi follow by 0.267 and
+0.280 V and still read 405 and 411 mV on node 2. The bare pairs followed by 0.106 V there,
+so node 1 sat deeper in its clamps at 0.737 V and held. A fixed limit on the shift cannot
+serve every corner, because ss_cold holds with 0.106 V and relaxes with 0.267 V, while ff_hot
+still relaxes with 0.22 V.
+A limit that follows the source IB's headroom would clip vcbi below the 1.25 V that the
+vcbi_follow row needs at vc = 1.2 V and ss_cold, where z would sit above the supply. The
+limit must therefore depend on the input common mode as well as on the headroom, and hold at
+least 0.1 V of shift. The row stays open at ss_cold only.
+
 3. Capacitor bank and ladder
 ============================
 
