@@ -441,21 +441,23 @@ common mode 50 mV high and low, against +1.45 and -2.51 dB with the input units 
 
 2.7 Held input common-mode shift beyond the range of vcbufi
 -----------------------------------------------------------
-The cm_hold row read 357 to 411 mV at tt, ss_hot, ff_cold and ff_hot on the +0.3 V shift
-(note 1.29). Copies of the startup deck with more nodes saved show that vcbufi did not lift
-vcbi by 0.3 V. Its bare native pairs ran out near 0.13 V, and vcbi rose by 0.128 V at tt and
+The cm_hold row read 357 to 411 mV at tt, ss_hot, ff_cold and ff_hot on the +0.3 V shift (note
+1.29). Copies of the startup deck with more nodes saved, run in plain ngspice, show that
+vcbufi did not lift vcbi by 0.3 V. These copies lack the hsa compatibility mode that signoff
+sets, which moves the tuned Vc by 5 to 6 mV, and the figures of this paragraph are read from
+them. The bare native pairs of vcbufi ran out near 0.13 V, and vcbi rose by 0.128 V at tt and
 by 0.158 V at ff_hot. The input units' z nodes rose by 0.17 to 0.19 V, not 0.3 V, and their
-source IB kept 0.46 V (tt) and 0.75 V (ff_hot) across it, so the reading of note 1.29 does
-not hold. The N1 gates rose by 0.3 V and the x nodes by only 0.18 to 0.19 V, so N1 of both
-input units conducted more and pulled node 1 down to 0.70 to 0.78 V. The trim lines of
-node 1 fell by 0.15 V, the low clamps engaged and nodes 2 and 3
-relaxed from clamp to clamp (node 2 from 0.87 to 1.22 V at ff_hot). With the input units' P1
-gates on vcb the same deck at ff_hot still relaxed (node 2 from 0.89 to 1.21 V), so the fault
-is the input common mode that vcbi leaves uncorrected, not vcbi itself. In two more copies at
-ff_hot vcbi was driven by a behavioural source as a test only. With vcbi at vc plus the whole
-shift, node 1 held at 0.861 V and every node was still within 1 mV. With the shift clipped at
-0.22 V, node 2 still swung from 0.84 to 1.22 V. A limit on vcbi therefore cannot mend the
-row, and vcbi must follow the shift over its whole 0.3 V.
+source IB kept 0.46 V (tt) and 0.75 V (ff_hot) across it, so the reading of note 1.29 does not
+hold. The N1 gates rose by 0.3 V and the x nodes by only 0.18 to 0.19 V, so N1 of both input
+units conducted more and pulled node 1 down to 0.70 to 0.78 V. The trim lines of node 1 fell
+by 0.15 V, the low clamps engaged and nodes 2 and 3 relaxed from clamp to clamp (node 2 from
+0.87 to 1.22 V at ff_hot). With the input units' P1 gates on vcb the same deck at ff_hot still
+relaxed (node 2 from 0.89 to 1.21 V), so the fault is the input common mode that vcbi leaves
+uncorrected, not vcbi itself. In two more copies at ff_hot vcbi was driven by a behavioural
+source as a test only. With vcbi at vc plus the whole shift, node 1 held at 0.861 V and every
+node common mode stayed within 1 mV peak to peak. With the shift clipped at 0.22 V, node 2 still swung from 0.84 to
+1.22 V. A limit on vcbi therefore cannot mend the row at ff_hot, and vcbi must follow the shift over
+its whole 0.3 V there.
 
 Each pair of vcbufi is now degenerated. The main pair and each half pair have split tail
 sinks with high_po_0p35 poly between their sources, one 150 µm unit for the main pair and two
@@ -488,20 +490,35 @@ and 0.584 dB, which miss 0.5 dB with the ripple row itself (note 3.12). The tone
 2.8 Held shift at ss_cold with vcbi following
 ---------------------------------------------
 With the buffer of note 2.7 the +0.3 V shift at ss_cold sets nodes 2 and 3 relaxing
-(cm_hold 423.4 mV, node 2 from 0.86 to 1.29 V), where the bare pairs held it. At ss_cold the
-input units' z node sits at 1.364 V against a 1.71 V supply, and following the shift takes it
-to 1.597 V, so the source IB enters triode with 0.11 V across it. The x nodes then rise by
-only 0.22 V, and node 1 sits near 0.77 V, at the onset of its low clamps. A plain ngspice
-copy of the same deck rang down to 33 mV over the last 2 µs, so the case is marginal. Two
-shorter units (86 and 110 µm, copies of the startup deck) let vcbi follow by 0.267 and
-0.280 V and still read 405 and 411 mV on node 2. The bare pairs followed by 0.106 V there,
-so node 1 sat deeper in its clamps at 0.737 V and held. A fixed limit on the shift cannot
-serve every corner, because ss_cold holds with 0.106 V and relaxes with 0.267 V, while ff_hot
-still relaxes with 0.22 V.
-A limit that follows the source IB's headroom would clip vcbi below the 1.25 V that the
-vcbi_follow row needs at vc = 1.2 V and ss_cold, where z would sit above the supply. The
-limit must therefore depend on the input common mode as well as on the headroom, and hold at
-least 0.1 V of shift. The row stays open at ss_cold only.
+(cm_hold 423.4 mV, node 2 from 0.86 to 1.29 V), where the bare pairs held it (0.007 mV). At
+ss_cold the input units' z node sits at 1.358 V against a 1.71 V supply, and following the
+shift (vcbi rises by 0.289 V) takes it to 1.595 V, so the source IB has only 0.115 V across
+it. The x nodes then rise by 0.22 V, N1 conducts more and node 1 swings from 0.72 to 0.79 V,
+about the onset of its low clamps (hsa copy of the startup deck). In a plain copy the bare
+pairs followed by 0.106 V there, so node 1 sat deeper in its clamps at 0.737 V and held.
+Three attempts to limit the shift at ss_cold alone were run.
+
+- Shorter degeneration units let the pairs' own compression limit the shift, and it limits
+  most at the cold corners. Copies of the startup deck in the hsa mode with 32 and 53 µm
+  units followed by 0.182 and 0.227 V at ss_cold and still read 423 mV. The startup bench
+  with 53 µm units gave 0.20 mV at tt, 0.24 mV at ss_hot, 0.21 mV at ff_cold, 6.8 mV at
+  ff_hot and 423.4 mV at ss_cold, and a plain copy at ff_hot showed vcbi still creeping at
+  0.34 V of shift, so the 150 µm units are kept. Plain ngspice copies had held at ss_cold
+  with 32 and 53 µm and are not used as evidence.
+- A fixed limit on the shift cannot serve every corner, because ss_cold holds with the bare
+  pairs (0.106 V in a plain copy) and relaxes with 0.182 V, while ff_hot relaxed with 0.22 V
+  in a plain copy with a behavioural limit.
+- A replica of the source IB and of P1 with its gate on vc, sized to switch most of the
+  pairs' tail current off when the replica has less than about 0.45 V of headroom, was tried
+  in a DC sweep of the buffer alone at ss_cold. With that share off, the remaining current
+  still let vcbi follow by 0.19 V at +0.3 V, the buffer ran out below -0.1 V of shift, and
+  the small floor devices left a 5 mV offset, so it was not taken into the filter.
+
+A limit that follows the source IB's headroom through vcbi itself would clip vcbi below the
+1.25 V that the vcbi_follow row needs at vc = 1.2 V and ss_cold, where z would sit above the
+supply. The limit must therefore act on the shift, keep at least the ±50 mV of the input
+common-mode range linear at every vc, and hold the shift near 0.1 V when the input units'
+headroom at the tuned Vc is as small as at ss_cold. The row stays open at ss_cold only.
 
 3. Capacitor bank and ladder
 ============================
