@@ -54,6 +54,8 @@ cloadn   outn  vss  0.5p
 .nodeset v(xdut.ivc)={0.67532 + (vdd - 1.8) * (vdd < 1.8 ? -0.1553 : -0.1932)}
 .nodeset v(xdut.n1n)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
 .nodeset v(xdut.n1p)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.n2ln)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
+.nodeset v(xdut.n2lp)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
 .nodeset v(xdut.n2n)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
 .nodeset v(xdut.n2p)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
 .nodeset v(xdut.vcb)={0.73003 + (vdd - 1.8) * (vdd < 1.8 ? 0.0000 : 0.0001)}
@@ -340,9 +342,11 @@ xginb inp inn n1p n1n vcbi vcm bn bp bl bc vdd vss gm_core_open
 xgs n1p n1n n1n n1p vcb vcm bn bp bl bc vdd vss gm_core_open
 xgl outp outn outn outp vcb vcm bn bp bl bc vdd vss gm_core_open
 x12 n1p n1n n2p n2n vcb vcm bn bp bl bc vdd vss gm_core_open
-x21 n2p n2n n1n n1p vcb vcm bn bp bl bc vdd vss gm_core_open
-x23 n2p n2n outp outn vcb vcm bn bp bl bc vdd vss gm_core_open
+x21 n2lp n2ln n1n n1p vcb vcm bn bp bl bc vdd vss gm_core_open
+x23 n2lp n2ln outp outn vcb vcm bn bp bl bc vdd vss gm_core_open
 x32 outp outn n2n n2p vcb vcm bn bp bl bc vdd vss gm_core_open
+xrl2p   n2p   n2lp  vss   sky130_fd_pr__res_high_po_0p69 l={lag2_l}
+xrl2n   n2n   n2ln  vss   sky130_fd_pr__res_high_po_0p69 l={lag2_l}
 xc1a    n1p   n1n   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
 xc1b    n1n   n1p   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
 xc1c    n1p   n1n   sky130_fd_pr__cap_mim_m3_1 w={c1_fixed_w} l={c1_fixed_w}
@@ -376,6 +380,8 @@ cw2p    n2p   vss   50f
 cw2n    n2n   vss   50f
 cw3p    outp  vss   50f
 cw3n    outn  vss   50f
+cw2lp   n2lp  vss   20f
+cw2ln   n2ln  vss   20f
 xbias   iref  vcm   vcb   bn    bp    bl    bc    ivc   vdd   vss  bias
 xvcbuf  vc    vcb   vcb   ivc   vdd   vss   vcbuf
 xvcbufi vc    vcbi  vcbi  inp   inn   vcm   bp    vdd   vss   vcbufi

@@ -15,6 +15,8 @@
 .nodeset v(xdut.ivc)={0.67532 + (vdd - 1.8) * (vdd < 1.8 ? -0.1553 : -0.1932)}
 .nodeset v(xdut.n1n)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
 .nodeset v(xdut.n1p)={0.86341 + (vdd - 1.8) * (vdd < 1.8 ? 0.0025 : -0.0100)}
+.nodeset v(xdut.n2ln)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
+.nodeset v(xdut.n2lp)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
 .nodeset v(xdut.n2n)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
 .nodeset v(xdut.n2p)={0.86679 + (vdd - 1.8) * (vdd < 1.8 ? 0.0011 : -0.0029)}
 .nodeset v(xdut.vcb)={0.73003 + (vdd - 1.8) * (vdd < 1.8 ? 0.0000 : 0.0001)}

@@ -15,6 +15,7 @@
 .param c3_fixed_w = 12.76  c3_cm_w  = 19.87  c3_pn_w = 3.25  c3_gnd_w = 3.49  c3_tg_w = 1.39  c3_sw_w = 0.42
 .param c3_total = 6.3987p
 .param c2_w       = 12.98
+.param lag2_l     = 1.90
 
 .subckt yamgmc inp inn outp outn vc vcm iref code3 code2 code1 code0 vdd vss
 
@@ -32,9 +33,14 @@ xgl     outp  outn  outn  outp  vcb vcm bn bp bl bc vdd vss  gm_core
 
 * gyrator for L2, forward G12 and G23, inverting G21 and G32
 x12     n1p   n1n   n2p   n2n   vcb vcm bn bp bl bc vdd vss  gm_core
-x21     n2p   n2n   n1n   n1p   vcb vcm bn bp bl bc vdd vss  gm_core
-x23     n2p   n2n   outp  outn  vcb vcm bn bp bl bc vdd vss  gm_core
+x21     n2lp  n2ln  n1n   n1p   vcb vcm bn bp bl bc vdd vss  gm_core
+x23     n2lp  n2ln  outp  outn  vcb vcm bn bp bl bc vdd vss  gm_core
 x32     outp  outn  n2n   n2p   vcb vcm bn bp bl bc vdd vss  gm_core
+
+* Node 2 lag. G21 and G23 see node 2 through a resistor into their own input
+* capacitance, which adds a lag against the lead of the units at ff_cold.
+xrl2p   n2p   n2lp  vss   sky130_fd_pr__res_high_po_0p69 l={lag2_l}
+xrl2n   n2n   n2ln  vss   sky130_fd_pr__res_high_po_0p69 l={lag2_l}
 
 * ============================================================================
 * Node capacitors
@@ -85,6 +91,8 @@ cw2p    n2p   vss   50f
 cw2n    n2n   vss   50f
 cw3p    outp  vss   50f
 cw3n    outn  vss   50f
+cw2lp   n2lp  vss   20f
+cw2ln   n2ln  vss   20f
 
 * ============================================================================
 * Bias and tuning

@@ -45,8 +45,17 @@ NODE_PINS = {1: (4, 2), 2: (2, 2), 3: (2, 2)}
 CM_PF     = {1: 3.8, 2: 3.6, 3: 1.0}
 CM_PIECES = {1: 2, 2: 2, 3: 1}
 
+# Unit gm*Rout with its Rcm pair at each corner, from the tcell_gm bench.
+CORNER_GAIN = {"tt": 65.5, "ss_cold": 70.0, "ss_hot": 65.9, "ff_cold": 62.0, "ff_hot": 55.8}
+
 # Lag network studied against the unit's phase lead (pF per side).
 LAG_PF = 0.25
+
+# Drawn node 2 lag, a res_high_po_0p69 per side into the inputs of G21 and G23
+# (1.42 kOhm at tt). design/ladder_corners.py --lag gives 1.51 kOhm against the
+# spread of the unit phase over the corners, and the ac bench put the balance
+# of ff_cold against ss_hot lower.
+NODE2_LAG_UM = 1.90
 
 # Fixed p-n MIM of a node, drawn as equal squares in alternating orientation.
 FIXED_PIECES = 4
@@ -330,6 +339,7 @@ def parameter_block(rows, c2_side):
                      f"{name}_tg_w = {row['tg_w']:<5.2f} {name}_sw_w = {row['switch_w']:<5.2f}")
         lines.append(f".param {name}_total = {row['total']:.4f}p")
     lines.append(f".param c2_w       = {c2_side:.2f}")
+    lines.append(f".param lag2_l     = {NODE2_LAG_UM:.2f}")
     return "\n".join(line.rstrip() for line in lines) + "\n"
 
 
@@ -386,9 +396,10 @@ def main():
              ("lead 6 deg", {"lead_deg": 6.0}),
              ("gm*Rout 30", {"gain": 30.0}),
              ("lead 1.5 deg, gm*Rout 30", {"lead_deg": 1.5, "gain": 30.0})]
+    measured = [(f"gm*Rout {gain} ({corner})", {"gain": gain}) for corner, gain in CORNER_GAIN.items()]
     print("Non-ideal units, gm retuned for a 5.0 MHz edge")
     print(f"  {'case':26s} {'gm':>6s} {'ripple':>7s} {'stop':>6s} {'dc':>7s}")
-    for label, options in cases:
+    for label, options in cases + measured:
         scale, result = retune(caps, ripple_hz, **options)
         print(f"  {label:26s} {scale:6.3f} {result['ripple']:7.3f} {result['stop']:6.2f} {result['dc']:+7.3f}")
     print()
