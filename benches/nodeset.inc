@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * nodeset.inc  operating-point guesses of the filter
 * ----------------------------------------------------------------------------
-* Written on 2026-12-23 by design/nodeset.py (make nodeset) from the operating point
+* Written on 2026-12-24 by design/nodeset.py (make nodeset) from the operating point
 * of design/opdump.sp at tt, ss_cold, ss_hot, ff_cold, ff_hot; do not edit by hand. Each guess runs
 * through the mean solution at 1.71, 1.8 and 1.89 V, so that Newton starts near
 * the solution with every node common mode at vcm and needs no gmin stepping.

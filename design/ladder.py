@@ -52,7 +52,7 @@ CORNER_GAIN = {"tt": 65.5, "ss_cold": 70.0, "ss_hot": 65.9, "ff_cold": 62.0, "ff
 LAG_PF = 0.25
 
 # Drawn node 2 lag, a res_high_po_0p69 per side into the inputs of G21 and G23
-# (1.42 kOhm at tt). design/ladder_corners.py --lag gives 1.51 kOhm against the
+# (1.42 kOhm at tt). design/ladder_corners.py --lag gives 1.49 kOhm against the
 # spread of the unit phase over the corners, and the ac bench put the balance
 # of ff_cold against ss_hot lower.
 NODE2_LAG_UM = 1.90

@@ -544,6 +544,129 @@ the node capacitors brings that to 0.44 dB. Three attempts are recorded: the 0.2
 (notes 1.19 and 1.25), and the connected vcbufi, which left the row at 0.55 to 0.58 dB. The
 predistortion was not run on the transistors. The row stays open.
 
+3.13 Unit loss and the capacitor predistortion
+----------------------------------------------
+The unit loss of note 3.12 was read from the transistors. At ff_cold tcell_gm gives a
+gm·Rout of 62.0 with the Rcm pair at vcb = 0.771 V, and 55.8 to 70.0 at the other corners
+(``signoff sim signoff/yamgmc.toml tcell_gm --corner CORNER``). With these figures alone
+design/ladder.py predicts 0.36 to 0.39 dB of ripple at every corner and 0.378 dB at ff_cold
+(``build/venv/bin/python design/ladder.py --fast``), against 0.577 dB in the ac bench, so
+the loss does not explain the droop by itself. design/ladder_corners.py measures the
+two-port admittances of one extracted gm_core at the tuned Vc of each corner and the drawn
+node capacitors of cells/yamgmc.spice at code 1, and solves the ladder's half circuit from
+them. The table below gives its figures without the lag of note 3.14
+(``build/venv/bin/python design/ladder_corners.py --lag --predistort``) beside those of
+``signoff sim signoff/yamgmc.toml ac --corner CORNER`` on the cells of the commit "README
+run, CI time and CPU table from the last clean-clone run". The phase is that of the unit's
+y21 at 5 MHz against 10 kHz, positive for a lead.
+
+=========  ===========  ======  ==============  ==================  ============
+corner     phase (deg)  gm/g22  half circuit    same, phase held    ac bench
+=========  ===========  ======  ==============  ==================  ============
+tt         -0.42        69.2    0.347 dB        0.449 dB            0.387 dB
+ss_cold    -0.41        76.2    0.340 dB        0.436 dB            0.364 dB
+ss_hot     -1.27        69.7    0.210 dB        0.457 dB            0.269 dB
+ff_cold    +0.33        62.3    0.537 dB        0.468 dB            0.577 dB
+ff_hot     -0.27        60.8    0.408 dB        0.474 dB            0.419 dB
+=========  ===========  ======  ==============  ==================  ============
+
+The half circuit reads 0.01 to 0.06 dB below the bench and keeps its order. With the unit's
+phase held at its 10 kHz value every corner reads 0.44 to 0.47 dB, so the loss of output
+conductance, input conductance and reverse admittance is much the same at all five corners.
+The unit's phase lag, which the gate resistors set, recovers most of it at four corners. At
+ff_cold, with low resistors, the unit leads by 0.33° at 5 MHz instead, while it lags by
+1.27° at ss_hot, with high resistors. A predistortion of the node capacitors moves every
+corner the same way, so it trades the droop at ff_cold against peaking at ss_hot.
+
+The predistortion search of design/ladder_corners.py scales the drawn C1, CL, C3 and C2,
+keeps gm within 0.97 to 1.04 of its tuned value and the stopband from 15 to 29 MHz above
+38 dB, and finds no set below 0.506 dB at ff_cold. Two sets, given as factors on the
+per-side totals of design/ladder.py, were drawn and run on the transistors with the ac
+bench, and the table below gives the ripple rows. The first set came from an earlier pass
+of the same half circuit, and the second takes 1.5 times its step.
+
+=====  =====  =====  =====  =====  =======================  =======================
+set    C1     CL     C3     C2     ff_cold (high, low cm)   ss_hot (high, low cm)
+=====  =====  =====  =====  =====  =======================  =======================
+none   1      1      1      1      0.577 (0.588, 0.565)     0.269 (0.269, 0.261)
+first  1.146  0.960  1.209  0.788  0.512 (0.521, 0.501)     0.461 (0.464, 0.444)
+1.5×   1.218  0.940  1.313  0.682  0.538 (0.548, 0.527)     0.566 (0.566, 0.546)
+=====  =====  =====  =====  =====  =======================  =======================
+
+The first set also drew a 0.99 µm bank square on node 2, below the kit's 1.0 µm, and its
+stopband at ff_cold was 38.6 dB. Neither set was run at the other corners, and neither was
+kept.
+
+3.14 Node 2 lag against the spread of the unit phase
+----------------------------------------------------
+G21 and G23 now take node 2 through a res_high_po_0p69 of 1.90 µm per side (1.42 kΩ at tt),
+which forms a lag with their own input capacitance and a 20 fF wire load. This is the lag
+network of note 3.4 without its capacitor. The resistor follows the resistor corner as the
+gate resistors do, so the spread of the unit phase stays, but the whole spread moves
+towards lag, where the unit loss of note 3.13 is cancelled. The half circuit of note 3.13
+gives 1486 Ω at tt for the least worst-corner ripple, 0.387 dB at ff_cold and ss_hot
+(``--lag``), and 0.394 dB at ff_cold with the drawn 1.42 kΩ. The ac bench reads ss_hot
+0.07 dB higher than the half circuit and ff_cold 0.04 dB higher, so three lengths were run
+at both corners, and the table below gives their ripple rows. The 1.90 µm length balances
+the two corners and is kept.
+
+==========  =======================  =======================
+length      ff_cold (high, low cm)   ss_hot (high, low cm)
+==========  =======================  =======================
+2.10 µm     0.420 (0.430, 0.408)     0.458 (0.459, 0.450)
+1.75 µm     0.443 (0.453, 0.431)     0.435 (0.435, 0.426)
+1.90 µm     0.433 (0.444, 0.421)     0.445 (0.445, 0.436)
+==========  =======================  =======================
+
+The lag adds no capacitance to node 2 beyond its wire, so the node capacitors and banks
+are unchanged and every MIM keeps its width. No DC current flows in the resistors, and the
+operating points and nodesets are unchanged but for the two new nodes. The code search
+(``make code``) chose code 1 again, at vc_v = 0.7323 V against the 0.7344 V at which one
+unit gives 130 µS at tt. The table below gives the ac bench at the five corners with the
+kept length and code 1 (``signoff sim signoff/yamgmc.toml ac --corner CORNER``).
+
+=========  ==========  ======  =========  ===========  ==================
+corner     edge (MHz)  Vc (V)  stop (dB)  ripple (dB)  high, low cm (dB)
+=========  ==========  ======  =========  ===========  ==================
+tt         5.015       0.7323  39.47      0.239        0.237, 0.241
+ss_cold    4.996       0.7605  38.98      0.255        0.254, 0.244
+ss_hot     5.008       0.6589  38.71      0.445        0.445, 0.436
+ff_cold    5.016       0.7855  40.08      0.433        0.444, 0.421
+ff_hot     5.011       0.7042  39.98      0.270        0.276, 0.262
+=========  ==========  ======  =========  ===========  ==================
+
+The other rows that the lag can move were run at the corners in the table below, each
+beside the clean-clone run of README section 2 (``signoff sim signoff/yamgmc.toml BENCH
+--corner CORNER``). The node 2 common-mode margin rose slightly. tone, twotone, noise and
+cmloop were not run at tt, ss_cold and ss_hot.
+
+====================  =========  ========  ============  ============
+row                   bench      corner    before        with the lag
+====================  =========  ========  ============  ============
+pm_cm (deg)           cmloop     ff_cold   54.15         54.73
+pm_cm (deg)           cmloop     ff_hot    51.76         52.36
+function (dB)         tone       ff_cold   -0.281        -0.275
+function (dB)         tone       ff_hot    -0.429        -0.419
+function_incm_high    tone       ff_cold   +0.108        +0.118
+function_incm_high    tone       ff_hot    -0.296        -0.282
+function_incm_low     tone       ff_cold   -0.662        -0.659
+function_incm_low     tone       ff_hot    -0.504        -0.499
+im3 (dBc)             twotone    ff_cold   -42.78        -42.63
+im3 (dBc)             twotone    ff_hot    -49.69        -49.44
+noise (µVrms)         noise      ff_cold   169.7         171.0
+noise (µVrms)         noise      ff_hot    186.7         188.6
+bank_step (%)         capbank    tt        1.984         1.984
+bank_step_spread (%)  capbank    all five  2.08 to 3.25  2.08 to 3.25
+code_monotonic        codesweep  ff_cold   0             0
+code_monotonic        codesweep  others    1             1
+====================  =========  ========  ============  ============
+
+At ff_cold the code sweep falls from 6.904 MHz at code 0 to 5.708 MHz at code 11, then
+reads 5.974 MHz at code 12 and 5.534, 5.795 and 5.709 MHz at codes 13 to 15, three of the
+last four from source stepping or the transient fallback, so the fault of note 4.10 stays
+with the same cause. With the lag the ripple row and both shifted rows meet at every corner,
+0.445 dB at worst (ss_hot).
+
 4. Benches
 ==========
 
