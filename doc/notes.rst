@@ -637,12 +637,15 @@ ff_hot     5.011       0.7042  39.98      0.270        0.276, 0.262
 
 The other rows that the lag can move were run at the corners in the table below, each
 beside the clean-clone run of README section 2 (``signoff sim signoff/yamgmc.toml BENCH
---corner CORNER``). The node 2 common-mode margin rose slightly. tone, twotone, noise and
-cmloop were not run at tt, ss_cold and ss_hot.
+--corner CORNER``). The node 2 common-mode margin rose slightly at every corner. tone was
+run at ff_cold and ff_hot only, and twotone at tt, ff_cold and ff_hot.
 
 ====================  =========  ========  ============  ============
 row                   bench      corner    before        with the lag
 ====================  =========  ========  ============  ============
+pm_cm (deg)           cmloop     tt        56.65         57.27
+pm_cm (deg)           cmloop     ss_cold   58.69         59.35
+pm_cm (deg)           cmloop     ss_hot    57.68         58.38
 pm_cm (deg)           cmloop     ff_cold   54.15         54.73
 pm_cm (deg)           cmloop     ff_hot    51.76         52.36
 function (dB)         tone       ff_cold   -0.281        -0.275
@@ -651,8 +654,12 @@ function_incm_high    tone       ff_cold   +0.108        +0.118
 function_incm_high    tone       ff_hot    -0.296        -0.282
 function_incm_low     tone       ff_cold   -0.662        -0.659
 function_incm_low     tone       ff_hot    -0.504        -0.499
+im3 (dBc)             twotone    tt        -48.56        -48.41
 im3 (dBc)             twotone    ff_cold   -42.78        -42.63
 im3 (dBc)             twotone    ff_hot    -49.69        -49.44
+noise (µVrms)         noise      tt        166.8         167.6
+noise (µVrms)         noise      ss_cold   146.8         148.9
+noise (µVrms)         noise      ss_hot    160.7         162.1
 noise (µVrms)         noise      ff_cold   169.7         171.0
 noise (µVrms)         noise      ff_hot    186.7         188.6
 bank_step (%)         capbank    tt        1.984         1.984
@@ -662,9 +669,11 @@ code_monotonic        codesweep  others    1             1
 ====================  =========  ========  ============  ============
 
 At ff_cold the code sweep falls from 6.904 MHz at code 0 to 5.708 MHz at code 11, then
-reads 5.974 MHz at code 12 and 5.534, 5.795 and 5.709 MHz at codes 13 to 15, three of the
-last four from source stepping or the transient fallback, so the fault of note 4.10 stays
-with the same cause. With the lag the ripple row and both shifted rows meet at every corner,
+reads 5.974, 5.534, 5.795 and 5.709 MHz at codes 12 to 15. Every code from 8 up needs source
+stepping or the transient fallback, and the three from source stepping (12, 14 and 15) read
+high. The same bench on the cells before the lag (a copy of that commit) needed them at
+codes 8, 9 and 11 to 15 and read high only at code 12 (5.916 MHz, from source stepping), so
+the fault of note 4.10 stays with the same cause and now reaches two more codes. With the lag the ripple row and both shifted rows meet at every corner,
 0.445 dB at worst (ss_hot).
 
 4. Benches
