@@ -635,46 +635,36 @@ ff_cold    5.016       0.7855  40.08      0.433        0.444, 0.421
 ff_hot     5.011       0.7042  39.98      0.270        0.276, 0.262
 =========  ==========  ======  =========  ===========  ==================
 
-The other rows that the lag can move were run at the corners in the table below, each
-beside the clean-clone run of README section 2 (``signoff sim signoff/yamgmc.toml BENCH
---corner CORNER``). The node 2 common-mode margin rose slightly at every corner. tone was
-run at ff_cold and ff_hot only, and twotone at tt, ff_cold and ff_hot.
+The other rows that the lag can move were run at every corner (``signoff sim
+signoff/yamgmc.toml BENCH --corner CORNER``), and the table below gives each figure with
+that of the clean-clone run of README section 2 in brackets. The node 2 common-mode margin
+rose slightly at every corner. The latch, startup and cm_hold rows at ff_cold read 1.135 µs,
+5.568 µs and 406.0 mV, against 1.139 µs, 5.555 µs and 411.1 mV.
 
-====================  =========  ========  ============  ============
-row                   bench      corner    before        with the lag
-====================  =========  ========  ============  ============
-pm_cm (deg)           cmloop     tt        56.65         57.27
-pm_cm (deg)           cmloop     ss_cold   58.69         59.35
-pm_cm (deg)           cmloop     ss_hot    57.68         58.38
-pm_cm (deg)           cmloop     ff_cold   54.15         54.73
-pm_cm (deg)           cmloop     ff_hot    51.76         52.36
-function (dB)         tone       ff_cold   -0.281        -0.275
-function (dB)         tone       ff_hot    -0.429        -0.419
-function_incm_high    tone       ff_cold   +0.108        +0.118
-function_incm_high    tone       ff_hot    -0.296        -0.282
-function_incm_low     tone       ff_cold   -0.662        -0.659
-function_incm_low     tone       ff_hot    -0.504        -0.499
-im3 (dBc)             twotone    tt        -48.56        -48.41
-im3 (dBc)             twotone    ff_cold   -42.78        -42.63
-im3 (dBc)             twotone    ff_hot    -49.69        -49.44
-noise (µVrms)         noise      tt        166.8         167.6
-noise (µVrms)         noise      ss_cold   146.8         148.9
-noise (µVrms)         noise      ss_hot    160.7         162.1
-noise (µVrms)         noise      ff_cold   169.7         171.0
-noise (µVrms)         noise      ff_hot    186.7         188.6
-bank_step (%)         capbank    tt        1.984         1.984
-bank_step_spread (%)  capbank    all five  2.08 to 3.25  2.08 to 3.25
-code_monotonic        codesweep  ff_cold   0             0
-code_monotonic        codesweep  others    1             1
-====================  =========  ========  ============  ============
+==================  =========  ===============  ===============  ===============  ===============  ===============
+row                 bench      tt               ss_cold          ss_hot           ff_cold          ff_hot
+==================  =========  ===============  ===============  ===============  ===============  ===============
+pm_cm (deg)         cmloop     57.27 (56.65)    59.35 (58.69)    58.38 (57.68)    54.73 (54.15)    52.36 (51.76)
+function (dB)       tone       -0.345 (-0.353)  -0.264 (-0.274)  -0.455 (-0.468)  -0.275 (-0.281)  -0.419 (-0.429)
+function_incm_high  tone       -0.141 (-0.152)  +0.040 (+0.021)  -0.488 (-0.509)  +0.118 (+0.108)  -0.282 (-0.296)
+function_incm_low   tone       -0.471 (-0.476)  -0.449 (-0.447)  -0.232 (-0.235)  -0.659 (-0.662)  -0.499 (-0.504)
+im3 (dBc)           twotone    -48.41 (-48.56)  -46.64 (-46.81)  -54.69 (-55.07)  -42.63 (-42.78)  -49.44 (-49.69)
+noise (µVrms)       noise      167.6 (166.8)    148.9 (146.8)    162.1 (160.7)    171.0 (169.7)    188.6 (186.7)
+bank_step (%)       capbank    1.984 (1.984)
+bank_step_spread    capbank    2.223 (2.223)    2.076 (2.076)    2.181 (2.181)    3.234 (3.234)    3.247 (3.247)
+code_monotonic      codesweep  1 (1)            1 (1)            1 (1)            0 (0)            1 (1)
+==================  =========  ===============  ===============  ===============  ===============  ===============
 
 At ff_cold the code sweep falls from 6.904 MHz at code 0 to 5.708 MHz at code 11, then
-reads 5.974, 5.534, 5.795 and 5.709 MHz at codes 12 to 15. Every code from 8 up needs source
-stepping or the transient fallback, and the three from source stepping (12, 14 and 15) read
-high. The same bench on the cells before the lag (a copy of that commit) needed them at
-codes 8, 9 and 11 to 15 and read high only at code 12 (5.916 MHz, from source stepping), so
-the fault of note 4.10 stays with the same cause and now reaches two more codes. With the lag the ripple row and both shifted rows meet at every corner,
-0.445 dB at worst (ss_hot).
+reads 5.974, 5.534, 5.795 and 5.709 MHz at codes 12 to 15. Every code from 8 up needs
+source stepping or the transient fallback, and the three from source stepping (12, 14 and
+15) read high. The same bench on the cells before the lag (a copy of that commit) needed
+them at codes 8, 9 and 11 to 15 and read high only at code 12 (5.916 MHz, from source
+stepping), so the fault of note 4.10 stays with the same cause and now reaches two more
+codes.
+
+With the lag the ripple row and both shifted rows meet at every corner, 0.445 dB at worst
+(ss_hot).
 
 4. Benches
 ==========
