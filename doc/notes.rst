@@ -664,7 +664,26 @@ stepping), so the fault of note 4.10 stays with the same cause and now reaches t
 codes.
 
 With the lag the ripple row and both shifted rows meet at every corner, 0.445 dB at worst
-(ss_hot).
+(ss_hot). The ac bench also runs every corner with iref 10% low and high for the tuning
+rows, and no row judges the ripple of those runs. The table below gives it with the input
+common mode at vcm, with the figures of the same runs on the cells before the lag in
+brackets (ff_hot was not run before).
+
+=========  ===============  ===============
+corner     iref 10% low     iref 10% high
+=========  ===============  ===============
+tt         0.222 (0.391)    0.249 (0.361)
+ss_cold    0.241 (0.390)    0.246 (0.382)
+ss_hot     0.355 (0.240)    0.504 (0.319)
+ff_cold    0.483 (0.586)    0.428 (0.572)
+ff_hot     0.327            0.239
+=========  ===============  ===============
+
+At ss_hot with iref 10% high the ripple reads 0.504 dB, over the 0.5 dB of the ripple row,
+because more bias lifts the tuned Vc and with it the unit's lag at that corner. The ripple
+rows hold at the nominal iref only, and the datasheet's iref range needs the spread of the
+unit phase closed in the unit, for instance by a lag that moves less with the resistor
+corner.
 
 4. Benches
 ==========
