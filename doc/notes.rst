@@ -680,10 +680,10 @@ ff_hot     0.327            0.239
 =========  ===============  ===============
 
 At ss_hot with iref 10% high the ripple reads 0.504 dB, over the 0.5 dB of the ripple row,
-because more bias lifts the tuned Vc and with it the unit's lag at that corner. The ripple
-rows hold at the nominal iref only, and the datasheet's iref range needs the spread of the
-unit phase closed in the unit, for instance by a lag that moves less with the resistor
-corner.
+and at ff_cold with iref 10% low it reads 0.483 dB. The ripple rows hold at the nominal
+iref only. To hold the ripple over the datasheet's iref range as well, the spread of the
+unit phase must be closed in the unit, for instance by a lag that moves less with the
+resistor corner.
 
 4. Benches
 ==========
