@@ -639,7 +639,9 @@ The other rows that the lag can move were run at every corner (``signoff sim
 signoff/yamgmc.toml BENCH --corner CORNER``), and the table below gives each figure with
 that of the clean-clone run of README section 2 in brackets. The node 2 common-mode margin
 rose slightly at every corner. The latch, startup and cm_hold rows at ff_cold read 1.135 µs,
-5.568 µs and 406.0 mV, against 1.139 µs, 5.555 µs and 411.1 mV.
+5.568 µs and 406.0 mV, against 1.139 µs, 5.555 µs and 411.1 mV. The model bench, whose top
+keeps the lag resistors, gives an edge error of 0.642% at tt and 0.587% at ff_cold, against
+0.701% and 0.605%, and was not run at the other corners.
 
 ==================  =========  ===============  ===============  ===============  ===============  ===============
 row                 bench      tt               ss_cold          ss_hot           ff_cold          ff_hot
