@@ -247,7 +247,7 @@ def response(data, gm_scale=1.0, factors=(1.0, 1.0, 1.0, 1.0), lag=None):
 
 
 def tuned(data, factors=(1.0, 1.0, 1.0, 1.0), lag=None):
-    """gm scale for a 5.0 MHz edge, ripple and the stopband up to the sweep's end."""
+    """gm scale for a 5.0 MHz edge, ripple, the stopband from 15 to 29 MHz and the DC gain."""
     freq = data["freq"]
 
     def error(scale):
