@@ -15,6 +15,8 @@
 .nodeset v(xdut.ivc)={0.67528 + (vdd - 1.8) * (vdd < 1.8 ? -0.1419 : -0.1799)}
 .nodeset v(xdut.n1n)={0.86354 + (vdd - 1.8) * (vdd < 1.8 ? 0.0032 : -0.0092)}
 .nodeset v(xdut.n1p)={0.86354 + (vdd - 1.8) * (vdd < 1.8 ? 0.0032 : -0.0092)}
+.nodeset v(xdut.n2ln)={0.86693 + (vdd - 1.8) * (vdd < 1.8 ? 0.0008 : -0.0035)}
+.nodeset v(xdut.n2lp)={0.86693 + (vdd - 1.8) * (vdd < 1.8 ? 0.0008 : -0.0035)}
 .nodeset v(xdut.n2n)={0.86693 + (vdd - 1.8) * (vdd < 1.8 ? 0.0008 : -0.0035)}
 .nodeset v(xdut.n2p)={0.86693 + (vdd - 1.8) * (vdd < 1.8 ? 0.0008 : -0.0035)}
 .nodeset v(xdut.vcb)={0.73003 + (vdd - 1.8) * (vdd < 1.8 ? 0.0000 : 0.0001)}
@@ -28,7 +30,7 @@
 .nodeset v(xdut.x12.lt)={1.28632 + (vdd - 1.8) * (vdd < 1.8 ? -0.8793 : -1.0555)}
 .nodeset v(xdut.x12.qa)={0.05595 + (vdd - 1.8) * (vdd < 1.8 ? -0.0029 : 0.0132)}
 .nodeset v(xdut.x12.qd)={1.69011 + (vdd - 1.8) * (vdd < 1.8 ? 0.9734 : 0.9698)}
-.nodeset v(xdut.x12.trim)={0.57764 + (vdd - 1.8) * (vdd < 1.8 ? 1.1445 : 1.4024)}
+.nodeset v(xdut.x12.trim)={0.57764 + (vdd - 1.8) * (vdd < 1.8 ? 1.1445 : 1.4023)}
 .nodeset v(xdut.x12.xcmfb_sb)={1.29781 + (vdd - 1.8) * (vdd < 1.8 ? 1.9045 : 2.0796)}
 .nodeset v(xdut.x12.xcmfb_sd)={1.34965 + (vdd - 1.8) * (vdd < 1.8 ? 1.9311 : 2.0942)}
 .nodeset v(xdut.x12.xcmfb_tail)={0.34992 + (vdd - 1.8) * (vdd < 1.8 ? 0.2290 : 0.2994)}
@@ -53,7 +55,7 @@
 .nodeset v(xdut.x21.lt)={1.28461 + (vdd - 1.8) * (vdd < 1.8 ? -0.8781 : -1.0584)}
 .nodeset v(xdut.x21.qa)={0.05421 + (vdd - 1.8) * (vdd < 1.8 ? -0.0019 : 0.0097)}
 .nodeset v(xdut.x21.qd)={1.68658 + (vdd - 1.8) * (vdd < 1.8 ? 0.9757 : 0.9635)}
-.nodeset v(xdut.x21.trim)={0.55495 + (vdd - 1.8) * (vdd < 1.8 ? 1.1595 : 1.3794)}
+.nodeset v(xdut.x21.trim)={0.55495 + (vdd - 1.8) * (vdd < 1.8 ? 1.1595 : 1.3793)}
 .nodeset v(xdut.x21.xcmfb_sb)={1.29494 + (vdd - 1.8) * (vdd < 1.8 ? 1.9052 : 2.0752)}
 .nodeset v(xdut.x21.xcmfb_sd)={1.35990 + (vdd - 1.8) * (vdd < 1.8 ? 1.9275 : 2.1035)}
 .nodeset v(xdut.x21.xcmfb_tail)={0.34864 + (vdd - 1.8) * (vdd < 1.8 ? 0.2299 : 0.2973)}
@@ -78,7 +80,7 @@
 .nodeset v(xdut.x23.lt)={1.28581 + (vdd - 1.8) * (vdd < 1.8 ? -0.8788 : -1.0569)}
 .nodeset v(xdut.x23.qa)={0.05542 + (vdd - 1.8) * (vdd < 1.8 ? -0.0024 : 0.0116)}
 .nodeset v(xdut.x23.qd)={1.68905 + (vdd - 1.8) * (vdd < 1.8 ? 0.9744 : 0.9669)}
-.nodeset v(xdut.x23.trim)={0.57065 + (vdd - 1.8) * (vdd < 1.8 ? 1.1513 : 1.3882)}
+.nodeset v(xdut.x23.trim)={0.57065 + (vdd - 1.8) * (vdd < 1.8 ? 1.1513 : 1.3881)}
 .nodeset v(xdut.x23.xcmfb_sb)={1.29693 + (vdd - 1.8) * (vdd < 1.8 ? 1.9050 : 2.0774)}
 .nodeset v(xdut.x23.xcmfb_sd)={1.35265 + (vdd - 1.8) * (vdd < 1.8 ? 1.9292 : 2.0997)}
 .nodeset v(xdut.x23.xcmfb_tail)={0.34953 + (vdd - 1.8) * (vdd < 1.8 ? 0.2294 : 0.2983)}
@@ -92,8 +94,8 @@
 .nodeset v(xdut.x23.xtcell_xb)={0.23519 + (vdd - 1.8) * (vdd < 1.8 ? 0.1967 : 0.2420)}
 .nodeset v(xdut.x23.xtcell_ya)={0.73941 + (vdd - 1.8) * (vdd < 1.8 ? 0.0130 : -0.0027)}
 .nodeset v(xdut.x23.xtcell_yb)={0.73941 + (vdd - 1.8) * (vdd < 1.8 ? 0.0130 : -0.0027)}
-.nodeset v(xdut.x23.xtcell_za)={1.15808 + (vdd - 1.8) * (vdd < 1.8 ? -0.8501 : -1.0231)}
-.nodeset v(xdut.x23.xtcell_zb)={1.15808 + (vdd - 1.8) * (vdd < 1.8 ? -0.8501 : -1.0231)}
+.nodeset v(xdut.x23.xtcell_za)={1.15808 + (vdd - 1.8) * (vdd < 1.8 ? -0.8501 : -1.0232)}
+.nodeset v(xdut.x23.xtcell_zb)={1.15808 + (vdd - 1.8) * (vdd < 1.8 ? -0.8501 : -1.0232)}
 .nodeset v(xdut.x32.cm)={0.86693 + (vdd - 1.8) * (vdd < 1.8 ? 0.0008 : -0.0035)}
 .nodeset v(xdut.x32.kd1)={0.59864 + (vdd - 1.8) * (vdd < 1.8 ? 1.0090 : 1.2000)}
 .nodeset v(xdut.x32.kd2)={0.58817 + (vdd - 1.8) * (vdd < 1.8 ? 1.0080 : 1.1937)}
@@ -103,7 +105,7 @@
 .nodeset v(xdut.x32.lt)={1.28632 + (vdd - 1.8) * (vdd < 1.8 ? -0.8793 : -1.0555)}
 .nodeset v(xdut.x32.qa)={0.05595 + (vdd - 1.8) * (vdd < 1.8 ? -0.0029 : 0.0132)}
 .nodeset v(xdut.x32.qd)={1.69011 + (vdd - 1.8) * (vdd < 1.8 ? 0.9734 : 0.9698)}
-.nodeset v(xdut.x32.trim)={0.57764 + (vdd - 1.8) * (vdd < 1.8 ? 1.1445 : 1.4024)}
+.nodeset v(xdut.x32.trim)={0.57764 + (vdd - 1.8) * (vdd < 1.8 ? 1.1445 : 1.4023)}
 .nodeset v(xdut.x32.xcmfb_sb)={1.29781 + (vdd - 1.8) * (vdd < 1.8 ? 1.9045 : 2.0796)}
 .nodeset v(xdut.x32.xcmfb_sd)={1.34965 + (vdd - 1.8) * (vdd < 1.8 ? 1.9311 : 2.0942)}
 .nodeset v(xdut.x32.xcmfb_tail)={0.34992 + (vdd - 1.8) * (vdd < 1.8 ? 0.2290 : 0.2994)}
@@ -117,20 +119,20 @@
 .nodeset v(xdut.x32.xtcell_xb)={0.23478 + (vdd - 1.8) * (vdd < 1.8 ? 0.1971 : 0.2410)}
 .nodeset v(xdut.x32.xtcell_ya)={0.73900 + (vdd - 1.8) * (vdd < 1.8 ? 0.0133 : -0.0038)}
 .nodeset v(xdut.x32.xtcell_yb)={0.73900 + (vdd - 1.8) * (vdd < 1.8 ? 0.0133 : -0.0038)}
-.nodeset v(xdut.x32.xtcell_za)={1.15775 + (vdd - 1.8) * (vdd < 1.8 ? -0.8498 : -1.0240)}
-.nodeset v(xdut.x32.xtcell_zb)={1.15775 + (vdd - 1.8) * (vdd < 1.8 ? -0.8498 : -1.0240)}
+.nodeset v(xdut.x32.xtcell_za)={1.15775 + (vdd - 1.8) * (vdd < 1.8 ? -0.8499 : -1.0241)}
+.nodeset v(xdut.x32.xtcell_zb)={1.15775 + (vdd - 1.8) * (vdd < 1.8 ? -0.8499 : -1.0241)}
 .nodeset v(xdut.xbias.bq)={0.69539 + (vdd - 1.8) * (vdd < 1.8 ? 1.0693 : 1.2911)}
 .nodeset v(xdut.xbias.gk)={1.80000 + (vdd - 1.8) * (vdd < 1.8 ? 1.0000 : 1.0000)}
 .nodeset v(xdut.xbias.gp)={0.00000 + (vdd - 1.8) * (vdd < 1.8 ? -0.0000 : 0.0000)}
 .nodeset v(xdut.xbias.ka)={1.14908 + (vdd - 1.8) * (vdd < 1.8 ? 1.7027 : 1.8749)}
 .nodeset v(xdut.xbias.kn)={0.03515 + (vdd - 1.8) * (vdd < 1.8 ? 0.0029 : 0.0132)}
 .nodeset v(xdut.xbias.kp)={1.65272 + (vdd - 1.8) * (vdd < 1.8 ? 1.0084 : 0.9913)}
-.nodeset v(xdut.xbias.rd)={1.20229 + (vdd - 1.8) * (vdd < 1.8 ? 0.9801 : 1.1816)}
+.nodeset v(xdut.xbias.rd)={1.20229 + (vdd - 1.8) * (vdd < 1.8 ? 0.9801 : 1.1815)}
 .nodeset v(xdut.xbias.xrep.blf)={0.52407 + (vdd - 1.8) * (vdd < 1.8 ? 1.0603 : 1.2603)}
-.nodeset v(xdut.xbias.xrep.rc)={1.55004 + (vdd - 1.8) * (vdd < 1.8 ? 1.1379 : 1.2094)}
-.nodeset v(xdut.xbias.xrep.rx)={0.23933 + (vdd - 1.8) * (vdd < 1.8 ? 0.1997 : 0.2462)}
+.nodeset v(xdut.xbias.xrep.rc)={1.55004 + (vdd - 1.8) * (vdd < 1.8 ? 1.1379 : 1.2095)}
+.nodeset v(xdut.xbias.xrep.rx)={0.23933 + (vdd - 1.8) * (vdd < 1.8 ? 0.1996 : 0.2462)}
 .nodeset v(xdut.xbias.xrep.ry)={0.74358 + (vdd - 1.8) * (vdd < 1.8 ? 0.0161 : 0.0014)}
-.nodeset v(xdut.xbias.xrep.rz)={1.16136 + (vdd - 1.8) * (vdd < 1.8 ? -0.8476 : -1.0198)}
+.nodeset v(xdut.xbias.xrep.rz)={1.16136 + (vdd - 1.8) * (vdd < 1.8 ? -0.8476 : -1.0199)}
 .nodeset v(xdut.xgina.cm)={0.86354 + (vdd - 1.8) * (vdd < 1.8 ? 0.0032 : -0.0092)}
 .nodeset v(xdut.xgina.kd1)={0.60095 + (vdd - 1.8) * (vdd < 1.8 ? 1.0076 : 1.2043)}
 .nodeset v(xdut.xgina.kd2)={0.58609 + (vdd - 1.8) * (vdd < 1.8 ? 1.0089 : 1.1898)}
@@ -140,7 +142,7 @@
 .nodeset v(xdut.xgina.lt)={1.28461 + (vdd - 1.8) * (vdd < 1.8 ? -0.8781 : -1.0584)}
 .nodeset v(xdut.xgina.qa)={0.05421 + (vdd - 1.8) * (vdd < 1.8 ? -0.0019 : 0.0097)}
 .nodeset v(xdut.xgina.qd)={1.68658 + (vdd - 1.8) * (vdd < 1.8 ? 0.9757 : 0.9635)}
-.nodeset v(xdut.xgina.trim)={0.55495 + (vdd - 1.8) * (vdd < 1.8 ? 1.1595 : 1.3794)}
+.nodeset v(xdut.xgina.trim)={0.55495 + (vdd - 1.8) * (vdd < 1.8 ? 1.1595 : 1.3793)}
 .nodeset v(xdut.xgina.xcmfb_sb)={1.29494 + (vdd - 1.8) * (vdd < 1.8 ? 1.9052 : 2.0752)}
 .nodeset v(xdut.xgina.xcmfb_sd)={1.35990 + (vdd - 1.8) * (vdd < 1.8 ? 1.9275 : 2.1035)}
 .nodeset v(xdut.xgina.xcmfb_tail)={0.34864 + (vdd - 1.8) * (vdd < 1.8 ? 0.2299 : 0.2973)}
@@ -152,10 +154,10 @@
 .nodeset v(xdut.xgina.xtcell_gb)={0.87500 + (vdd - 1.8) * (vdd < 1.8 ? 0.0000 : -0.0000)}
 .nodeset v(xdut.xgina.xtcell_xa)={0.23838 + (vdd - 1.8) * (vdd < 1.8 ? 0.1974 : 0.2439)}
 .nodeset v(xdut.xgina.xtcell_xb)={0.23838 + (vdd - 1.8) * (vdd < 1.8 ? 0.1974 : 0.2439)}
-.nodeset v(xdut.xgina.xtcell_ya)={0.74260 + (vdd - 1.8) * (vdd < 1.8 ? 0.0141 : -0.0006)}
-.nodeset v(xdut.xgina.xtcell_yb)={0.74260 + (vdd - 1.8) * (vdd < 1.8 ? 0.0141 : -0.0006)}
-.nodeset v(xdut.xgina.xtcell_za)={1.16055 + (vdd - 1.8) * (vdd < 1.8 ? -0.8486 : -1.0209)}
-.nodeset v(xdut.xgina.xtcell_zb)={1.16055 + (vdd - 1.8) * (vdd < 1.8 ? -0.8486 : -1.0209)}
+.nodeset v(xdut.xgina.xtcell_ya)={0.74260 + (vdd - 1.8) * (vdd < 1.8 ? 0.0140 : -0.0007)}
+.nodeset v(xdut.xgina.xtcell_yb)={0.74260 + (vdd - 1.8) * (vdd < 1.8 ? 0.0140 : -0.0007)}
+.nodeset v(xdut.xgina.xtcell_za)={1.16055 + (vdd - 1.8) * (vdd < 1.8 ? -0.8486 : -1.0210)}
+.nodeset v(xdut.xgina.xtcell_zb)={1.16055 + (vdd - 1.8) * (vdd < 1.8 ? -0.8486 : -1.0210)}
 .nodeset v(xdut.xginb.cm)={0.86354 + (vdd - 1.8) * (vdd < 1.8 ? 0.0032 : -0.0092)}
 .nodeset v(xdut.xginb.kd1)={0.60095 + (vdd - 1.8) * (vdd < 1.8 ? 1.0076 : 1.2043)}
 .nodeset v(xdut.xginb.kd2)={0.58609 + (vdd - 1.8) * (vdd < 1.8 ? 1.0089 : 1.1898)}
@@ -165,7 +167,7 @@
 .nodeset v(xdut.xginb.lt)={1.28461 + (vdd - 1.8) * (vdd < 1.8 ? -0.8781 : -1.0584)}
 .nodeset v(xdut.xginb.qa)={0.05421 + (vdd - 1.8) * (vdd < 1.8 ? -0.0019 : 0.0097)}
 .nodeset v(xdut.xginb.qd)={1.68658 + (vdd - 1.8) * (vdd < 1.8 ? 0.9757 : 0.9635)}
-.nodeset v(xdut.xginb.trim)={0.55495 + (vdd - 1.8) * (vdd < 1.8 ? 1.1595 : 1.3794)}
+.nodeset v(xdut.xginb.trim)={0.55495 + (vdd - 1.8) * (vdd < 1.8 ? 1.1595 : 1.3793)}
 .nodeset v(xdut.xginb.xcmfb_sb)={1.29494 + (vdd - 1.8) * (vdd < 1.8 ? 1.9052 : 2.0752)}
 .nodeset v(xdut.xginb.xcmfb_sd)={1.35990 + (vdd - 1.8) * (vdd < 1.8 ? 1.9275 : 2.1035)}
 .nodeset v(xdut.xginb.xcmfb_tail)={0.34864 + (vdd - 1.8) * (vdd < 1.8 ? 0.2299 : 0.2973)}
@@ -177,10 +179,10 @@
 .nodeset v(xdut.xginb.xtcell_gb)={0.87500 + (vdd - 1.8) * (vdd < 1.8 ? 0.0000 : -0.0000)}
 .nodeset v(xdut.xginb.xtcell_xa)={0.23838 + (vdd - 1.8) * (vdd < 1.8 ? 0.1974 : 0.2439)}
 .nodeset v(xdut.xginb.xtcell_xb)={0.23838 + (vdd - 1.8) * (vdd < 1.8 ? 0.1974 : 0.2439)}
-.nodeset v(xdut.xginb.xtcell_ya)={0.74260 + (vdd - 1.8) * (vdd < 1.8 ? 0.0141 : -0.0006)}
-.nodeset v(xdut.xginb.xtcell_yb)={0.74260 + (vdd - 1.8) * (vdd < 1.8 ? 0.0141 : -0.0006)}
-.nodeset v(xdut.xginb.xtcell_za)={1.16055 + (vdd - 1.8) * (vdd < 1.8 ? -0.8486 : -1.0209)}
-.nodeset v(xdut.xginb.xtcell_zb)={1.16055 + (vdd - 1.8) * (vdd < 1.8 ? -0.8486 : -1.0209)}
+.nodeset v(xdut.xginb.xtcell_ya)={0.74260 + (vdd - 1.8) * (vdd < 1.8 ? 0.0140 : -0.0007)}
+.nodeset v(xdut.xginb.xtcell_yb)={0.74260 + (vdd - 1.8) * (vdd < 1.8 ? 0.0140 : -0.0007)}
+.nodeset v(xdut.xginb.xtcell_za)={1.16055 + (vdd - 1.8) * (vdd < 1.8 ? -0.8486 : -1.0210)}
+.nodeset v(xdut.xginb.xtcell_zb)={1.16055 + (vdd - 1.8) * (vdd < 1.8 ? -0.8486 : -1.0210)}
 .nodeset v(xdut.xgl.cm)={0.86590 + (vdd - 1.8) * (vdd < 1.8 ? 0.0018 : -0.0063)}
 .nodeset v(xdut.xgl.kd1)={0.59934 + (vdd - 1.8) * (vdd < 1.8 ? 1.0083 : 1.2020)}
 .nodeset v(xdut.xgl.kd2)={0.58754 + (vdd - 1.8) * (vdd < 1.8 ? 1.0085 : 1.1919)}
@@ -190,7 +192,7 @@
 .nodeset v(xdut.xgl.lt)={1.28581 + (vdd - 1.8) * (vdd < 1.8 ? -0.8788 : -1.0569)}
 .nodeset v(xdut.xgl.qa)={0.05542 + (vdd - 1.8) * (vdd < 1.8 ? -0.0024 : 0.0116)}
 .nodeset v(xdut.xgl.qd)={1.68905 + (vdd - 1.8) * (vdd < 1.8 ? 0.9744 : 0.9669)}
-.nodeset v(xdut.xgl.trim)={0.57065 + (vdd - 1.8) * (vdd < 1.8 ? 1.1513 : 1.3882)}
+.nodeset v(xdut.xgl.trim)={0.57065 + (vdd - 1.8) * (vdd < 1.8 ? 1.1513 : 1.3881)}
 .nodeset v(xdut.xgl.xcmfb_sb)={1.29693 + (vdd - 1.8) * (vdd < 1.8 ? 1.9050 : 2.0774)}
 .nodeset v(xdut.xgl.xcmfb_sd)={1.35265 + (vdd - 1.8) * (vdd < 1.8 ? 1.9292 : 2.0997)}
 .nodeset v(xdut.xgl.xcmfb_tail)={0.34953 + (vdd - 1.8) * (vdd < 1.8 ? 0.2294 : 0.2983)}
@@ -204,8 +206,8 @@
 .nodeset v(xdut.xgl.xtcell_xb)={0.23478 + (vdd - 1.8) * (vdd < 1.8 ? 0.1971 : 0.2410)}
 .nodeset v(xdut.xgl.xtcell_ya)={0.73900 + (vdd - 1.8) * (vdd < 1.8 ? 0.0133 : -0.0038)}
 .nodeset v(xdut.xgl.xtcell_yb)={0.73900 + (vdd - 1.8) * (vdd < 1.8 ? 0.0133 : -0.0038)}
-.nodeset v(xdut.xgl.xtcell_za)={1.15775 + (vdd - 1.8) * (vdd < 1.8 ? -0.8498 : -1.0240)}
-.nodeset v(xdut.xgl.xtcell_zb)={1.15775 + (vdd - 1.8) * (vdd < 1.8 ? -0.8498 : -1.0240)}
+.nodeset v(xdut.xgl.xtcell_za)={1.15775 + (vdd - 1.8) * (vdd < 1.8 ? -0.8499 : -1.0241)}
+.nodeset v(xdut.xgl.xtcell_zb)={1.15775 + (vdd - 1.8) * (vdd < 1.8 ? -0.8499 : -1.0241)}
 .nodeset v(xdut.xgs.cm)={0.86354 + (vdd - 1.8) * (vdd < 1.8 ? 0.0032 : -0.0092)}
 .nodeset v(xdut.xgs.kd1)={0.60095 + (vdd - 1.8) * (vdd < 1.8 ? 1.0076 : 1.2043)}
 .nodeset v(xdut.xgs.kd2)={0.58609 + (vdd - 1.8) * (vdd < 1.8 ? 1.0089 : 1.1898)}
@@ -215,7 +217,7 @@
 .nodeset v(xdut.xgs.lt)={1.28461 + (vdd - 1.8) * (vdd < 1.8 ? -0.8781 : -1.0584)}
 .nodeset v(xdut.xgs.qa)={0.05421 + (vdd - 1.8) * (vdd < 1.8 ? -0.0019 : 0.0097)}
 .nodeset v(xdut.xgs.qd)={1.68658 + (vdd - 1.8) * (vdd < 1.8 ? 0.9757 : 0.9635)}
-.nodeset v(xdut.xgs.trim)={0.55495 + (vdd - 1.8) * (vdd < 1.8 ? 1.1595 : 1.3794)}
+.nodeset v(xdut.xgs.trim)={0.55495 + (vdd - 1.8) * (vdd < 1.8 ? 1.1595 : 1.3793)}
 .nodeset v(xdut.xgs.xcmfb_sb)={1.29494 + (vdd - 1.8) * (vdd < 1.8 ? 1.9052 : 2.0752)}
 .nodeset v(xdut.xgs.xcmfb_sd)={1.35990 + (vdd - 1.8) * (vdd < 1.8 ? 1.9275 : 2.1035)}
 .nodeset v(xdut.xgs.xcmfb_tail)={0.34864 + (vdd - 1.8) * (vdd < 1.8 ? 0.2299 : 0.2973)}
