@@ -768,6 +768,31 @@ iref only. To hold the ripple over the datasheet's iref range as well, the sprea
 unit phase must be closed in the unit, for instance by a lag that moves less with the
 resistor corner.
 
+3.15 Ripple at the ends of the iref range
+-----------------------------------------
+The ripple of the iref runs of note 3.14 is now judged by the project row ripple_iref (at
+most 0.5 dB with iref 10% low and 10% high at every corner), because the datasheet states
+iref as 10 µA ± 10% and the tuned Vc follows it. With the bias start-up of note 4.12 and the
+vcbufi pairs of note 2.7 merged, ``signoff sim signoff/yamgmc.toml ac --corner CORNER`` on
+the commit "Ripple row at both ends of the iref range" gives the table below.
+
+=========  ===========  ============  =============
+corner     ripple (dB)  iref 10% low  iref 10% high
+=========  ===========  ============  =============
+tt         0.239        0.239         0.254
+ss_cold    0.261        0.244         0.255
+ss_hot     0.441        0.351         0.499
+ff_cold    0.451        0.486         0.460
+ff_hot     0.263        0.305         0.246
+=========  ===========  ============  =============
+
+Every figure meets 0.5 dB, but ss_hot with iref high and ff_cold with iref low sit within
+0.015 dB of the limit, and the bias change raised ff_cold from 0.433 to 0.451 dB. A longer
+or shorter lag moves these two ends against each other, so the margin can only come from a
+smaller spread of the unit phase over the resistor corner. At the crossing corners of
+doc/crossings.rst the ripple misses at ss_cold_lowrc (0.72 dB), ff_hot_highrc (0.60 dB) and
+sf_low_hot (0.54 dB), where the resistor corner is set against the transistor corner.
+
 4. Benches
 ==========
 
