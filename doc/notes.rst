@@ -520,6 +520,72 @@ supply. The limit must therefore act on the shift, keep at least the ±50 mV of 
 common-mode range linear at every vc, and hold the shift near 0.1 V when the input units'
 headroom at the tuned Vc is as small as at ss_cold. The row stays open at ss_cold only.
 
+2.9 Headroom sense for the held shift
+-------------------------------------
+The startup bench was rerun on the current cells before this attempt
+(``signoff sim signoff/yamgmc.toml startup --corner CORNER``). The held shift reads as in the
+table below, so the row still fails at ss_cold alone.
+
+=========  ========  ==========  =========
+corner     vc (V)    cm_hold     settle_us
+=========  ========  ==========  =========
+tt         0.731     0.12 mV     1.92
+ss_cold    0.751     432.3 mV    4.24
+ss_hot     0.653     0.53 mV     3.15
+ff_cold    0.785     0.05 mV     1.49
+ff_hot     0.707     0.17 mV     1.99
+=========  ========  ==========  =========
+
+Copies of the ss_cold, ss_hot and tt runs of that bench, in the run folder's hsa mode, had
+the input common mode seen by the vcbufi half pairs clipped by a behavioural source above
+vcm, as a test only. At ss_cold the nodes held with the shift clipped at 0.12, 0.15, 0.19 and
+0.23 V (0.08 to 0.09 mV), but a clip at 0.2 V gave 369.9 mV at tt and 404.9 mV at ss_hot. So
+tt and ss_hot need the whole shift as ff_hot does, and the limit must switch between the
+corners rather than sit at one value. Note that the degenerated pairs of note 2.8 relaxed at
+ss_cold with a DC follow of 0.18 and 0.23 V, where the ideal clip holds.
+
+The input units' z node was read against a replica in a DC sweep of vcbufi with the vcbiloop
+load (schematic units, hsa). Its headroom to vdd at the tuned Vc is 0.36 V at ss_cold, about
+0.63 V at tt and ss_hot, 0.69 V at ff_cold and 0.94 V at ff_hot. A copy of the units' source
+at a hundredth of their width, feeding an lvt copy of P1 with its gate on vc, sits 0.09 to
+0.12 V above z at every corner. A regular-flavour copy of P1 does not track, since its offset
+from z grows from 0.35 V at ss_cold to 0.69 V at ff_hot.
+
+The buffer tried has two blocks of one main pair and two half pairs on the folded nodes,
+with their tails steered by an nfet comparator (0.5 µA) between the replica node and a
+threshold of 1 µA across 464 µm of high_po poly below vdd.
+
+- The fixed block, on below the threshold, has its main pair at 1 µA with 33 µm of
+  degeneration and its half pairs at 0.42 µA with 46 µm, so its half pairs saturate first
+  and the shift is held near 0.11 V at ss_cold. Its small-shift gain is held at one by the
+  shorter half-pair poly.
+- The switched block, on above the threshold, is scaled exactly (1.4 µA and 300 µm, half
+  pairs at 0.7 µA and 600 µm), so its gain is one at any tail current and it follows the
+  whole shift.
+
+A first form with one set of half pairs, their tails made of a fixed floor and a replica
+share, lost the small-shift gain wherever the floor was alone (-15 mV at +50 mV, ss_cold,
+vc = 1.2 V), because the pairs' 2nUt/I at 0.35 µA is of the order of their poly. The
+fixed block with 10% less half-pair current than an exact copy ran away at ff_cold (vcbi at
+0.69 V above vc at +0.15 V of shift), so 16% is used.
+
+In the DC sweep the two-block buffer followed +/-50 mV within 4 mV at vc = 0.75 and 1.2 V at
+ss_cold and held +0.3 V of shift to 0.115 V there. It followed +0.3 V within 1 mV at ff_cold
+with the fixed block steered off, and within 4 mV at tt and 10 mV at ff_hot in an earlier
+step in which the fixed block stayed on. The threshold poly rises from 0.349 V at ss_cold to 0.433 V at
+ss_hot, so at ss_hot the switched block was only half on at vc = 0.75 V. With the nodesets
+rewritten by design/nodeset.py, the startup bench read 1.84 mV at tt (settle 4.02 µs) and
+2.37 mV at ff_hot (4.16 µs), but stopped at ss_cold in its Vc search, with a node common mode
+105 mV off vcm at vc = 0.7425 V. Every operating point there after the first needed gmin or
+source stepping or ngspice's transient fallback. In copies of that deck running four
+operating points (0.73 to 0.78 V), Newton alone converged with the comparator removed or with
+both its gates on vdd, and failed whenever it compared the replica with the threshold, with
+either block forced off, with 50 to 150 nA kept in every tail and with a degenerated
+comparator. The buffer was therefore not taken into the cell, and cells/vcbufi.spice is that
+of note 2.7. A headroom sense without a comparator of this gain, whose operating point
+converges from the nodesets at every Vc of the search, is the next step. The row stays open
+at ss_cold.
+
 3. Capacitor bank and ladder
 ============================
 
