@@ -571,20 +571,30 @@ fixed block with 10% less half-pair current than an exact copy ran away at ff_co
 
 In the DC sweep the two-block buffer followed +/-50 mV within 4 mV at vc = 0.75 and 1.2 V at
 ss_cold and held +0.3 V of shift to 0.115 V there. It followed +0.3 V within 1 mV at ff_cold
-with the fixed block steered off, and within 4 mV at tt and 10 mV at ff_hot in an earlier
-step in which the fixed block stayed on. The threshold poly rises from 0.349 V at ss_cold to 0.433 V at
-ss_hot, so at ss_hot the switched block was only half on at vc = 0.75 V. With the nodesets
-rewritten by design/nodeset.py, the startup bench read 1.84 mV at tt (settle 4.02 µs) and
-2.37 mV at ff_hot (4.16 µs), but stopped at ss_cold in its Vc search, with a node common mode
-105 mV off vcm at vc = 0.7425 V. Every operating point there after the first needed gmin or
-source stepping or ngspice's transient fallback. In copies of that deck running four
-operating points (0.73 to 0.78 V), Newton alone converged with the comparator removed or with
-both its gates on vdd, and failed whenever it compared the replica with the threshold, with
-either block forced off, with 50 to 150 nA kept in every tail and with a degenerated
-comparator. The buffer was therefore not taken into the cell, and cells/vcbufi.spice is that
-of note 2.7. A headroom sense without a comparator of this gain, whose operating point
-converges from the nodesets at every Vc of the search, is the next step. The row stays open
-at ss_cold.
+with the fixed block steered off, and within 4 mV at tt and 10 mV at ff_hot in an earlier step
+in which the fixed block stayed on. The threshold poly rises from 0.349 V at ss_cold to
+0.433 V at ss_hot, so at ss_hot the switched block was only half on at vc = 0.75 V.
+
+With the nodesets rewritten by design/nodeset.py, the startup bench read 1.84 mV at tt (settle
+4.02 µs) and 2.37 mV at ff_hot (4.16 µs), but stopped at ss_cold in its Vc search, with a node
+common mode 105 mV off vcm at vc = 0.7425 V. Every operating point there after the first
+needed gmin or source stepping or ngspice's transient fallback. In copies of that deck running
+four operating points (0.73 to 0.78 V), Newton alone converged with the comparator removed or
+with both its gates on vdd, and failed whenever one side of it was off, also with 50 to 150 nA
+kept in every tail and with a degenerated comparator. With the sense circuit alone added to
+the buffer of note 2.7, the failure followed the comparator's lvt load diodes (2/2 µm, one
+finger, also 8/1 µm): with regular pfet diodes, or lvt diodes of 16/1 µm in two fingers as
+xmcas, all four points converged by Newton. With those diodes and mirrors in the whole
+two-block buffer and its nodesets rewritten, the startup bench still stopped at ss_cold
+(105 mV off vcm at vc = 0.73 V) and read 3.71 mV at ss_hot (settle 4.24 µs). With the P1 copy also
+at 16/1 µm in two fingers, three of the four points converged by Newton and vc = 0.78 V still
+fell back to a second solution. With the comparator pair and the replica source in two fingers
+as well, every point landed on the right solution but one still came from the transient
+fallback, and the startup bench again stopped at ss_cold (105 mV off vcm at vc = 0.73 V) while
+reading 1.61 mV at tt (settle 4.16 µs). The buffer was therefore not taken into the cell, and
+cells/vcbufi.spice is that of note 2.7. A headroom sense whose operating points converge by
+Newton from the nodesets at every Vc of the search is the next step. The row stays open at
+ss_cold.
 
 3. Capacitor bank and ladder
 ============================
