@@ -586,15 +586,15 @@ the buffer of note 2.7, the failure followed the comparator's lvt load diodes (2
 finger, also 8/1 µm): with regular pfet diodes, or lvt diodes of 16/1 µm in two fingers as
 xmcas, all four points converged by Newton. With those diodes and mirrors in the whole
 two-block buffer and its nodesets rewritten, the startup bench still stopped at ss_cold
-(105 mV off vcm at vc = 0.73 V) and read 3.71 mV at ss_hot (settle 4.24 µs). With the P1 copy also
-at 16/1 µm in two fingers, three of the four points converged by Newton and vc = 0.78 V still
-fell back to a second solution. With the comparator pair and the replica source in two fingers
-as well, every point landed on the right solution but one still came from the transient
-fallback, and the startup bench again stopped at ss_cold (105 mV off vcm at vc = 0.73 V) while
-reading 1.61 mV at tt (settle 4.16 µs). The buffer was therefore not taken into the cell, and
-cells/vcbufi.spice is that of note 2.7. A headroom sense whose operating points converge by
-Newton from the nodesets at every Vc of the search is the next step. The row stays open at
-ss_cold.
+(105 mV off vcm at vc = 0.73 V) and read 3.71 mV at ss_hot (settle 4.24 µs). With the P1 copy
+also at 16/1 µm in two fingers, three of the four points converged by Newton and vc = 0.78 V
+still fell back to a second solution. With the comparator pair and the replica source in two
+fingers as well, every point landed on the right solution but one still came from the
+transient fallback, and the startup bench again stopped at ss_cold (105 mV off vcm at vc =
+0.73 V) while reading 1.61 mV at tt (settle 4.16 µs). The buffer was therefore not taken into
+the cell, and cells/vcbufi.spice is that of note 2.7. A headroom sense whose operating points
+converge by Newton from the nodesets at every Vc of the search is the next step. The row stays
+open at ss_cold.
 
 3. Capacitor bank and ladder
 ============================
