@@ -548,7 +548,7 @@ The input units' z node was read against a replica in a DC sweep of vcbufi with 
 load (schematic units, hsa). Its headroom to vdd at the tuned Vc is 0.36 V at ss_cold, about
 0.63 V at tt and ss_hot, 0.69 V at ff_cold and 0.94 V at ff_hot. A copy of the units' source
 at a hundredth of their width, feeding an lvt copy of P1 with its gate on vc, sits 0.09 to
-0.12 V above z at every corner. A regular-flavour copy of P1 does not track, since its offset
+0.13 V above z at every corner. A regular-flavour copy of P1 does not track, since its offset
 from z grows from 0.35 V at ss_cold to 0.69 V at ff_hot.
 
 The buffer tried has two blocks of one main pair and two half pairs on the folded nodes,
