@@ -596,6 +596,21 @@ the cell, and cells/vcbufi.spice is that of note 2.7. A headroom sense whose ope
 converge by Newton from the nodesets at every Vc of the search is the next step. The row stays
 open at ss_cold.
 
+2.10 Node 1 common mode under mismatch with the degenerated pairs
+-----------------------------------------------------------------
+The clean-clone CI run on the commit "Crossings rerun with the bias start-up, vcbufi
+degeneration and node 2 lag" gave no offset figure for mismatch sample 18 at tt, whose Vc
+search stopped at its first point (vc = 0.73 V) with node 1 42.6 mV off vcm against the
+40 mV of the check. Newton had converged. The degeneration of note 2.7 lowers the pairs' gm,
+so the mismatch of the folded stage moves vcbi further from vc, and node 1 follows the input
+units. In copies of that sample's deck in the run folder's ngspice mode, node 1 sat 14.7 mV
+off vcm with the bare pairs, and 20.1, 22.8, 29.4 and 42.6 mV off with units of 32, 53, 100
+and 150 µm. The units are now 53 µm. The offset bench (``signoff sim signoff/yamgmc.toml
+offset --corner tt --samples 30``) then gives a figure for every sample, with node 1 within
+4.8 to 22.7 mV of vcm and a sigma of 2.94 mV. With 53 µm the startup bench reads cm_hold
+0.195 mV at tt, 0.254 mV at ss_hot, 0.192 mV at ff_cold and 4.99 mV at ff_hot, and vcbiloop
+reads vcbi_follow 0.55 to 2.30 mV and pm_vcbi 91.9 to 93.5° over the five corners.
+
 3. Capacitor bank and ladder
 ============================
 
