@@ -49,7 +49,7 @@ outp      output     differential output, 0.5 pF per side
 outn      output     as outp
 vc        input      0.4 to 1.2 V at the pin, operated from 0.6 to 1.0 V, high impedance
 vcm       input      0.875 V common-mode reference, gate load only
-iref      input      10 µA ± 10%, sunk into the bias block
+iref      input      10 µA ± 10%, sunk into the bias block at 1.19 to 1.37 V
 code3..0  input      capacitor code, static CMOS levels, reset value 1 from code_reg
 ========  =========  ==================================================================
 
@@ -57,6 +57,13 @@ Vc may be driven anywhere from 0.4 to 1.2 V. From 0.6 to 1.0 V the bias loops re
 the unit's gm falls monotonically with Vc at every corner (section 6.2), and the five corners
 tune to 5.0 MHz inside this range. Outside it the filter stays biased but its edge is not
 specified.
+
+After the supply ramps, the bias block drives its bn and bp lines by two start-up kicks that
+stay on until each line's diode carries most of its final current, and are off in operation.
+With a 1 µs ramp the load bias bl is settled to 1 mV before 5 µs at every corner, and the
+filter's node common modes settle within 4.3 µs of the ramp (startup row, section 5). With the
+iref source at 0 (the biasring bench at tt, 20 MΩ to vdd left on the pin) both kicks are off
+20 µs after the ramp.
 
 4. Code register
 ================
