@@ -611,6 +611,18 @@ offset --corner tt --samples 30``) then gives a figure for every sample, with no
 0.195 mV at tt, 0.254 mV at ss_hot, 0.192 mV at ff_cold and 4.99 mV at ff_hot, and vcbiloop
 reads vcbi_follow 0.55 to 2.30 mV and pm_vcbi 91.9 to 93.5° over the five corners.
 
+2.11 Held shift at ss_cold after the merges
+-------------------------------------------
+The clean-clone CI run on the commit "cm_hold pending reason with the attempts of notes 2.8
+and 2.9", with the 53 µm units of note 2.10, the bias start-up of note 4.12 and the node 2
+lag of note 3.14 together, read cm_hold 0.017 mV at ss_cold, and 0.195 mV at tt, 0.254 mV at
+ss_hot, 0.192 mV at ff_cold and 4.99 mV at ff_hot, so the row left the pending list. The 53 µm
+units had read 423 mV at ss_cold on the cells of note 2.8, before those merges, and the cause
+of the change at ss_cold was not traced. The pairs' own compression at the cold corner limits
+the shift there (note 2.8), so the hold at ss_cold rests on the same mechanism that failed
+before and has no measured margin against it. The startup bench takes no iref or supply
+variant, and none was run.
+
 3. Capacitor bank and ladder
 ============================
 
