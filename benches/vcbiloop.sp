@@ -47,6 +47,12 @@ xu8    a8   b8   b8   a8   vcb  vcm  bn   bp   bl   bc   vdd  vss  gm_core
 * estimated wire load of the vcbi line to the two input units
 cwire  line vss  1p
 
+* Operating point guesses of the buffer loop. At vc = 0.4 V and the cold corners
+* Newton needs more than its default 100 iterations from them, and ngspice
+* otherwise falls back to a transient.
+.nodeset v(vcbi)={vcset + shift} v(fb)={vcset + shift} v(vcb)={vcset}
+.option itl1=1000
+
 .control
 set num_threads=1
 save vcbi fb vc vsense#branch

@@ -60,8 +60,9 @@ specified.
 
 After the supply ramps, the bias block drives its bn and bp lines by two start-up kicks that
 stay on until each line's diode carries most of its final current, and are off in operation.
-With a 1 µs ramp the load bias bl is settled to 1 mV before 5 µs at every corner, and the
-filter's node common modes settle within 4.3 µs of the ramp (startup row, section 5). With the
+With a 1 µs ramp the load bias bl moves by at most 0.37 mV from 5 to 8 µs at every corner
+(bias_ring row), and the filter's node common modes settle within 4.3 µs of the ramp
+(startup row, section 5). With the
 iref source at 0 (the biasring bench at tt, 20 MΩ to vdd left on the pin) both kicks are off
 20 µs after the ramp.
 
@@ -170,26 +171,25 @@ filter is not drawn.
 9. Known limits
 ===============
 
-The rows below are open in the project's pending list after the clean-clone CI run of
-2026-12-23, and none of them may be taken as met. Every other row of the specification and
-of the project is met at every corner in that run.
+The project's pending list is empty after the clean-clone CI run of 2026-12-24 named in
+section 5, and every row of the specification and of the project is met at every corner in
+that run. Several rows hold with little margin, as listed below.
 
-================  ===============================================================================
-Row               State
-================  ===============================================================================
-ripple            0.577 dB at ff_cold against 0.5 dB, 0.27 to 0.42 dB at the other corners
-ripple_incm_high  0.588 dB at ff_cold with the input common mode 50 mV high, as the ripple row
-ripple_incm_low   0.565 dB at ff_cold with the input common mode 50 mV low, as the ripple row
-cm_hold           357 to 411 mV peak to peak at tt, ss_hot, ff_cold and ff_hot while a +0.3 V
-                  input common-mode shift is held, 0.007 mV at ss_cold; the -0.3 V shift holds
-bias_ring         532 to 683 mV of bl from 5 to 8 µs after a 1 µs supply ramp, because the bp
-                  line slews for about 10 µs; the filter's start-up row settles within 6.1 µs
-code_monotonic    code 12 at ff_cold is read from a transient operating point; the other codes
-                  fall monotonically
-================  ===============================================================================
+=============  ==================================================================================
+Row            State in that run
+=============  ==================================================================================
+ripple_iref    0.499 dB at ss_hot with iref 10% high and 0.486 dB at ff_cold with iref 10% low,
+               against 0.5 dB, because the unit's phase at 5 MHz spreads with the resistor corner
+offset         2.94 mV sigma over 30 samples at tt against 3 mV
+power          5.42 mW at tt against 5.5 mW
+pm_cm          52.5° at ff_hot against 50°
+cm_hold        0.017 mV at ss_cold, where the shift that vcbufi follows is limited by its own
+               pairs and the same circuit read 423 mV before the bias and ladder changes
+=============  ==================================================================================
 
-The stretch rows are printed and gate nothing: IM3 reaches -42.8 dBc at ff_cold against the
--50 dBc stretch, and the model's SFDR 39.9 to 49.1 dB against 50 dB, because the model
-reproduces the transistors' distortion. The power at tt is 5.38 mW against 5.5 mW. Below
-about 0.62 V (ss_hot with iref 10% low) the node common modes leave vcm by more than the
-CMFB's own error, so the Vc operating range must not be extended downward.
+The stretch rows are printed and gate nothing: IM3 reaches -42.6 dBc at ff_cold against the
+-50 dBc stretch, and the model's SFDR 39.8 to 48.6 dB against 50 dB, because the model
+reproduces the transistors' distortion. Below about 0.62 V (ss_hot with iref 10% low) the
+node common modes leave vcm by more than the CMFB's own error, so the Vc operating range must
+not be extended downward. At the crossing corners the ripple misses where the resistor corner
+is set against the transistor corner (section 7).

@@ -1085,6 +1085,18 @@ no analysis. In a second pair of runs the final sweep took 32.9 s against 31.7 s
 one, 4% more. At ff_cold it took 26 s against 251 s (run folder times, as
 design/cpu_table.py gives them).
 
+4.15 Buffer loop bench on the transient fallback
+------------------------------------------------
+With the 53 µm units of note 2.10, the clean-clone CI run on the commit "cm_hold leaves the
+pending list" noted that vcbiloop took an operating point from ngspice's transient fallback,
+at vc = 0.4 V (shift -50 mV) at ss_cold and ff_cold. The bench had no guesses, and the
+150 µm units had converged without them. Guesses for vcbi, fb and vcb from vc and the shift
+alone still fell back, and so did guesses for every internal node of the buffer. With the
+same three guesses and Newton's iteration limit raised from 100 to 1000 (itl1), every
+operating point converges without the fallback, and ``signoff sim signoff/yamgmc.toml
+vcbiloop --corner CORNER`` reads vcbi_follow 2.26, 0.62 and 0.75 mV and pm_vcbi 93.5, 92.4
+and 92.7° at ss_cold, ff_cold and tt, against 2.30, 0.55 and 0.75 mV before.
+
 5. Layout
 =========
 
