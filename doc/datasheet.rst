@@ -99,8 +99,8 @@ sclk edges to load, load high                   1
 Note that the shift register moves on every rising edge with load low. After a load the host
 must stop sclk or send a whole new word, and it must not drop load for one clock between two
 strobes. The register was routed on sky130hd with the kit's stock OpenROAD flow with 26.33 ns
-of setup and 0.186 ns of hold slack (``signoff sim signoff/yamgmc.toml flow --corner tt`` of
-2026-12-23, 5% derates).
+of setup and 0.186 ns of hold slack (flow bench of the clean-clone CI run of 2026-12-24, 5%
+derates).
 
 5. Characteristics
 ==================
@@ -130,17 +130,17 @@ The curves below are drawn from the raw files and logs of the run named in secti
 
 gm_vc and edge_vc sweep Vc from 0.4 to 1.2 V at every corner outside CI (``make curves``,
 design/curves.toml), on the extracted core, the edge at the fixed code 1. The table below
-gives the run of 2026-12-23 made after the clean-clone CI run on the same commit. The
+gives the run of 2026-12-24 made on the commit of the clean-clone CI run of section 5. The
 operating point of each edge point is checked against vcm as in the Vc search of the benches.
 
 =======  ===================  ======================  =============================
 Corner   gm at 0.6 / 1.0 V    gm monotonic 0.6-1.0 V  node common mode within 40 mV
 =======  ===================  ======================  =============================
 tt       181 / 30 µS          yes                     0.65 to 1.2 V
-ss_cold  219 / 44 µS          yes                     0.70 to 1.2 V
-ss_hot   159 / 30 µS          yes                     0.65 to 1.2 V
-ff_cold  207 / 28 µS          yes                     0.70 to 1.1 V
-ff_hot   152 / 26 µS          yes                     0.60 to 1.0 V
+ss_cold  213 / 42 µS          yes                     0.65 to 1.2 V
+ss_hot   158 / 30 µS          yes                     0.65 to 1.2 V
+ff_cold  209 / 29 µS          yes                     0.70 to 1.1 V
+ff_hot   154 / 27 µS          yes                     0.60 to 1.0 V
 =======  ===================  ======================  =============================
 
 Every tuned Vc lies inside the range of its corner where the node common modes hold. The Vc
@@ -160,7 +160,7 @@ figures included, are kept in the table "yamgmc crossings", written by ``make cr
 
 gm_core is drawn by layout/gm_core.py with the composite pairs common-centroid, and measures
 132.6 by 367.4 µm, an area of 48708 µm² (``signoff run signoff/gm_core.toml`` in the
-clean-clone CI run of 2026-12-23, which passed DRC in KLayout and Magic, LVS in netgen, the
+clean-clone CI run of 2026-12-24, which passed DRC in KLayout and Magic, LVS in netgen, the
 gm_5mhz row and its planted layout fault). The rest of the
 filter is not drawn.
 

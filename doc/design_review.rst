@@ -115,8 +115,7 @@ from a reading of the first transistor-level filter and of the plan for the layo
      - vcbufi drives vc plus the input common mode less vcm onto the input units' P1
        gates. It was first left out because no operating point converged without the
        transient fallback with it, and is connected since the corner nodesets of R13.
-       Function holds at both ends; ripple at both ends misses with the ripple row at
-       ff_cold.
+       Function and ripple hold at both ends at every corner.
      - ac and tone decks rerun at vcm ± 50 mV at their own tuned Vc, project rows
        ripple_incm_high, ripple_incm_low, function_incm_high, function_incm_low.
    * - R13
@@ -140,16 +139,21 @@ from a reading of the first transistor-level filter and of the plan for the layo
        settling after the pulse.
      - serious
      - Clamps at 2.5 times the tail current with shorter mirror ratios hold both shifts
-       with the input units on vcb. With vcbufi connected the +0.3 V shift still relaxes at
-       three corners, and cm_hold stays open.
+       with the input units on vcb. With vcbufi connected, its pairs are degenerated so
+       that vcbi follows the held shift, and cm_hold is met at every corner (4.99 mV worst,
+       ff_hot), with no measured margin at ss_cold, where the pairs' own compression limits
+       the shift.
      - startup bench with +0.3 V and -0.3 V shifts held 8 µs each, project row cm_hold
        (peak-to-peak over the last 2 µs of each shift) and the startup row after each.
    * - R15
      - The ellip(3, 0.5 dB, 43 dB) prototype has exactly the 0.5 dB of the ripple row,
        which read 0.544 dB at ff_cold.
      - serious
-     - Ladder resynthesised for 0.25 dB of ripple with the zero at 3.0 times the edge.
-     - ripple row at every corner, crossings table.
+     - Ladder resynthesised for 0.25 dB of ripple with the zero at 3.0 times the edge, and a
+       lag resistor into G21 and G23 against the spread of the unit's phase over the
+       resistor corner (0.451 dB worst, ff_cold).
+     - ripple row at every corner, project row ripple_iref at both ends of the iref range
+       (0.499 dB worst, ss_hot), crossings table.
    * - R16
      - Noise read 211 µVrms at ff_hot and offset 4.23 mV sigma against 200 µVrms and 3 mV.
      - serious

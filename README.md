@@ -36,11 +36,11 @@ The blocks are listed in the table below, one SPICE subcircuit a file in cells/.
 | tcell | cells/tcell.spice | composite-II transconductor, N1, N2, P1, P2 per half, IB sink and source, cascoded PMOS loads with a CMFB trim part |
 | cmfb | cells/cmfb.spice | resistive sense with a capacitor across each Rcm, single-stage trim amplifier |
 | gm_core | cells/gm_core.spice | one tcell, its cmfb and the common-mode clamps (the layout core) |
-| bias | cells/bias.spice | cascode mirror from iref and the replica composite half that sets the load current, its loop compensated at the replica drain |
+| bias | cells/bias.spice | cascode mirror from iref, start-up kicks of the bn and bp lines, and the replica composite half that sets the load current, its loop compensated at the replica drain |
 | vcbuf | cells/vcbuf.spice | two-stage Miller follower from vc to the vcb line of the twelve P1 gates outside Gin |
-| vcbufi | cells/vcbufi.spice | the same follower with two half pairs on inp and inn, driving vcbi = vc plus the input common mode less vcm to the four P1 gates of Gin |
+| vcbufi | cells/vcbufi.spice | the same follower with degenerated pairs and two half pairs on inp and inn, driving vcbi = vc plus the input common mode less vcm to the four P1 gates of Gin |
 | capbank | cells/capbank.spice | 4-bit binary cap_mim_m3_1 bank, p-n and to-vss branches, each step 2% of its node's whole capacitance |
-| yamgmc | cells/yamgmc.spice | the top: eight gm_core, three capbank, fixed MIM, C2, bias, vcbuf and vcbufi |
+| yamgmc | cells/yamgmc.spice | the top: eight gm_core, three capbank, fixed MIM, C2, the node 2 lag resistors of G21 and G23, bias, vcbuf and vcbufi |
 | code_reg | rtl/code_reg.sv | 4-bit capacitor code register with a three-wire serial load, reset to code 1 |
 | gm_unit | model/gm_unit.va | Verilog-A model of one unit for OpenVAF, fitted at each corner by the model bench |
 
@@ -58,8 +58,8 @@ The top-level ports are listed below.
 
 ## 2. Results
 
-The table below comes from the run of 2026-12-23 of `.ci/run` on a clean clone of main with an
-empty HOME (commit "Rewrap the Vc search's header comment"), printed
+The table below comes from the run of 2026-12-24 of `.ci/run` on a clean clone of main with an
+empty HOME (commit "Guesses and a longer Newton limit in the buffer loop bench"), printed
 by `design/results_table.py` from its `build/signoff/yamgmc/spec`. gm_core is simulated from
 its extracted netlist in every filter bench (Magic's extraction with the fingers merged,
 `make extract`), and bias, vcbuf, vcbufi and capbank from their schematics. The unit block
@@ -67,90 +67,94 @@ benches (tcell_gm, headroom) and the opened copy in cmloop use the schematic uni
 drawn core has no device names to probe and no trim line to open. The source column is the
 one that signoff writes. The model rows compare the Verilog-A model with the transistors at
 each corner, and the logic rows come from Icarus and the OpenROAD flow at one corner. The
-code is 1, from the code search of the same day (benches/code.sp). The run ended `SIGNOFF
-OPEN`: every row that misses (ripple and both shifted ripple rows at ff_cold, cm_hold,
-bias_ring, code_monotonic at ff_cold) is listed in signoff/pending with its reason, and the
-stretch rows (im3_stretch, sfdr_model) are printed and gate nothing. The gm_core configuration
-ended `SIGNOFF PASS` on the same clone: DRC (KLayout and Magic), LVS, pex, the row gm_5mhz and
-its layout fault, with a core area of 48708 µm². The three planted faults of the filter
-configuration (Vc buffer inputs swapped, a narrow Vc buffer source, a stale reset code) were
-each caught.
+code is 1, from the code search of 2026-12-24 (benches/code.sp). The run ended `SIGNOFF
+PASS` with signoff/pending empty, and the stretch rows (im3_stretch, sfdr_model) are printed
+and gate nothing. The gm_core configuration ended `SIGNOFF PASS` on the same clone: DRC
+(KLayout and Magic), LVS, pex, the row gm_5mhz and its layout fault, with a core area of
+48708 µm². The three planted faults of the filter configuration (Vc buffer inputs swapped, a
+narrow Vc buffer source, a stale reset code) were each caught. The rows that hold with little
+margin are listed in the datasheet's known limits.
 
 | row | unit | source | tt | ss_cold | ss_hot | ff_cold | ff_hot | other |
 |---|---|---|---|---|---|---|---|---|
-| edge | MHz | schematic | 4.987 | 5.002 | 4.991 | 5.006 | 5.014 |  |
-| tuning | V | schematic | 0.7308 | 0.7573 | 0.6558 | 0.7839 | 0.7011 |  |
-| offset | mV | schematic |  |  |  |  |  | tt, sigma of 30 samples 2.863 |
-| im3 | dBc | schematic | -48.56 | -46.81 | -55.07 | -42.78 | -49.69 |  |
-| noise | uVrms | schematic | 166.8 | 146.8 | 160.7 | 169.7 | 186.7 |  |
-| stopband | dB | schematic | 40 | 39.54 | 39.3 | 40.56 | 40.46 |  |
-| pm_vc | deg | schematic | 90.29 | 93.8 | 91.59 | 88.55 | 87.12 |  |
-| pm_cm | deg | schematic | 56.65 | 58.69 | 57.68 | 54.15 | 51.76 |  |
-| power | mW | schematic | 5.378 |  |  |  |  |  |
-| function_tt | dB | schematic | -0.3533 |  |  |  |  |  |
-| function | dB | schematic | -0.3533 | -0.2744 | -0.4681 | -0.2813 | -0.4291 |  |
-| startup | us | schematic | 5.595 | 6.085 | 5.65 | 5.555 | 5.394 |  |
-| model_edge | % | schematic | 0.7013 | 0.4609 | 0.3433 | 0.6045 | 0.5878 |  |
+| edge | MHz | schematic | 5.015 | 5.013 | 5.002 | 5.007 | 5.014 |  |
+| tuning | V | schematic | 0.7323 | 0.7542 | 0.6573 | 0.787 | 0.7089 |  |
+| offset | mV | schematic |  |  |  |  |  | tt, sigma of 30 samples 2.939 |
+| im3 | dBc | schematic | -48.52 | -46.87 | -55.29 | -42.63 | -49.53 |  |
+| noise | uVrms | schematic | 167.6 | 147.6 | 162.2 | 171.9 | 189.1 |  |
+| stopband | dB | schematic | 39.47 | 38.99 | 38.72 | 40.08 | 39.97 |  |
+| pm_vc | deg | schematic | 90.37 | 93.34 | 91.6 | 88.61 | 87.25 |  |
+| pm_cm | deg | schematic | 57.27 | 59.31 | 58.29 | 54.77 | 52.51 |  |
+| power | mW | schematic | 5.415 |  |  |  |  |  |
+| function_tt | dB | schematic | -0.3461 |  |  |  |  |  |
+| function | dB | schematic | -0.3461 | -0.2721 | -0.4614 | -0.2747 | -0.4094 |  |
+| startup | us | schematic | 1.843 | 4.244 | 2.415 | 1.418 | 1.434 |  |
+| model_edge | % | schematic | 0.6376 | 0.4476 | 0.3562 | 0.6322 | 0.5747 |  |
 | logic_bench |  | configured | 0 |  |  |  |  |  |
 | logic_setup | ns | configured | 26.33 |  |  |  |  |  |
 | logic_hold | ns | configured | 0.1858 |  |  |  |  |  |
 | logic_route |  | configured | 0 |  |  |  |  |  |
-| im3_stretch | dBc | schematic | -48.56 | -46.81 | -55.07 | -42.78 | -49.69 |  |
-| sfdr_model | dB | schematic | 44.26 | 43.01 | 49.07 | 39.86 | 45.32 |  |
-| ripple | dB | schematic | 0.3867 | 0.3637 | 0.2686 | 0.5771 | 0.4194 |  |
-| latch | us | schematic | 1.409 | 1.658 | 1.359 | 1.139 | 1.039 |  |
-| x_margin | V | schematic | 0.06438 | 0.05964 | 0.02755 | 0.0979 | 0.06094 |  |
-| z_margin | V | schematic | 0.383 | 0.09921 | 0.3309 | 0.4577 | 0.6917 |  |
-| gm_series |  | schematic | 1.034 | 1.046 | 1.054 | 1.026 | 1.036 |  |
+| im3_stretch | dBc | schematic | -48.52 | -46.87 | -55.29 | -42.63 | -49.53 |  |
+| sfdr_model | dB | schematic | 44.07 | 42.4 | 48.64 | 39.84 | 45.09 |  |
+| ripple | dB | schematic | 0.2393 | 0.261 | 0.4407 | 0.4506 | 0.2633 |  |
+| latch | us | schematic | 1.389 | 1.61 | 1.351 | 1.149 | 1.089 |  |
+| x_margin | V | schematic | 0.06447 | 0.06062 | 0.02768 | 0.09744 | 0.06042 |  |
+| z_margin | V | schematic | 0.3831 | 0.1074 | 0.3333 | 0.4554 | 0.684 |  |
+| gm_series |  | schematic | 1.034 | 1.044 | 1.054 | 1.027 | 1.036 |  |
 | switch_corner | MHz | schematic | 1901 | 785.4 | 1005 | 2483 | 1871 |  |
 | vc_follow | mV | schematic | 0.03857 | 0.02664 | 0.04959 | 0.03293 | 0.0581 |  |
-| vc_dc_follow | mV | schematic | 0.03882 | 0.02698 | 0.04999 | 0.03308 | 0.05822 |  |
-| ripple_incm_high | dB | schematic | 0.397 | 0.3763 | 0.2687 | 0.5878 | 0.426 |  |
-| ripple_incm_low | dB | schematic | 0.3759 | 0.3812 | 0.2613 | 0.5647 | 0.4116 |  |
-| function_incm_high | dB | schematic | -0.1522 | 0.02087 | -0.5094 | 0.1084 | -0.2956 |  |
-| function_incm_low | dB | schematic | -0.4758 | -0.4467 | -0.2351 | -0.6617 | -0.5037 |  |
-| tuning_iref | V | schematic |  |  |  |  |  | ss_hot iref_scale=0.9 0.6218; ss_hot iref_scale=1.1 0.6808; ff_cold iref_scale=0.9 0.7683; ff_cold iref_scale=1.1 0.798 |
-| cm_hold | mV | schematic | 363 | 0.00689 | 403.2 | 411.1 | 357.2 |  |
-| pm_bias | deg | schematic | 74.65 | 74.22 | 76.93 | 72.68 | 75.41 |  |
-| bias_ring | mV | schematic | 619.6 | 531.9 | 594.6 | 648.5 | 683.2 |  |
-| pm_vcbi | deg | schematic | 96.1 | 98.6 | 96.84 | 95.09 | 93.83 |  |
-| vcbi_follow | mV | schematic | 5.174 | 6.657 | 5.309 | 4.914 | 3.768 |  |
+| vc_dc_follow | mV | schematic | 0.03884 | 0.02742 | 0.05018 | 0.03297 | 0.05755 |  |
+| ripple_incm_high | dB | schematic | 0.2377 | 0.2604 | 0.4399 | 0.4544 | 0.2671 |  |
+| ripple_incm_low | dB | schematic | 0.2402 | 0.2504 | 0.4328 | 0.4563 | 0.2585 |  |
+| function_incm_high | dB | schematic | -0.3844 | -0.2637 | -0.6447 | -0.2597 | -0.4765 |  |
+| function_incm_low | dB | schematic | -0.1981 | -0.1111 | -0.04579 | -0.2471 | -0.2626 |  |
+| tuning_iref | V | schematic |  |  |  |  |  | ss_hot iref_scale=0.9 0.6261; ss_hot iref_scale=1.1 0.6823; ff_cold iref_scale=0.9 0.773; ff_cold iref_scale=1.1 0.8011 |
+| ripple_iref | dB | schematic |  |  |  |  |  | tt iref_scale=0.9 0.2386; tt iref_scale=1.1 0.2538; ss_cold iref_scale=0.9 0.2436; ss_cold iref_scale=1.1 0.2551; ss_hot iref_scale=0.9 0.3511; ss_hot iref_scale=1.1 0.4993; ff_cold iref_scale=0.9 0.4864; ff_cold iref_scale=1.1 0.4598; ff_hot iref_scale=0.9 0.3048; ff_hot iref_scale=1.1 0.2465 |
+| cm_hold | mV | schematic | 0.1953 | 0.01746 | 0.2544 | 0.1918 | 4.993 |  |
+| pm_bias | deg | schematic | 75.27 | 75.26 | 77.75 | 72.96 | 75.63 |  |
+| bias_ring | mV | schematic | 0.079 | 0.3679 | 0.0914 | 0.112 | 0.0948 |  |
+| pm_vcbi | deg | schematic | 92.7 | 93.47 | 92.92 | 92.41 | 91.95 |  |
+| vcbi_follow | mV | schematic | 0.7484 | 2.259 | 0.9389 | 0.6166 | 0.8229 |  |
 | bank_step | % | schematic | 1.984 |  |  |  |  |  |
 | bank_step_spread | % | schematic | 2.223 | 2.076 | 2.181 | 3.234 | 3.247 |  |
-| code_monotonic |  | schematic | 1 | 1 | 1 | 0 | 1 |  |
+| code_monotonic |  | schematic | 1 | 1 | 1 | 1 | 1 |  |
 
-The run took 1017 s (16 min 57 s) on 8 cores from `make test` to the last verdict, as `.ci/run` printed it. The CPU time
-of each deck bench, from `design/cpu_table.py`, is given below. The command benches are not in
-it: the model bench took 64 to 74 CPU seconds a corner (its own cpu_s figure), the flow about
-70 s and the logic bench a few seconds. Every operating point except two codes of the code
-sweep at ff_cold now converges by Newton alone from the corner nodesets of
-benches/nodeset.inc, where it took true gmin stepping or the transient fallback before (259 CPU minutes in the previous clean-clone run).
+The run took 875 s (14 min 35 s) on 8 cores from `make test` to the last verdict, as `.ci/run`
+printed it, while `make curves` ran beside it on two cores. The run before it on the commit
+"cm_hold leaves the pending list", whose code differs only in the guesses of the buffer loop
+bench, took 679 s alone. The CPU time of each deck bench of the named run, from
+`design/cpu_table.py`, is given below, and includes the slowing by the curves run. The
+command benches are not in it: the model bench took 61 to 64 CPU seconds a corner (its own
+cpu_s figure), the flow about 70 s and the logic bench a few seconds. Every operating point
+converges without ngspice's transient fallback, from the corner nodesets of
+benches/nodeset.inc in the filter benches and from the guesses of their own decks elsewhere.
 
 | bench | runs | CPU (s) | per run (s) |
 |---|---|---|---|
-| tone | 5 | 941 | 188 |
-| offset | 30 | 871 | 29 |
-| twotone | 5 | 634 | 127 |
-| codesweep | 5 | 347 | 69 |
-| startup | 5 | 322 | 64 |
-| ac | 9 | 279 | 31 |
-| latch | 5 | 248 | 50 |
-| biasring | 5 | 164 | 33 |
+| tone | 5 | 1092 | 218 |
+| offset | 30 | 1001 | 33 |
+| twotone | 5 | 692 | 138 |
+| ac | 15 | 461 | 31 |
+| startup | 5 | 344 | 69 |
+| latch | 5 | 209 | 42 |
+| biasring | 5 | 161 | 32 |
+| codesweep | 5 | 147 | 29 |
 | noise | 5 | 119 | 24 |
 | vcbiloop | 5 | 117 | 23 |
-| vcloop | 5 | 75 | 15 |
-| cmloop | 5 | 71 | 14 |
-| biasloop | 5 | 35 | 7 |
-| power | 1 | 31 | 31 |
-| capbank | 5 | 10 | 2 |
-| vcfollow | 5 | 9 | 2 |
-| headroom | 5 | 8 | 2 |
-| tcell_gm | 5 | 6 | 1 |
-| all | 115 | 4289 | |
+| cmloop | 5 | 91 | 18 |
+| vcloop | 5 | 88 | 18 |
+| biasloop | 5 | 38 | 8 |
+| power | 1 | 30 | 30 |
+| headroom | 5 | 9 | 2 |
+| capbank | 5 | 8 | 2 |
+| vcfollow | 5 | 7 | 1 |
+| tcell_gm | 5 | 7 | 1 |
+| all | 121 | 4621 | |
 
 The datasheet is doc/datasheet.rst, with its characteristics tables and plots generated from
-an earlier clean-clone run of the same day on commit "Larger sense capacitors ..." (`make datasheet`), whose figures this run repeated, and doc/crossings.rst holds the crossing corners of `make
-crossings`.
+this run and from `make curves` on the same commit (`make datasheet`), and doc/crossings.rst
+holds the crossing corners of `make crossings`, run on the commit "Ripple row at both ends of
+the iref range", whose cells differ from the named run only in the vcbufi degeneration units.
 
 ## 3. Use
 
