@@ -122,7 +122,9 @@ margin are listed in the datasheet's known limits.
 The run took 875 s (14 min 35 s) on 8 cores from `make test` to the last verdict, as `.ci/run`
 printed it, while `make curves` ran beside it on two cores. The run before it on the commit
 "cm_hold leaves the pending list", whose code differs only in the guesses of the buffer loop
-bench, took 679 s alone. The CPU time of each deck bench of the named run, from
+bench, took 679 s alone, and a last clean-clone run on the commit "README, datasheet,
+characteristics and plots from the clean-clone run", which changes only documents, wrote the
+same figures to every row in 740 s alone. The CPU time of each deck bench of the named run, from
 `design/cpu_table.py`, is given below, and includes the slowing by the curves run. The
 command benches are not in it: the model bench took 61 to 64 CPU seconds a corner (its own
 cpu_s figure), the flow about 70 s and the logic bench a few seconds. Every operating point
