@@ -1097,6 +1097,22 @@ operating point converges without the fallback, and ``signoff sim signoff/yamgmc
 vcbiloop --corner CORNER`` reads vcbi_follow 2.26, 0.62 and 0.75 mV and pm_vcbi 93.5, 92.4
 and 92.7° at ss_cold, ff_cold and tt, against 2.30, 0.55 and 0.75 mV before.
 
+4.16 Start-up detectors and operating points on the way to note 4.12
+--------------------------------------------------------------------
+Three failures were met while the start-up part of note 4.12 was designed, all in copies of
+the biasring deck run in the run folder's ngspice mode unless said otherwise. A first bn
+detector compared a copy of xmref against a 300 kOhm poly pull-up, so its threshold moved
+with the resistor corner and the supply, and it was replaced by a comparison against a copy
+of iref. With that copy's mirror at L = 2 and the detector device 2 µm wide, the kick stayed
+partly on in operation (kn 0.43 to 0.76 V, bn 11 mV high at tt), because the mirror output
+carried 1.52 µA against 1.23 µA by channel-length modulation and the narrow detector carried
+less than its ratio. The mirror went to L = 4, the detector to 4 µm, and the trip to 75%, and
+kn now sits at 0.03 to 0.04 V. After the start-up part was merged, the ac bench at ff_cold
+fell back to a transient at every operating point and stopped with a node common mode off
+vcm, because benches/nodeset.inc held no guesses for the new bias nodes. Rerunning
+design/nodeset.py fixed it (``signoff sim signoff/yamgmc.toml ac --corner ff_cold``, edge
+4.997 MHz by Newton alone).
+
 5. Layout
 =========
 
