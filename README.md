@@ -59,7 +59,7 @@ The top-level ports are listed below.
 ## 2. Results
 
 The table below comes from the run of 2026-12-24 of `.ci/run` on a clean clone of main with an
-empty HOME (commit "Guesses and a longer Newton limit in the buffer loop bench"), printed
+empty HOME (commit "Note on the start-up detectors and the operating points met on the way"), printed
 by `design/results_table.py` from its `build/signoff/yamgmc/spec`. gm_core is simulated from
 its extracted netlist in every filter bench (Magic's extraction with the fingers merged,
 `make extract`), and bias, vcbuf, vcbufi and capbank from their schematics. The unit block
@@ -119,42 +119,40 @@ margin are listed in the datasheet's known limits.
 | bank_step_spread | % | schematic | 2.223 | 2.076 | 2.181 | 3.234 | 3.247 |  |
 | code_monotonic |  | schematic | 1 | 1 | 1 | 1 | 1 |  |
 
-The run took 875 s (14 min 35 s) on 8 cores from `make test` to the last verdict, as `.ci/run`
-printed it, while `make curves` ran beside it on two cores. The run before it on the commit
-"cm_hold leaves the pending list", whose code differs only in the guesses of the buffer loop
-bench, took 679 s alone, and a last clean-clone run on the commit "README, datasheet,
-characteristics and plots from the clean-clone run", which changes only documents, wrote the
-same figures to every row in 740 s alone. The CPU time of each deck bench of the named run, from
-`design/cpu_table.py`, is given below, and includes the slowing by the curves run. The
-command benches are not in it: the model bench took 61 to 64 CPU seconds a corner (its own
-cpu_s figure), the flow about 70 s and the logic bench a few seconds. Every operating point
-converges without ngspice's transient fallback, from the corner nodesets of
-benches/nodeset.inc in the filter benches and from the guesses of their own decks elsewhere.
+The run took 708 s (11 min 48 s) on 8 cores from `make test` to the last verdict, as `.ci/run`
+printed it. Its figures are identical, row by row, to those of the clean-clone run on the
+commit "Guesses and a longer Newton limit in the buffer loop bench", from which the datasheet
+was generated, and the commits between the two change only documents. The CPU time of each
+deck bench, from `design/cpu_table.py`, is given below. The command benches are not in it:
+the model bench took 58 to 63 CPU seconds a corner (its own cpu_s figure), the flow about
+70 s and the logic bench a few seconds. Every operating point converges without ngspice's
+transient fallback, from the corner nodesets of benches/nodeset.inc in the filter benches
+and from the guesses of their own decks elsewhere.
 
 | bench | runs | CPU (s) | per run (s) |
 |---|---|---|---|
-| tone | 5 | 1092 | 218 |
-| offset | 30 | 1001 | 33 |
-| twotone | 5 | 692 | 138 |
-| ac | 15 | 461 | 31 |
-| startup | 5 | 344 | 69 |
-| latch | 5 | 209 | 42 |
-| biasring | 5 | 161 | 32 |
-| codesweep | 5 | 147 | 29 |
-| noise | 5 | 119 | 24 |
-| vcbiloop | 5 | 117 | 23 |
-| cmloop | 5 | 91 | 18 |
-| vcloop | 5 | 88 | 18 |
-| biasloop | 5 | 38 | 8 |
-| power | 1 | 30 | 30 |
-| headroom | 5 | 9 | 2 |
+| tone | 5 | 879 | 176 |
+| offset | 30 | 706 | 24 |
+| twotone | 5 | 465 | 93 |
+| ac | 15 | 353 | 24 |
+| startup | 5 | 261 | 52 |
+| latch | 5 | 173 | 35 |
+| codesweep | 5 | 130 | 26 |
+| biasring | 5 | 119 | 24 |
+| vcbiloop | 5 | 93 | 19 |
+| noise | 5 | 86 | 17 |
+| vcloop | 5 | 59 | 12 |
+| cmloop | 5 | 52 | 10 |
+| biasloop | 5 | 33 | 7 |
+| power | 1 | 20 | 20 |
 | capbank | 5 | 8 | 2 |
+| headroom | 5 | 7 | 1 |
 | vcfollow | 5 | 7 | 1 |
-| tcell_gm | 5 | 7 | 1 |
-| all | 121 | 4621 | |
+| tcell_gm | 5 | 6 | 1 |
+| all | 121 | 3457 | |
 
 The datasheet is doc/datasheet.rst, with its characteristics tables and plots generated from
-this run and from `make curves` on the same commit (`make datasheet`), and doc/crossings.rst
+that earlier run and from `make curves` on its commit (`make datasheet`), and doc/crossings.rst
 holds the crossing corners of `make crossings`, run on the commit "Ripple row at both ends of
 the iref range", whose cells differ from the named run only in the vcbufi degeneration units.
 
