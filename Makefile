@@ -8,8 +8,9 @@ CONFIG   := signoff/yamgmc.toml
 CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
 RUN      ?= build/signoff/yamgmc/spec
 CURVES   ?= build/curves/spec
+JOBS     ?= 8
 
-.PHONY: all venv gmid code decks nodeset gds extract model layout-png rtl flow run test sweep crossings curves datasheet clean
+.PHONY: all venv gmid code decks nodeset gds extract model layout-png rtl flow run test sweep mismatch crossings curves datasheet clean
 
 all: test
 
@@ -30,7 +31,7 @@ gmid: venv
 	$(VPY) design/gmid_sweep.py $(CORNERS)
 
 # Chooses the capacitor code at tt and rewrites benches/code.sp.
-code: venv
+code: venv extract
 	$(VPY) design/code_search.py
 
 # Regenerates the common-mode loop bench from the cells.
@@ -79,7 +80,7 @@ build/model/gm_unit.osdi: model/gm_unit.va
 # ----------------------------------------------------------------------------
 # Simulation and tests
 # ----------------------------------------------------------------------------
-run: venv
+run: venv extract
 	signoff sim $(CONFIG) ac tone twotone noise power --corner tt
 
 test: venv extract model
@@ -88,13 +89,24 @@ test: venv extract model
 	signoff run signoff/gm_core.toml
 
 # Every filter bench at every corner, outside CI.
-sweep: venv
+sweep: venv extract
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) ac twotone noise tone startup latch cmloop vcloop --corner $$corner || exit 1; \
 	done
 
+# Offset over 200 mismatch samples at tt, outside CI; written to doc/mismatch.rst,
+# failures too.
+SAMPLES  ?= 200
+MISMATCH := signoff sim $(CONFIG) offset --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/mismatch
+
+# The record is written even when the run misses its row, and the target then fails.
+mismatch: venv extract
+	$(MISMATCH); status=$$?; \
+	$(VPY) design/mismatch.py build/mismatch/spec doc/mismatch.rst --samples $(SAMPLES) --command "$(MISMATCH)" \
+	  && exit $$status
+
 # Each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.rst.
-crossings: venv
+crossings: venv extract
 	$(VPY) design/crossings.py
 
 # ----------------------------------------------------------------------------

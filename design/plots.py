@@ -158,12 +158,12 @@ def noise_plot(spec, out):
 # ----------------------------------------------------------------------------
 # Offset samples
 # ----------------------------------------------------------------------------
-def offset_samples(spec):
-    """offset_mv of every mismatch sample, and the samples that gave none."""
+def offset_by_sample(spec):
+    """offset_mv of every mismatch sample by its number, None for a sample that gave none."""
     folders = sorted((spec / "offset").glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if not folders:
         raise SystemExit(f"error: no offset samples under {spec / 'offset'}")
-    values, empty = [], []
+    values = {}
     for folder in folders:
         log = folder / "run.log"
         found = [OFFSET_LINE.match(line.strip()) for line in log.read_text().splitlines()] if log.exists() else []
@@ -171,10 +171,17 @@ def offset_samples(spec):
         if len(found) > 1:
             raise SystemExit(f"error: {log}: {len(found)} offset_mv lines")
         try:
-            values.append(float(found[0])) if found else empty.append(folder.name)
+            values[int(folder.name.rsplit("_", 1)[1])] = float(found[0]) if found else None
         except ValueError:
             raise SystemExit(f"error: {log}: offset_mv {found[0]!r} is not a number") from None
-    return np.array(values), empty
+    return values
+
+
+def offset_samples(spec):
+    """offset_mv of every mismatch sample, and the samples that gave none."""
+    values = offset_by_sample(spec)
+    return (np.array([value for value in values.values() if value is not None]),
+            [f"tt_sample_{number}" for number, value in values.items() if value is None])
 
 
 def offset_plot(spec, out):

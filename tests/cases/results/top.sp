@@ -1,0 +1,3 @@
+results-table case, the filter through an include
+.include top.inc
+.end
