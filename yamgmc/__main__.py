@@ -67,8 +67,18 @@ def run_twotone(args):
     data = read(args.raw, traces([args.out]))
     start = args.stop - args.window
     output = differential(data, args.out)
-    return {"im3_dbc": measure.im3(data["axis"], output, args.f1, args.f2, start, args.stop),
-            "sfdr_db": measure.sfdr(data["axis"], output, args.f1, args.f2, start, args.stop)}
+    time = data["axis"]
+    values = {"im3_dbc": measure.im3(time, output, args.f1, args.f2, start, args.stop),
+              "im3_sum_dbc": measure.im3_sum(time, output, args.f1, args.f2, start, args.stop),
+              "even_dbc": measure.even_order(time, output, args.f1, args.f2, start, args.stop),
+              "sfdr_db": measure.sfdr(time, output, args.f1, args.f2, start, args.stop)}
+
+    # Each product on its own, named by its multiples of f1 and f2
+    for group, products in (("im3", measure.THIRD_ORDER), ("even", measure.EVEN_ORDER)):
+        levels = measure.products_dbc(time, output, args.f1, args.f2, start, args.stop, products)
+        for name, level in levels.items():
+            values[f"{group}_{name.replace('+', '_plus_').replace('-', '_minus_')}_dbc"] = level
+    return values
 
 
 def run_settle(args):
@@ -172,7 +182,7 @@ def main(argv=None):
                       help="a run of the same filter with its input common mode shifted; repeat for each")
     tone.set_defaults(run=run_tone)
 
-    twotone = figures.add_parser("twotone", help="IM3 and SFDR of a two-tone transient run")
+    twotone = figures.add_parser("twotone", help="third- and even-order products and SFDR of a two-tone transient run")
     twotone.add_argument("raw")
     twotone.add_argument("--out", nargs="+", default=["outp", "outn"])
     twotone.add_argument("--f1", type=float, default=1.0e6)

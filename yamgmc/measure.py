@@ -112,12 +112,51 @@ def gain_db(time, vin, vout, freq, start, stop):
     return float(20 * np.log10(amp_out / amp_in))
 
 
+# A fundamental below this share of the window's RMS is taken as missing. Two equal tones
+# each hold 0.71 of it.
+MISSING_TONE = 0.1
+
+THIRD_ORDER = {"2f1-f2": (2, -1), "2f2-f1": (-1, 2), "2f1+f2": (2, 1), "f1+2f2": (1, 2)}
+EVEN_ORDER = {"f2-f1": (-1, 1), "f1+f2": (1, 1), "2f1": (2, 0), "2f2": (0, 2)}
+
+
+def _fundamentals(time, value, f1, f2, start, stop, products=()):
+    """Amplitudes of both tones and of the products, each product a pair of multiples (m, n) of f1 and f2."""
+    if not 0 < f1 < f2:
+        raise MeasureError(f"the tones must satisfy 0 < f1 < f2, not f1 = {f1:g} Hz and f2 = {f2:g} Hz")
+    freqs = [abs(m * f1 + n * f2) for m, n in products]
+    if len(set([f1, f2, *freqs])) != 2 + len(freqs) or min(freqs, default=f1) <= 0:
+        raise MeasureError(f"with f1 = {f1:g} Hz and f2 = {f2:g} Hz two products or tones fall on one frequency")
+    amplitudes = tone_amplitudes(time, value, [f1, f2, *freqs], start, stop)
+    _, samples = _window(time, value, start, stop, (stop - start) / 8192)
+    rms = float(np.std(samples))
+    for freq, amplitude in zip((f1, f2), amplitudes[:2]):
+        if not amplitude > MISSING_TONE * rms:
+            raise MeasureError(f"the fundamental at {freq:g} Hz is missing ({amplitude:.3g} against an RMS of {rms:.3g})")
+    return amplitudes[0], amplitudes[1], amplitudes[2:]
+
+
 def im3(time, value, f1, f2, start, stop):
     """Worst third-order product against its nearer fundamental, in dBc (2f1 - f2 against f1, 2f2 - f1 against f2)."""
-    a1, a2, low, high = tone_amplitudes(time, value, [f1, f2, 2 * f1 - f2, 2 * f2 - f1], start, stop)
-    if min(a1, a2) <= 0:
-        raise MeasureError("a fundamental is missing")
+    a1, a2, (low, high) = _fundamentals(time, value, f1, f2, start, stop, [THIRD_ORDER["2f1-f2"], THIRD_ORDER["2f2-f1"]])
     return float(20 * np.log10(max(low / a1, high / a2)))
+
+
+def products_dbc(time, value, f1, f2, start, stop, products):
+    """Level of each named product against the smaller fundamental, in dBc."""
+    a1, a2, levels = _fundamentals(time, value, f1, f2, start, stop, list(products.values()))
+    carrier = min(a1, a2)
+    return {name: float(20 * np.log10(level / carrier)) for name, level in zip(products, levels)}
+
+
+def im3_sum(time, value, f1, f2, start, stop):
+    """Largest of 2f1 - f2, 2f2 - f1, 2f1 + f2 and f1 + 2f2 against the smaller fundamental, in dBc."""
+    return max(products_dbc(time, value, f1, f2, start, stop, THIRD_ORDER).values())
+
+
+def even_order(time, value, f1, f2, start, stop):
+    """Largest second-order product (f2 - f1, f1 + f2, 2f1, 2f2) against the smaller fundamental, in dBc."""
+    return max(products_dbc(time, value, f1, f2, start, stop, EVEN_ORDER).values())
 
 
 def sfdr(time, value, f1, f2, start, stop, top=None):
