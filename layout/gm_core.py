@@ -314,6 +314,43 @@ def zwell(side, halves):
 BANDS += [zwell("a", (0,)), zwell("b", (0, 1)), zwell("a", (1,))]
 
 # ----------------------------------------------------------------------------
+# Track order
+# ----------------------------------------------------------------------------
+# Channel tracks put each half-a net and its half-b partner at mirrored places
+# about the shared nets, with the quiet bias and supply nets at the outer ends.
+# Partner spines stand side by side, so that their tracks have the same length,
+# with a quiet spine on each side of the pair. In alphabetical order the sense
+# tap cm ran beside ga across the resistor row, and its 14 fF turned the
+# differential signal into common mode.
+PARTNER = {"outn": "outp", "ca": "cb", "inp": "inn", "ga": "gb", "xa": "xb", "ya": "yb", "za": "zb"}
+QUIET = ["vss", "bn", "bl", "vcb", "vcm", "bc", "bp", "vdd"]
+
+
+def mirrored(nets):
+    nets = set(nets)
+    pairs = [(a, b) for a, b in PARTNER.items() if a in nets and b in nets]
+    paired = {net for pair in pairs for net in pair}
+    quiet = [net for net in QUIET if net in nets]
+    shared = sorted(nets - paired - set(quiet))
+    middle = quiet[0::2] + shared + quiet[1::2][::-1]
+    return [a for a, _ in reversed(pairs)] + middle + [b for _, b in pairs]
+
+
+def spine_order(nets):
+    nets = set(nets)
+    pairs = [(a, b) for a, b in PARTNER.items() if a in nets and b in nets]
+    paired = {net for pair in pairs for net in pair}
+    quiet = [net for net in QUIET if net in nets]
+    shared = sorted(nets - paired - set(quiet))
+    order = []
+    for a, b in pairs:
+        if quiet:
+            order.append(quiet.pop(0))
+        order += [a, b]
+    return order + quiet + shared
+
+
+# ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
 # Every row is centred on one vertical axis, which puts the za wells, split
@@ -371,7 +408,7 @@ for ring, well, rows in BANDS:
             heights.append(box[3])
 
         # channel above the row
-        nets = sorted({net for _, _, net in terminals})
+        nets = mirrored({net for _, _, net in terminals})
         base = max(heights) + 0.5
         track_y = {net: base + TRACK / 2 + index * TRACK for index, net in enumerate(nets)}
         for tx, ty, net in terminals:
@@ -466,7 +503,7 @@ for net, x, y in connections:
 for net, x, y in cap_wires:
     points.setdefault(net, []).append(("m4", x, x, y))
 
-spined = [net for net in sorted(points) if len(points[net]) > 1 or net in PORTS]
+spined = spine_order(net for net in points if len(points[net]) > 1 or net in PORTS)
 spine_left = -3.0 - len(spined) * SPINE
 spine_x = {net: spine_left + index * SPINE for index, net in enumerate(spined)}
 
