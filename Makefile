@@ -29,8 +29,10 @@ $(VENV)/.installed: requirements.txt
 gmid: venv
 	$(VPY) design/gmid_sweep.py $(CORNERS)
 
-# Chooses the capacitor code at tt and rewrites benches/code.sp.
-code: venv
+# Sizes the node capacitors of cells/yamgmc.spice from the extracted unit pins,
+# then chooses the capacitor code at tt and rewrites benches/code.sp.
+code: venv extract
+	$(VPY) design/ladder.py --fast --write
 	$(VPY) design/code_search.py
 
 # Regenerates the common-mode loop bench from the cells.
@@ -94,7 +96,7 @@ sweep: venv
 	done
 
 # Each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.rst.
-crossings: venv
+crossings: venv extract
 	$(VPY) design/crossings.py
 
 # ----------------------------------------------------------------------------

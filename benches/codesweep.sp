@@ -4,8 +4,8 @@ yamgmc edge per capacitor code at a fixed Vc
 * ----------------------------------------------------------------------------
 .include testbench.inc
 
-* Vc of the chosen code tuned at tt (benches/code.sp)
-.param vc_fixed = 0.72
+* Vc of the chosen code tuned at tt, written with the code into benches/code.sp
+.param vc_fixed = {vc_code}
 .csparam vc_fixed = {vc_fixed}
 .option keepopinfo
 

@@ -6,13 +6,15 @@
 gives the ladder's 130 uS (the tcell_gm bench at tt).
 
 The node capacitors are sized for that gm at the middle code, so the search
-finds how far the drawn nodes are off.  Codes 0 and 15 are left out, so that
-the chosen code keeps at least one step of the bank on either side.
+finds how far the drawn nodes are off.  Every code from 0 to 15 may be chosen,
+so a code at either end of the bank shows that the node capacitors must be
+sized again (design/unit_caps.py, design/ladder.py --write).
 
 A larger code adds capacitance, so the edge needs more gm and the tuned Vc
-falls: Vc is monotonic in the code, and a bisection over the fourteen codes
-runs the ac bench three or four times.  The result is written to
-benches/code.sp together with the run that chose it.
+falls: Vc is monotonic in the code, and a bisection over the sixteen codes
+runs the ac bench four or five times.  The result is written to
+benches/code.sp together with the run that chose it, and the tuned Vc of the
+chosen code goes in as vc_code, the fixed Vc of the code sweep.
 
     build/venv/bin/python design/code_search.py
 """
@@ -27,7 +29,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CODE_FILE = ROOT / "benches" / "code.sp"
 CONFIG = "signoff/yamgmc.toml"
 CORNER = "tt"
-CODES = (1, 14)
+CODES = (0, 15)
 
 BANNER = """* ----------------------------------------------------------------------------
 * code.sp  capacitor code of the filter
@@ -36,19 +38,20 @@ BANNER = """* ------------------------------------------------------------------
 """
 
 
-def write_code(code, note=""):
+def write_code(code, note="", vc=0.73):
     bits = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in (3, 2, 1, 0))
-    CODE_FILE.write_text(BANNER + note + f".param {bits}\n")
+    CODE_FILE.write_text(BANNER + note + f".param {bits}\n.param vc_code={vc:.4f}\n")
 
 
 def tuned_vc(code):
     write_code(code)
-    result = subprocess.run(["signoff", "sim", CONFIG, "ac", "--corner", CORNER],
+    result = subprocess.run(["signoff", "sim", CONFIG, "ac", "--corner", CORNER, "--at", "iref_scale=1",
+                             "--out", "build/code_search"],
                             cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
     below = "stays below 5 MHz down to vc = 0.4 V" in output
     above = "stays above 5 MHz up to vc = 1.2 V" in output
-    match = re.findall(rf"^ac {CORNER}:.*\bvc_v=([-+0-9.eE]+)", output, re.M)
+    match = re.findall(rf"^ac {CORNER}\b[^:]*:.*\bvc_v=([-+0-9.eE]+)", output, re.M)
     if match:
         return float(match[-1])
     if below:
@@ -90,11 +93,12 @@ def main():
         raise
 
     best = min(tried, key=lambda code: abs(tried[code] - target))
-    note = (f"* Chosen on {date.today().isoformat()} by `signoff sim {CONFIG} ac --corner {CORNER}` at each\n"
-            f"* code of a bisection over codes {CODES[0]} to {CODES[1]}: code {best} tunes at vc_v = {tried[best]:.4f} V,\n"
-            f"* nearest the {target:.4f} V at which `signoff sim {CONFIG} tcell_gm --corner {CORNER}`\n"
-            f"* gives 130 uS.\n")
-    write_code(best, note)
+    note = (f"* Chosen on {date.today().isoformat()} by `signoff sim {CONFIG} ac --corner {CORNER} --at iref_scale=1`\n"
+            f"* at each code of a bisection over codes {CODES[0]} to {CODES[1]}: code {best} tunes at\n"
+            f"* vc_v = {tried[best]:.4f} V,"
+            f" nearest the {target:.4f} V at which\n"
+            f"* `signoff sim {CONFIG} tcell_gm --corner {CORNER}` gives 130 uS.\n")
+    write_code(best, note, tried[best])
     print(f"chose code {best} (vc_v = {tried[best]:.4f} V), wrote {CODE_FILE.relative_to(ROOT)}")
     return 0
 

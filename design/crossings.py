@@ -2,8 +2,9 @@
 # ----------------------------------------------------------------------------
 # crossings.py  block benches at the crossing corners, outside CI
 # ----------------------------------------------------------------------------
-"""Run each block's shortest bench at every corner of design/crossings.toml and
-write the results, failures too, as doc/crossings.rst.
+"""Run each block's shortest bench and the filter's ac, twotone and noise benches at
+every corner of design/crossings.toml and write the results, failures too, as
+doc/crossings.rst.
 
     build/venv/bin/python design/crossings.py [--jobs N] [--benches ac tcell_gm ...]
 """
@@ -23,8 +24,8 @@ CONFIG = "design/crossings.toml"
 OUT = ROOT / "build" / "crossings"
 TABLE = ROOT / "doc" / "crossings.rst"
 
-# Shortest bench of each block, and the whole filter's tuned response
-BENCHES = ["tcell_gm", "headroom", "biasloop", "vcloop", "capbank", "ac"]
+# Shortest bench of each block, and the whole filter's tuned response, linearity and noise
+BENCHES = ["tcell_gm", "headroom", "biasloop", "vcloop", "capbank", "ac", "twotone", "noise"]
 
 ROW_LINE = re.compile(r"^row (?P<row>\S+), (?P<status>[^:]+): (?P<text>.*)$")
 
@@ -62,6 +63,21 @@ def results(corner, result):
     return rows
 
 
+def summary(corner, rows):
+    """Met, missed and unmeasured rows of one corner, and the first reason for a missing figure."""
+    counts = {"met": 0, "missed": 0, "other": 0}
+    reason = ""
+    for status, value in rows.values():
+        key = status if status in counts else "other"
+        counts[key] += 1
+        if key == "other" and not reason:
+            reason = value.split(": ", 1)[-1].split(" (")[0]
+    log = OUT / corner / "sim.log"
+    if not reason and counts["other"] and log.exists():
+        reason = next((line.strip() for line in log.read_text().splitlines() if "error" in line.lower()), "")
+    return counts, reason
+
+
 def write_table(found, names, benches):
     rows = sorted({row for corner in names for row in found[corner]})
     stamp = datetime.date.today().isoformat()
@@ -74,17 +90,45 @@ def write_table(found, names, benches):
              "yamgmc crossings",
              "==================",
              "",
-             f"The table below was written on {stamp} by ``make crossings``, which runs",
+             "The crossing corners set the transistor corner against the passive corner, skew the",
+             "transistors at both supply ends, and run fast and hot at the low supply and slow and",
+             "cold at the high supply. They are listed in design/crossings.toml and run outside CI.",
+             "",
+             "1. Runs",
+             "========",
+             "",
+             f"The tables below were written on {stamp} by ``make crossings``, which runs",
              f"``signoff sim {CONFIG} {' '.join(benches)} --corner CORNER`` at each",
-             "crossing corner, outside CI, with the drawn core extracted and the other blocks on",
-             "their schematics. The ac bench also runs with iref 10% low and high there. A value",
-             "marked MISSED is outside its row's",
-             "limit, and one marked NOT MEASURED gave no figure; both are kept as they came.",
+             "crossing corner with the drawn core extracted and the other blocks on their",
+             "schematics. The ac bench also runs with iref 10% low and high there. A value marked",
+             "MISSED is outside its row's limit, and one marked NOT MEASURED gave no figure. Both",
+             "are kept as they came. The table below counts the rows of each crossing.",
              "",
              ".. list-table::",
              "   :header-rows: 1",
              "",
-             "   * - row"]
+             "   * - crossing",
+             "     - met",
+             "     - missed",
+             "     - no figure",
+             "     - first reason for a missing figure"]
+    for corner in names:
+        counts, reason = summary(corner, found[corner])
+        lines += [f"   * - {corner}",
+                  f"     - {counts['met']}",
+                  f"     - {counts['missed']}",
+                  f"     - {counts['other']}",
+                  f"     - {reason or 'none'}"]
+    lines += ["",
+              "2. Figures",
+              "==========",
+              "",
+              "Every row at every crossing is given below.",
+              "",
+              ".. list-table::",
+              "   :header-rows: 1",
+              "",
+              "   * - row"]
     lines += [f"     - {corner}" for corner in names]
     for row in rows:
         lines.append(f"   * - {row}")
@@ -98,7 +142,7 @@ def write_table(found, names, benches):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=2, help="corners run at once, one ngspice each")
     parser.add_argument("--benches", nargs="+", default=BENCHES)
     args = parser.parse_args()
     names = corners()

@@ -40,9 +40,11 @@ UNIT_VCB    = 0.73          # vcb of the pin capacitance run
 # Unit outputs and inputs on each node (Gin is two units).
 NODE_PINS = {1: (4, 2), 2: (2, 2), 3: (2, 2)}
 
-# Common-mode capacitance per side to vss at the middle code, which slows the
-# CMFB loops to a crossover near 20 MHz, and the fixed pieces that draw it.
-CM_PF     = {1: 3.8, 2: 3.6, 3: 1.0}
+# Common-mode MIM per side to vss at the middle code, and the fixed pieces that
+# draw it. It slows the CMFB loops to a crossover near 20 MHz. Nodes 2 and 3
+# keep what they drew at code 1 before the extracted pins sized the node, and
+# node 1 takes what its six unit pins leave of its total.
+CM_PF     = {1: 2.7, 2: 2.98, 3: 0.83}
 CM_PIECES = {1: 2, 2: 2, 3: 1}
 
 # Unit gm*Rout with its Rcm pair at each corner, from the tcell_gm bench.
@@ -325,13 +327,13 @@ def drawn(node_pf, pins):
     return rows
 
 
-def parameter_block(rows, c2_side):
+def parameter_block(rows, c2_side, pins):
     """The .param lines of cells/yamgmc.spice."""
     names = {1: "c1", 2: "cl", 3: "c3"}
     lines = ["* Written by design/ladder.py --write from the unit pins that design/unit_caps.py",
-             f"* measures. Per node: fixed p-n squares, common-mode squares to vss, and the",
-             f"* bank's p-n and vss unit squares with their switch widths (um).",
-]
+             f"* measures on the extracted core ({pins['out_pf']:.3f} pF out, {pins['in_pf']:.3f} pF in, per side).",
+             "* Per node: fixed p-n squares, common-mode squares to vss, and the bank's p-n",
+             "* and vss unit squares with their switch widths (um)."]
     for node, row in rows.items():
         name = names[node]
         lines.append(f".param {name}_fixed_w = {row['fixed_side']:<6.2f} {name}_cm_w  = {row['cm_side']:<6.2f} "
@@ -438,7 +440,7 @@ def main():
     print(f"  C2    {c2:7.3f}  floating MIM of side {c2_side:.2f} um on each side")
     print()
 
-    block = parameter_block(rows, c2_side)
+    block = parameter_block(rows, c2_side, pins)
     print("SPICE parameters of cells/yamgmc.spice")
     print(block)
     small = [name for name, value in re.findall(r"(\w+_w)\s*=\s*([0-9.]+)", block)

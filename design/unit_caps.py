@@ -4,9 +4,10 @@
 # ----------------------------------------------------------------------------
 """Measure the per-side capacitance that one gm_core adds to the node on its
 outputs and to the node on its inputs, at tt with vcb at the filter's tuned
-value, for the parasitic estimates of design/ladder.py.
+value, for the node capacitors of design/ladder.py.  The filter benches run the
+extracted core, so its netlist is measured (make extract first).
 
-    build/venv/bin/python design/unit_caps.py [--vcb 0.73]
+    build/venv/bin/python design/unit_caps.py [--vcb 0.73] [--schematic]
 """
 
 import argparse
@@ -19,11 +20,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "gm_core_merged.spice"
+SCHEMATIC = ROOT / "cells" / "gm_core.spice"
 FREQ = 5e6
 
 DECK = """* gm_core pin capacitance
 .lib {library} tt
-.include {cells}/gm_core.spice
+.include {core}
 .include {cells}/bias.spice
 .temp 27
 .param vdd=1.8 vcm=0.875
@@ -65,11 +68,13 @@ print out_pf in_pf out_us
 """
 
 
-def measure(vcb=0.73):
+def measure(vcb=0.73, core=EXTRACTED):
     """Per-side output and input capacitance (pF) and output conductance (uS)."""
+    if not core.is_file():
+        raise SystemExit(f"error: {core} is missing, run make extract first")
     with tempfile.TemporaryDirectory() as work:
         deck = Path(work) / "caps.sp"
-        deck.write_text(DECK.format(library=LIBRARY, cells=ROOT / "cells", vcb=vcb, freq=FREQ))
+        deck.write_text(DECK.format(library=LIBRARY, cells=ROOT / "cells", core=core, vcb=vcb, freq=FREQ))
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
     figures = dict(re.findall(r"^(out_pf|in_pf|out_us)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M))
     if result.returncode != 0 or len(figures) != 3:
@@ -80,8 +85,11 @@ def measure(vcb=0.73):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--vcb", type=float, default=0.73)
+    parser.add_argument("--schematic", action="store_true", help="measure cells/gm_core.spice instead")
     args = parser.parse_args()
-    figures = measure(args.vcb)
+    core = SCHEMATIC if args.schematic else EXTRACTED
+    figures = measure(args.vcb, core)
+    print(f"core                         {core.relative_to(ROOT)}")
     print(f"per-side output capacitance  {figures['out_pf']:.3f} pF")
     print(f"per-side input capacitance   {figures['in_pf']:.3f} pF")
     print(f"per-side output conductance  {figures['out_us']:.3f} uS at {FREQ / 1e6:.0f} MHz")
