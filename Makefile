@@ -30,8 +30,10 @@ $(VENV)/.installed: requirements.txt
 gmid: venv
 	$(VPY) design/gmid_sweep.py $(CORNERS)
 
-# Chooses the capacitor code at tt and rewrites benches/code.sp.
+# Sizes the node capacitors of cells/yamgmc.spice from the extracted unit pins,
+# then chooses the capacitor code at tt and rewrites benches/code.sp.
 code: venv extract
+	$(VPY) design/ladder.py --fast --write
 	$(VPY) design/code_search.py
 
 # Regenerates the common-mode loop bench from the cells.
