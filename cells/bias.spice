@@ -8,10 +8,10 @@
 
 * ---------------------------------------------------------------- reference
 xmrefc  iref  iref  bn    vss   sky130_fd_pr__nfet_01v8_lvt w=32  l=2    nf=16 ad=4.93  as=4.93  pd=38.93 ps=38.93 $ stacked diode, 2 um fingers that the start-up copies match
-xmref   bn    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=32  l=4    nf=2  ad=6.96  as=6.96  pd=48.87 ps=48.87 $ iref and 10 uA of copies, two elevenths of a sink
+xmref   bn    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=64    l=8    nf=2  ad=13.92 as=13.92 pd=96.87 ps=96.87 $ iref and 10 uA of copies, two elevenths of a sink
 
 * ---------------------------------------------------------------- source line
-xmbpn   bp    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=35.2 l=4    nf=2  ad=7.656 as=7.656 pd=53.67 ps=53.67 $ 22 uA into the bp diode
+xmbpn   bp    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=70.4  l=8    nf=2  ad=15.31 as=15.31 pd=106.5 ps=106.5 $ 22 uA into the bp diode
 xmbpd   bp    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=40  l=4    nf=2  ad=8.7   as=8.7   pd=60.87 ps=60.87 $ one fifth of a source, for the settling of the bp line
 xmivc   ivc   bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=18  l=4    nf=1  ad=5.22  as=5.22  pd=36.58 ps=36.58 $ 10 uA into the Vc buffer
 
@@ -20,7 +20,7 @@ xmivc   ivc   bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=18  l=4    nf=1  a
 * drain voltage of every load unit.
 xmbcd   bq    bq    vdd   vdd   sky130_fd_pr__pfet_01v8     w=2.5 l=0.5  nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58  $ density of a tcell cascode
 xrbc    bq    bc    vss         sky130_fd_pr__res_high_po_0p35 l=70                                                 $ 70 kOhm
-xmbcn   bc    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=8   l=4    nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 5 uA
+xmbcn   bc    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=16    l=8    nf=1  ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 5 uA
 
 * ---------------------------------------------------------------- start-up
 * Copies of the stacked diode carry fixed shares of iref as soon as iref flows,
@@ -29,7 +29,7 @@ xmbcn   bc    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=8   l=4    nf=1  a
 xmsra   ka    iref  bn    vss   sky130_fd_pr__nfet_01v8_lvt w=24  l=2    nf=12 ad=3.77  as=3.77  pd=29.77 ps=29.77 $ 7.5 uA through xmref, raises the gm of the bn line
 xmsma   ka    ka    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=32  l=4    nf=8  ad=5.22  as=5.22  pd=38.61 ps=38.61 $ diode of the copy
 xmsmb   kn    ka    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=4   l=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 0.94 uA, one eighth
-xmsdn   kn    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2.5 uA on a settled bn, so kn falls at 75 %
+xmsdn   kn    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=8     l=8    nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 2.5 uA on a settled bn, so kn falls at 75 %
 xmsip   gk    kn    vdd   vdd   sky130_fd_pr__pfet_01v8     w=1   l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmsin   gk    kn    vss   vss   sky130_fd_pr__nfet_01v8     w=0.5 l=0.5  nf=1  ad=0.145 as=0.145 pd=1.58  ps=1.58
 xmskn   bn    gk    vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=1    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ bn kick
@@ -73,20 +73,20 @@ cwgp    gp    vss   10f
 * ---------------------------------------------------------------- replica half
 * Half-scale copy of a tcell half with N1 at vcm and P1 at vcb. Its N1 current
 * sets bl through five load units.
-xmrsrc  rz    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=100 l=4    nf=5  ad=17.4  as=17.4  pd=121.7 ps=121.7 $ half of xmsrca
-xmrp2   ry    ry    rz    rz    sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5  nf=20 ad=30.45 as=30.45 pd=216.1 ps=216.1 $ half of xmp2a
+xmrsrc  rz    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=91    l=4    nf=5  ad=15.83 as=15.83 pd=110.9 ps=110.9 $ half of xmsrca
+xmrp2   ry    ry    rz    rz    sky130_fd_pr__pfet_01v8_lvt w=280   l=0.7  nf=28 ad=42.05 as=42.05 pd=298.4 ps=298.4 $ half of xmp2a
 xmrn2   ry    ry    rx    vss   sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5  nf=20 ad=30.45 as=30.45 pd=216.1 ps=216.1 $ half of xmn2a
-xmrsnk  rx    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=88  l=4    nf=4  ad=15.95 as=15.95 pd=111.4 ps=111.4 $ half of xmsnka
-xmrn1   rd    vcm   rx    vss   sky130_fd_pr__nfet_01v8_lvt w=10  l=3    nf=2  ad=2.175 as=2.175 pd=15.87 ps=15.87 $ half of xmn1a
-xmrp1   vss   vcb   rz    rz    sky130_fd_pr__pfet_01v8_lvt w=180 l=1    nf=18 ad=27.55 as=27.55 pd=195.5 ps=195.5 $ half of xmp1a
+xmrsnk  rx    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=160   l=8    nf=6  ad=27.07 as=27.07 pd=188.7 ps=188.7 $ half of xmsnka
+xmrn1   rd    vcm   rx    vss   sky130_fd_pr__nfet_01v8_lvt w=17    l=5.1  nf=2  ad=3.697  as=3.697  pd=26.37  ps=26.37  $ half of xmn1a
+xmrp1   vss   vcb   rz    rz    sky130_fd_pr__pfet_01v8_lvt w=240   l=1.33 nf=18 ad=36.73  as=36.73  pd=258.8  ps=258.8  $ half of xmp1a
 
 * ---------------------------------------------------------------- load line
 * A follower closes the load loop instead of a diode, so the replica N1 drain
 * (rd) sits one VGS above bl. A diode at rd put N1 in triode at ss_cold.
-xmrld   rc    blf   vdd   vdd   sky130_fd_pr__pfet_01v8     w=20  l=4    nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74 $ five load units
+xmrld   rc    blf   vdd   vdd   sky130_fd_pr__pfet_01v8     w=30    l=6    nf=5  ad=5.22   as=5.22   pd=37.74  ps=37.74  $ five load units
 xmrcas  rd    bc    rc    vdd   sky130_fd_pr__pfet_01v8     w=5   l=0.5  nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ half of xmcasa
 xmsf    vdd   rg    blf   vss   sky130_fd_pr__nfet_01v8_lvt w=4   l=1    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ follower, rd one VGS above bl
-xmsfn   blf   bn    vss   vss   sky130_fd_pr__nfet_01v8     w=16  l=4    nf=2  ad=3.48  as=3.48  pd=24.87 ps=24.87 $ 10 uA, slews the load gates down within 1 us
+xmsfn   blf   bn    vss   vss   sky130_fd_pr__nfet_01v8     w=32    l=8    nf=2  ad=6.96  as=6.96  pd=48.87 ps=48.87 $ 10 uA, slews the load gates down within 1 us
 xrbl    blf   bl    vss         sky130_fd_pr__res_high_po_0p35 l=20                                                 $ 20 kOhm, isolates the unit gates
 
 * ---------------------------------------------------------------- compensation

@@ -15,7 +15,7 @@ xccmp   outp  tap                sky130_fd_pr__cap_mim_m3_1 w=14 l=14           
 xccmn   outn  tap                sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                                $ 0.39 pF
 
 * ---------------------------------------------------------------- tail and top
-xmtref  tc    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=8   l=4    nf=2  ad=1.74  as=1.74  pd=12.87 ps=12.87 $ two load units, 0.2 I1
+xmtref  tc    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=12    l=6    nf=2  ad=2.61   as=2.61   pd=18.87  ps=18.87  $ two load units, 0.2 I1
 xmtcas  tg    bc    tc    vdd   sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode at tcell density
 xmtd    tg    tg    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ mirror diode
 xmtail  tail  tg    vss   vss   sky130_fd_pr__nfet_01v8     w=12  l=2    nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16 $ 0.6 I1 tail
@@ -28,10 +28,10 @@ xmtop   trim  tg    vss   vss   sky130_fd_pr__nfet_01v8     w=12  l=2    nf=3  a
 * gm_core clamps take over beyond about 0.1 V.
 xmin1   sd    cm    tail  vss   sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5  nf=6  ad=5.075 as=5.075 pd=37.03 ps=37.03 $ weak inversion, gm/ID near 23
 xmin2   sb    vcm   tail  vss   sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5  nf=6  ad=5.075 as=5.075 pd=37.03 ps=37.03 $ matches xmin1
-xmoff   sd    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=8   l=4    nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58 $ two load units, dead zone of 0.2 I1
+xmoff   sd    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=12    l=6    nf=1  ad=3.48   as=3.48   pd=24.58  ps=24.58  $ two load units, dead zone of 0.2 I1
 xmsd    sd    sd    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=4   l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ LVT keeps the pair out of triode at ss_cold
 xmcp    trim  sd    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.5  nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16 $ three times xmsd, crossover below the sd pole
 xmsb    sb    sb    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5  nf=2  ad=1.74  as=1.74  pd=12.87 ps=12.87 $ balances the drains of the pair
-xmtrd   trim  trim  vdd   vdd   sky130_fd_pr__pfet_01v8     w=3   l=1.5  nf=3  ad=0.58  as=0.58  pd=5.16  ps=5.16  $ matches xmtrma
+xmtrd   trim  trim  vdd   vdd   sky130_fd_pr__pfet_01v8     w=4     l=2    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matches xmtrma
 
 .ends cmfb

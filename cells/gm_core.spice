@@ -18,13 +18,13 @@ xcmfb   outp  outn  cm    cm    vcm   trim  bn    bp    bl    bc    vdd   vss   
 * The mirror at qa is only 20 to 1, with 2.5 uA of excess, because at 50 to 1
 * its pole sat near the clamp's crossover and the ladder's common modes ran
 * into a relaxation oscillation whenever the clamps engaged.
-xmkt    kt    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=20  l=4    nf=2  ad=4.35  as=4.35  pd=30.87 ps=30.87 $ 12.5 uA tail
+xmkt    kt    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=40    l=8    nf=2  ad=8.7   as=8.7   pd=60.87 ps=60.87 $ 12.5 uA tail
 xmk1    kd1   cm    kt    vss   sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1    nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58  $ Vov near 0.12 V sets the 0.1 V dead zone
 xmk2    kd2   vcm   kt    vss   sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1    nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58  $ matches xmk1
 xmkd1   kd1   kd1   vdd   vdd   sky130_fd_pr__pfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ mirror diode
 xmkd2   kd2   kd2   vdd   vdd   sky130_fd_pr__pfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ balances the drains of the pair
 xmkc1   qa    kd1   vdd   vdd   sky130_fd_pr__pfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ copy of the tap side
-xmkr1   qa    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=16  l=4    nf=2  ad=3.48  as=3.48  pd=24.87 ps=24.87 $ 10 uA, 0.8 of the tail
+xmkr1   qa    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=32    l=8    nf=2  ad=6.96  as=6.96  pd=48.87 ps=48.87 $ 10 uA, 0.8 of the tail
 xmkq    qa    qa    vss   vss   sky130_fd_pr__nfet_01v8     w=1.25 l=0.5  nf=1  ad=0.3625 as=0.3625 pd=3.08  ps=3.08  $ takes the excess, up to 2.5 uA
 xmdnp   outp  qa    vss   vss   sky130_fd_pr__nfet_01v8     w=25  l=0.5  nf=5  ad=4.35  as=4.35  pd=31.74 ps=31.74 $ 20 times xmkq, above the loads
 xmdnn   outn  qa    vss   vss   sky130_fd_pr__nfet_01v8     w=25  l=0.5  nf=5  ad=4.35  as=4.35  pd=31.74 ps=31.74 $ matches xmdnp
@@ -32,14 +32,14 @@ xmdnn   outn  qa    vss   vss   sky130_fd_pr__nfet_01v8     w=25  l=0.5  nf=5  a
 * ---------------------------------------------------------------- low clamp
 * Complement of the high clamp with a PMOS pair. Its tail starves near vdd at
 * the slow cold corner only while the tap is high, where this clamp is off.
-xmlt    lt    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=45  l=4    nf=3  ad=8.7   as=8.7   pd=61.16 ps=61.16 $ 25 uA tail
-xml1    ld1   cm    lt    lt    sky130_fd_pr__pfet_01v8_lvt w=40  l=0.5  nf=10 ad=6.38  as=6.38  pd=47.19 ps=47.19 $ own well, dead zone near 0.1 V, small tap load
-xml2    ld2   vcm   lt    lt    sky130_fd_pr__pfet_01v8_lvt w=40  l=0.5  nf=10 ad=6.38  as=6.38  pd=47.19 ps=47.19 $ matches xml1
-xmld1   ld1   ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ mirror diode
-xmld2   ld2   ld2   vss   vss   sky130_fd_pr__nfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ balances the drains of the pair
-xmlc1   qd    ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=10  l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ copy of the tap side
-xmlr1   qd    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=36  l=4    nf=3  ad=6.96  as=6.96  pd=49.16 ps=49.16 $ 20 uA, 0.8 of the tail
-xmlq    qd    qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=5   l=0.5  nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ takes the excess, up to 5 uA
+xmlt    lt    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=22.5  l=4    nf=3  ad=4.35  as=4.35  pd=31.16 ps=31.16 $ 25 uA tail
+xml1    ld1   cm    lt    lt    sky130_fd_pr__pfet_01v8_lvt w=20    l=0.5  nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74 $ own well, dead zone near 0.1 V, small tap load
+xml2    ld2   vcm   lt    lt    sky130_fd_pr__pfet_01v8_lvt w=20    l=0.5  nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74 $ matches xml1
+xmld1   ld1   ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=5     l=2    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ mirror diode
+xmld2   ld2   ld2   vss   vss   sky130_fd_pr__nfet_01v8     w=5     l=2    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ balances the drains of the pair
+xmlc1   qd    ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=5     l=2    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ copy of the tap side
+xmlr1   qd    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=18    l=4    nf=3  ad=3.48  as=3.48  pd=25.16 ps=25.16 $ 20 uA, 0.8 of the tail
+xmlq    qd    qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=2.5   l=0.5  nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58  $ takes the excess, up to 5 uA
 xmupp   outp  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=30  l=0.5  nf=15 ad=4.64  as=4.64  pd=36.64 ps=36.64 $ six times xmlq, 30 uA
 xmupn   outn  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=30  l=0.5  nf=15 ad=4.64  as=4.64  pd=36.64 ps=36.64 $ matches xmupp
 

@@ -57,9 +57,9 @@ def results(corner, result):
         match = ROW_LINE.match(line.strip())
         if match:
             status = match["status"].split(" on the ")[0]
-            rows[match["row"]] = (status, values.get(match["row"], match["text"][:60]))
+            rows[match["row"]] = (status, values.get(match["row"], match["text"][:60]), match["text"])
     if result.returncode != 0 and not rows:
-        rows["(run)"] = ("failed", f"signoff sim exited {result.returncode}")
+        rows["(run)"] = ("failed", f"signoff sim exited {result.returncode}", "")
     return rows
 
 
@@ -67,11 +67,12 @@ def summary(corner, rows):
     """Met, missed and unmeasured rows of one corner, and the first reason for a missing figure."""
     counts = {"met": 0, "missed": 0, "other": 0}
     reason = ""
-    for status, value in rows.values():
+    for status, value, text in rows.values():
         key = status if status in counts else "other"
         counts[key] += 1
         if key == "other" and not reason:
-            reason = value.split(": ", 1)[-1].split(" (")[0]
+            found = re.search(r"(ngspice: )?error: (?P<why>[^;]*)", text)
+            reason = found["why"].strip() if found else value
     log = OUT / corner / "sim.log"
     if not reason and counts["other"] and log.exists():
         reason = next((line.strip() for line in log.read_text().splitlines() if "error" in line.lower()), "")
@@ -133,7 +134,7 @@ def write_table(found, names, benches):
     for row in rows:
         lines.append(f"   * - {row}")
         for corner in names:
-            status, value = found[corner].get(row, ("", "not run"))
+            status, value, _ = found[corner].get(row, ("", "not run", ""))
             mark = "" if status == "met" else f" ({status.upper()})" if status else ""
             lines.append(f"     - {value}{mark}")
     TABLE.write_text("\n".join(lines) + "\n")
@@ -150,7 +151,7 @@ def main():
         done = dict(pool.map(lambda corner: run(corner, args.benches), names))
     found = {corner: results(corner, done[corner]) for corner in names}
     write_table(found, names, args.benches)
-    missed = sum(status != "met" for rows in found.values() for status, _ in rows.values())
+    missed = sum(status != "met" for rows in found.values() for status, _, _ in rows.values())
     print(f"{missed} crossing results missed or not measured")
     return 0
 

@@ -41,10 +41,12 @@ UNIT_VCB    = 0.73          # vcb of the pin capacitance run
 NODE_PINS = {1: (4, 2), 2: (2, 2), 3: (2, 2)}
 
 # Common-mode MIM per side to vss at the middle code, and the fixed pieces that
-# draw it. It slows the CMFB loops to a crossover near 20 MHz. Nodes 2 and 3
-# keep what they drew at code 1 before the extracted pins sized the node, and
-# node 1 takes what its six unit pins leave of its total.
-CM_PF     = {1: 2.7, 2: 2.98, 3: 0.83}
+# draw it. Together with the unit pins, which load each side to ground, it slows
+# the CMFB loops to a crossover near 20 MHz. The unit pins grew with the larger
+# N1 and loads (0.74 pF out and 0.68 pF in per side, against 0.68 and 0.32), so
+# each node keeps the common-mode total per side that it had before: about
+# 6.1 pF at node 1, 5.0 pF at node 2 and 3.4 pF at node 3 with the load.
+CM_PF     = {1: 1.75, 2: 2.14, 3: 0.3}
 CM_PIECES = {1: 2, 2: 2, 3: 1}
 
 # Unit gm*Rout with its Rcm pair at each corner, from the tcell_gm bench.
@@ -71,6 +73,13 @@ BANK_CODES = 16
 # each over the drawn per-side LSB (switch junctions and plate loads).
 BANK_ZERO_RATIO = {1: 0.431, 2: 0.441, 3: 0.677}
 BANK_STEP_RATIO = {1: 1.005, 2: 1.011, 3: 1.074}
+
+# Bank steps that the filter at tt needs beyond the pins' sum. With the nodes
+# sized from the pins alone, the code search (design/code_search.py) tuned at
+# code 9.3 against the 7.5 of the bank's centre: the edge of the drawn filter
+# at the unit's 130 uS sits 3.6% above the ladder's. The fixed MIMs take the
+# difference, so that the search lands at the centre.
+CODE_CAL = 1.8
 
 # Transmission-gate NMOS and vss switch width per fF of the switched MIM, for
 # a branch corner near 500 MHz at ss_cold.
@@ -312,7 +321,7 @@ def drawn(node_pf, pins):
         pn_step = 4 * mim_value(pn_side)
         lsb = gnd_step + pn_step
 
-        fixed = BANK_FLOOR * total - BANK_ZERO_RATIO[node] * lsb - cells
+        fixed = BANK_FLOOR * total + (CODE_CAL - BANK_ZERO_RATIO[node]) * lsb - cells
         cm_fixed = CM_PF[node] - (BANK_CODES - 1) / 2 * gnd_step
         pn_fixed = (fixed - cm_fixed) / 2
         if pn_fixed <= 0:

@@ -9,7 +9,7 @@ current per ampere of it gives the input-referred offset of a threshold shift
 of Avt/sqrt(WL). Noise shares come from ngspice's per-device .noise summary
 over 10 kHz to 5 MHz.
 
-    build/venv/bin/python design/unit_sensitivity.py [corner] [--iref 9e-6] [--gm 141e-6]
+    build/venv/bin/python design/unit_sensitivity.py [corner] [--iref 9e-6] [--gm 141e-6] [--cells DIR]
 """
 
 import argparse
@@ -18,6 +18,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -48,8 +49,10 @@ def main():
     parser.add_argument("corner", nargs="?", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--iref", type=float, default=10e-6)
     parser.add_argument("--gm", type=float, default=130e-6)
+    parser.add_argument("--cells", type=Path, default=ROOT / "cells", help="folder of trial cells")
+    parser.add_argument("--samples", type=int, default=0, help="mismatch samples of the unit at the tuned vcb")
     args = parser.parse_args()
-    corner, iref, gm_goal, cells = args.corner, args.iref, args.gm, ROOT / "cells"
+    corner, iref, gm_goal, cells = args.corner, args.iref, args.gm, args.cells
     work = Path(tempfile.mkdtemp(prefix="unit_sensitivity_"))
     for name in ("bias", "cmfb", "gm_core", "tcell"):
         shutil.copy(cells / f"{name}.spice", work / f"{name}.spice")
@@ -210,6 +213,57 @@ write noise.raw
     print("noise shares (uVrms 10k-5M):", "  ".join(f"{k.replace('xcore.xtcell.','')}:{math.sqrt(v)*1e6:.1f}" for k, v in items[:14]), f" sum {math.sqrt(total)*1e6:.1f}")
     if r.returncode or "vc_v" not in vals:
         print(out[-3000:], r.stderr[-2000:])
+    elif args.samples:
+        mismatch(work, corner, iref, vals["vc_v"], vals["gm_us"] * 1e-6, args.samples)
+
+
+def mismatch(work, corner, iref, vcb, gm, samples):
+    """Offset of the unit alone over fixed seeds, outputs shorted, vcb held."""
+    process, temp, vdd = CORNERS[corner]
+    kit = LIBRARY.parent / "continuous"
+    corners = LIBRARY.parent / "corners"
+    header = [".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0", ".param process_mc_factor=1",
+              ".param mismatch_factor=1", ".param corner_factor=1"]
+    header += [f".include {kit}/{name}.spice" for name in (
+        f"parameters_fet_{process}", "parameters_res_nom", "parameters_cap_nom", "models_global",
+        "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
+    header += [f".include {corners}/{process}.spice", f".include {corners}/{process}/specialized_cells.spice",
+               f".include {LIBRARY.parent}/rescap/res_typical__cap_typical.spice",
+               f".include {LIBRARY.parent}/rescap/res_typical__cap_typical__lin.spice"]
+    circuit = "\n".join([f"* unit mismatch at {corner}", *header, f".temp {temp}", f".param vdd={vdd}",
+                         f".include {work}/bias.spice", f".include {work}/gm_core.spice", f"""
+vsupply  vdd     0      {vdd}
+vground  vss     0      0
+vref     vcm     0      0.875
+iiref    vdd     iref   {iref}
+riref    vdd     iref   20meg
+vvcb     vcb     0      {vcb}
+rivc     ivc     vss    60k
+xbias    iref  vcm  vcb  bn  bp  bl  bc  ivc  vdd  vss  bias
+xcore    vcm   vcm  outp  outn  vcb  vcm  bn  bp  bl  bc  vdd  vss  gm_core
+vshort   outp  outn  0
+.end
+"""])
+    offsets = []
+    for seed in range(1, samples + 1):
+        deck = work / f"mismatch_{seed}.sp"
+        deck.write_text(circuit.replace(".temp", f".option seed={seed}\n.temp", 1) + f"""
+.control
+set num_threads=1
+op
+let offset_mv = 2000 * i(vshort) / {gm}
+print offset_mv
+.endc
+""")
+        r = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
+        m = re.search(r"^offset_mv\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)
+        if not m:
+            sys.exit(f"sample {seed} gave no offset\n{r.stdout[-2000:]}")
+        offsets.append(float(m.group(1)))
+    mean = sum(offsets) / len(offsets)
+    sigma = math.sqrt(sum((x - mean) ** 2 for x in offsets) / (len(offsets) - 1))
+    print(f"unit mismatch at vcb {vcb:.4f} V: {samples} samples, mean {mean:.3f} mV, sigma {sigma:.3f} mV, "
+          f"largest {max(offsets, key=abs):.3f} mV")
 
 if __name__ == "__main__":
     main()
