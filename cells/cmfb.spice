@@ -32,6 +32,6 @@ xmoff   sd    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=12    l=6    nf=1 
 xmsd    sd    sd    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=4   l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ LVT keeps the pair out of triode at ss_cold
 xmcp    trim  sd    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.5  nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16 $ three times xmsd, crossover below the sd pole
 xmsb    sb    sb    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5  nf=2  ad=1.74  as=1.74  pd=12.87 ps=12.87 $ balances the drains of the pair
-xmtrd   trim  trim  vdd   vdd   sky130_fd_pr__pfet_01v8     w=4     l=2    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matches xmtrma
+xmtrd   trim  trim  vdd   vdd   sky130_fd_pr__pfet_01v8     w=3     l=1.5  nf=3  ad=0.58   as=0.58   pd=5.16   ps=5.16   $ matches xmtrma
 
 .ends cmfb

@@ -32,15 +32,18 @@ xmdnn   outn  qa    vss   vss   sky130_fd_pr__nfet_01v8     w=25  l=0.5  nf=5  a
 * ---------------------------------------------------------------- low clamp
 * Complement of the high clamp with a PMOS pair. Its tail starves near vdd at
 * the slow cold corner only while the tap is high, where this clamp is off.
-xmlt    lt    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=22.5  l=4    nf=3  ad=4.35  as=4.35  pd=31.16 ps=31.16 $ 25 uA tail
+* The mirror at qd is 8 to 1. At 12 to 1 the qd pole let the common modes ring
+* at 172 mV peak to peak at ff_hot under a -0.3 V input shift, and at 6 to 1
+* the 15 uA clamp let them ring at 98 mV at ff_cold.
+xmlt    lt    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=22.5  l=4    nf=3  ad=4.35  as=4.35  pd=31.16 ps=31.16 $ 12.5 uA tail
 xml1    ld1   cm    lt    lt    sky130_fd_pr__pfet_01v8_lvt w=20    l=0.5  nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74 $ own well, dead zone near 0.1 V, small tap load
 xml2    ld2   vcm   lt    lt    sky130_fd_pr__pfet_01v8_lvt w=20    l=0.5  nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74 $ matches xml1
 xmld1   ld1   ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=5     l=2    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ mirror diode
 xmld2   ld2   ld2   vss   vss   sky130_fd_pr__nfet_01v8     w=5     l=2    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ balances the drains of the pair
 xmlc1   qd    ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=5     l=2    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ copy of the tap side
-xmlr1   qd    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=18    l=4    nf=3  ad=3.48  as=3.48  pd=25.16 ps=25.16 $ 20 uA, 0.8 of the tail
-xmlq    qd    qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=2.5   l=0.5  nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58  $ takes the excess, up to 5 uA
-xmupp   outp  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=30  l=0.5  nf=15 ad=4.64  as=4.64  pd=36.64 ps=36.64 $ six times xmlq, 30 uA
+xmlr1   qd    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=18    l=4    nf=3  ad=3.48  as=3.48  pd=25.16 ps=25.16 $ 10 uA, 0.8 of the tail
+xmlq    qd    qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=3.75  l=0.5  nf=1  ad=1.087  as=1.087  pd=8.08   ps=8.08 $ takes the excess, up to 2.5 uA
+xmupp   outp  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=30  l=0.5  nf=15 ad=4.64  as=4.64  pd=36.64 ps=36.64 $ eight times xmlq, 20 uA
 xmupn   outn  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=30  l=0.5  nf=15 ad=4.64  as=4.64  pd=36.64 ps=36.64 $ matches xmupp
 
 .ends gm_core

@@ -41,12 +41,13 @@ UNIT_VCB    = 0.73          # vcb of the pin capacitance run
 NODE_PINS = {1: (4, 2), 2: (2, 2), 3: (2, 2)}
 
 # Common-mode MIM per side to vss at the middle code, and the fixed pieces that
-# draw it. Together with the unit pins, which load each side to ground, it slows
-# the CMFB loops to a crossover near 20 MHz. The unit pins grew with the larger
-# N1 and loads (0.74 pF out and 0.68 pF in per side, against 0.68 and 0.32), so
-# each node keeps the common-mode total per side that it had before: about
-# 6.1 pF at node 1, 5.0 pF at node 2 and 3.4 pF at node 3 with the load.
-CM_PF     = {1: 1.75, 2: 2.14, 3: 0.3}
+# draw it. It slows the CMFB loops to a crossover near 20 MHz. The larger N1
+# and loads grew the unit pins to 0.74 pF out and 0.68 pF in per side (from
+# 0.68 and 0.32), but the N1 gate sits on a source that follows it in common
+# mode, so only the output pins' growth comes off the common-mode MIM at nodes
+# 2 and 3. With the whole pin growth taken off, pm_cm fell to 43.7 deg at ff_hot
+# (node 2). Node 1 has room for no more than it holds, and its loop keeps 62 deg.
+CM_PF     = {1: 1.75, 2: 2.6, 3: 0.72}
 CM_PIECES = {1: 2, 2: 2, 3: 1}
 
 # Unit gm*Rout with its Rcm pair at each corner, from the tcell_gm bench.

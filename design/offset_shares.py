@@ -83,6 +83,7 @@ def instrument(cells):
                 out.append(f"{inst} {d} {source}_g {s} {b} sky130_fd_pr__{model} {rest}")
                 out.append(f"{source} {source}_g {g} dc 0 ac 0")
                 devices.append({"path": f"{path}.{source}", "cell": cell, "device": inst, "model": model,
+                                "nets": f"{d} {g} {s}",
                                 "w": w, "l": l, "sigma_mv": AVT[model] / math.sqrt(w * l)})
             else:
                 out.append(line)
@@ -169,9 +170,16 @@ def main():
     for d in devices:
         by_unit[d["cell"]] = by_unit.get(d["cell"], 0) + d["share_mv"] ** 2
     print("by block (mV): " + "  ".join(f"{k}:{math.sqrt(v):.3f}" for k, v in sorted(by_unit.items(), key=lambda x: -x[1])))
-    print(f"{'block':<13}{'device':<10}{'model':<16}{'w':>8}{'l':>6}{'sigma Vt':>10}{'share (mV)':>12}")
-    for d in sorted(devices, key=lambda d: -d["share_mv"])[:args.top]:
-        print(f"{d['cell']:<13}{d['device']:<10}{d['model']:<16}{d['w']:>8g}{d['l']:>6g}{d['sigma_mv']:>10.3f}{d['share_mv']:>12.3f}")
+    # the same device of every unit, named by its drain, gate and source
+    groups = {}
+    for d in devices:
+        key = (d["cell"] if d["cell"] not in UNITS else "unit", d["nets"], d["model"], d["w"], d["l"])
+        entry = groups.setdefault(key, [0.0, 0, d["sigma_mv"]])
+        entry[0] += d["share_mv"] ** 2
+        entry[1] += 1
+    print(f"{'block':<13}{'drain gate source':<34}{'model':<15}{'w':>7}{'l':>6}{'count':>6}{'sigma Vt':>9}{'share (mV)':>11}")
+    for (cell, nets, model, w, l), (power, count, sigma) in sorted(groups.items(), key=lambda g: -g[1][0])[:args.top]:
+        print(f"{cell:<13}{nets:<34}{model:<15}{w:>7g}{l:>6g}{count:>6}{sigma:>9.3f}{math.sqrt(power):>11.3f}")
     return 0
 
 

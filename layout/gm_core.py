@@ -12,13 +12,13 @@ import gdstk
 # w, l, nf as in cells/tcell.spice, cells/cmfb.spice and cells/gm_core.spice
 SIZES = {
     "msrc":  (182,  4,    10),
-    "mp2":   (560,  0.7,  56),
-    "mn2":   (400,  0.5,  40),
+    "mp2":   (800,  1.0,  80),
+    "mn2":   (560,  0.7,  56),
     "msnk":  (320,  8,    12),
     "mn1":   (34,   5.1,  4),
-    "mp1":   (480,  1.33, 36),
+    "mp1":   (640,  1.33, 48),
     "mfix":  (42,   6,    7),
-    "mtrm":  (4,    2,    1),
+    "mtrm":  (3,    1.5,  3),
     "mcas":  (10,   0.5,  2),
     "mtref": (12,   6,    2),
     "mtcas": (2,    0.5,  1),
@@ -30,7 +30,7 @@ SIZES = {
     "msd":   (4,    0.5,  1),
     "mcp":   (12,   0.5,  3),
     "msb":   (8,    0.5,  2),
-    "mtrd":  (4,    2,    1),
+    "mtrd":  (3,    1.5,  3),
     "mkt":   (40,   8,    2),
     "mk":    (2.5,  1,    1),
     "mkd":   (10,   2,    1),
@@ -43,10 +43,10 @@ SIZES = {
     "mld":   (5,    2,    1),
     "mlc1":  (5,    2,    1),
     "mlr1":  (18,   4,    3),
-    "mlq":   (2.5,  0.5,  1),
+    "mlq":   (3.75, 0.5,  1),
     "mup":   (30,   0.5,  15),
 }
-RG_L       = 1.8      # gate resistors, res_high_po_0p35
+RG_L       = 2.6      # gate resistors, res_high_po_0p35
 RCM_L      = 1000     # sense resistors, res_high_po_0p35
 RCM_SEGS   = 20       # segments of each sense resistor, even
 CAP_W      = 14       # sense capacitors, cap_mim_m3_1
