@@ -105,6 +105,7 @@ MISMATCH := signoff sim $(CONFIG) offset --corner tt --samples $(SAMPLES) -j $(J
 mismatch: venv extract
 	$(MISMATCH); status=$$?; \
 	$(VPY) design/mismatch.py build/mismatch/spec doc/mismatch.rst --samples $(SAMPLES) --command "$(MISMATCH)" \
+	  --commit "$$(git log -1 --format=%s)$$(git status --porcelain -- cells benches layout | grep -q . && echo ', with uncommitted cells')" \
 	  && exit $$status
 
 # Each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.rst.

@@ -43,7 +43,7 @@ def summary(values):
     }
 
 
-def write(spec, out, command, samples=None):
+def write(spec, out, command, samples=None, commit=None):
     values = offset_by_sample(spec)
     if samples is not None and sorted(values) != list(range(1, samples + 1)):
         raise SystemExit(f"error: {spec / 'offset'} holds {len(values)} sample folders, not samples 1 to {samples}")
@@ -72,7 +72,8 @@ def write(spec, out, command, samples=None):
              "yamgmc offset, long run",
              "=========================",
              "",
-             f"The whole filter's input-referred offset was simulated on {made:%Y-%m-%d} by ``{command}``,",
+             f"The whole filter's input-referred offset was simulated on {made:%Y-%m-%d} by ``{command}``"
+             + (f" on the commit \"{commit}\"," if commit else ","),
              "outside CI, with the drawn core extracted and the other blocks on their schematics.",
              f"Samples 1 to {CI_SAMPLES} use the seeds of the CI run. The sigma over every sample with a",
              f"figure {verdict} the offset row of {LIMIT_MV:g} mV, and the table below gives the record.",
@@ -93,8 +94,9 @@ def main():
     parser.add_argument("out", type=Path)
     parser.add_argument("--command", required=True, help="the command that made the run")
     parser.add_argument("--samples", type=int, help="how many samples the run must hold")
+    parser.add_argument("--commit", help="subject of the commit that the run simulated")
     args = parser.parse_args()
-    result = write(args.spec, args.out, args.command, args.samples)
+    result = write(args.spec, args.out, args.command, args.samples, args.commit)
     print(f"wrote {args.out}: sigma {result['sigma']:.3f} mV over {result['figures']} of {result['samples']} samples")
     if result["empty"] or result["sigma"] > LIMIT_MV:
         print(f"error: sigma over {LIMIT_MV:g} mV or samples without a figure", file=sys.stderr)

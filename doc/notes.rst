@@ -366,6 +366,79 @@ in place of 4.6 pF, the most that its cells leave room for, which gives 51.8° a
 54.1° at ff_cold, 56.6° at tt and 57.7° at ss_hot. The drawn core grew to 48708 µm² and
 signoff/gm_core.toml passes.
 
+1.31 Offset ranked over the whole filter
+----------------------------------------
+Before the sizes below, the design review (finding R25) read a sigma of 3.10 mV over 200
+samples of the offset bench, while CI's 30 read 2.94 mV. design/offset_shares.py ranks every transistor of the filter.
+It reruns the offset bench's deck without mismatch, with a zero-volt source in series with
+every gate and each of the eight units on its own copy of the extracted core, and takes the
+differential output of an ac point at 1 kHz per source. Times Avt/sqrt(WL) and over the DC
+gain, that is the device's share of the input-referred sigma. The eight units give nearly
+equal shares, so each unit's own offset reaches the input with a weight near 0.5, and the
+filter's threshold estimate is 1.41 times the unit's. With the cells of the first cut of
+this work (sinks at L = 8, N1 24/3.6 µm), the estimate read 2.88 mV, led by the trim
+loads (0.34 mV for each device of each unit), N1 (0.30 mV) and P2 (0.27 mV). Over the same
+cells, design/unit_sensitivity.py gave 2.04 mV for the unit. Runs with different netlists
+draw different mismatch from the same seeds, so two 30-sample figures of two cells (2.96
+and 3.50 mV) said nothing about which was better. Sizes were therefore chosen on the
+estimate and on the unit's own 30 samples, and the filter was checked on its samples after.
+
+The table gives the unit's threshold estimate and its 30-sample sigma at tt
+(``build/venv/bin/python design/unit_sensitivity.py tt --samples 30 --cells DIR``).
+
+==============================================================  ============  ===========
+cells                                                           estimate (mV) samples (mV)
+==============================================================  ============  ===========
+first cut (sinks L = 8, N1 24/3.6, P2 560/0.7)                  2.04          1.88
+N1 34/5.1, load unit 6/6, P1 480/1.33                           1.82          1.66
+and trim loads 4/2                                              1.71          1.51
+trim loads 3/1.5, P2 800/1, N2 560/0.7                          1.70          1.70
+and P1 640/1.33 (kept)                                          1.67          1.66
+==============================================================  ============  ===========
+
+The trim loads at 4/2 µm cost the common-mode loop of node 2 its margin (note 1.32), so
+they went back to 3/1.5 µm, and P2 and N2 took twice their area at the same W/L instead.
+With the 4/2 trim loads the filter's estimate read 2.42 mV, and 111 samples of the offset
+bench gave 2.34 mV before that run was stopped for the change. With the kept cells the
+offset bench gives 2.48 mV over its 30 samples
+(``signoff sim signoff/yamgmc.toml offset --corner tt --samples 30``). The larger N1 needed
+the gate resistors cut from 7.3 to 2.6 µm to hold the unit phase at 5 MHz between -0.34 and
++0.37° over the five corners (tcell_gm), and the unit's input pin grew from 0.32 to
+0.68 pF per side.
+
+1.32 Trim loads against the node 2 common-mode margin
+-----------------------------------------------------
+With trim loads of 4/2 µm (and the CMFB diode to match) the cmloop bench read 46.9° at
+ff_hot on node 2, against 50°, with node 2 carrying the most common-mode MIM that its cells
+leave room for. The trim pole falls with the gate area at the same W/L, and node 2 has no
+terminating unit to damp its common mode. At ff_hot 3.5/1.75 µm gave 49.2° and 3/1.5 µm
+gave 51.7° (``signoff sim signoff/yamgmc.toml cmloop --corner ff_hot``, after
+``make decks``), so 3/1.5 µm stays. The 55° aimed for is not reached at ff_hot: with the
+kept cells the five corners read 50.7 to 60.7°.
+
+1.33 Power of the low clamp
+---------------------------
+At tt the filter drew 5.42 mW. The low clamp carried 37.5 µA in each unit while off (its
+25 µA tail and the 12.5 µA copy of the tap side), against 18.75 µA in the high clamp. With
+the tail, pair, diodes and 0.8 reference halved and the excess diode halved with it, the
+12 to 1 mirror at qd let the node common modes ring at 172 mV peak to peak at ff_hot under
+the -0.3 V input shift of the startup bench (cm_hold, 20 mV). A 6 to 1 mirror, with a
+15 µA clamp, rang at 98 mV at ff_cold. An 8 to 1 mirror (20 µA) holds every corner, with
+5.6 mV at ff_hot, where the full clamp gives 5.4 mV. Together with the sink and source at
+100 µA in place of 110 µA, the filter draws 4.91 mW at tt and 5.33 mW at ff_hot
+(``signoff sim signoff/yamgmc.toml power --corner tt,ff_hot``). The full clamp would draw
+5.19 mW at tt and 5.64 mW at ff_hot.
+
+1.34 Tuned Vc near the low end at ss_hot
+----------------------------------------
+With P2 and N2 enlarged and P1 at 480/1.33 µm, the Vc search of the ac bench at ss_hot with
+iref 10% low stopped at vc = 0.608 V, where node 1 sat 53.6 mV off vcm, beyond the 40 mV
+that the search accepts. The same points in a plain run from the nodesets held every node
+within 13 mV, and node 2 left vcm by 30 mV only at 0.58 V, where the trim line of x12 fell
+to 0.18 V. A wider P1 lifts the tuned Vc: 640/1.33 µm put the unit's 130 µS at 0.773 V at tt
+(from 0.753 V) and the filter's tuned Vc at ss_hot at 0.689 V, and the same case then tuned
+at 0.640 V with every figure.
+
 2. Vc buffer
 ============
 
@@ -895,6 +968,30 @@ or shorter lag moves these two ends against each other, so the margin can only c
 smaller spread of the unit phase over the resistor corner. At the crossing corners of
 doc/crossings.rst the ripple misses at ss_cold_lowrc (0.72 dB), ff_hot_highrc (0.60 dB) and
 sf_low_hot (0.54 dB), where the resistor corner is set against the transistor corner.
+
+3.16 Code at the edge of the bank
+---------------------------------
+The code search at tt chose code 1 of the codes 1 to 14 that it tried, because the fixed
+MIMs had been sized from schematic pin estimates about 12% above what the extracted core
+leaves room for. design/unit_caps.py now measures the extracted core's pins (make extract
+first), design/ladder.py sizes the nodes from them, and the search runs over all sixteen
+codes, so that an end code shows the nodes must be sized again. With the first cut of the
+larger unit the nodes sized from the pins alone tuned at code 9.3 (vc = 0.7495 V at code 9
+against the unit's 0.7475 V): the drawn filter's edge at the unit's 130 µS sits 3.6% above
+the ladder's, which is 1.8 bank steps. design/ladder.py adds those steps to the fixed MIMs
+(CODE_CAL), and ``make code`` now chooses code 8, with vc = 0.7745 V against the unit's
+0.7728 V (benches/code.sp names the run).
+
+3.17 Common-mode MIM after the pins grew
+----------------------------------------
+The larger N1 grew each unit's input pin from 0.32 to 0.68 pF per side and the loads its
+output pin from 0.68 to 0.74 pF. Taking the whole growth off each node's common-mode MIM
+left node 2 with 2.14 pF, and the cmloop bench read 43.7° on node 2 at ff_hot. The N1 gate
+sits on a source that follows it in common mode, so the input pins load a node's common
+mode far less than its difference. Node 2 now carries 2.6 pF, the most that its cells
+leave room for with the bank's p-n squares at the kit's minimum, which gave 46.9° with the
+4/2 trim loads and 50.7° with the kept 3/1.5 trim loads (note 1.32). Node 1 keeps 1.75 pF,
+with 64 to 82° over the corners, and node 3 takes 0.72 pF.
 
 4. Benches
 ==========
