@@ -401,7 +401,10 @@ they went back to 3/1.5 µm, and P2 and N2 took twice their area at the same W/L
 With the 4/2 trim loads the filter's estimate read 2.42 mV, and 111 samples of the offset
 bench gave 2.34 mV before that run was stopped for the change. With the kept cells the
 offset bench gives 2.48 mV over its 30 samples
-(``signoff sim signoff/yamgmc.toml offset --corner tt --samples 30``). The larger N1 needed
+(``signoff sim signoff/yamgmc.toml offset --corner tt --samples 30``) and 2.357 mV over
+200 (``make mismatch``, largest sample 7.04 mV). Its estimate reads 2.38 mV, led by the
+trim loads (0.99 mV for the eight copies of each side), N1 (0.59 mV), the sources
+(0.58 mV), P2 (0.53 mV) and P1 (0.51 mV). The larger N1 needed
 the gate resistors cut from 7.3 to 2.6 µm to hold the unit phase at 5 MHz between -0.34 and
 +0.37° over the five corners (tcell_gm), and the unit's input pin grew from 0.32 to
 0.68 pF per side.
