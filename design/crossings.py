@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # crossings.py  block benches at the crossing corners, outside CI
 # ----------------------------------------------------------------------------
-"""Run each block's shortest bench and the filter's ac, twotone and noise benches at
+"""Run each block's shortest bench and the filter's ac, startup, twotone and noise benches at
 every corner of design/crossings.toml and write the results, failures too, as
 doc/crossings.rst.
 
@@ -25,7 +25,7 @@ OUT = ROOT / "build" / "crossings"
 TABLE = ROOT / "doc" / "crossings.rst"
 
 # Shortest bench of each block, and the whole filter's tuned response, linearity and noise
-BENCHES = ["tcell_gm", "headroom", "biasloop", "vcloop", "capbank", "ac", "twotone", "noise"]
+BENCHES = ["tcell_gm", "headroom", "biasloop", "vcloop", "capbank", "ac", "startup", "twotone", "noise"]
 
 ROW_LINE = re.compile(r"^row (?P<row>\S+), (?P<status>[^:]+): (?P<text>.*)$")
 
@@ -37,7 +37,10 @@ def corners():
 
 def run(corner, benches):
     folder = OUT / corner
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--out", str(folder.relative_to(ROOT))]
+    # One core a corner, since signoff sim takes every core by default and --jobs
+    # must bound the ngspice processes
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "-j", "1",
+               "--out", str(folder.relative_to(ROOT))]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sim.log").write_text(result.stdout + result.stderr)
