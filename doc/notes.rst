@@ -896,6 +896,36 @@ smaller spread of the unit phase over the resistor corner. At the crossing corne
 doc/crossings.rst the ripple misses at ss_cold_lowrc (0.72 dB), ff_hot_highrc (0.60 dB) and
 sf_low_hot (0.54 dB), where the resistor corner is set against the transistor corner.
 
+3.16 Off-vcm state at sf_high_cold
+----------------------------------
+At sf_high_cold and fs_high_cold (1.89 V, -20 °C) the operating point at vc = 0.73 V once
+failed Newton from the nodesets, and gmin and source stepping settled on a state with a node
+common mode 98 mV off vcm, so the ac and startup benches gave no figure there. With the
+nodesets refitted over every corner and crossing (note 4.7), every operating point of
+``signoff sim design/crossings.toml ac startup --corner sf_high_cold,fs_high_cold -j 2``
+converges by Newton alone, and the two crossings give the figures below. The cm_hold row of
+the startup bench misses at both, which is the held input common-mode shift of note 2.8 and
+not an operating point.
+
+============  ======  ==========  ===========  ================  =============
+crossing      Vc (V)  edge (MHz)  ripple (dB)  start-up (µs)     cm_hold (mV)
+============  ======  ==========  ===========  ================  =============
+sf_high_cold  0.8058  4.984       0.277        2.539             334.9
+fs_high_cold  0.8120  4.988       0.498        2.339             117.1
+============  ======  ==========  ===========  ================  =============
+
+design/offstate.sp tells whether the state holds (``signoff sim design/offstate.toml offstate
+--corner sf_high_cold,fs_high_cold -j 2``). It guesses only the six ladder nodes, at vcm or
+with node 2 at 0.98 V and nodes 1 and 3 at 0.76 V, at vc = 0.73 and 0.81 V. At sf_high_cold
+and 0.73 V both guesses fail gmin stepping, and source stepping ends with nodes 1, 2 and 3 at
+-31.0, +95.7 and -75.3 mV from vcm. A transient that starts with the ladder nodes held at
+that state (.ic) stays there for about 0.2 µs (node 2 at +95.1 mV), swings to -321.6 mV at
+0.5 µs and settles within 1 µs at -7.95, -5.32 and -6.21 mV, the solution that the nodesets
+give. At 0.81 V, and at fs_high_cold at both Vc, every guess ends near vcm (at fs_high_cold
+only through ngspice's transient operating point). The state is an unstable DC solution of
+the positive common-mode loops of note 1.6 and not a second stable state, so the nodesets
+are the fix and no cell was changed.
+
 4. Benches
 ==========
 
