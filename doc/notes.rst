@@ -926,6 +926,37 @@ only through ngspice's transient operating point). The state is an unstable DC s
 the positive common-mode loops of note 1.6 and not a second stable state, so the nodesets
 are the fix and no cell was changed.
 
+3.17 Node 2 lag against the resistor corner at the crossings
+-------------------------------------------------------------
+With the cells of note 3.15 the ripple row missed at ss_cold_lowrc (0.72 dB), ff_hot_highrc
+(0.60 dB) and sf_low_hot (0.54 dB), where the resistor corner is set against the transistor
+corner. The node 2 lag of note 3.14 is a poly resistor, so it follows the resistor corner
+while the lead that it cancels follows the units. Before a tracking resistor was drawn, the
+lag length alone was swept on the resized unit, with a copy of the ac bench that judges no row
+(``signoff sim design/lagsweep.toml acq --corner CORNER --at lag2_l=LENGTHS -j 2``). The
+table gives the ripple, with the input common mode 50 mV high and low in brackets.
+
+==========  =======================  =======================  =======================
+length      ss_cold_lowrc            ff_hot_highrc            ss_cold
+==========  =======================  =======================  =======================
+1.44 µm                                                       0.299 (0.294, 0.316)
+1.50 µm     0.634 (0.680, 0.547)     0.535 (0.504, 0.581)
+1.90 µm     0.589 (0.634, 0.605)     0.593 (0.563, 0.642)     0.347 (0.295, 0.365)
+2.40 µm     0.569 (0.615, 0.483)     0.672 (0.640, 0.723)
+==========  =======================  =======================  =======================
+
+At ss_cold, 1.44 µm puts the lag at the resistance that 1.90 µm has at the low resistor
+corner (1184 against 1564 Ω), with the transistors, capacitors and gate resistors left at
+ss_cold, and the ripple falls from 0.347 to 0.299 dB instead of rising towards the 0.589 dB
+of ss_cold_lowrc. A 26% longer lag at ss_cold_lowrc gains only 0.02 dB. The node 2 lag is
+therefore not what misses at ss_cold_lowrc, and a node 2 resistor that tracks the units
+cannot bring that crossing to 0.5 dB. What differs from ss_cold is the capacitor corner,
+which puts a larger share of each node on the unit pins and tunes Vc to 0.806 V against
+0.76 V, and the units' own gate resistors (note 1.9), which sit in the drawn core and follow
+the resistor corner in all eight units. At ff_hot_highrc the shorter lag helps but still
+misses (0.535 dB at 1.50 µm). No cell was changed. The next step is a gate lag inside the
+core that tracks the transistors, judged at ss_cold_lowrc and ff_hot_highrc first.
+
 4. Benches
 ==========
 
