@@ -945,9 +945,9 @@ length      ss_cold_lowrc            ff_hot_highrc            ss_cold
 2.40 µm     0.569 (0.615, 0.483)     0.672 (0.640, 0.723)
 ==========  =======================  =======================  =======================
 
-At ss_cold, 1.44 µm puts the lag at the resistance that 1.90 µm has at the low resistor
-corner (1184 against 1564 Ω), with the transistors, capacitors and gate resistors left at
-ss_cold, and the ripple falls from 0.347 to 0.299 dB instead of rising towards the 0.589 dB
+At ss_cold, 1.44 µm scales the lag by 0.76, near the ratio of the kit's low to high sheet
+resistance of res_high_po (277 against 370 Ω per square), so it gives the lag of the low
+resistor corner with the transistors, capacitors and gate resistors left at ss_cold, and the ripple falls from 0.347 to 0.299 dB instead of rising towards the 0.589 dB
 of ss_cold_lowrc. A 26% longer lag at ss_cold_lowrc gains only 0.02 dB. The node 2 lag is
 therefore not what misses at ss_cold_lowrc, and a node 2 resistor that tracks the units
 cannot bring that crossing to 0.5 dB. What differs from ss_cold is the capacitor corner,
