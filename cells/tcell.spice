@@ -25,12 +25,10 @@ xmn1b   outp  gb    xb    vss   sky130_fd_pr__nfet_01v8_lvt w=34    l=5.1  nf=4 
 xmp1b   vss   vcb   zb    zb    sky130_fd_pr__pfet_01v8_lvt w=480   l=1.33 nf=36 ad=71.53  as=71.53  pd=504.1  ps=504.1  $ matches xmp1a
 
 * ---------------------------------------------------------------- gate lag
-* A PMOS in triode, gate at vss and well at its input, into the N1 gate
-* capacitance gives a lag that cancels the lead from z and from the finite
-* node gain at 5 MHz. A poly resistor here followed the resistor corner while
-* the lead follows the transistors. Its VSG is vcm, so vdd does not move it.
-xmrga   ga    vss   inp   inp   sky130_fd_pr__pfet_01v8_lvt w=7.25  l=0.5  nf=1  ad=2.103  as=2.103  pd=15.08  ps=15.08  $ 2.75 kOhm at tt, the poly's value
-xmrgb   gb    vss   inn   inn   sky130_fd_pr__pfet_01v8_lvt w=7.25  l=0.5  nf=1  ad=2.103  as=2.103  pd=15.08  ps=15.08  $ matches xmrga
+* The gate resistors and the N1 gate capacitance give a lag that cancels the
+* lead from z and from the finite node gain at 5 MHz.
+xrga    inp   ga    vss         sky130_fd_pr__res_high_po_0p35 l=1.8                                                 $ 2.2 kOhm, lag centres the phase near -0.5 deg
+xrgb    inn   gb    vss         sky130_fd_pr__res_high_po_0p35 l=1.8                                                 $ matches xrga
 
 * ---------------------------------------------------------------- loads
 * Load unit is pfet_01v8 w=6 l=6, a tenth of I1 on bl. Seven units are fixed,

@@ -6,14 +6,14 @@
 * Capacitor sizes from design/ladder.py
 * ============================================================================
 * Written by design/ladder.py --write from the unit pins that design/unit_caps.py
-* measures on the extracted core (0.735 pF out, 0.741 pF in, per side).
+* measures on the extracted core (0.740 pF out, 0.682 pF in, per side).
 * Per node: fixed p-n squares, common-mode squares to vss, and the bank's p-n
 * and vss unit squares with their switch widths (um).
-.param c1_fixed_w = 3.87   c1_cm_w  = 14.69  c1_pn_w = 1.05  c1_gnd_w = 7.46  c1_tg_w = 0.42  c1_sw_w = 1.16
+.param c1_fixed_w = 4.29   c1_cm_w  = 15.05  c1_pn_w = 1.32  c1_gnd_w = 7.27  c1_tg_w = 0.42  c1_sw_w = 1.10
 .param c1_total = 6.3987p
-.param cl_fixed_w = 4.80   cl_cm_w  = 18.85  cl_pn_w = 1.28  cl_gnd_w = 6.66  cl_tg_w = 0.42  cl_sw_w = 0.93
+.param cl_fixed_w = 5.29   cl_cm_w  = 19.04  cl_pn_w = 1.44  cl_gnd_w = 6.52  cl_tg_w = 0.42  cl_sw_w = 0.89
 .param cl_total = 5.5187p
-.param c3_fixed_w = 10.64  c3_cm_w  = 10.04  c3_pn_w = 3.50  c3_gnd_w = 2.33  c3_tg_w = 1.60  c3_sw_w = 0.42
+.param c3_fixed_w = 10.94  c3_cm_w  = 10.11  c3_pn_w = 3.51  c3_gnd_w = 2.29  c3_tg_w = 1.61  c3_sw_w = 0.42
 .param c3_total = 6.3987p
 .param c2_w       = 12.98
 .param lag2_l     = 1.90

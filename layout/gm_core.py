@@ -45,8 +45,8 @@ SIZES = {
     "mlr1":  (18,   4,    3),
     "mlq":   (2.5,  0.5,  1),
     "mup":   (30,   0.5,  15),
-    "mrg":   (7.25, 0.5,  1),
 }
+RG_L       = 1.8      # gate resistors, res_high_po_0p35
 RCM_L      = 1000     # sense resistors, res_high_po_0p35
 RCM_SEGS   = 20       # segments of each sense resistor, even
 CAP_W      = 14       # sense capacitors, cap_mim_m3_1
@@ -107,8 +107,6 @@ DEVICES = {
     "mlq":   ("p", 0, "qd",   "qd",   "vdd",  "vdd", "mlq"),
     "mupp":  ("p", 0, "outp", "qd",   "vdd",  "vdd", "mup"),
     "mupn":  ("p", 0, "outn", "qd",   "vdd",  "vdd", "mup"),
-    "mrga":  ("p", 1, "ga",   "vss",  "inp",  "inp", "mrg"),
-    "mrgb":  ("p", 1, "gb",   "vss",  "inn",  "inn", "mrg"),
 }
 PORTS = "inp inn outp outn vcb vcm bn bp bl bc vdd vss".split()
 
@@ -277,7 +275,8 @@ def whole(*names):
 RCM_PATTERN = "ABBA" * (RCM_SEGS // 2)
 BANDS = [
     ("ptap", "vss", [
-        [("res", RCM_PATTERN, {"A": ("outp", "cm"), "B": ("outn", "cm")}, RCM_L / RCM_SEGS)],
+        [("res", RCM_PATTERN, {"A": ("outp", "cm"), "B": ("outn", "cm")}, RCM_L / RCM_SEGS),
+         ("res", "AABB", {"A": ("inp", "ga"), "B": ("inn", "gb")}, RG_L / 2)],
     ]),
     ("ptap", "vss", [
         whole("mtd") + split("ABBA", {"A": "mtail", "B": "mtop"}) + split("ABBA", {"A": "min1", "B": "min2"})
@@ -298,8 +297,6 @@ BANDS = [
     ("ntap", "lt", [
         split("ABBA", {"A": "ml1", "B": "ml2"}),
     ]),
-    ("ntap", "inp", [whole("mrga")]),
-    ("ntap", "inn", [whole("mrgb")]),
 ]
 
 
