@@ -102,7 +102,7 @@ def write_table(found, names, benches):
              "========",
              "",
              f"The tables below were written on {stamp} by ``make crossings``, which runs",
-             f"``signoff sim {CONFIG} {' '.join(benches)} --corner CORNER`` at each",
+             f"``signoff sim {CONFIG} {' '.join(benches)} --corner CORNER -j 1`` at each",
              "crossing corner with the drawn core extracted and the other blocks on their",
              "schematics. The ac bench also runs with iref 10% low and high there. A value marked",
              "MISSED is outside its row's limit, and one marked NOT MEASURED gave no figure. Both",

@@ -954,8 +954,63 @@ cannot bring that crossing to 0.5 dB. What differs from ss_cold is the capacitor
 which puts a larger share of each node on the unit pins and tunes Vc to 0.806 V against
 0.76 V, and the units' own gate resistors (note 1.9), which sit in the drawn core and follow
 the resistor corner in all eight units. At ff_hot_highrc the shorter lag helps but still
-misses (0.535 dB at 1.50 µm). No cell was changed. The next step is a gate lag inside the
-core that tracks the transistors, judged at ss_cold_lowrc and ff_hot_highrc first.
+misses (0.535 dB at 1.50 µm). The length was left at 1.90 µm, and the gate lag of
+note 3.18 was tried in the units instead.
+
+3.18 Gate lag from a PMOS in triode
+-----------------------------------
+The tcell_gm bench at the crossings (``make crossings`` on the commit "Crossings with the
+startup bench on the resized unit, before the gate lag change") gives the unit phase at
+5 MHz as +0.83° at ss_cold_lowrc, -1.66° at ff_cold_highrc and -1.33° at ff_hot_highrc,
+against -0.85° to +0.23° at the five corners. The ripple follows it, since a lead droops the
+passband and a lag peaks it. Most of that lag comes from the gate resistors of note 1.9
+(res_high_po_0p35, about 2.75 kΩ at tt), which follow the resistor corner in all eight units.
+
+Each gate resistor was replaced by an LVT PMOS of 7.25/0.5 µm in triode, gate at vss and well
+at its own input, so that its VSG is the input common mode and vdd does not move it. It
+gives the poly's 2.75 kΩ at tt and follows the PMOS corner and temperature instead
+(``signoff sim design/lagsweep.toml gatelag --corner CORNER``): 3.98 kΩ at ss_cold,
+2.29 kΩ at ff_cold, 5.06 kΩ at sf_high_cold and 2.14 kΩ at fs_high_cold, against 2.26 to
+3.31 kΩ for the poly over every corner and crossing. A first cut in scratch copies
+of tcell.spice and the extraction, with two 14.5/0.5 µm devices in series per side and the
+old nodesets, gave 0.324, 0.392 and 0.366 dB at ss_cold_lowrc, ff_cold_highrc and
+ff_hot_highrc. The drawn version put each device in a well band of its own in
+layout/gm_core.py. LVS matched, the unit input pin rose from 0.682 to 0.741 pF, and
+``make code`` chose code 7 at 0.7448 V. After ``make nodeset`` and ``make decks``,
+``signoff sim signoff/yamgmc.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` and
+``make crossings`` gave the ripple below, with the input common mode 50 mV high and low in
+brackets. The poly column gives the same rows on the earlier cells where they were run:
+the crossings of the commit named above, ss_cold from note 3.17 and ss_hot from the ac bench
+on that commit. The crossing run was stopped before ff_hot_low and ss_cold_high, and
+ss_hot with iref 10% low stopped its Vc search at 0.597 V with a node common mode 44.6 mV
+off vcm (on the earlier cells that run tuned at 0.593 V and read 0.621 dB of ripple).
+
+==============  =======================  ====================
+corner          PMOS gate lag            poly gate lag
+==============  =======================  ====================
+tt              0.246 (0.256, 0.268)
+ss_cold         0.400 (0.347, 0.409)     0.347
+ss_hot          0.375 (0.446, 0.329)     0.272
+ff_cold         0.353 (0.372, 0.326)
+ff_hot          0.307 (0.339, 0.262)
+ss_cold_lowrc   0.387 (0.426, 0.308)     0.589
+ss_hot_lowrc    0.411 (0.494, 0.361)     0.477
+ff_cold_highrc  0.347 (0.335, 0.367)     0.739
+ff_hot_highrc   0.261 (0.309, 0.241)     0.593
+sf_low_hot      0.502 (0.479, 0.544)     no figure
+sf_high_cold    0.698 (0.689, 0.704)     0.277
+fs_low_hot      0.712 (0.786, 0.694)     0.273
+fs_high_cold    0.673 (0.727, 0.585)     0.498
+==============  =======================  ====================
+
+With the PMOS lag the four crossings of transistors against passives met 0.5 dB, but the
+skewed corners missed. The PMOS lag is high where the PMOS is slow (unit phase -3.89° at sf_high_cold) and
+low where it is fast (+1.53° at fs_low_hot), while the lead that it must cancel does not
+follow the PMOS alone. The change was taken back, and the cells stay with the poly gate lag.
+A lag that follows both flavours, for instance a poly resistor in series with a PMOS of half
+its value, or a transmission gate in triode, is the next attempt. The drawn core fails DRC
+in Magic and KLayout with and without this change (licon.2, li.5, ct.2, mcon.2 and LU.2
+among others), as ``signoff run signoff/gm_core.toml --only drc`` reports.
 
 4. Benches
 ==========
