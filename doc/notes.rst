@@ -1007,8 +1007,13 @@ With the PMOS lag the four crossings of transistors against passives met 0.5 dB,
 skewed corners missed. The PMOS lag is high where the PMOS is slow (unit phase -3.89° at sf_high_cold) and
 low where it is fast (+1.53° at fs_low_hot), while the lead that it must cancel does not
 follow the PMOS alone. The change was taken back, and the cells stay with the poly gate lag.
-A lag that follows both flavours, for instance a poly resistor in series with a PMOS of half
-its value, or a transmission gate in triode, is the next attempt. The drawn core fails DRC
+A second cut in the same scratch copies kept one 0.9 µm poly segment per side and put a
+14.5/0.5 µm PMOS in place of the other, so that half of the lag follows the resistor corner
+and half the PMOS. With the nodesets of the poly cells it gave 0.495 dB at sf_high_cold
+(0.514 with the input common mode low), 0.451 dB at ss_cold_lowrc (0.494 high), 0.582 dB at
+ff_cold_highrc, 0.400 at ss_cold and 0.295 at ss_hot, and fs_low_hot stopped its Vc search
+on a node common mode off vcm. Neither cut holds every crossing. A lag that follows the NMOS
+as well, such as a transmission gate in triode, is the next attempt. The drawn core fails DRC
 in Magic and KLayout with and without this change (licon.2, li.5, ct.2, mcon.2 and LU.2
 among others), as ``signoff run signoff/gm_core.toml --only drc`` reports.
 
