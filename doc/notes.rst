@@ -972,7 +972,127 @@ smaller spread of the unit phase over the resistor corner. At the crossing corne
 doc/crossings.rst the ripple misses at ss_cold_lowrc (0.72 dB), ff_hot_highrc (0.60 dB) and
 sf_low_hot (0.54 dB), where the resistor corner is set against the transistor corner.
 
-3.16 Code at the edge of the bank
+3.16 Off-vcm state at sf_high_cold
+----------------------------------
+At sf_high_cold and fs_high_cold (1.89 V, -20 °C) the operating point at vc = 0.73 V once
+failed Newton from the nodesets, and gmin and source stepping settled on a state with a node
+common mode 98 mV off vcm, so the ac and startup benches gave no figure there. With the
+nodesets refitted over every corner and crossing (note 4.7), every operating point of
+``signoff sim design/crossings.toml ac startup --corner sf_high_cold,fs_high_cold -j 2``
+converges by Newton alone, and the two crossings give the figures below. The cm_hold row of
+the startup bench misses at both, which is the held input common-mode shift of note 2.8 and
+not an operating point.
+
+============  ======  ==========  ===========  ================  =============
+crossing      Vc (V)  edge (MHz)  ripple (dB)  start-up (µs)     cm_hold (mV)
+============  ======  ==========  ===========  ================  =============
+sf_high_cold  0.8058  4.984       0.277        2.539             334.9
+fs_high_cold  0.8120  4.988       0.498        2.339             117.1
+============  ======  ==========  ===========  ================  =============
+
+design/offstate.sp tells whether the state holds (``signoff sim design/offstate.toml offstate
+--corner sf_high_cold,fs_high_cold -j 2``). It guesses only the six ladder nodes, at vcm or
+with node 2 at 0.98 V and nodes 1 and 3 at 0.76 V, at vc = 0.73 and 0.81 V. At sf_high_cold
+and 0.73 V both guesses fail gmin stepping, and source stepping ends with nodes 1, 2 and 3 at
+-31.0, +95.7 and -75.3 mV from vcm. A transient that starts with the ladder nodes held at
+that state (.ic) stays there for about 0.2 µs (node 2 at +95.1 mV), swings to -321.6 mV at
+0.5 µs and settles within 1 µs at -7.95, -5.32 and -6.21 mV, the solution that the nodesets
+give. At 0.81 V, and at fs_high_cold at both Vc, every guess ends near vcm (at fs_high_cold
+only through ngspice's transient operating point). The state is an unstable DC solution of
+the positive common-mode loops of note 1.6 and not a second stable state, so the nodesets
+are the fix and no cell was changed.
+
+3.17 Node 2 lag against the resistor corner at the crossings
+-------------------------------------------------------------
+With the cells of note 3.15 the ripple row missed at ss_cold_lowrc (0.72 dB), ff_hot_highrc
+(0.60 dB) and sf_low_hot (0.54 dB), where the resistor corner is set against the transistor
+corner. The node 2 lag of note 3.14 is a poly resistor, so it follows the resistor corner
+while the lead that it cancels follows the units. Before a tracking resistor was drawn, the
+lag length alone was swept on the resized unit, with a copy of the ac bench that judges no row
+(``signoff sim design/lagsweep.toml acq --corner CORNER --at lag2_l=LENGTHS -j 2``). The
+table gives the ripple, with the input common mode 50 mV high and low in brackets.
+
+==========  =======================  =======================  =======================
+length      ss_cold_lowrc            ff_hot_highrc            ss_cold
+==========  =======================  =======================  =======================
+1.44 µm                                                       0.299 (0.294, 0.316)
+1.50 µm     0.634 (0.680, 0.547)     0.535 (0.504, 0.581)
+1.90 µm     0.589 (0.634, 0.605)     0.593 (0.563, 0.642)     0.347 (0.295, 0.365)
+2.40 µm     0.569 (0.615, 0.483)     0.672 (0.640, 0.723)
+==========  =======================  =======================  =======================
+
+At ss_cold, 1.44 µm scales the lag by 0.76, near the ratio of the kit's low to high sheet
+resistance of res_high_po (277 against 370 Ω per square), so it gives the lag of the low
+resistor corner with the transistors, capacitors and gate resistors left at ss_cold, and the ripple falls from 0.347 to 0.299 dB instead of rising towards the 0.589 dB
+of ss_cold_lowrc. A 26% longer lag at ss_cold_lowrc gains only 0.02 dB. The node 2 lag is
+therefore not what misses at ss_cold_lowrc, and a node 2 resistor that tracks the units
+cannot bring that crossing to 0.5 dB. What differs from ss_cold is the capacitor corner,
+which puts a larger share of each node on the unit pins and tunes Vc to 0.806 V against
+0.76 V, and the units' own gate resistors (note 1.9), which sit in the drawn core and follow
+the resistor corner in all eight units. At ff_hot_highrc the shorter lag helps but still
+misses (0.535 dB at 1.50 µm). The length was left at 1.90 µm, and the gate lag of
+note 3.18 was tried in the units instead.
+
+3.18 Gate lag from a PMOS in triode
+-----------------------------------
+The tcell_gm bench at the crossings (``make crossings`` on the commit "Crossings with the
+startup bench on the resized unit, before the gate lag change") gives the unit phase at
+5 MHz as +0.83° at ss_cold_lowrc, -1.66° at ff_cold_highrc and -1.33° at ff_hot_highrc,
+against -0.85° to +0.23° at the five corners. The ripple follows it, since a lead droops the
+passband and a lag peaks it. Most of that lag comes from the gate resistors of note 1.9
+(res_high_po_0p35, about 2.75 kΩ at tt), which follow the resistor corner in all eight units.
+
+Each gate resistor was replaced by an LVT PMOS of 7.25/0.5 µm in triode, gate at vss and well
+at its own input, so that its VSG is the input common mode and vdd does not move it. It
+gives the poly's 2.75 kΩ at tt and follows the PMOS corner and temperature instead
+(``signoff sim design/lagsweep.toml gatelag --corner CORNER``): 3.98 kΩ at ss_cold,
+2.29 kΩ at ff_cold, 5.06 kΩ at sf_high_cold and 2.14 kΩ at fs_high_cold, against 2.26 to
+3.31 kΩ for the poly over every corner and crossing. A first cut in scratch copies
+of tcell.spice and the extraction, with two 14.5/0.5 µm devices in series per side and the
+old nodesets, gave 0.324, 0.392 and 0.366 dB at ss_cold_lowrc, ff_cold_highrc and
+ff_hot_highrc. The drawn version put each device in a well band of its own in
+layout/gm_core.py. LVS matched, the unit input pin rose from 0.682 to 0.741 pF, and
+``make code`` chose code 7 at 0.7448 V. After ``make nodeset`` and ``make decks``,
+``signoff sim signoff/yamgmc.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` and
+``make crossings`` gave the ripple below, with the input common mode 50 mV high and low in
+brackets. The poly column gives the same rows on the earlier cells where they were run:
+the crossings of the commit named above, ss_cold from note 3.17 and ss_hot from the ac bench
+on that commit. The crossing run was stopped before ff_hot_low and ss_cold_high, and
+ss_hot with iref 10% low stopped its Vc search at 0.597 V with a node common mode 44.6 mV
+off vcm (on the earlier cells that run tuned at 0.593 V and read 0.621 dB of ripple).
+
+==============  =======================  ====================
+corner          PMOS gate lag            poly gate lag
+==============  =======================  ====================
+tt              0.246 (0.256, 0.268)
+ss_cold         0.400 (0.347, 0.409)     0.347
+ss_hot          0.375 (0.446, 0.329)     0.272
+ff_cold         0.353 (0.372, 0.326)
+ff_hot          0.307 (0.339, 0.262)
+ss_cold_lowrc   0.387 (0.426, 0.308)     0.589
+ss_hot_lowrc    0.411 (0.494, 0.361)     0.477
+ff_cold_highrc  0.347 (0.335, 0.367)     0.739
+ff_hot_highrc   0.261 (0.309, 0.241)     0.593
+sf_low_hot      0.502 (0.479, 0.544)     no figure
+sf_high_cold    0.698 (0.689, 0.704)     0.277
+fs_low_hot      0.712 (0.786, 0.694)     0.273
+fs_high_cold    0.673 (0.727, 0.585)     0.498
+==============  =======================  ====================
+
+With the PMOS lag the four crossings of transistors against passives met 0.5 dB, but the
+skewed corners missed. The PMOS lag is high where the PMOS is slow (unit phase -3.89° at sf_high_cold) and
+low where it is fast (+1.53° at fs_low_hot), while the lead that it must cancel does not
+follow the PMOS alone. The change was taken back, and the cells stay with the poly gate lag.
+A second cut in the same scratch copies kept one 0.9 µm poly segment per side and put a
+14.5/0.5 µm PMOS in place of the other, so that half of the lag follows the resistor corner
+and half the PMOS. With the nodesets of the poly cells it gave 0.495 dB at sf_high_cold
+(0.514 with the input common mode low), 0.451 dB at ss_cold_lowrc (0.494 high), 0.582 dB at
+ff_cold_highrc, 0.400 at ss_cold and 0.295 at ss_hot, and fs_low_hot stopped its Vc search
+on a node common mode off vcm. Neither cut holds every crossing. A lag that follows the NMOS
+as well, such as a transmission gate in triode, is the next attempt. The drawn core fails DRC
+in Magic and KLayout with and without this change (licon.2, li.5, ct.2, mcon.2 and LU.2
+among others), as ``signoff run signoff/gm_core.toml --only drc`` reports.
+3.19 Code at the edge of the bank
 ---------------------------------
 The code search at tt chose code 1 of the codes 1 to 14 that it tried, because the fixed
 MIMs had been sized from schematic pin estimates about 12% above what the extracted core
@@ -985,7 +1105,7 @@ the ladder's, which is 1.8 bank steps. design/ladder.py adds those steps to the 
 (CODE_CAL), and ``make code`` now chooses code 8, with vc = 0.7745 V against the unit's
 0.7728 V (benches/code.sp names the run).
 
-3.17 Common-mode MIM after the pins grew
+3.20 Common-mode MIM after the pins grew
 ----------------------------------------
 The larger N1 grew each unit's input pin from 0.32 to 0.68 pF per side and the loads its
 output pin from 0.68 to 0.74 pF. Taking the whole growth off each node's common-mode MIM
