@@ -1092,6 +1092,7 @@ on a node common mode off vcm. Neither cut holds every crossing. A lag that foll
 as well, such as a transmission gate in triode, is the next attempt. The drawn core fails DRC
 in Magic and KLayout with and without this change (licon.2, li.5, ct.2, mcon.2 and LU.2
 among others), as ``signoff run signoff/gm_core.toml --only drc`` reports.
+
 3.19 Code at the edge of the bank
 ---------------------------------
 The code search at tt chose code 1 of the codes 1 to 14 that it tried, because the fixed
@@ -1345,6 +1346,16 @@ reported 77 N-diffusion edges further than 15 µm from a P-tap (LU.2) and 69 P-d
 further than 15 µm from an N-tap (LU.3), all in the middle of the 40 to 80 µm rows. A tap
 strap of the ring's own type now runs under every row after the first, joined to the ring
 at both ends, which leaves every diffusion within 12 µm of a tap.
+
+5.2 Contacts off the grid in fingers of a third of a micron
+-----------------------------------------------------------
+The offset sizes gave the sinks 320 µm in 12 fingers and P1 640 µm in 48, so each finger was
+26.67 or 13.33 µm wide. The contact rows that the script spreads along such a finger fall
+off the manufacturing grid, and ``signoff run signoff/gm_core.toml --only drc`` failed
+every item in KLayout and Magic (licon, mcon, li.5 and LU.2 among them). The sinks now have
+16 fingers of 20 µm and P1 40 fingers of 16 µm, with the replica halves to match, and the
+core passes DRC, LVS and its gm_5mhz row. It grew from 48708 to 122030 µm² with the offset
+sizes of note 1.31.
 
 6. Model
 ========
