@@ -78,7 +78,7 @@ xmrp2   ry    ry    rz    rz    sky130_fd_pr__pfet_01v8_lvt w=400   l=1    nf=40
 xmrn2   ry    ry    rx    vss   sky130_fd_pr__nfet_01v8_lvt w=280   l=0.7  nf=28 ad=42.05  as=42.05  pd=298.4  ps=298.4  $ half of xmn2a
 xmrsnk  rx    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=160   l=8    nf=8  ad=26.1   as=26.1   pd=182.6  ps=182.6  $ half of xmsnka
 xmrn1   rd    vcm   rx    vss   sky130_fd_pr__nfet_01v8_lvt w=17    l=5.1  nf=2  ad=3.697  as=3.697  pd=26.37  ps=26.37  $ half of xmn1a
-xmrp1   vss   vcb   rz    rz    sky130_fd_pr__pfet_01v8_lvt w=320   l=1.33 nf=20 ad=48.72  as=48.72  pd=342.1  ps=342.1  $ half of xmp1a
+xmrp1   vss   vcb   rz    rz    sky130_fd_pr__pfet_01v8_lvt w=400   l=1.33 nf=25 ad=60.32  as=60.32  pd=423.5  ps=423.5  $ half of xmp1a
 
 * ---------------------------------------------------------------- load line
 * A follower closes the load loop instead of a diode, so the replica N1 drain

@@ -14,7 +14,7 @@ xmp2a   ya    ya    za    za    sky130_fd_pr__pfet_01v8_lvt w=800   l=1    nf=80
 xmn2a   ya    ya    xa    vss   sky130_fd_pr__nfet_01v8_lvt w=560   l=0.7  nf=56 ad=82.65  as=82.65  pd=586.5  ps=586.5  $ diode near gm/ID 24, weak inversion, 392 um2 for offset
 xmsnka  xa    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=320   l=8    nf=16 ad=49.3   as=49.3   pd=344.9  ps=344.9  $ 100 uA at gm/ID 13, five bias diodes, L = 8 for offset
 xmn1a   outn  ga    xa    vss   sky130_fd_pr__nfet_01v8_lvt w=34    l=5.1  nf=4  ad=6.162  as=6.162  pd=43.95  ps=43.95  $ gm/ID near 11, 173 um2 for offset, long for output resistance
-xmp1a   vss   vcb   za    za    sky130_fd_pr__pfet_01v8_lvt w=640   l=1.33 nf=40 ad=95.12  as=95.12  pd=667.9  ps=667.9  $ near weak inversion, its width lifts the tuned Vc, 851 um2 for offset
+xmp1a   vss   vcb   za    za    sky130_fd_pr__pfet_01v8_lvt w=800   l=1.33 nf=50 ad=118.3  as=118.3  pd=830.8  ps=830.8  $ near weak inversion, its width lifts the tuned Vc, 1064 um2 for offset
 
 * ---------------------------------------------------------------- half b, input inn
 xmsrcb  zb    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=182   l=4    nf=10 ad=29.03  as=29.03  pd=203.4  ps=203.4  $ matches xmsrca
@@ -22,13 +22,13 @@ xmp2b   yb    yb    zb    zb    sky130_fd_pr__pfet_01v8_lvt w=800   l=1    nf=80
 xmn2b   yb    yb    xb    vss   sky130_fd_pr__nfet_01v8_lvt w=560   l=0.7  nf=56 ad=82.65  as=82.65  pd=586.5  ps=586.5  $ matches xmn2a
 xmsnkb  xb    bn    vss   vss   sky130_fd_pr__nfet_01v8     w=320   l=8    nf=16 ad=49.3   as=49.3   pd=344.9  ps=344.9  $ matches xmsnka
 xmn1b   outp  gb    xb    vss   sky130_fd_pr__nfet_01v8_lvt w=34    l=5.1  nf=4  ad=6.162  as=6.162  pd=43.95  ps=43.95  $ matches xmn1a
-xmp1b   vss   vcb   zb    zb    sky130_fd_pr__pfet_01v8_lvt w=640   l=1.33 nf=40 ad=95.12  as=95.12  pd=667.9  ps=667.9  $ matches xmp1a
+xmp1b   vss   vcb   zb    zb    sky130_fd_pr__pfet_01v8_lvt w=800   l=1.33 nf=50 ad=118.3  as=118.3  pd=830.8  ps=830.8  $ matches xmp1a
 
 * ---------------------------------------------------------------- gate lag
 * The gate resistors and the N1 gate capacitance give a lag that cancels the
 * lead from z and from the finite node gain at 5 MHz.
-xrga    inp   ga    vss         sky130_fd_pr__res_high_po_0p35 l=2.6                                                 $ 3.1 kOhm, lag centres the phase near -0.5 deg
-xrgb    inn   gb    vss         sky130_fd_pr__res_high_po_0p35 l=2.6                                                 $ matches xrga
+xrga    inp   ga    vss         sky130_fd_pr__res_high_po_0p35 l=3.0                                                 $ 3.6 kOhm, lag centres the phase near -0.5 deg
+xrgb    inn   gb    vss         sky130_fd_pr__res_high_po_0p35 l=3.0                                                 $ matches xrga
 
 * ---------------------------------------------------------------- loads
 * Load unit is pfet_01v8 w=6 l=6, a tenth of I1 on bl. Seven units are fixed,

@@ -47,7 +47,7 @@ NODE_PINS = {1: (4, 2), 2: (2, 2), 3: (2, 2)}
 # mode, so only the output pins' growth comes off the common-mode MIM at nodes
 # 2 and 3. With the whole pin growth taken off, pm_cm fell to 43.7 deg at ff_hot
 # (node 2). Node 1 has room for no more than it holds, and its loop keeps 62 deg.
-CM_PF     = {1: 1.75, 2: 2.6, 3: 0.72}
+CM_PF     = {1: 1.75, 2: 2.45, 3: 0.72}
 CM_PIECES = {1: 2, 2: 2, 3: 1}
 
 # Unit gm*Rout with its Rcm pair at each corner, from the tcell_gm bench.
@@ -57,10 +57,10 @@ CORNER_GAIN = {"tt": 65.5, "ss_cold": 70.0, "ss_hot": 65.9, "ff_cold": 62.0, "ff
 LAG_PF = 0.25
 
 # Drawn node 2 lag, a res_high_po_0p69 per side into the inputs of G21 and G23
-# (1.42 kOhm at tt). design/ladder_corners.py --lag gives 1.49 kOhm against the
-# spread of the unit phase over the corners, and the ac bench put the balance
-# of ff_cold against ss_hot lower.
-NODE2_LAG_UM = 1.90
+# (1.72 kOhm at tt). With the larger unit the ends of the iref range at ss_hot
+# pull the lag apart (longer at iref 10% low, shorter at 10% high), and 2.3 um
+# balances them (design/lagsweep.toml).
+NODE2_LAG_UM = 2.30
 
 # Fixed p-n MIM of a node, drawn as equal squares in alternating orientation.
 FIXED_PIECES = 4
@@ -80,7 +80,7 @@ BANK_STEP_RATIO = {1: 1.005, 2: 1.011, 3: 1.074}
 # code 9.3 against the 7.5 of the bank's centre: the edge of the drawn filter
 # at the unit's 130 uS sits 3.6% above the ladder's. The fixed MIMs take the
 # difference, so that the search lands at the centre.
-CODE_CAL = 1.8
+CODE_CAL = 2.7
 
 # Transmission-gate NMOS and vss switch width per fF of the switched MIM, for
 # a branch corner near 500 MHz at ss_cold.

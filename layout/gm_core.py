@@ -16,7 +16,7 @@ SIZES = {
     "mn2":   (560,  0.7,  56),
     "msnk":  (320,  8,    16),
     "mn1":   (34,   5.1,  4),
-    "mp1":   (640,  1.33, 40),
+    "mp1":   (800,  1.33, 50),
     "mfix":  (42,   6,    7),
     "mtrm":  (3,    1.5,  3),
     "mcas":  (10,   0.5,  2),
@@ -46,7 +46,7 @@ SIZES = {
     "mlq":   (3.75, 0.5,  1),
     "mup":   (30,   0.5,  15),
 }
-RG_L       = 2.6      # gate resistors, res_high_po_0p35
+RG_L       = 3.0      # gate resistors, res_high_po_0p35
 RCM_L      = 1000     # sense resistors, res_high_po_0p35
 RCM_SEGS   = 20       # segments of each sense resistor, even
 CAP_W      = 14       # sense capacitors, cap_mim_m3_1
