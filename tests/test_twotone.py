@@ -58,6 +58,22 @@ def test_square_law_products_in_their_ratio():
     assert levels["2f2"] == pytest.approx(20 * np.log10(0.0025), abs=0.02)
 
 
+def test_cubic_harmonics_lie_a_third_below_the_intermodulation():
+    amplitude, a3 = 0.1, -0.2
+    fundamental = amplitude + 2.25 * a3 * amplitude ** 3
+    levels = measure.products_dbc(TIME, polynomial(amplitude, a3=a3), F1, F2, WINDOW, 2 * WINDOW, measure.THIRD_ORDER)
+    for name in ("3f1", "3f2"):
+        assert levels[name] == pytest.approx(20 * np.log10(0.25 * abs(a3) * amplitude ** 3 / fundamental), abs=0.02)
+    for name in ("2f1-f2", "2f2-f1", "2f1+f2", "f1+2f2"):
+        assert levels[name] == pytest.approx(20 * np.log10(0.75 * abs(a3) * amplitude ** 3 / fundamental), abs=0.02)
+
+
+def test_im3_sum_reads_a_harmonic_above_the_intermodulation():
+    lines = [(F1, 1.0), (F2, 1.0), (3 * F1, 4e-3), (3 * F2, 1e-4), (2 * F1 + F2, 1e-3), (2 * F1 - F2, 1e-3)]
+    assert measure.im3_sum(TIME, tones(*lines), F1, F2, WINDOW, 2 * WINDOW) == pytest.approx(20 * np.log10(4e-3), abs=0.01)
+    assert measure.im3(TIME, tones(*lines), F1, F2, WINDOW, 2 * WINDOW) == pytest.approx(-60.0, abs=0.01)
+
+
 def test_each_order_ignores_the_other():
     mixed = polynomial(0.1, a2=0.05, a3=-0.2)
     fundamental = 0.1 - 2.25 * 0.2 * 0.1 ** 3
@@ -77,12 +93,13 @@ def test_sum_products_rise_by_18_db_for_twice_the_drive():
 # Worst product and reference
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("group, figure", [(measure.THIRD_ORDER, measure.im3_sum), (measure.EVEN_ORDER, measure.even_order)])
-@pytest.mark.parametrize("largest", range(4))
+@pytest.mark.parametrize("group, figure, largest",
+                         [(measure.THIRD_ORDER, measure.im3_sum, name) for name in measure.THIRD_ORDER]
+                         + [(measure.EVEN_ORDER, measure.even_order, name) for name in measure.EVEN_ORDER])
 def test_worst_product_is_taken_wherever_it_lies(group, figure, largest):
     lines = [(F1, 1.0), (F2, 1.0)]
-    for index, multiples in enumerate(group.values()):
-        lines.append((product_frequency(multiples), 3e-3 if index == largest else 1e-3))
+    for name, multiples in group.items():
+        lines.append((product_frequency(multiples), 3e-3 if name == largest else 1e-3))
     assert figure(TIME, tones(*lines), F1, F2, WINDOW, 2 * WINDOW) == pytest.approx(20 * np.log10(3e-3), abs=0.01)
 
 
@@ -96,6 +113,11 @@ def test_products_refer_to_the_smaller_fundamental(group, figure, first, second)
 def test_third_order_products_do_not_count_as_even():
     lines = [(F1, 1.0), (F2, 1.0), (2 * F1 + F2, 1e-2), (F2 - F1, 1e-4)]
     assert measure.even_order(TIME, tones(*lines), F1, F2, WINDOW, 2 * WINDOW) == pytest.approx(-80.0, abs=0.05)
+
+
+def test_even_order_products_do_not_count_as_third():
+    lines = [(F1, 1.0), (F2, 1.0), (2 * F2, 1e-2), (F1 + F2, 1e-2), (3 * F1, 1e-4)]
+    assert measure.im3_sum(TIME, tones(*lines), F1, F2, WINDOW, 2 * WINDOW) == pytest.approx(-80.0, abs=0.05)
 
 
 # ----------------------------------------------------------------------------
@@ -149,6 +171,8 @@ def test_command_line_reads_the_known_polynomial(twotone_raw, capsys):
     assert float(printed["even_dbc"]) == pytest.approx(-45.98, abs=0.05)
     assert float(printed["even_2f1_dbc"]) == pytest.approx(-52.00, abs=0.05)
     assert float(printed["im3_f1_plus_2f2_dbc"]) == pytest.approx(-56.44, abs=0.05)
+    assert float(printed["im3_3f1_dbc"]) == pytest.approx(-65.98, abs=0.05)
+    assert float(printed["im3_3f2_dbc"]) == pytest.approx(-65.98, abs=0.05)
 
 
 def test_command_line_fails_on_a_missing_raw(tmp_path, capsys):

@@ -116,7 +116,7 @@ def gain_db(time, vin, vout, freq, start, stop):
 # each hold 0.71 of it.
 MISSING_TONE = 0.1
 
-THIRD_ORDER = {"2f1-f2": (2, -1), "2f2-f1": (-1, 2), "2f1+f2": (2, 1), "f1+2f2": (1, 2)}
+THIRD_ORDER = {"2f1-f2": (2, -1), "2f2-f1": (-1, 2), "2f1+f2": (2, 1), "f1+2f2": (1, 2), "3f1": (3, 0), "3f2": (0, 3)}
 EVEN_ORDER = {"f2-f1": (-1, 1), "f1+f2": (1, 1), "2f1": (2, 0), "2f2": (0, 2)}
 
 
@@ -150,7 +150,7 @@ def products_dbc(time, value, f1, f2, start, stop, products):
 
 
 def im3_sum(time, value, f1, f2, start, stop):
-    """Largest of 2f1 - f2, 2f2 - f1, 2f1 + f2 and f1 + 2f2 against the smaller fundamental, in dBc."""
+    """Largest third-order product (2f1 - f2, 2f2 - f1, 2f1 + f2, f1 + 2f2, 3f1, 3f2) against the smaller fundamental, in dBc."""
     return max(products_dbc(time, value, f1, f2, start, stop, THIRD_ORDER).values())
 
 
