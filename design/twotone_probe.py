@@ -82,6 +82,23 @@ def apply(variant, deck, cells):
     elif name == "vcbi_held":
         # vcbufi drives a large capacitor, so vcbi keeps its DC level and loses the tones
         deck = re.sub(r"^(xvcbufi.*)$", r"\1\ncheld vcbi vss 1u", deck, flags=re.M)
+    elif name == "cm_held":
+        # cm_held:n1,n2,out adds a pure common-mode conductance of 10 mS to each named node
+        lines = []
+        for node in argument.split(","):
+            plus, minus = {"n1": ("n1p", "n1n"), "n2": ("n2p", "n2n"), "out": ("outp", "outn")}[node]
+            lines += [f"rmid{node}p {plus} mid{node} 100meg", f"rmid{node}n {minus} mid{node} 100meg",
+                      f"ghold{node}p {plus} vss mid{node} vcm 10m", f"ghold{node}n {minus} vss mid{node} vcm 10m"]
+        deck = deck.replace(".ends yamgmc", "\n".join(lines) + "\n.ends yamgmc", 1)
+    elif name == "node_vcb":
+        # Units that read a node take their P1 gates from a vcbufi that follows the node's common mode
+        lines = {"xgs": "vcb1", "x12": "vcb1", "x21": "vcb2", "x23": "vcb2", "xgl": "vcb3", "x32": "vcb3"}
+        for unit, line in lines.items():
+            deck = re.sub(rf"^({unit}\s+\S+\s+\S+\s+\S+\s+\S+\s+)vcb ", rf"\1{line} ", deck, flags=re.M)
+        buffers = ["xvcbuf1 vc vcb1 vcb1 n1p n1n vcm bp vdd vss vcbufi",
+                   "xvcbuf2 vc vcb2 vcb2 n2lp n2ln vcm bp vdd vss vcbufi",
+                   "xvcbuf3 vc vcb3 vcb3 outp outn vcm bp vdd vss vcbufi"]
+        deck = deck.replace(".ends yamgmc", "\n".join(buffers) + "\n.ends yamgmc", 1)
     elif name == "replace":
         old, _, new = argument.partition("=>")
         if old not in deck + cells:
@@ -99,11 +116,7 @@ def build(source, variant, vc, folder):
         deck, cells = apply(step, deck, cells)
 
     # Fixed Vc in place of the search, with the ladder nodes saved
-    blocks = deck.split(".control")
-    search = [index for index, block in enumerate(blocks) if "edge_goal" in block]
-    for index in search:
-        blocks[index] = "\n* Vc search taken out\n" + blocks[index].split(".endc", 1)[1]
-    deck = ".control".join(blocks)
+    deck = re.sub(r"^\.control\n(?:(?!^\.endc).)*?edge_goal.*?^\.endc\n", "* Vc search taken out\n", deck, flags=re.M | re.S)
     deck = deck.replace("tran 2n 15u 0 2n", f"alter vvc dc = {vc}\ntran 2n 15u 0 2n")
     names = " ".join(f"v({node})" for pair in PAIRS.values() for node in pair) + " v(xdut.vcbi) v(xdut.vcb)"
     deck = re.sub(r"^write twotone\.raw .*$", f"write twotone.raw {names}", deck, flags=re.M)

@@ -1461,3 +1461,124 @@ and low, against 0.5 dB, with vcbufi connected (0.268 to 0.284 dB at ss_hot). ``
 signoff/yamgmc.toml ac tone twotone noise offset --corner tt --samples 6`` gave an offset sigma
 of 5.50 mV over its 6 samples, against 3 mV, with samples from -5.10 to 8.63 mV. No fix was
 tried for either, because the datasheet work changes no cell.
+
+9. Linearity
+============
+
+9.1 In-band sum products and harmonics over the limit at ff_cold
+----------------------------------------------------------------
+The im3_sum row reads the largest in-band third-order product, which is 2f1-f2, 2f2-f1,
+2f1+f2, f1+2f2, 3f1 or 3f2 for tones at 1.0 and 1.2 MHz (0.8 to 3.6 MHz). The table gives
+the twotone bench with the offset-sized unit (``signoff sim signoff/yamgmc.toml twotone
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``, extracted core). Every figure is in dBc
+against the smaller fundamental.
+
+=========  ======  ======  =======  =======  =======  =======  ======  ======  ========
+corner     vc (V)  im3     2f1-f2   2f2-f1   2f1+f2   f1+2f2   3f1     3f2     even
+=========  ======  ======  =======  =======  =======  =======  ======  ======  ========
+tt         0.745   -49.5   -51.3    -49.5    -44.2    -43.8    -53.9   -52.7   -83.3
+ss_cold    0.767   -47.6   -49.5    -47.6    -42.9    -42.5    -52.6   -51.4   -82.8
+ss_hot     0.650   -55.7   -59.0    -55.7    -48.4    -47.7    -58.1   -56.1   -87.6
+ff_cold    0.804   -43.7   -44.6    -43.7    -40.1    -39.9    -49.6   -48.7   -81.5
+ff_hot     0.717   -50.9   -52.4    -50.9    -45.6    -45.3    -55.2   -54.3   -83.1
+=========  ======  ======  =======  =======  =======  =======  ======  ======  ========
+
+The sum products lie 4 to 8 dB above the difference products at every corner and set the
+row, and the harmonics lie 5 to 10 dB below the sum products. At ff_cold f1+2f2 reads
+-39.87 dBc against -40 dBc, so the im3_sum row fails there. The im3 row holds at every
+corner, and its -50 dBc stretch is missed at tt, ss_cold and ff_cold.
+
+9.2 Even-order products
+-----------------------
+With no mismatch the differential output held even-order products of -50 to -63 dBc before
+the channel tracks and spines of the drawn core were mirrored. The runs of note 9.1 read
+-81.5 to -87.6 dBc (f1+f2 the largest at every corner) against the -60 dBc of the
+even_order row, while the node common modes still carry 1 to 3 mV at f2-f1, 2f1, f1+f2 and
+2f2. design/twotone_probe.py reruns a finished twotone deck at its tuned Vc with parts of
+the filter changed. At ff_cold the schematic core gives -124 dBc at the output against
+-81.1 dBc for the extracted core, and vcbi carries 0.02 mV of even-order products, so the
+remaining conversion is the drawn core's own asymmetry and the top level and vcbufi add
+none that the record shows. The largest differences that remain between the two halves of
+the extraction are the capacitance of za and zb (660 and 564 fF in all), xa and xb (204
+and 195 fF) and outp and outn (216 and 229 fF). No change was made, since the row holds
+by more than 20 dB.
+
+9.3 Node common mode at 2f modulates the unit gm
+------------------------------------------------
+The third-order products at ff_cold come from no single unit and from no single device.
+design/twotone_probe.py was run on the ff_cold deck of note 9.1 at its tuned Vc of
+0.804 V (``build/venv/bin/python design/twotone_probe.py build/FOLDER/spec/twotone/ff_cold
+--variant VARIANT``). Each variant below changes one thing, and the table gives the products
+at the output in dBc, where im3 is the larger difference product and im3_sum the largest of
+the six. An ideal unit (a linear transconductance of 130 µS with the unit's pin
+capacitances and a node gain of 30) and the held common mode are diagnostic only.
+
+=====================================  ======  =======  =======  =======
+variant                                im3     im3_sum  even     tone (mV)
+=====================================  ======  =======  =======  =======
+base (extracted core)                  -43.4   -39.9    -81.1    97.3
+schematic core                         -44.0   -41.2    -124.0   97.6
+vcbi held by 1 µF                      -43.4   -39.9    -85.6    97.3
+ideal Gin (both input units)           -41.3   -39.8    -69.5    102.6
+ideal Gs                               -49.3   -41.0    -79.4    90.2
+ideal Gl                               -45.3   -39.8    -77.8    91.9
+ideal G12                              -39.1   -39.1    -69.9    102.5
+ideal G21                              -49.9   -44.4    -80.2    91.2
+ideal G23                              -39.8   -36.9    -74.8    101.5
+ideal G32                              -48.6   -40.5    -81.2    90.4
+common mode held at node 1             -43.6   -40.7    -83.0    97.4
+common mode held at node 2             -42.4   -39.9    -82.4    98.1
+common mode held at node 3             -47.4   -38.3    -79.0    93.4
+common mode held at nodes 1, 2 and 3   -61.4   -55.3    -84.0    93.7
+=====================================  ======  =======  =======  =======
+
+No single ideal unit moves im3_sum by more than 4.5 dB, and the products of the units partly
+cancel, so that some ideal units make the output worse. vcbi carries 0.02 mV at the
+even-order frequencies, so vcbufi does not feed the tones back at 2f in this bench (its input
+common mode is held). A pure common-mode conductance of 10 mS on each side of every node
+(controlled by the node's own mid-point against vcm, returned to vss) takes im3_sum from
+-39.9 to -55.3 dBc and im3 from -43.4 to -61.4 dBc. The mechanism is therefore the
+common mode of the nodes. Each half of a unit draws a square-law current, so every node
+carries 1 to 3 mV of common mode at f2-f1, 2f1, f1+f2 and 2f2 (node 1 2.7 mV at 0.2 MHz
+and 3.0 mV at 2.2 MHz). The units that read the node see it as an input common mode, and
+the composite's gm, Keq(Vcm - Vc - VTeq), follows it, so the differential gm is modulated at
+2f and mixes with the tones into f ± 2f. Note 2.4 gives the scale of the gain: 50 mV of
+input common mode moved the gain by 3.2 dB at ff_cold. The sum products lie above the
+difference products because the ladder's response from an inner node to the output rises
+towards the edge. Holding only one node does not help, because the products of the three
+nodes partly cancel.
+
+The common mode at 2f is set by the CM transconductance of the CMFBs on each node, so
+the attempts below raise it. They were run on the schematic core through the probe's
+replace variant, since a change inside gm_core needs the layout, and every figure is at
+the tuned Vc of the base run.
+
+9.4 Trim amplifier mirror raised from three to six
+--------------------------------------------------
+xmcp in the CMFB returns six times the current of xmsd in place of three (w 24 µm, nf 6),
+which doubles the CM transconductance per output. On the schematic core im3_sum goes from
+-41.2 to -44.1 dBc at ff_cold and from -45.0 to -46.5 dBc at tt, and im3 from -44.0 to -48.1
+and from -50.1 to -53.0 dBc (even -125.7 and -120.4 dBc).
+With the same change drawn (layout/gm_core.py and cells/cmfb.spice, ``make extract``) the
+filter failed at ff_cold (``signoff sim signoff/yamgmc.toml twotone cmloop --corner ff_cold
+-j 2``): the cmloop bench read 0.4°, 13.1° and 27.2° at nodes 1, 2 and 3 against 50°, and
+the twotone record read -18.4 dBc of im3_sum and -23.7 dBc of even-order products, a
+common-mode oscillation. Note 1.12 cut this mirror from four to three for the same margin,
+so the change was taken out.
+
+9.5 Trim loads doubled
+----------------------
+The trim loads xmtrma and xmtrmb were doubled to 8/2 µm with the CMFB's trim diode kept at
+4/2 µm, which doubles the CM transconductance at the output instead of in the amplifier.
+On the schematic core im3_sum goes to -44.5 dBc at ff_cold and -47.1 dBc at tt, and im3 to
+-48.3 and -53.7 dBc (even -128.5 and -122.5 dBc), but the passband tone falls by 0.2 to
+0.3 dB, since the larger trim device lowers the output resistance. The trim line carries
+twice the gate capacitance, and it is the same loop gain that note 9.4 doubled, so this was
+not drawn.
+
+9.6 Both together
+-----------------
+Both changes of notes 9.4 and 9.5 on the schematic core gave -38.7 dBc of im3_sum and
+-53.7 dBc of even-order products at ff_cold, where a symmetric schematic has none, and
+-45.4 and -105.2 dBc at tt. Four times the CM transconductance sets the common mode
+oscillating, so more CMFB gain alone cannot reach the -50 dBc stretch.
