@@ -11,7 +11,18 @@ whose run.log gives the tuned Vc. The variants are diagnostic only: an ideal
 unit or a held vcbi has no place in the filter.
 
     build/venv/bin/python design/twotone_probe.py build/FOLDER/spec/twotone/CORNER \\
-        [--variant base schematic ideal:xgina,xginb vcb_inputs vcbi_held] [--jobs 2]
+        [--variant VARIANT ...] [--jobs 2]
+
+A variant is one of the names below, or several joined by +:
+
+    base                        the deck as it ran
+    schematic                   the schematic gm_core in place of the extraction
+    ideal:UNIT,UNIT[:GM]        linear units in place of the named instances
+    vcb_inputs, vcbi_held       input units on vcb, or vcbi held by 1 uF
+    cm_held:n1,n2,out           a 10 mS common-mode conductance on the named nodes
+    node_vcb                    a vcbufi per node for the units that read it
+    drop_caps:NET,NET           extracted capacitance of the named nets removed
+    replace:OLD=>NEW            a text replacement in the deck and its cells
 """
 
 import argparse
@@ -99,6 +110,14 @@ def apply(variant, deck, cells):
                    "xvcbuf2 vc vcb2 vcb2 n2lp n2ln vcm bp vdd vss vcbufi",
                    "xvcbuf3 vc vcb3 vcb3 outp outn vcm bp vdd vss vcbufi"]
         deck = deck.replace(".ends yamgmc", "\n".join(buffers) + "\n.ends yamgmc", 1)
+    elif name == "drop_caps":
+        # drop_caps:NET,NET removes every extracted capacitance of gm_core that touches a named net
+        nets = set(argument.split(","))
+        start = cells.index(".subckt gm_core")
+        stop = cells.index(".ends gm_core")
+        kept = [line for line in cells[start:stop].splitlines()
+                if not (line.startswith("C") and nets & set(line.split()[1:3]))]
+        cells = cells[:start] + "\n".join(kept) + "\n" + cells[stop:]
     elif name == "replace":
         old, _, new = argument.partition("=>")
         if old not in deck + cells:

@@ -1548,6 +1548,12 @@ difference products because the ladder's response from an inner node to the outp
 towards the edge. Holding only one node does not help, because the products of the three
 nodes partly cancel.
 
+The extracted core gives 1.3 dB more than the schematic core. Dropping the extracted
+capacitance of one group of gm_core nets at a time (variant drop_caps) gives -40.5 dBc
+for the CMFB nets (cm, sd, sb, tail, tc and tg), -40.6 dBc for outp and outn, -40.2 dBc
+for the gates and inputs, -40.1 dBc for the clamp nets, -39.9 dBc for the trim line, the
+cascode sources and xa to yb, and -39.5 dBc for za and zb. No one group holds the 1.3 dB.
+
 The common mode at 2f is set by the CM transconductance of the CMFBs on each node, so
 the attempts below raise it. They were run on the schematic core through the probe's
 replace variant, since a change inside gm_core needs the layout, and every figure is at
@@ -1582,3 +1588,43 @@ Both changes of notes 9.4 and 9.5 on the schematic core gave -38.7 dBc of im3_su
 -53.7 dBc of even-order products at ff_cold, where a symmetric schematic has none, and
 -45.4 and -105.2 dBc at tt. Four times the CM transconductance sets the common mode
 oscillating, so more CMFB gain alone cannot reach the -50 dBc stretch.
+
+9.7 CMFB tracks kept apart
+--------------------------
+In the drawn core the CMFB mirror node sd ran beside sb (34 fF) and tg (19 fF), and tg
+beside trim (32 fF), because shared channel tracks and spines were placed in alphabetical
+order. A track order that puts sd between clamp and cascode nets removed those three
+couplings (sd now sees 22 fF to vdd and 15 fF to qa), but the twotone bench at ff_cold
+read -39.84 dBc of im3_sum against -39.87 dBc, so the order was not kept.
+
+9.8 Node common mode fed to the P1 gates
+----------------------------------------
+The units that read a node took their P1 gates from a vcbufi of their own that follows the
+node's common mode (vcb1 for Gs and G12 from node 1, vcb2 for G21 and G23 from the lag
+side of node 2, vcb3 for Gl and G32 from node 3), as vcbufi already does for the input
+units, so that their gm no longer follows the node common mode. The twotone bench with these
+three buffers in cells/yamgmc.spice (``signoff sim signoff/yamgmc.toml twotone --corner
+ff_cold,tt -j 2``, extracted core) gave the figures below, against those of note 9.1.
+
+=========  ======  =======  =======  =======  ======
+corner     vc (V)  im3      im3_sum  even     3f2
+=========  ======  =======  =======  =======  ======
+ff_cold    0.812   -49.2    -40.6    -82.7    -49.4
+tt         0.753   -53.2    -44.7    -83.5    -53.6
+=========  ======  =======  =======  =======  ======
+
+The difference products fall by 4 to 6 dB, since the buffers follow the common mode at
+0.2 MHz, but the sum products fall by only 0.7 to 0.9 dB, since vcbufi cannot follow it at
+2.0 to 2.4 MHz. The three buffers draw about 0.12 mA more from the supply at ff_cold (operating
+point of the twotone run, 2.727 against 2.602 mA). The new nodes have no operating-point
+guesses in benches/nodeset.inc, so every operating point of the Vc search fell back to
+source stepping and each run took about 25 CPU minutes. The change was not kept, because
+the ac, noise, power, cmloop and startup benches were not run on it at the five corners.
+
+9.9 Node 2 common-mode margin at ff_cold
+----------------------------------------
+The cmloop bench, which opens the trim lines of the schematic core, read 49.8° at node 2 at
+ff_cold against 50° (``signoff sim signoff/yamgmc.toml twotone cmloop --corner ff_cold -j 2``,
+nodes 1 and 3 at 62.1° and 81.5°, crossovers of 10 to 17 MHz) with the cells of the
+offset-sized unit and no change of this section in the schematic. Note 1.30 read 54.1° there
+before the resize. No fix was tried.
