@@ -23,6 +23,9 @@ A variant is one of the names below, or several joined by +:
     node_vcb                    a vcbufi per node for the units that read it
     drop_caps:NET,NET           extracted capacitance of the named nets removed
     replace:OLD=>NEW            a text replacement in the deck and its cells
+
+The schematic variant takes gm_core, tcell and cmfb from cells/ as they are now,
+not as they were when the run was made.
 """
 
 import argparse

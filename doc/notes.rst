@@ -1484,7 +1484,7 @@ ff_hot     0.717   -50.9   -52.4    -50.9    -45.6    -45.3    -55.2   -54.3   -
 =========  ======  ======  =======  =======  =======  =======  ======  ======  ========
 
 The sum products lie 4 to 8 dB above the difference products at every corner and set the
-row, and the harmonics lie 5 to 10 dB below the sum products. At ff_cold f1+2f2 reads
+row, and the harmonics lie 8 to 9 dB below the sum products. At ff_cold f1+2f2 reads
 -39.87 dBc against -40 dBc, so the im3_sum row fails there. The im3 row holds at every
 corner, and its -50 dBc stretch is missed at tt, ss_cold and ff_cold.
 
@@ -1496,9 +1496,8 @@ the channel tracks and spines of the drawn core were mirrored. The runs of note 
 even_order row, while the node common modes still carry 1 to 3 mV at f2-f1, 2f1, f1+f2 and
 2f2. design/twotone_probe.py reruns a finished twotone deck at its tuned Vc with parts of
 the filter changed. At ff_cold the schematic core gives -124 dBc at the output against
--81.1 dBc for the extracted core, and vcbi carries 0.02 mV of even-order products, so the
-remaining conversion is the drawn core's own asymmetry and the top level and vcbufi add
-none that the record shows. The largest differences that remain between the two halves of
+-81.1 dBc for the extracted core with the same top level and vcbufi, so the remaining
+conversion is the drawn core's own asymmetry. The largest differences that remain between the two halves of
 the extraction are the capacitance of za and zb (660 and 564 fF in all), xa and xb (204
 and 195 fF) and outp and outn (216 and 229 fF). No change was made, since the row holds
 by more than 20 dB.
@@ -1533,9 +1532,9 @@ common mode held at nodes 1, 2 and 3   -61.4   -55.3    -84.0    93.7
 =====================================  ======  =======  =======  =======
 
 No single ideal unit moves im3_sum by more than 4.5 dB, and the products of the units partly
-cancel, so that some ideal units make the output worse. vcbi carries 0.02 mV at the
-even-order frequencies, so vcbufi does not feed the tones back at 2f in this bench (its input
-common mode is held). A pure common-mode conductance of 10 mS on each side of every node
+cancel, so that some ideal units make the output worse. The degenerated half pairs of vcbufi
+see the tones but put only 0.02 mV of even-order products on vcbi, and holding vcbi
+changes nothing, so vcbi does not carry the tones at 2f into the input units here. A pure common-mode conductance of 10 mS on each side of every node
 (controlled by the node's own mid-point against vcm, returned to vss) takes im3_sum from
 -39.9 to -55.3 dBc and im3 from -43.4 to -61.4 dBc. The mechanism is therefore the
 common mode of the nodes. Each half of a unit draws a square-law current, so every node
@@ -1556,8 +1555,10 @@ cascode sources and xa to yb, and -39.5 dBc for za and zb. No one group holds th
 
 The common mode at 2f is set by the CM transconductance of the CMFBs on each node, so
 the attempts below raise it. They were run on the schematic core through the probe's
-replace variant, since a change inside gm_core needs the layout, and every figure is at
-the tuned Vc of the base run.
+replace variant (``build/venv/bin/python design/twotone_probe.py
+build/FOLDER/spec/twotone/CORNER --variant 'schematic+replace:OLD=>NEW'`` with the device
+lines named in each note), since a change inside gm_core needs the layout, and every figure
+is at the tuned Vc of the base run of note 9.1 at ff_cold and tt.
 
 9.4 Trim amplifier mirror raised from three to six
 --------------------------------------------------
