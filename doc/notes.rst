@@ -1619,8 +1619,13 @@ The difference products fall by 4 to 6 dB, since the buffers follow the common m
 2.0 to 2.4 MHz. The three buffers draw about 0.12 mA more from the supply at ff_cold (operating
 point of the twotone run, 2.727 against 2.602 mA). The new nodes have no operating-point
 guesses in benches/nodeset.inc, so every operating point of the Vc search fell back to
-source stepping and each run took about 25 CPU minutes. The change was not kept, because
-the ac, noise, power, cmloop and startup benches were not run on it at the five corners.
+source stepping and each run took about 25 CPU minutes. At tt (``signoff sim
+signoff/yamgmc.toml power ac --corner tt -j 2``) the power bench read 5.27 mW, about
+0.32 mW above the unit's 4.95 mW, and the ac bench an edge of 5.000 MHz at vc = 0.753 V,
+37.1 dB of stopband and 0.34 dB of ripple (0.32 and 0.38 dB with the input common mode
+50 mV high and low). The change was not kept, because it spends the power aim for 0.7 dB
+of im3_sum, and the noise, cmloop and startup benches and the other corners were not run
+on it.
 
 9.9 Node 2 common-mode margin at ff_cold
 ----------------------------------------
