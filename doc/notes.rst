@@ -1620,8 +1620,9 @@ The difference products fall by 4 to 6 dB, since the buffers follow the common m
 point of the twotone run, 2.727 against 2.602 mA). The new nodes have no operating-point
 guesses in benches/nodeset.inc, so every operating point of the Vc search fell back to
 source stepping and each run took about 25 CPU minutes. At tt (``signoff sim
-signoff/yamgmc.toml power ac --corner tt -j 2``) the power bench read 5.27 mW, about
-0.32 mW above the unit's 4.95 mW, and the ac bench an edge of 5.000 MHz at vc = 0.753 V,
+signoff/yamgmc.toml power ac --corner tt -j 2``) the power bench read 5.27 mW against
+4.95 mW without the buffers (``signoff sim signoff/yamgmc.toml power --corner tt``), and
+the ac bench an edge of 5.000 MHz at vc = 0.753 V,
 37.1 dB of stopband and 0.34 dB of ripple (0.32 and 0.38 dB with the input common mode
 50 mV high and low). The change was not kept, because it spends the power aim for 0.7 dB
 of im3_sum, and the noise, cmloop and startup benches and the other corners were not run
