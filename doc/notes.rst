@@ -440,7 +440,10 @@ that the search accepts. The same points in a plain run from the nodesets held e
 within 13 mV, and node 2 left vcm by 30 mV only at 0.58 V, where the trim line of x12 fell
 to 0.18 V. A wider P1 lifts the tuned Vc: 640/1.33 µm put the unit's 130 µS at 0.773 V at tt
 (from 0.753 V) and the filter's tuned Vc at ss_hot at 0.689 V, and the same case then tuned
-at 0.640 V with every figure.
+at 0.640 V with every figure. Its ripple, 0.516 dB, then missed the ripple_iref row (note
+3.21), and P1 went to 800/1.33 µm in 50 fingers, which tunes the unit at 0.788 V at tt and
+the same case at 0.651 V. The gate resistors went to 3.0 µm to bring the unit phase at
+5 MHz back to -0.53 to +0.20° over the five corners (tcell_gm).
 
 2. Vc buffer
 ============
@@ -1103,8 +1106,11 @@ codes, so that an end code shows the nodes must be sized again. With the first c
 larger unit the nodes sized from the pins alone tuned at code 9.3 (vc = 0.7495 V at code 9
 against the unit's 0.7475 V): the drawn filter's edge at the unit's 130 µS sits 3.6% above
 the ladder's, which is 1.8 bank steps. design/ladder.py adds those steps to the fixed MIMs
-(CODE_CAL), and ``make code`` now chooses code 8, with vc = 0.7745 V against the unit's
-0.7728 V (benches/code.sp names the run).
+(CODE_CAL), and ``make code`` chose code 8, with vc = 0.7745 V against the unit's
+0.7728 V. The wider P1 of note 1.34 and the longer layout rows that came with it added wire
+capacitance to the unit outputs (0.805 pF per side), and the search moved to code 9 again,
+so CODE_CAL is now 2.7 steps and the search chooses code 8 with vc = 0.7902 V against the
+unit's 0.7877 V (benches/code.sp names the run).
 
 3.20 Common-mode MIM after the pins grew
 ----------------------------------------
@@ -1116,6 +1122,29 @@ mode far less than its difference. Node 2 now carries 2.6 pF, the most that its 
 leave room for with the bank's p-n squares at the kit's minimum, which gave 46.9° with the
 4/2 trim loads and 50.7° with the kept 3/1.5 trim loads (note 1.32). Node 1 keeps 1.75 pF,
 with 64 to 82° over the corners, and node 3 takes 0.72 pF.
+
+3.21 Node 2 lag at the ends of the iref range
+---------------------------------------------
+With the larger unit the ripple_iref row read 0.516 dB at ss_hot with iref 10% low, against
+0.5 dB, and the DC gain there fell to -0.56 dB against -0.39 dB at the nominal iref. The lag
+was swept on a copy of the ac bench that judges no row (``signoff sim design/lagsweep.toml
+acq --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at iref_scale=0.9,1,1.1 --at
+lag2_l=1.9,2.2,2.5``). The table gives the ripple at the cases that set the choice, with P1
+at 640/1.33 µm.
+
+=====================  ========  ========  ========
+case                   1.9 µm    2.2 µm    2.5 µm
+=====================  ========  ========  ========
+ss_hot, iref 0.9       0.553     0.503     0.453
+ss_hot, iref 1.1       0.439     0.480     0.519
+ff_cold                0.384     0.346     0.355
+tt, iref 1.1           0.318     0.347     0.371
+=====================  ========  ========  ========
+
+The two ends of the iref range at ss_hot pull the lag in opposite directions, so no length
+holds both with margin. P1 at 800/1.33 µm (note 1.34) lifted the tuned Vc of the low end by
+20 mV and gave 0.492 and 0.443 dB at 2.2 and 2.5 µm with iref low, and 0.445 and 0.486 dB
+with iref high. The lag is now 2.3 µm (design/ladder.py).
 
 4. Benches
 ==========
