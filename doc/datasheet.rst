@@ -171,25 +171,23 @@ filter is not drawn.
 9. Known limits
 ===============
 
-The project's pending list is empty after the clean-clone CI run of 2026-12-24 named in
-section 5, and every row of the specification and of the project is met at every corner in
-that run. Several rows hold with little margin, as listed below.
+The offset-sized unit of the clean-clone CI run named in the README (offset 2.37 mV sigma
+over the 30 CI samples at tt, and 2.357 mV over 200 samples with the largest at 7.04 mV by
+``make mismatch`` on the commit named in doc/mismatch.rst, whose P1 was 640 µm wide) leaves
+four rows of that run unmet. They stand in signoff/pending, as listed below.
 
 =============  ==================================================================================
 Row            State in that run
 =============  ==================================================================================
-ripple_iref    0.499 dB at ss_hot with iref 10% high and 0.486 dB at ff_cold with iref 10% low,
-               against 0.5 dB, because the unit's phase at 5 MHz spreads with the resistor corner
-offset         2.94 mV sigma over 30 samples at tt against 3 mV
-power          5.42 mW at tt against 5.5 mW
-pm_cm          52.5° at ff_hot against 50°
-cm_hold        0.017 mV at ss_cold, where the shift that vcbufi follows is limited by its own
-               pairs and the same circuit read 423 mV before the bias and ladder changes
+ripple_iref    0.549 dB at ss_hot with iref 10% high against 0.5 dB, the two ends of the iref
+               range at ss_hot pulling the node 2 lag apart
+cm_hold        102 mV at ff_cold under the -0.3 V input shift, with the low clamp at half current
+bias_ring      bl still settling 5 to 8 µs after the supply ramp at every corner, with the larger
+               load units on bl
+model_edge     2.07% at ss_cold, with gm_unit not yet refitted to the resized core
 =============  ==================================================================================
 
-The stretch rows are printed and gate nothing: IM3 reaches -42.6 dBc at ff_cold against the
--50 dBc stretch, and the model's SFDR 39.8 to 48.6 dB against 50 dB, because the model
-reproduces the transistors' distortion. Below about 0.62 V (ss_hot with iref 10% low) the
-node common modes leave vcm by more than the CMFB's own error, so the Vc operating range must
-not be extended downward. At the crossing corners the ripple misses where the resistor corner
-is set against the transistor corner (section 7).
+Rows that hold with less than 10% of their limit in hand: im3_sum (-40.06 dBc at ff_cold) and
+pm_cm (50.0° at ff_hot). The stretch rows are printed and gate nothing. At the crossing corners
+the ripple misses where the resistor corner is set against the transistor corner, and the
+table of section 7 was run on the cells before the final unit sizes.

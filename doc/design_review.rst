@@ -208,3 +208,49 @@ from a reading of the first transistor-level filter and of the plan for the layo
      - The gdstk script started on the first sizes with every size a constant at its
        top, and took the re-centred P1, P2 and gate resistors.
      - signoff/gm_core.toml (DRC in KLayout and Magic, LVS in netgen, row gm_5mhz).
+   * - R25
+     - The offset row passed on its 30 samples by chance: 200 samples read 3.10 mV against
+       3 mV while CI's 30 read 2.94 mV.
+     - serious
+     - Every transistor of the filter ranked by its share (design/offset_shares.py); sinks
+       and loads lengthened, N1, P1, P2 and N2 enlarged at the same W/L.
+     - offset row (2.48 mV over the 30 samples of the cells of note 1.31) and
+       ``make mismatch`` (2.357 mV over 200, doc/mismatch.rst, on the commit it names).
+   * - R26
+     - A state 98 mV off vcm at sf_high_cold and fs_high_cold left ac and startup without
+       figures.
+     - serious
+     - A transient from the off state decays within 1 µs, so it is not a stable state, and
+       nodesets fitted over every crossing are the fix (note 3.16).
+     - design/offstate.sp, and ac and startup at both crossings in ``make crossings``.
+   * - R27
+     - Ripple missed at the crossings where the resistor corner opposes the transistors.
+     - moderate
+     - Open. The node 2 lag was swept and a PMOS gate lag drawn, which met the resistor
+       crossings but missed the skewed ones (notes 3.17 and 3.18).
+     - doc/crossings.rst (run on the cells before the final unit sizes).
+   * - R28
+     - The code search landed on code 1 at the edge of the bank.
+     - moderate
+     - Nodes sized from the extracted pins with a measured 2.7-step calibration, search over
+       all sixteen codes (note 3.19).
+     - benches/code.sp, code 8.
+   * - R29
+     - The in-band sum products read up to -39.7 dBc at ff_cold while the im3 row read only
+       the difference products.
+     - serious
+     - Row im3_sum on the largest in-band third-order product, harmonics included; the node
+       common mode at 2f was found to set it (note 9.3), and attempts recorded in section 9.
+     - rows im3_sum (twotone) and tests/test_twotone.py.
+   * - R30
+     - Even-order products of -50 to -63 dBc at the differential output without mismatch.
+     - moderate
+     - Mirrored channel tracks and spines in the drawn core. The rest is the core's own
+       asymmetry at -81 to -88 dBc (note 9.2).
+     - row even_order (twotone).
+   * - R31
+     - Five rows held by less than 6% of their limits.
+     - moderate
+     - Offset, noise and power given margin (notes 1.31 and 1.33); the trades that cost
+       other rows are listed in signoff/pending.
+     - margin column of the README's results table.

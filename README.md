@@ -59,75 +59,70 @@ The top-level ports are listed below.
 ## 2. Results
 
 The table below comes from the run of 2026-12-24 of `.ci/run` on a clean clone of main with an
-empty HOME (commit "Note on the start-up detectors and the operating points met on the way"), printed
-by `design/results_table.py` from its `build/signoff/yamgmc/spec`. gm_core is simulated from
-its extracted netlist in every filter bench (Magic's extraction with the fingers merged,
-`make extract`), and bias, vcbuf, vcbufi and capbank from their schematics. The unit block
-benches (tcell_gm, headroom) and the opened copy in cmloop use the schematic unit, because the
-drawn core has no device names to probe and no trim line to open. The source column is the
-one that signoff writes. The model rows compare the Verilog-A model with the transistors at
-each corner, and the logic rows come from Icarus and the OpenROAD flow at one corner. The
-code is 1, from the code search of 2026-12-24 (benches/code.sp). The run ended `SIGNOFF
-PASS` with signoff/pending empty, and the stretch rows (im3_stretch, sfdr_model) are printed
-and gate nothing. The gm_core configuration ended `SIGNOFF PASS` on the same clone: DRC
-(KLayout and Magic), LVS, pex, the row gm_5mhz and its layout fault, with a core area of
-48708 µm². The three planted faults of the filter configuration (Vc buffer inputs swapped, a
-narrow Vc buffer source, a stale reset code) were each caught. The rows that hold with little
-margin are listed in the datasheet's known limits.
+empty HOME (commit "Pending: ripple_iref, cm_hold, bias_ring and model_edge on the
+offset-sized unit, with their figures and reasons; notes on the code and the node 2 lag"),
+printed by `design/results_table.py` from its `build/signoff/yamgmc/spec`. The netlist column
+names what each row simulates: the extracted gm_core (Magic, fingers merged, `make extract`)
+with bias, vcbuf, vcbufi and capbank on their schematics, the schematic alone, or the model,
+logic or flow. The margin column gives the worst figure's distance from its limit in percent
+of the limit. The code is 8, from the code search named in benches/code.sp. The run ended
+`SIGNOFF OPEN`: ripple_iref, cm_hold, bias_ring and model_edge miss on the offset-sized unit
+and stand in signoff/pending with their reasons, with the planted fault that aims at
+model_edge. The gm_core configuration ended `SIGNOFF PASS` (DRC in KLayout and Magic, LVS,
+pex, gm_5mhz and its layout fault) with a core area of 122030 µm². The offset over 200
+mismatch samples outside CI is 2.357 mV (`make mismatch`, doc/mismatch.rst, on the commit
+that it names, before P1 went from 640 to 800 µm).
 
-| row | unit | source | tt | ss_cold | ss_hot | ff_cold | ff_hot | other |
-|---|---|---|---|---|---|---|---|---|
-| edge | MHz | schematic | 5.015 | 5.013 | 5.002 | 5.007 | 5.014 |  |
-| tuning | V | schematic | 0.7323 | 0.7542 | 0.6573 | 0.787 | 0.7089 |  |
-| offset | mV | schematic |  |  |  |  |  | tt, sigma of 30 samples 2.939 |
-| im3 | dBc | schematic | -48.52 | -46.87 | -55.29 | -42.63 | -49.53 |  |
-| noise | uVrms | schematic | 167.6 | 147.6 | 162.2 | 171.9 | 189.1 |  |
-| stopband | dB | schematic | 39.47 | 38.99 | 38.72 | 40.08 | 39.97 |  |
-| pm_vc | deg | schematic | 90.37 | 93.34 | 91.6 | 88.61 | 87.25 |  |
-| pm_cm | deg | schematic | 57.27 | 59.31 | 58.29 | 54.77 | 52.51 |  |
-| power | mW | schematic | 5.415 |  |  |  |  |  |
-| function_tt | dB | schematic | -0.3461 |  |  |  |  |  |
-| function | dB | schematic | -0.3461 | -0.2721 | -0.4614 | -0.2747 | -0.4094 |  |
-| startup | us | schematic | 1.843 | 4.244 | 2.415 | 1.418 | 1.434 |  |
-| model_edge | % | schematic | 0.6376 | 0.4476 | 0.3562 | 0.6322 | 0.5747 |  |
-| logic_bench |  | configured | 0 |  |  |  |  |  |
-| logic_setup | ns | configured | 26.33 |  |  |  |  |  |
-| logic_hold | ns | configured | 0.1858 |  |  |  |  |  |
-| logic_route |  | configured | 0 |  |  |  |  |  |
-| im3_stretch | dBc | schematic | -48.52 | -46.87 | -55.29 | -42.63 | -49.53 |  |
-| sfdr_model | dB | schematic | 44.07 | 42.4 | 48.64 | 39.84 | 45.09 |  |
-| ripple | dB | schematic | 0.2393 | 0.261 | 0.4407 | 0.4506 | 0.2633 |  |
-| latch | us | schematic | 1.389 | 1.61 | 1.351 | 1.149 | 1.089 |  |
-| x_margin | V | schematic | 0.06447 | 0.06062 | 0.02768 | 0.09744 | 0.06042 |  |
-| z_margin | V | schematic | 0.3831 | 0.1074 | 0.3333 | 0.4554 | 0.684 |  |
-| gm_series |  | schematic | 1.034 | 1.044 | 1.054 | 1.027 | 1.036 |  |
-| switch_corner | MHz | schematic | 1901 | 785.4 | 1005 | 2483 | 1871 |  |
-| vc_follow | mV | schematic | 0.03857 | 0.02664 | 0.04959 | 0.03293 | 0.0581 |  |
-| vc_dc_follow | mV | schematic | 0.03884 | 0.02742 | 0.05018 | 0.03297 | 0.05755 |  |
-| ripple_incm_high | dB | schematic | 0.2377 | 0.2604 | 0.4399 | 0.4544 | 0.2671 |  |
-| ripple_incm_low | dB | schematic | 0.2402 | 0.2504 | 0.4328 | 0.4563 | 0.2585 |  |
-| function_incm_high | dB | schematic | -0.3844 | -0.2637 | -0.6447 | -0.2597 | -0.4765 |  |
-| function_incm_low | dB | schematic | -0.1981 | -0.1111 | -0.04579 | -0.2471 | -0.2626 |  |
-| tuning_iref | V | schematic |  |  |  |  |  | ss_hot iref_scale=0.9 0.6261; ss_hot iref_scale=1.1 0.6823; ff_cold iref_scale=0.9 0.773; ff_cold iref_scale=1.1 0.8011 |
-| ripple_iref | dB | schematic |  |  |  |  |  | tt iref_scale=0.9 0.2386; tt iref_scale=1.1 0.2538; ss_cold iref_scale=0.9 0.2436; ss_cold iref_scale=1.1 0.2551; ss_hot iref_scale=0.9 0.3511; ss_hot iref_scale=1.1 0.4993; ff_cold iref_scale=0.9 0.4864; ff_cold iref_scale=1.1 0.4598; ff_hot iref_scale=0.9 0.3048; ff_hot iref_scale=1.1 0.2465 |
-| cm_hold | mV | schematic | 0.1953 | 0.01746 | 0.2544 | 0.1918 | 4.993 |  |
-| pm_bias | deg | schematic | 75.27 | 75.26 | 77.75 | 72.96 | 75.63 |  |
-| bias_ring | mV | schematic | 0.079 | 0.3679 | 0.0914 | 0.112 | 0.0948 |  |
-| pm_vcbi | deg | schematic | 92.7 | 93.47 | 92.92 | 92.41 | 91.95 |  |
-| vcbi_follow | mV | schematic | 0.7484 | 2.259 | 0.9389 | 0.6166 | 0.8229 |  |
-| bank_step | % | schematic | 1.984 |  |  |  |  |  |
-| bank_step_spread | % | schematic | 2.223 | 2.076 | 2.181 | 3.234 | 3.247 |  |
-| code_monotonic |  | schematic | 1 | 1 | 1 | 1 | 1 |  |
+| row | unit | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot | other | worst | margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| edge | MHz | 4.85 to 5.15 | extracted gm_core, other blocks schematic | 4.993 | 5.013 | 5.004 | 5.017 | 5.012 |  | 5.017 | 2.6 % |
+| tuning | V | 0.4 to 1.2 | extracted gm_core, other blocks schematic | 0.7902 | 0.8058 | 0.7073 | 0.8417 | 0.7667 |  | 0.8417 | 29.9 % |
+| offset | mV | sigma at most 3 | extracted gm_core, other blocks schematic |  |  |  |  |  | tt sigma of 30 samples 2.367 | 2.367 | 21.1 % |
+| im3 | dBc | at most -40 | extracted gm_core, other blocks schematic | -48.12 | -46.3 | -54.13 | -42.89 | -49.59 |  | -42.89 | 7.2 % |
+| noise | uVrms | at most 200 | extracted gm_core, other blocks schematic | 152.1 | 133.6 | 149 | 152.1 | 171.2 |  | 171.2 | 14.4 % |
+| stopband | dB | at least 30 | extracted gm_core, other blocks schematic | 34.12 | 33.49 | 33.19 | 33.75 | 34.25 |  | 33.19 | 10.6 % |
+| pm_vc | deg | at least 50 | extracted gm_core, other blocks schematic | 80.09 | 80.72 | 81.17 | 79.08 | 77.97 |  | 77.97 | 55.9 % |
+| pm_cm | deg | at least 50 | schematic | 58.01 | 60.51 | 58.44 | 55.63 | 50.03 |  | 50.03 | 0.1 % |
+| power | mW | at most 5.5 | extracted gm_core, other blocks schematic | 4.888 |  |  |  |  |  | 4.888 | 11.1 % |
+| function_tt | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.3324 |  |  |  |  |  | -0.3324 | 66.8 % |
+| function | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.3324 | -0.2685 | -0.4562 | -0.2941 | -0.4011 |  | -0.4562 | 54.4 % |
+| startup | us | at most 20 | extracted gm_core, other blocks schematic | 3.087 | 3.849 | 4.179 | 2.406 | 2.29 |  | 4.179 | 79.1 % |
+| model_edge | % | at most 2 | model (gm_unit), against the extracted gm_core filter | 1.985 | 2.068 | 1.644 | 1.59 | 2.058 |  | 2.068 | -3.4 % |
+| logic_bench |  | at most 0 | RTL in Icarus | 0 |  |  |  |  |  | 0 | 0 |
+| logic_setup | ns | at least 0 | routed netlist (OpenROAD) | 26.32 |  |  |  |  |  | 26.32 | 26.32 ns |
+| logic_hold | ns | at least 0 | routed netlist (OpenROAD) | 0.1836 |  |  |  |  |  | 0.1836 | 0.1836 ns |
+| logic_route |  | at most 0 | routed netlist (OpenROAD) | 0 |  |  |  |  |  | 0 | 0 |
+| im3_stretch | dBc | at most -50 | extracted gm_core, other blocks schematic | -48.12 | -46.3 | -54.13 | -42.89 | -49.59 |  | -42.89 | -14.2 % (stretch) |
+| sfdr_model | dB | at least 50 | model (gm_unit), against the extracted gm_core filter | 43.64 | 42.3 | 48.32 | 40.65 | 45.37 |  | 40.65 | -18.7 % (stretch) |
+| ripple | dB | at most 0.5 | extracted gm_core, other blocks schematic | 0.3275 | 0.3067 | 0.4262 | 0.3974 | 0.27 |  | 0.4262 | 14.8 % |
+| latch | us | at most 20 | extracted gm_core, other blocks schematic | 1.646 | 1.903 | 1.956 | 1.302 | 1.34 |  | 1.956 | 90.2 % |
+| x_margin | V | at least 0.02 | schematic | 0.06947 | 0.06881 | 0.03071 | 0.102 | 0.06089 |  | 0.03071 | 53.6 % |
+| z_margin | V | at least 0.02 | schematic | 0.3518 | 0.07737 | 0.3097 | 0.4199 | 0.6547 |  | 0.07737 | 286.8 % |
+| gm_series |  | 0.9 to 1.1 | schematic | 1.016 | 1.027 | 1.03 | 1.013 | 1.017 |  | 1.03 | 6.4 % |
+| switch_corner | MHz | at least 200 | schematic | 1939 | 780.8 | 996.1 | 2583 | 1946 |  | 780.8 | 290.4 % |
+| vc_follow | mV | at most 2 | schematic | 0.03857 | 0.02664 | 0.04959 | 0.03293 | 0.0581 |  | 0.0581 | 97.1 % |
+| vc_dc_follow | mV | at most 5 | extracted gm_core, other blocks schematic | 0.03877 | 0.02734 | 0.05009 | 0.03293 | 0.05753 |  | 0.05753 | 98.8 % |
+| ripple_incm_high | dB | at most 0.5 | extracted gm_core, other blocks schematic | 0.305 | 0.2802 | 0.3682 | 0.4201 | 0.2794 |  | 0.4201 | 16.0 % |
+| ripple_incm_low | dB | at most 0.5 | extracted gm_core, other blocks schematic | 0.3675 | 0.3531 | 0.4346 | 0.3942 | 0.2878 |  | 0.4346 | 13.1 % |
+| function_incm_high | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.3604 | -0.2229 | -0.6227 | -0.2773 | -0.4684 |  | -0.6227 | 37.7 % |
+| function_incm_low | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.2143 | -0.17 | -0.04613 | -0.2751 | -0.2583 |  | -0.2751 | 72.5 % |
+| tuning_iref | V | 0.4 to 1.2 | extracted gm_core, other blocks schematic |  |  |  |  |  | ss_hot iref_scale=0.9 0.662; ss_hot iref_scale=1.1 0.737; ff_cold iref_scale=0.9 0.8261; ff_cold iref_scale=1.1 0.8542 | 0.8542 | 28.8 % |
+| ripple_iref | dB | at most 0.5 | extracted gm_core, other blocks schematic |  |  |  |  |  | tt iref_scale=0.9 0.286; tt iref_scale=1.1 0.3592; ss_cold iref_scale=0.9 0.2946; ss_cold iref_scale=1.1 0.3194; ss_hot iref_scale=0.9 0.3255; ss_hot iref_scale=1.1 0.5489; ff_cold iref_scale=0.9 0.4285; ff_cold iref_scale=1.1 0.4155; ff_hot iref_scale=0.9 0.2919; ff_hot iref_scale=1.1 0.2851 | 0.5489 | -9.8 % |
+| im3_sum | dBc | at most -40 | extracted gm_core, other blocks schematic | -43.44 | -42.3 | -46.91 | -40.06 | -45.09 |  | -40.06 | 0.2 % |
+| even_order | dBc | at most -60 | extracted gm_core, other blocks schematic | -80.81 | -80.23 | -84.43 | -79.31 | -81.01 |  | -79.31 | 32.2 % |
+| cm_hold | mV | at most 20 | extracted gm_core, other blocks schematic | 0.1299 | 0.07091 | 0.1869 | 102 | 5.341 |  | 102 | -410.0 % |
+| pm_bias | deg | at least 50 | extracted gm_core, other blocks schematic | 57.51 | 57.43 | 61.56 | 54.38 | 58.57 |  | 54.38 | 8.8 % |
+| bias_ring | mV | at most 1 | extracted gm_core, other blocks schematic | 85.43 | 228.2 | 90.48 | 89.79 | 32.59 |  | 228.2 | -22723.0 % |
+| pm_vcbi | deg | at least 50 | extracted gm_core, other blocks schematic | 91.75 | 92.23 | 91.85 | 91.67 | 91.31 |  | 91.31 | 82.6 % |
+| vcbi_follow | mV | at most 10 | extracted gm_core, other blocks schematic | 0.7482 | 2.256 | 0.9385 | 0.6169 | 0.8224 |  | 2.256 | 77.4 % |
+| bank_step | % | 1.9 to 2.1 | schematic | 1.977 |  |  |  |  |  | 1.977 | 4.1 % |
+| bank_step_spread | % | at most 5 | schematic | 2.542 | 1.996 | 1.879 | 3.652 | 3.579 |  | 3.652 | 27.0 % |
+| code_monotonic |  | at least 1 | extracted gm_core, other blocks schematic | 1 | 1 | 1 | 1 | 1 |  | 1 | -0.0 % |
 
-The run took 708 s (11 min 48 s) on 8 cores from `make test` to the last verdict, as `.ci/run`
-printed it. Its figures are identical, row by row, to those of the clean-clone run on the
-commit "Guesses and a longer Newton limit in the buffer loop bench", from which the datasheet
-was generated, and the commits between the two change only documents. The CPU time of each
-deck bench, from `design/cpu_table.py`, is given below. The command benches are not in it:
-the model bench took 58 to 63 CPU seconds a corner (its own cpu_s figure), the flow about
-70 s and the logic bench a few seconds. Every operating point converges without ngspice's
-transient fallback, from the corner nodesets of benches/nodeset.inc in the filter benches
-and from the guesses of their own decks elsewhere.
+The run took 1291 s (21 min 31 s) on 8 cores from `make test` to the last verdict, as
+`.ci/run` printed it. The CPU table below is from an earlier clean-clone run and was not
+regenerated for the larger unit.
+
 
 | bench | runs | CPU (s) | per run (s) |
 |---|---|---|---|
@@ -168,7 +163,7 @@ corner, printing its figures. `make test` runs the tests of the measurement pack
 | `make run` | ac, tone, twotone, noise and power at tt, with their figures |
 | `make test` | builds the gm_core GDS, runs pytest, then the whole sign-off of the filter and of gm_core |
 | `make gmid` | gm/ID tables of the kit's MOS flavours into build/gmid/ |
-| `make code` | capacitor code search at tt, written to benches/code.sp |
+| `make code` | node capacitors from the extracted unit pins, then the code search at tt, written to benches/code.sp |
 | `make decks` | regenerates benches/cmloop.sp from the cells |
 | `make nodeset` | operating-point guesses of the filter from its five corners, written to benches/nodeset.inc |
 | `make model` | compiles model/gm_unit.va with OpenVAF into build/model/ |
@@ -179,7 +174,8 @@ corner, printing its figures. `make test` runs the tests of the measurement pack
 | `make sweep` | the filter benches at every corner, outside CI |
 | `make gds` | the gm_core layout, written to build/gds/gm_core.gds |
 | `make extract` | LVS and extraction of gm_core, with the fingers merged into build/extracted/gm_core_merged.spice |
-| `make crossings` | each block's shortest bench at ten crossing corners, outside CI, written to doc/crossings.rst |
+| `make crossings` | each block's shortest bench, ac, startup, twotone and noise at ten crossing corners, outside CI, written to doc/crossings.rst |
+| `make mismatch` | the offset bench over 200 mismatch samples at tt, outside CI, written to doc/mismatch.rst |
 | `make layout-png` | doc/gm_core_layout.png from the built GDS |
 
 signoff is a tool that the project needs and does not contain. It runs the benches at each
