@@ -445,6 +445,18 @@ at 0.640 V with every figure. Its ripple, 0.516 dB, then missed the ripple_iref 
 the same case at 0.651 V. The gate resistors went to 3.0 µm to bring the unit phase at
 5 MHz back to -0.53 to +0.20° over the five corners (tcell_gm).
 
+1.35 Failures of the offset-sized unit in the clean-clone run
+-------------------------------------------------------------
+The clean-clone CI run with P1 at 800/1.33 µm ended ``SIGNOFF OPEN`` with four rows missed,
+each listed in signoff/pending. The offset read 2.37 mV over the 30 samples. bias_ring read
+33 to 228 mV, because bl still slews 5 to 8 µs after the ramp: the 6/6 load units of note
+1.31 hang 2.25 times the gate capacitance on bl behind its 20 kΩ, and the 4/4 units or a
+faster bl line are the next step. cm_hold read 102 mV at ff_cold, where the low clamp of
+note 1.33 at half current rings again with the wider P1, and the full clamp is the known
+fix at 0.28 mW more. ripple_iref read 0.549 dB at ss_hot with iref 10% high (note 3.21).
+model_edge read 2.07% at ss_cold, since gm_unit still carries the fit of the earlier unit,
+which also leaves the planted fault aimed at model_edge nothing to catch.
+
 2. Vc buffer
 ============
 
