@@ -41,12 +41,11 @@ UNIT_VCB    = 0.73          # vcb of the pin capacitance run
 NODE_PINS = {1: (4, 2), 2: (2, 2), 3: (2, 2)}
 
 # Common-mode MIM per side to vss at the middle code, and the fixed pieces that
-# draw it. It slows the CMFB loops to a crossover near 20 MHz. The larger N1
-# and loads grew the unit pins to 0.74 pF out and 0.68 pF in per side (from
-# 0.68 and 0.32), but the N1 gate sits on a source that follows it in common
-# mode, so only the output pins' growth comes off the common-mode MIM at nodes
-# 2 and 3. With the whole pin growth taken off, pm_cm fell to 43.7 deg at ff_hot
-# (node 2). Node 1 has room for no more than it holds, and its loop keeps 62 deg.
+# draw it. It slows the CMFB loops to a crossover near 20 MHz. The N1 gate sits
+# on a source that follows it in common mode, so the grown input pins load a
+# node's common mode far less than its difference. Node 2 takes the most that
+# its cells leave room for, since with less pm_cm fell to 43.7 deg at ff_hot.
+# Node 1 has room for no more than it holds, and its loop keeps 64 deg.
 CM_PF     = {1: 1.75, 2: 2.45, 3: 0.72}
 CM_PIECES = {1: 2, 2: 2, 3: 1}
 
@@ -75,11 +74,10 @@ BANK_CODES = 16
 BANK_ZERO_RATIO = {1: 0.431, 2: 0.441, 3: 0.677}
 BANK_STEP_RATIO = {1: 1.005, 2: 1.011, 3: 1.074}
 
-# Bank steps that the filter at tt needs beyond the pins' sum. With the nodes
-# sized from the pins alone, the code search (design/code_search.py) tuned at
-# code 9.3 against the 7.5 of the bank's centre: the edge of the drawn filter
-# at the unit's 130 uS sits 3.6% above the ladder's. The fixed MIMs take the
-# difference, so that the search lands at the centre.
+# Bank steps that the filter at tt needs beyond the pins' sum, measured by the
+# code search (design/code_search.py): the edge of the drawn filter at the
+# unit's 130 uS sits above the ladder's. The fixed MIMs take the difference, so
+# that the search lands at the bank's centre.
 CODE_CAL = 2.7
 
 # Transmission-gate NMOS and vss switch width per fF of the switched MIM, for

@@ -24,10 +24,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from unit_sensitivity import AVT
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "offset_shares"
-# Threshold mismatch coefficients (mV um) of the kit's flavours, as design/unit_sensitivity.py.
-AVT = {"nfet_01v8": 3.4, "pfet_01v8": 5.9, "nfet_01v8_lvt": 5.5, "pfet_01v8_lvt": 10.9}
 UNITS = ["xgina", "xginb", "xgs", "xgl", "x12", "x21", "x23", "x32"]
 SINGLE = {"bias", "bias_replica", "vcbuf", "vcbufi"}
 DEVICE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\w+)\s+(.*)$", re.I)

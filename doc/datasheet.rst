@@ -187,7 +187,21 @@ bias_ring      bl still settling 5 to 8 µs after the supply ramp at every corne
 model_edge     2.07% at ss_cold, with gm_unit not yet refitted to the resized core
 =============  ==================================================================================
 
-Rows that hold with less than 10% of their limit in hand: im3_sum (-40.06 dBc at ff_cold) and
-pm_cm (50.0° at ff_hot). The stretch rows are printed and gate nothing. At the crossing corners
+Rows of that run that hold with less than 10% of their limit in hand, with their causes:
+
+=============  ==================================================================================
+Row            State in that run
+=============  ==================================================================================
+im3_sum        -40.06 dBc at ff_cold against -40 dBc, from the node common modes at twice the
+               tone frequency, which modulate the gm of the units that read them
+im3            -42.89 dBc at ff_cold against -40 dBc, from the same common modes
+pm_cm          50.0° at ff_hot against 50°, on node 2, which carries the most common-mode MIM
+               its cells leave room for and no terminating unit
+pm_bias        54.4° against 50°, with the larger load units on the bl line
+gm_series      1.03 against the 0.9 to 1.1 band, the unit's series gain
+bank_step      1.977% against the 1.9 to 2.1% band, the bank's mean step
+edge           5.017 MHz against 4.85 to 5.15 MHz, which is the Vc search's resolution inside
+               a 3% band
+=============  ================================================================================== The stretch rows are printed and gate nothing. At the crossing corners
 the ripple misses where the resistor corner is set against the transistor corner, and the
 table of section 7 was run on the cells before the final unit sizes.
