@@ -197,7 +197,7 @@ im3_sum        -40.06 dBc at ff_cold against -40 dBc, from the node common modes
 im3            -42.89 dBc at ff_cold against -40 dBc, from the same common modes
 pm_cm          50.0° at ff_hot against 50°, on node 2, which carries the most common-mode MIM
                its cells leave room for and no terminating unit
-pm_bias        54.4° against 50°, with the larger load units on the bl line
+pm_bias        54.4° against 50° (75° before the unit grew), not yet traced; the load units on bl grew
 gm_series      1.03 against the 0.9 to 1.1 band, the unit's series gain
 bank_step      1.977% against the 1.9 to 2.1% band, the bank's mean step
 edge           5.017 MHz against 4.85 to 5.15 MHz, which is the Vc search's resolution inside
