@@ -8,7 +8,8 @@
 * the bracket, which means that gm(Vc) has passed its peak. Every point it
 * uses has its node common modes checked against vcm first, so that no figure
 * is read from a second DC solution of the ladder. It leaves vvc and const.vc_v
-* at the result.
+* at the result, and const.settled at 1 when the operating points come from a
+* transient.
 * signoff reads an included file without $ text, so messages here print their
 * values on the next line.
 
@@ -32,6 +33,7 @@ let edge_try = -1
 let node1_cm_mv = 0
 let node2_cm_mv = 0
 let node3_cm_mv = 0
+let settled = 0
 
 * Nominal start
 op
@@ -63,6 +65,18 @@ while count < 24
     let const.cm_worst = cm3
   end
   setplot const
+
+  * Gmin and source stepping from the guesses can land on a state with a node
+  * common mode off vcm at the supply and temperature crossings, which decays in
+  * a transient. Such a point is solved again by the transient alone, and so is
+  * every later operating point of the run, the final analyses included.
+  if cm_worst > cm_limit
+    if settled = 0
+      let settled = 1
+      optran 0 0 0 100n 10u 0
+      continue
+    end
+  end
   if cm_worst > cm_limit
     * While stepping out, halve the step from the last good point twice
     * before failing, since the end of the range where the common modes hold

@@ -6,13 +6,16 @@
 benches/testbench.inc.
 
 The deck holds one filter whose units are schematic copies of gm_core with a
-series source between the cmfb's trim output and the trim gates of its tcell.
-The sources hold no DC, so the Vc search and the operating point are those of
-the closed filter. Node k is then measured with the sources of every unit
-driving node k at AC 1 and all others at 0, so every CMFB loop of the node is
-opened together, and the return ratio is -v(trim)/v(gates) of its first unit.
-The trim output is a diode of about 16 kOhm and the gates a few tens of fF, so
-the voltage injection is close to exact.
+series source between the cmfb's trim output and the trim gates of its tcell,
+and a shunt current source into the gates. The sources hold no DC, so the Vc
+search and the operating point are those of the closed filter. Node k is
+measured twice with every unit that drives it injecting together, so every CMFB
+loop of the node is opened at once: with the series sources at AC 1, which gives
+the voltage return ratio -v(trim)/v(gates) of its first unit, and with the
+shunt sources at AC 1, which gives the current return ratio from the current
+through the series source. python -m yamgmc loop --double combines the two.
+At ff the trim line's output and load impedances are close enough that the
+voltage ratio alone reads 2 to 3 degrees high.
 
     build/venv/bin/python design/cmloop_deck.py [--check]
 """
@@ -92,6 +95,7 @@ def open_core(core_text):
                 nets = nets[:5] + ["gates"] + nets[6:]
                 out.append(" ".join([name] + nets + [cell] + params))
                 out.append(f"vinject gates {trim} dc 0 ac 0")
+                out.append("iinject vss gates dc 0 ac 0")
                 if trim != "trim":
                     out.append(f"vtrim trim {trim} 0")
                 opened += 1
@@ -199,26 +203,37 @@ def deck():
     lines += open_core(core_text)
     lines += [""] + top
 
-    saves = [f"v(xdut.{drivers[node][0]}.trim) v(xdut.{drivers[node][0]}.gates)" for node in NODES]
+    saves = []
+    for node in NODES:
+        first = drivers[node][0]
+        saves += [f"v(xdut.{first}.trim)", f"v(xdut.{first}.gates)", f"i(v.xdut.{first}.vinject)"]
     lines += ["", f".save {' '.join(saves)}", "", ".include vcsearch.inc", "",
               ".control", "set num_threads=1", "",
-              "* Return ratio of each node, read by python -m yamgmc loop",
+              "* Voltage and current return ratios of each node, read by python -m yamgmc loop",
               "setplot const",
               "alter @vsp[acmag] = 0",
               "alter @vsn[acmag] = 0"]
-    written = []
+    previous = []
     for node in NODES:
         first = drivers[node][0]
         lines += ["", f"* Node {node}, opened at {', '.join(drivers[node])}"]
-        if node > 1:
-            lines += [f"alter @v.xdut.{name}.vinject[acmag] = 0" for name in drivers[node - 1]]
+        lines += [f"alter @i.xdut.{name}.iinject[acmag] = 0" for name in previous]
         lines += [f"alter @v.xdut.{name}.vinject[acmag] = 1" for name in drivers[node]]
         lines += [SWEEP,
                   f"let trim{node} = v(xdut.{first}.trim)",
                   f"let gates{node} = v(xdut.{first}.gates)",
                   f"write cmloop{node}.raw trim{node} gates{node}",
                   "setplot const"]
-        written.append(f"cmloop{node}.raw")
+        lines += [f"alter @v.xdut.{name}.vinject[acmag] = 0" for name in drivers[node]]
+        lines += [f"alter @i.xdut.{name}.iinject[acmag] = 1" for name in drivers[node]]
+        # The series source's current flows from gates to trim, so the current
+        # that returns from the cmfb is its negative and the load takes the rest.
+        lines += [SWEEP,
+                  f"let ireturn{node} = -i(v.xdut.{first}.vinject)",
+                  f"let iload{node} = 1 + ireturn{node}",
+                  f"write cmloop{node}i.raw ireturn{node} iload{node}",
+                  "setplot const"]
+        previous = drivers[node]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -20,3 +20,15 @@ def rc_raw(tmp_path_factory):
     done = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
     return folder
+
+
+@pytest.fixture(scope="session")
+def loop_raw(tmp_path_factory):
+    """loopv.raw and loopi.raw of the loaded loop case, simulated afresh in a scratch folder."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the loop case cannot be simulated")
+    folder = tmp_path_factory.mktemp("loop")
+    shutil.copy(CASES / "loop.sp", folder)
+    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder

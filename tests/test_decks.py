@@ -21,6 +21,14 @@ def test_cmloop_deck_opens_every_unit_of_each_node():
     assert sorted(opened) == sorted(["xgina", "xginb", "xgs", "x21", "x12", "x32", "x23", "xgl"])
 
 
+def test_cmloop_deck_injects_voltage_and_current_at_every_unit():
+    text = (ROOT / "benches" / "cmloop.sp").read_text()
+    units = ["xgina", "xginb", "xgs", "x21", "x12", "x32", "x23", "xgl"]
+    for source in ("v", "i"):
+        driven = [unit for unit in units if f"alter @{source}.xdut.{unit}.{source}inject[acmag] = 1" in text]
+        assert sorted(driven) == sorted(units), source
+
+
 def test_every_filter_deck_tunes_with_the_shared_vc_search():
     decks = ["ac", "latch", "noise", "offset", "power", "startup", "tone", "twotone", "cmloop"]
     missing = [name for name in decks if ".include vcsearch.inc" not in (ROOT / "benches" / f"{name}.sp").read_text()]

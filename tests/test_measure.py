@@ -290,3 +290,52 @@ def test_loop_without_crossover_fails():
     freq = np.geomspace(1e3, 1e9, 101)
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(freq, 0.5 * np.ones_like(freq))
+
+
+# ----------------------------------------------------------------------------
+# Double injection
+# ----------------------------------------------------------------------------
+
+def loaded_loop(freq):
+    """Driver gain, driver and load impedances of tests/cases/loop.sp, and its true loop."""
+    s = 2j * np.pi * freq
+    gain = 1000.0 / (1 + s / (2 * np.pi * 1e5))
+    source = 20e3 * np.ones_like(s)
+    load = 1 / (1 / 20e3 + s * 1e-12)
+    return gain, source, load, gain * load / (load + source)
+
+
+def test_double_injection_removes_the_loading():
+    freq = np.geomspace(1e3, 1e9, 601)
+    gain, source, load, true = loaded_loop(freq)
+    voltage = gain + source / load
+    current = (gain + 1) * load / source
+    assert measure.double_injection(voltage, current) == pytest.approx(true, rel=1e-9)
+    assert measure.double_injection(voltage, 2 * current) != pytest.approx(true, rel=0.05)
+    assert np.abs(voltage[0]) == pytest.approx(2 * np.abs(true[0]), rel=5e-3)
+
+
+def test_double_injection_needs_the_same_frequencies():
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection(np.ones(5), np.ones(4))
+
+
+def test_loop_command_with_current_injection_from_ngspice(loop_raw, capsys):
+    from yamgmc.__main__ import main
+
+    freq = np.geomspace(1e3, 1e9, 601)
+    expected, crossing = measure.phase_margin(freq, loaded_loop(freq)[3])
+    assert main(["loop", "--pair", str(loop_raw / "loopv.raw"), "t", "g",
+                 "--current", str(loop_raw / "loopi.raw"), "ireturn", "iload"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pm_deg"]) == pytest.approx(expected, abs=0.3)
+    assert float(printed["ugf1_mhz"]) == pytest.approx(crossing / 1e6, rel=0.01)
+    assert 25 < expected < 40
+
+
+def test_loop_command_needs_a_current_run_for_each_pair(loop_raw, capsys):
+    from yamgmc.__main__ import main
+
+    pair = ["--pair", str(loop_raw / "loopv.raw"), "t", "g"]
+    assert main(["loop", *pair, *pair, "--current", str(loop_raw / "loopi.raw"), "ireturn", "iload"]) == 1
+    assert "error:" in capsys.readouterr().err

@@ -144,14 +144,29 @@ def run_startup(args):
     return values
 
 
+def return_ratio(raw, returned, injected):
+    """-returned/injected of one .ac run, with its frequency axis."""
+    data = read(raw, [returned, injected])
+    return data["axis"], -data[returned.lower()] / data[injected.lower()]
+
+
 def run_loop(args):
-    """Phase margin of each loop, -return/injection, each from its own raw file, and the worst of them."""
+    """Phase margin of each loop, each from its own raw files, and the worst of them.
+
+    With --current given once for each --pair, each loop is the double injection of its
+    voltage and current runs; without it, the voltage return ratio alone.
+    """
+    if args.current and len(args.current) != len(args.pair):
+        raise measure.MeasureError("give --current once for each --pair, or not at all")
     values = {}
     for index, (raw, returned, injected) in enumerate(args.pair, start=1):
-        returned, injected = f"v({returned})".lower(), f"v({injected})".lower()
-        data = read(raw, [returned, injected])
-        loop = -data[returned] / data[injected]
-        values[f"pm{index}"], crossing = measure.phase_margin(data["axis"], loop)
+        freq, loop = return_ratio(raw, returned, injected)
+        if args.current:
+            current_freq, current = return_ratio(*args.current[index - 1])
+            if len(current_freq) != len(freq) or not np.allclose(current_freq, freq):
+                raise measure.MeasureError(f"the voltage and current runs of loop {index} have different frequencies")
+            loop = measure.double_injection(loop, current)
+        values[f"pm{index}"], crossing = measure.phase_margin(freq, loop)
         values[f"ugf{index}_mhz"] = crossing / 1e6
     values["pm_deg"] = min(values[f"pm{index}"] for index in range(1, len(args.pair) + 1))
     return values
@@ -215,6 +230,9 @@ def main(argv=None):
     loop = figures.add_parser("loop", help="worst phase margin of one or more broken loops of .ac runs")
     loop.add_argument("--pair", nargs=3, action="append", required=True, metavar=("RAW", "RETURN", "INJECT"),
                       help="raw file, node that returns the loop and node that injects it; repeat for each loop")
+    loop.add_argument("--current", nargs=3, action="append", default=[], metavar=("RAW", "RETURN", "LOAD"),
+                      help="current injection at the same break: raw file, current returned and current into the load;"
+                           " once for each --pair, in the same order")
     loop.set_defaults(run=run_loop)
 
     model = figures.add_parser("model", help="gm_unit fit from gm_core block benches, model filter against the transistors")

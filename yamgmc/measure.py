@@ -233,6 +233,23 @@ def crossings(freq, loop):
     return found
 
 
+def double_injection(voltage_ratio, current_ratio):
+    """Return ratio from a voltage and a current injection at the same break.
+
+    Middlebrook's combination (Tv*Ti - 1)/(Tv + Ti + 2) removes the loading of the break,
+    which a lone voltage injection leaves in whenever the driving impedance is not far below
+    the load's.
+    """
+    tv = np.asarray(voltage_ratio)
+    ti = np.asarray(current_ratio)
+    if tv.shape != ti.shape:
+        raise MeasureError("the voltage and current return ratios need the same frequencies")
+    denominator = tv + ti + 2
+    if np.any(np.abs(denominator) < 1e-12):
+        raise MeasureError("the voltage and current return ratios cancel, so they give no loop gain")
+    return (tv * ti - 1) / denominator
+
+
 def phase_margin(freq, loop):
     """Signed phase margin in degrees at the worst 0 dB crossing, and that crossing.
 

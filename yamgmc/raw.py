@@ -30,10 +30,12 @@ def read(path, names):
         raise RawError(f"{path}: no time, frequency or sweep axis")
     result = {}
     for name in [axis, *names]:
-        if name.lower() not in found:
+        # A vector made by let is written as v(name), i(name) or its bare name, by its type
+        stored = next((each for each in (name, f"v({name})", f"i({name})") if each.lower() in found), None)
+        if stored is None:
             raise RawError(f"{path}: no trace {name!r}")
         try:
-            values = np.asarray(raw.get_trace(found[name.lower()]).get_wave())
+            values = np.asarray(raw.get_trace(found[stored.lower()]).get_wave())
         except Exception as error:
             raise RawError(f"{path}: trace {name!r} cannot be read ({error})") from error
         if values.size == 0 or not np.all(np.isfinite(values)):
