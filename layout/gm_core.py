@@ -128,6 +128,7 @@ TRACK      = 0.5      # channel track pitch, met2
 TRACK_W    = 0.32
 SPINE      = 1.0      # met3 spine pitch
 SPINE_W    = 0.4
+JUMPER     = 3.0      # least met4 jumper pitch
 RING_W     = 0.41     # guard ring tap width
 RING_GAP   = 0.8      # content to ring
 BAND_GAP   = 2.5      # ring to ring between bands
@@ -271,7 +272,10 @@ def whole(*names):
 
 # Each band is one guard ring, its tap type and net (the well net for PMOS),
 # with its rows bottom to top. The P1 and P2 wells of the two halves stack
-# za, zb, za so that both halves share one centroid.
+# za, zb, za so that both halves share one centroid. The CMFB devices of the
+# first ptap device row and of the third ntap row stand at the same x, under
+# the jumpers of trim, sd, sb and tg. The cascodes and trim loads of the tcell
+# keep the left end of their row, nearest the spines.
 RCM_PATTERN = "ABBA" * (RCM_SEGS // 2)
 BANDS = [
     ("ptap", "vss", [
@@ -279,8 +283,8 @@ BANDS = [
          ("res", "AABB", {"A": ("inp", "ga"), "B": ("inn", "gb")}, RG_L / 2)],
     ]),
     ("ptap", "vss", [
-        whole("mtd") + split("ABBA", {"A": "mtail", "B": "mtop"}) + split("ABBA", {"A": "min1", "B": "min2"})
-        + whole("mkt", "mk1", "mk2", "mkr1", "mkq"),
+        whole("mkr1", "mkq", "mkt", "mk2", "mk1") + split("ABBA", {"A": "min1", "B": "min2"})
+        + split("ABBA", {"A": "mtail", "B": "mtop"}) + whole("mtd"),
         split("ABBA", {"A": "mdnp", "B": "mdnn"}) + whole("mld1", "mld2", "mlc1"),
         [dummy("mn1a", "vss")] + split("ABBA", {"A": "mn1a", "B": "mn1b"}) + [dummy("mn1a", "vss")],
         [dummy("mn2a", "vss")] + split("ABBA", {"A": "mn2a", "B": "mn2b"}) + [dummy("mn2a", "vss")],
@@ -289,8 +293,8 @@ BANDS = [
     ("ntap", "vdd", [
         split("ABBA", {"A": "msrca", "B": "msrcb"}),
         split("ABBAABBA", {"A": "mfixa", "B": "mfixb"}),
-        split("AB", {"A": "mtrma", "B": "mtrmb"}) + split("ABBA", {"A": "mcasa", "B": "mcasb"})
-        + whole("mtref", "mtcas", "moff", "msd", "mcp", "msb", "mtrd"),
+        split("ABBA", {"A": "mcasa", "B": "mcasb"}) + split("AB", {"A": "mtrma", "B": "mtrmb"})
+        + whole("mtrd", "mcp", "msd", "moff", "msb", "mtcas", "mtref"),
         whole("mkd1", "mkd2", "mkc1", "mlt", "mlr1", "mlq"),
         split("AB", {"A": "mupp", "B": "mupn"}),
     ]),
@@ -322,18 +326,24 @@ BANDS += [zwell("a", (0,)), zwell("b", (0, 1)), zwell("a", (1,))]
 # with a quiet spine on each side of the pair. In alphabetical order the sense
 # tap cm ran beside ga across the resistor row, and its 14 fF turned the
 # differential signal into common mode.
+#
+# The CMFB nets that cross bands take a met4 jumper over their own devices in
+# place of a spine, and the lowest tracks of each channel. Tracks out to the
+# far-left spines carried about 100 fF on each, all of it in the CMFB loop.
+JUMPERED = ["trim", "sd", "tg", "sb"]
 PARTNER = {"outn": "outp", "ca": "cb", "inp": "inn", "ga": "gb", "xa": "xb", "ya": "yb", "za": "zb"}
 QUIET = ["vss", "bn", "bl", "vcb", "vcm", "bc", "bp", "vdd"]
 
 
 def mirrored(nets):
     nets = set(nets)
+    low = [net for net in JUMPERED if net in nets]
     pairs = [(a, b) for a, b in PARTNER.items() if a in nets and b in nets]
     paired = {net for pair in pairs for net in pair}
     quiet = [net for net in QUIET if net in nets]
-    shared = sorted(nets - paired - set(quiet))
+    shared = sorted(nets - paired - set(quiet) - set(low))
     middle = quiet[0::2] + shared + quiet[1::2][::-1]
-    return [a for a, _ in reversed(pairs)] + middle + [b for _, b in pairs]
+    return low + [a for a, _ in reversed(pairs)] + middle + [b for _, b in pairs]
 
 
 def spine_order(nets):
@@ -488,10 +498,13 @@ rect("m2", plate[0] + 0.35, plate[1] + 2.8, plate[0] + 0.65, plate[3] - 2.8)
 connections.append(("cm", plate[0] + 0.5, (plate[1] + plate[3]) / 2))
 
 # ----------------------------------------------------------------------------
-# Spines
+# Spines and jumpers
 # ----------------------------------------------------------------------------
 # Every net that leaves a channel, and every port, gets one vertical met3
 # spine left of the bands. Channel tracks run left to their spine on met2.
+# A jumpered net joins its tracks with a vertical met4 jumper at its devices
+# instead. The jumpers are on met4 because on met3 each one took 1 to 2 fF
+# from the wide poly gates of the source and load rows that it crosses.
 points = {}
 for channels in bands_out:
     for track_y, terminals in channels:
@@ -503,11 +516,41 @@ for net, x, y in connections:
 for net, x, y in cap_wires:
     points.setdefault(net, []).append(("m4", x, x, y))
 
-spined = spine_order(net for net in points if len(points[net]) > 1 or net in PORTS)
+
+def track_length(items, x):
+    return sum(max(xb, x) - min(xa, x) for _, xa, xb, _ in items)
+
+
+# Each jumper takes the free place, on the 0.5 um grid, with the least met2
+# in its tracks, and the middle of the best stretch on a tie.
+jumper_x = {}
+for net in JUMPERED:
+    items = points[net]
+    assert all(what == "track" for what, _, _, _ in items) and len(items) > 1, net
+    start = snap(min(xa for _, xa, _, _ in items) - 20)
+    stop = max(xb for _, _, xb, _ in items) + 20
+    places = [start + TRACK * step for step in range(int((stop - start) / TRACK) + 1)]
+    free = [x for x in places if all(abs(x - other) >= JUMPER for other in jumper_x.values())]
+    least = min(track_length(items, x) for x in free)
+    best = [x for x in free if track_length(items, x) < least + 1e-6]
+    jumper_x[net] = min(best, key=lambda x: abs(x - (best[0] + best[-1]) / 2))
+
+spined = spine_order(net for net in points
+                     if net not in jumper_x and (len(points[net]) > 1 or net in PORTS))
 spine_left = -3.0 - len(spined) * SPINE
 spine_x = {net: spine_left + index * SPINE for index, net in enumerate(spined)}
 
 for net, items in points.items():
+    if net in jumper_x:
+        jx = jumper_x[net]
+        ys = [y for _, _, _, y in items]
+        for _, xa, xb, y in items:
+            rect("m2", min(jx - 0.2, xa - 0.16), y - TRACK_W / 2, max(jx + 0.2, xb + 0.16), y + TRACK_W / 2)
+            square("via2", jx, y, 0.2)
+            rect("m3", jx - 0.2, y - 0.35, jx + 0.2, y + 0.35)
+            square("via3", jx, y, 0.2)
+        rect("m4", jx - SPINE_W / 2, min(ys) - 0.4, jx + SPINE_W / 2, max(ys) + 0.4)
+        continue
     if net not in spine_x:
         for _, xa, xb, y in items:
             rect("m2", xa - 0.16, y - TRACK_W / 2, xb + 0.16, y + TRACK_W / 2)
