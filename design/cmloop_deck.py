@@ -34,11 +34,22 @@ NODES = {1: ("n1p", "n1n"), 2: ("n2p", "n2n"), 3: ("outp", "outn")}
 
 SWEEP = "ac dec 50 10k 1g"
 
-# Capacitance to ground of the nets of gm_core that the opened copy reaches,
-# from the extraction of the drawn core (make extract), rounded. The schematic
-# cells carry no wire loads, and without these the trim line read a crossing
+# The schematic cells carry no wire loads, so every signal net of the opened
+# copy gets the capacitance that the extraction of the drawn core gives it
+# (make extract), as a load to vss. Without them the trim line read a crossing
 # near 300 MHz.
-NET_LOADS = {"trim": "62f", "cm": "113f", "qa": "77f", "qd": "89f", "outp": "135f", "outn": "135f"}
+EXTRACTED = ROOT / "build" / "extracted" / "gm_core_merged.spice"
+
+# Supplies and bias lines, which the bias block and the supplies hold, and the
+# joins inside the sense resistors, which the schematic resistor does not have
+UNLOADED = {"vdd", "vss", "bn", "bp", "bl", "bc", "vcb", "vcm"}
+
+# Nets of the two halves, whose coupling carries no common-mode current
+PARTNERS = {"outp": "outn", "inp": "inn", "xtcell_ca": "xtcell_cb", "xtcell_ga": "xtcell_gb",
+            "xtcell_xa": "xtcell_xb", "xtcell_ya": "xtcell_yb", "xtcell_za": "xtcell_zb"}
+
+# Instances of gm_core whose nets the extraction names with their prefix
+INNER = {"tcell": "xtcell_", "cmfb": "xcmfb_"}
 
 
 # ----------------------------------------------------------------------------
@@ -79,31 +90,99 @@ def instance(line):
 
 
 # ----------------------------------------------------------------------------
+# Wire loads
+# ----------------------------------------------------------------------------
+def wire_loads(path=EXTRACTED):
+    """Capacitance of each extracted net (fF), its partner's coupling left out."""
+    if not path.is_file():
+        raise SystemExit(f"error: no {path.relative_to(ROOT)}; run make extract first")
+    partner = {**PARTNERS, **{b: a for a, b in PARTNERS.items()}}
+    loads = {}
+    for line in path.read_text().splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0][0].upper() != "C":
+            continue
+        if len(tokens) < 4:
+            raise SystemExit(f"error: unreadable capacitor in {path.relative_to(ROOT)}: {line}")
+        first, second = tokens[1].lower(), tokens[2].lower()
+        value = float(tokens[3]) * 1e15
+        if partner.get(first) == second:
+            continue
+        for net in (first, second):
+            loads[net] = loads.get(net, 0.0) + value
+    if not loads:
+        raise SystemExit(f"error: no capacitors in {path.relative_to(ROOT)}")
+    return {net: value for net, value in loads.items()
+            if net not in UNLOADED and not net.startswith("net_")}
+
+
+def load_lines(nets, loads, prefix=""):
+    """One capacitor to vss for each net of a subcircuit that the extraction loads."""
+    out = []
+    for net in nets:
+        value = loads.get(prefix + net.lower())
+        if value is not None and round(value) > 0:
+            out.append(f"cw{net} {net} vss {round(value)}f")
+    return out
+
+
+def wired_cell(text, name, loads):
+    """A copy of tcell or cmfb with the wire loads of its inner nets."""
+    header, body = subcircuit(text, name)
+    ports = {net.lower() for net in header[2:]}
+    inner = []
+    for line in body:
+        if line[0].lower() in "xmrc":
+            for net in instance(line)[1]:
+                if net.lower() not in ports and net not in inner:
+                    inner.append(net)
+    out = [f".subckt {name}_wired {' '.join(header[2:])}"]
+    out += [line for line in body if not line.lower().startswith(".include")]
+    out += load_lines(inner, loads, INNER[name])
+    out.append(f".ends {name}_wired")
+    return out
+
+
+# ----------------------------------------------------------------------------
 # Opened unit and top
 # ----------------------------------------------------------------------------
-def open_core(core_text):
+def open_core(core_text, loads):
     header, body = subcircuit(core_text, "gm_core")
+    ports = {net.lower() for net in header[2:]}
+    nets = []
     out = [f".subckt gm_core_open {' '.join(header[2:])}"]
     opened = 0
     for line in body:
         if line.lower().startswith(".include"):
             continue
         if line[0].lower() == "x":
-            name, nets, cell, params = instance(line)
+            name, terminals, cell, params = instance(line)
+            for net in terminals:
+                if net not in nets:
+                    nets.append(net)
+            if cell.lower() in INNER:
+                line = " ".join([name] + terminals + [cell + "_wired"] + params)
             if cell.lower() == "tcell":
-                trim = nets[5]
-                nets = nets[:5] + ["gates"] + nets[6:]
-                out.append(" ".join([name] + nets + [cell] + params))
+                trim = terminals[5]
+                terminals = terminals[:5] + ["gates"] + terminals[6:]
+                out.append(" ".join([name] + terminals + ["tcell_wired"] + params))
                 out.append(f"vinject gates {trim} dc 0 ac 0")
                 out.append("iinject vss gates dc 0 ac 0")
                 if trim != "trim":
                     out.append(f"vtrim trim {trim} 0")
                 opened += 1
                 continue
+        elif line[0].lower() in "mrc":
+            for net in instance(line)[1]:
+                if net not in nets:
+                    nets.append(net)
         out.append(line)
     if opened != 1:
         raise SystemExit(f"error: gm_core holds {opened} tcell instances, expected one")
-    out += [f"cw{net} {net} vss {value}" for net, value in NET_LOADS.items()]
+
+    # The trim line's wire stays on the cmfb side of the break, the gates side
+    # holding the trim gates alone.
+    out += load_lines([net for net in nets if net.lower() not in UNLOADED or net.lower() in ports], loads)
     out.append(".ends gm_core_open")
     return out
 
@@ -177,14 +256,16 @@ def deck():
     core_text = (CELLS / "gm_core.spice").read_text()
     top_text = (CELLS / "yamgmc.spice").read_text()
     top, drivers = open_top(top_text)
+    loads = wire_loads()
 
     lines = ["yamgmc common-mode loop gain of nodes 1, 2 and 3",
              "* " + "-" * 76,
              "* cmloop.sp  CMFB return ratio, every loop of a node opened",
              "* " + "-" * 76,
              "* Written by design/cmloop_deck.py from cells/gm_core.spice, cells/yamgmc.spice,",
-             "* benches/testbench.inc and benches/nodeset.inc; edit the generator, not this file. The units are",
-             "* the schematic of gm_core, since a drawn core has no trim line to open.",
+             "* benches/testbench.inc, benches/nodeset.inc and the wire loads of the extracted gm_core;",
+             "* edit the generator, not this file. The units are the schematic of gm_core, since a drawn",
+             "* core has no trim line to open.",
              ".include ../cells/yamgmc.spice",
              ".include ../cells/tcell.spice",
              ".include ../cells/cmfb.spice",
@@ -200,7 +281,9 @@ def deck():
               "* " + "-" * 76,
               "* Opened unit and top",
               "* " + "-" * 76]
-    lines += open_core(core_text)
+    lines += wired_cell((CELLS / "tcell.spice").read_text(), "tcell", loads)
+    lines += [""] + wired_cell((CELLS / "cmfb.spice").read_text(), "cmfb", loads)
+    lines += [""] + open_core(core_text, loads)
     lines += [""] + top
 
     saves = []

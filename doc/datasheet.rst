@@ -159,10 +159,11 @@ figures included, are kept in the table "yamgmc crossings", written by ``make cr
 =========
 
 gm_core is drawn by layout/gm_core.py with the composite pairs common-centroid, and measures
-132.6 by 367.4 µm, an area of 48708 µm² (``signoff run signoff/gm_core.toml`` in the
-clean-clone CI run of 2026-12-24, which passed DRC in KLayout and Magic, LVS in netgen, the
-gm_5mhz row and its planted layout fault). The rest of the
-filter is not drawn.
+308.0 by 391.1 µm, an area of 120461 µm² (``signoff run signoff/gm_core.toml``, which passed
+DRC in KLayout and Magic, LVS in netgen, the gm_5mhz row and its planted layout fault). The
+CMFB nets that cross from the NMOS to the PMOS devices (trim, sd, sb and tg) are joined by
+met4 jumpers over their own devices, which keeps each near 40 fF. The rest of the filter is
+not drawn.
 
 .. figure:: gm_core_layout.png
 
@@ -174,7 +175,8 @@ filter is not drawn.
 The offset-sized unit of the clean-clone CI run named in the README (offset 2.37 mV sigma
 over the 30 CI samples at tt, and 2.357 mV over 200 samples with the largest at 7.04 mV by
 ``make mismatch`` on the commit named in doc/mismatch.rst, whose P1 was 640 µm wide) leaves
-four rows of that run unmet. They stand in signoff/pending, as listed below.
+four rows of that run unmet, and the common-mode loops, read by double injection in a later
+run, leave two more. They stand in signoff/pending, as listed below.
 
 =============  ==================================================================================
 Row            State in that run
@@ -185,6 +187,9 @@ cm_hold        102 mV at ff_cold under the -0.3 V input shift, with the low clam
 bias_ring      bl still settling 5 to 8 µs after the supply ramp at every corner, with the larger
                load units on bl
 model_edge     2.07% at ss_cold, with gm_unit not yet refitted to the resized core
+pm_cm          45.9° at ff_hot against 50°, node 2 read by double injection with the extracted
+               wire loads (a later run, doc/notes.rst 1.36)
+pm_cm_cross    44.3° at ff, 1.71 V, 85 °C, the same loop at the supply and temperature crossings
 =============  ==================================================================================
 
 Rows of that run that hold with less than 10% of their limit in hand, with their causes:
@@ -195,8 +200,6 @@ Row            State in that run
 im3_sum        -40.06 dBc at ff_cold against -40 dBc, from the node common modes at twice the
                tone frequency, which modulate the gm of the units that read them
 im3            -42.89 dBc at ff_cold against -40 dBc, from the same common modes
-pm_cm          50.0° at ff_hot against 50°, on node 2, which carries the most common-mode MIM
-               its cells leave room for and no terminating unit
 pm_bias        54.4° against 50° (75° before the unit grew), not yet traced; the load units on bl grew
 gm_series      1.03 against the 0.9 to 1.1 band, the unit's series gain
 bank_step      1.977% against the 1.9 to 2.1% band, the bank's mean step

@@ -254,3 +254,9 @@ from a reading of the first transistor-level filter and of the plan for the layo
      - Offset, noise and power given margin (notes 1.31 and 1.33); the trades that cost
        other rows are listed in signoff/pending.
      - margin column of the README's results table.
+   * - R37
+     - cmloop opened the trim line by voltage alone and carried half the extracted wire
+       loads; node 2 reads 44.3° at ff, 1.71 V, 85 °C.
+     - serious
+     - Double injection, every extracted load, jumpered CMFB nets; still open (note 1.36).
+     - rows pm_cm and pm_cm_cross (cmloop).

@@ -457,6 +457,59 @@ fix at 0.28 mW more. ripple_iref read 0.549 dB at ss_hot with iref 10% high (not
 model_edge read 2.07% at ss_cold, since gm_unit still carries the fit of the earlier unit,
 which also leaves the planted fault aimed at model_edge nothing to catch.
 
+1.36 Node 2 common-mode loop read by double injection
+-----------------------------------------------------
+The cmloop bench opened each CMFB loop at the trim line with a series voltage source alone.
+The trim diode's impedance is not far below that of the trim gates at the crossover, so the
+voltage return ratio read high: with a shunt current injection added at the same break and
+the two runs combined as (Tv·Ti - 1)/(Tv + Ti + 2), node 2 read 47.9° at ff_hot and 47.2° at
+ff, 1.71 V, 85 °C against 50° (50.0° and 49.1° with the voltage alone), and node 1 read
+10° lower than before. At 1.71 V and -20 °C the Vc search stopped on its first operating
+point, which gmin and source stepping had put 103 mV off vcm. Such a point is now solved by
+the transient alone (note 4.17).
+
+The deck's wire loads were also stale. They covered six nets of the opened unit at about half
+of what the present extraction gives them, and none of the amplifier's inner nets. With every
+signal net loaded from the extraction, node 2 read 34.9° at ff, 1.71 V, 85 °C and 40.2° at
+tt. The amplifier's mirror node sd and the trim line carried about 100 fF of wire each, which
+alone cost 9.4° and 6.5°: the drawn core ran every net that crossed bands to a spine left of
+the bands and back. The layout now joins trim, sd, sb and tg by met4 jumpers over their own
+devices, which takes trim from 105 to 41 fF and sd from 101 to 39 fF, and node 2 reads 44.4°
+at ff, 1.71 V, 85 °C.
+
+The attempts below were each run with the cmloop bench at ff, 1.71 V, 85 °C
+(``signoff sim signoff/yamgmc.toml cmloop --corner ff_cold --at vdd=1.71 --at temp=85``) on
+copies of the cells: the first four with the deck's earlier six wire loads, the next three
+with the extracted loads but trim, sd, sb and tg at 25, 20, 20 and 30 fF (marked short), and
+the last two on the extraction of the jumpered layout.
+
+================================================================  ======  =======================
+change                                                            node 2  other effect
+================================================================  ======  =======================
+trim diode and loads 2/1 µm in place of 3/1.5 µm                  +4.3°   trim offset x 1.5
+mirror ratio 2 in place of 3                                      -1.4°
+mirror ratio 4 in place of 3                                      -6.7°
+sense capacitors 18 µm                                            +0.1°
+node 2 lag 1.0 µm                                                 -0.8°
+half-size mirror and pair, short                                  +1.0°
+node 3 common-mode MIM 2.5 pF in place of 0.72 pF, short          +1.9°
+tail 0.9 I1 with a 0.35 I1 dead zone, half mirror, short          +1.8°   bias_ring 184 to 236 mV
+single-stage pair into the trim line, offset source, 2.4 I1 tail  54.2°   0.4 mW more
+vcm side into the trim diode, tap side mirrored, 1.5 I1 tail      58.3°   cm_hold, im3_sum
+================================================================  ======  =======================
+
+The last row removes the 0.1 I1 mirror node: the vcm side of the pair drains the trim diode,
+and the tap side returns 0.6 of its current to the trim line through an LVT mirror at 0.75 I1.
+It held every common-mode loop at every corner and crossing, 58.5 to 66.8°, at 4.97 mW, and
+bias_ring fell from 228 to 118 mV with the dead-zone source off bl. But its trim line reaches
+1.5 I1 when the tap is low, against 0.6 I1 before, and under the -0.3 V input shift node 2 ran
+into a relaxation with its low clamp: cm_hold read 222.5 mV at tt (102 mV at ff_cold before).
+im3_sum read -39.81 dBc and ripple_incm_high 0.502 dB at ff_cold, and model_edge 2.47%. With a
+1.2 I1 tail and a 0.5 mirror it read 53.0° and still 226.7 mV at tt and 165.6 mV at ff_cold. The
+amplifier was therefore left as it was, and pm_cm and pm_cm_cross stay in signoff/pending.
+A pair in weak inversion gives a trim current swing in proportion to its gain, so the
+amplifier that holds 0.6 I1 of range needs its dead zone, and the dead zone needs the slow node.
+
 2. Vc buffer
 ============
 
@@ -1374,6 +1427,16 @@ fell back to a transient at every operating point and stopped with a node common
 vcm, because benches/nodeset.inc held no guesses for the new bias nodes. Rerunning
 design/nodeset.py fixed it (``signoff sim signoff/yamgmc.toml ac --corner ff_cold``, edge
 4.997 MHz by Newton alone).
+
+4.17 Vc search on a second operating point at 1.71 V and -20 °C
+---------------------------------------------------------------
+At tt and ff with 1.71 V and -20 °C, which the nodesets were not fitted to, gmin and source
+stepping put the operating points of the Vc search 103 mV off vcm, and every bench stopped.
+A transient from the same guesses settles at vcm. The search now solves a point whose node
+common modes are off vcm again with ngspice's transient operating point alone
+(``optran 0 0 0 100n 10u 0``) and keeps that setting for the rest of the run, so that the
+final analyses start from the same state. cmloop at tt, 1.71 V, -20 °C then tunes at
+0.839 V, in 2.6 minutes against 13 s where Newton converges.
 
 5. Layout
 =========
