@@ -12,7 +12,8 @@ yamgmc datasheet
 yamgmc is a tunable third-order elliptic Gm-C low-pass filter for the zero-IF baseband of a
 low-power receiver on the SKY130 PDK. Its -3 dB edge is 5.0 MHz, held within 3% at every
 corner from 1.71 to 1.89 V and -20 to 85 °C by one control voltage Vc. The ladder is
-synthesised for 0.25 dB of passband ripple and has a transmission zero at 15 MHz. Eight
+synthesised for 0.25 dB of passband ripple and with a zero at 15 MHz; on transistors the
+response has no notch (section 9). Eight
 identical composite-II transconductors (gm_core) simulate a doubly terminated LC ladder, and
 their gm is set by the gate voltage of P1, which a buffer copies from the vc pin. A 4-bit
 capacitor code is loaded once through the code register, and at every corner only Vc moves.
@@ -176,7 +177,8 @@ The offset-sized unit of the clean-clone CI run named in the README (offset 2.37
 over the 30 CI samples at tt, and 2.357 mV over 200 samples with the largest at 7.04 mV by
 ``make mismatch`` on the commit named in doc/mismatch.rst, whose P1 was 640 µm wide) leaves
 four rows of that run unmet, and the common-mode loops, read by double injection in a later
-run, leave two more. They stand in signoff/pending, as listed below.
+run, leave two more, and the notch row of a later run one more. They stand in
+signoff/pending, as listed below.
 
 =============  ==================================================================================
 Row            State in that run
@@ -190,6 +192,8 @@ model_edge     2.07% at ss_cold, with gm_unit not yet refitted to the resized co
 pm_cm          45.9° at ff_hot against 50°, node 2 read by double injection with the extracted
                wire loads (a later run, doc/notes.rst 1.36)
 pm_cm_cross    44.3° at ff, 1.71 V, 85 °C, the same loop at the supply and temperature crossings
+notch          no local minimum of the gain from 8 to 40 MHz at any corner, since the unit lags
+               13.7° at 15 MHz at tt (doc/notes.rst 3.22)
 =============  ==================================================================================
 
 Rows of that run that hold with less than 10% of their limit in hand, with their causes:

@@ -260,3 +260,9 @@ from a reading of the first transistor-level filter and of the plan for the layo
      - serious
      - Double injection, every extracted load, jumpered CMFB nets; still open (note 1.36).
      - rows pm_cm and pm_cm_cross (cmloop).
+   * - R38
+     - No transmission zero on the offset-sized unit: the unit lags 13.7° at 15 MHz, and the
+       gain has no minimum from 8 to 40 MHz.
+     - moderate
+     - Three attempts failed; still open (note 3.22).
+     - row notch (ac).

@@ -1211,6 +1211,32 @@ holds both with margin. P1 at 800/1.33 µm (note 1.34) lifted the tuned Vc of th
 20 mV and gave 0.492 and 0.443 dB at 2.2 and 2.5 µm with iref low, and 0.445 and 0.486 dB
 with iref high. The lag is now 2.3 µm (design/ladder.py).
 
+3.22 Transmission zero lost with the offset-sized unit
+------------------------------------------------------
+The ac bench's new notch row found no local minimum of the gain from 8 to 40 MHz at any of
+the five corners (0 to 0.003 dB against 3 dB), only a shoulder near -35 dB from 16 to 25 MHz,
+where the earlier unit gave a notch of 45 to 49 dB near 16 MHz. The zero needs the simulated
+L2 to keep its Q against C2 at 15 MHz, so the unit's phase was read at 5 to 20 MHz on the
+extracted core (benches/gm_core_gm.sp with its single frequency extended, vcb 0.735 V). It lags
+by 1.6° at 5 MHz, 6.1° at 10 MHz and 13.7° at 15 MHz at tt (10.2° at ff_cold, 18.1° at
+ss_hot), and its gm rises 20% from 100 kHz to 15 MHz. Two such units put a negative resistance
+in the gyrator with a Q near 2 at 15 MHz. The lag grows much faster than f, so the gate
+lag that centres the phase at 5 MHz leaves it far off at 15 MHz. Three attempts were run with
+the ac bench on copies of the cells and layout:
+
+==================================  =========================================================
+change                              result at tt
+==================================  =========================================================
+node 2 lag 4.6 µm in place of 2.3   no notch, ripple 0.558 dB
+gate resistors 6.0 µm, not 3.0      no notch, ripple 0.99 dB
+gate resistors 1.5 µm               0.72 dB at 17.8 MHz (0.37 at ss_hot), ripple_incm 0.66 dB
+                                    at ff_cold
+==================================  =========================================================
+
+Less gate lag brings a dip back but moves the passband phase, so the zero needs a unit whose
+lag at 15 MHz is far smaller with the same phase at 5 MHz. The row stays in
+signoff/pending.
+
 4. Benches
 ==========
 

@@ -140,6 +140,58 @@ def test_ripple_of_a_known_dip():
     assert measure.ripple(FREQ, response, 6e6) == pytest.approx(20.0, abs=1e-6)
 
 
+def elliptic(freq, zero):
+    """A third-order low-pass with a real pole at 5 MHz, a complex pair and a zero pair at zero."""
+    s = 2j * np.pi * freq
+    wz, wp = 2 * np.pi * zero, 2 * np.pi * 6e6
+    return (1 + (s / wz) ** 2) / ((1 + s / (2 * np.pi * 5e6)) * (1 + s / (1.5 * wp) + (s / wp) ** 2))
+
+
+def test_notch_of_a_transmission_zero():
+    freq = np.geomspace(10e3, 200e6, 1301)
+    response = elliptic(freq, 15e6) + 1e-3 * np.ones_like(freq)
+    depth, where = measure.notch(freq, response, 8e6, 40e6)
+    assert where == pytest.approx(15e6, rel=0.01)
+    level = 20 * np.log10(np.abs(response))
+    octave = (freq >= where) & (freq <= 2 * where)
+    assert depth == pytest.approx(level[octave].max() - level[np.argmin(np.abs(freq - where))], abs=1e-9)
+    assert depth > 20
+
+
+def test_all_pole_response_has_no_notch():
+    assert measure.notch(FREQ, first_order(5e6) ** 3, 8e6, 40e6) == (0.0, None)
+
+
+def test_shoulder_reads_its_small_dip():
+    level = np.where(FREQ < 16e6, -20.0, -35.0) + 0.0
+    level[(FREQ >= 16e6) & (FREQ < 17e6)] = -35.9
+    level[FREQ >= 25e6] = -35.0 - 10 * np.log10(FREQ[FREQ >= 25e6] / 25e6)
+    depth, where = measure.notch(FREQ, 10 ** (level / 20) + 0j, 8e6, 40e6)
+    assert depth == pytest.approx(0.9, abs=1e-6)
+    assert 16e6 <= where < 17e6
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_notch_takes_the_deepest_minimum_in_both_orders(order):
+    freq = np.geomspace(10e3, 200e6, 1301)
+    s = 2j * np.pi * freq
+    zeros = [(12e6, 1.0), (30e6, 50.0)] if order == 0 else [(12e6, 50.0), (30e6, 1.0)]
+    response = np.ones_like(s)
+    for zero, q in zeros:
+        w = 2 * np.pi * zero
+        response *= 1 + s / (q * w) + (s / w) ** 2
+    response /= (1 + s / (2 * np.pi * 5e6)) ** 5
+    depth, where = measure.notch(freq, response, 8e6, 40e6)
+    deep = max(zeros, key=lambda pair: pair[1])[0]
+    assert where == pytest.approx(deep, rel=0.01)
+    assert depth > 20
+
+
+def test_notch_beyond_the_sweep_is_refused():
+    with pytest.raises(measure.MeasureError):
+        measure.notch(FREQ[FREQ < 50e6], first_order(5e6)[FREQ < 50e6], 8e6, 40e6)
+
+
 # ----------------------------------------------------------------------------
 # DC and settling
 # ----------------------------------------------------------------------------

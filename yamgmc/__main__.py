@@ -38,6 +38,13 @@ def run_ac(args):
               "stopband_db": measure.stopband(freq, response, args.stop_low, args.stop_high),
               "ripple_db": measure.ripple(freq, response, edge / EDGE_TO_RIPPLE),
               "dc_gain_db": 20 * np.log10(abs(response[0]))}
+    depth, where = measure.notch(freq, response, args.notch_low, args.notch_high)
+    values["notch_db"] = depth
+    if where is None:
+        print(f"note: the gain has no local minimum from {args.notch_low / 1e6:g} to "
+              f"{args.notch_high / 1e6:g} MHz, so the response has no notch", file=sys.stderr)
+    else:
+        values["notch_mhz"] = where / 1e6
 
     # Runs of the same tuned filter with its input common mode shifted
     for name, raw in args.shifted:
@@ -182,6 +189,8 @@ def main(argv=None):
     ac.add_argument("--ref", nargs="+", default=["sp", "sn"])
     ac.add_argument("--stop-low", type=float, default=15e6)
     ac.add_argument("--stop-high", type=float, default=100e6)
+    ac.add_argument("--notch-low", type=float, default=8e6)
+    ac.add_argument("--notch-high", type=float, default=40e6)
     ac.add_argument("--shifted", nargs=2, action="append", default=[], metavar=("NAME", "RAW"),
                     help="a run of the same filter with its input common mode shifted; repeat for each")
     ac.set_defaults(run=run_ac)

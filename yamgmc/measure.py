@@ -75,6 +75,28 @@ def ripple(freq, response, high):
     return float(level[inside].max() - level[inside].min())
 
 
+def notch(freq, response, low, high):
+    """Deepest local minimum of the gain from low to high, as (depth in dB, frequency).
+
+    The depth is the highest gain in the octave above the minimum less the gain at the
+    minimum, so a shoulder or a slope reads no notch. A gain with no local minimum in the
+    range has a depth of 0 dB and no frequency (None).
+    """
+    freq = np.asarray(freq, float)
+    if freq[0] > low or freq[-1] < 2 * high:
+        raise MeasureError(f"the sweep {freq[0]:g} to {freq[-1]:g} Hz does not cover {low:g} to {2 * high:g} Hz")
+    level = _db(response)
+    best = (0.0, None)
+    for k in range(1, len(freq) - 1):
+        if not low <= freq[k] <= high or not level[k] < level[k - 1] or not level[k] <= level[k + 1]:
+            continue
+        octave = (freq >= freq[k]) & (freq <= 2 * freq[k])
+        depth = float(level[octave].max() - level[k])
+        if depth > best[0]:
+            best = (depth, float(freq[k]))
+    return best
+
+
 # ----------------------------------------------------------------------------
 # Tones
 # ----------------------------------------------------------------------------

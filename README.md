@@ -8,7 +8,8 @@ yamgmc is a third-order elliptic Gm-C low-pass channel filter for the zero-IF ba
 low-power receiver, at transistor level on the SKY130 PDK. Its -3 dB edge is 5.0 MHz, held
 within 3% at every corner from 1.71 to 1.89 V and -20 to 85 °C by one control voltage Vc on
 the composite-II transconductors. The ladder is synthesised for 0.25 dB of passband ripple
-against the 0.5 dB limit, with a transmission zero at 15 MHz. A 4-bit capacitor code is
+against the 0.5 dB limit and with a zero at 15 MHz; on transistors the response has no notch
+(the notch row in signoff/pending). A 4-bit capacitor code is
 chosen once at the typical corner. The transconductor core gm_core is drawn, and every filter
 bench simulates its eight instances from the extracted netlist.
 
