@@ -192,6 +192,17 @@ def test_notch_beyond_the_sweep_is_refused():
         measure.notch(FREQ[FREQ < 50e6], first_order(5e6)[FREQ < 50e6], 8e6, 40e6)
 
 
+def test_ripple_reads_the_gain_at_the_edge_between_grid_points():
+    # 10 points a decade put 3.98 and 5.01 MHz around a 4.5 MHz edge, where the gain has
+    # fallen 0.4 dB on a slope of 4 dB per decade from 4 MHz.
+    freq = np.logspace(4, 8, 41)
+    level = np.where(freq < 4e6, 0.0, -4 * np.log10(freq / 4e6))
+    expected = 4 * np.log10(4.5e6 / 4e6)
+    response = 10 ** (level / 20) + 0j
+    assert measure.ripple(freq, response, 4.5e6) == pytest.approx(expected, abs=0.01)
+    assert measure.ripple(freq, response, 4.5e6) > 0.15
+
+
 # ----------------------------------------------------------------------------
 # DC and settling
 # ----------------------------------------------------------------------------

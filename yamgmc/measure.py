@@ -64,7 +64,11 @@ def stopband(freq, response, low, high):
 
 
 def ripple(freq, response, high):
-    """Peak-to-peak gain in dB from the first point up to high."""
+    """Peak-to-peak gain in dB from the first point up to high, high itself included.
+
+    The gain at high is interpolated in log frequency, since the last grid point below it
+    can lie a few percent short where the gain already falls steeply.
+    """
     freq = np.asarray(freq, float)
     if freq[-1] < high:
         raise MeasureError(f"the sweep ends at {freq[-1]:g} Hz, below {high:g} Hz")
@@ -72,7 +76,9 @@ def ripple(freq, response, high):
     inside = freq <= high
     if inside.sum() < 2:
         raise MeasureError("fewer than two points lie in the passband")
-    return float(level[inside].max() - level[inside].min())
+    at_edge = float(np.interp(np.log10(high), np.log10(freq), level))
+    band = np.append(level[inside], at_edge)
+    return float(band.max() - band.min())
 
 
 def notch(freq, response, low, high):
