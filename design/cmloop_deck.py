@@ -252,6 +252,12 @@ def open_nodesets(nodeset_text, units):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
+def run(raw, vectors):
+    """One .ac sweep, its vectors named and written to raw."""
+    lines = [SWEEP] + [f"let {name} = {value}" for name, value in vectors.items()]
+    return lines + [f"write {raw} {' '.join(vectors)}", "setplot const"]
+
+
 def deck():
     core_text = (CELLS / "gm_core.spice").read_text()
     top_text = (CELLS / "yamgmc.spice").read_text()
@@ -302,20 +308,14 @@ def deck():
         lines += ["", f"* Node {node}, opened at {', '.join(drivers[node])}"]
         lines += [f"alter @i.xdut.{name}.iinject[acmag] = 0" for name in previous]
         lines += [f"alter @v.xdut.{name}.vinject[acmag] = 1" for name in drivers[node]]
-        lines += [SWEEP,
-                  f"let trim{node} = v(xdut.{first}.trim)",
-                  f"let gates{node} = v(xdut.{first}.gates)",
-                  f"write cmloop{node}.raw trim{node} gates{node}",
-                  "setplot const"]
+        lines += run(f"cmloop{node}.raw", {f"trim{node}": f"v(xdut.{first}.trim)",
+                                            f"gates{node}": f"v(xdut.{first}.gates)"})
         lines += [f"alter @v.xdut.{name}.vinject[acmag] = 0" for name in drivers[node]]
         lines += [f"alter @i.xdut.{name}.iinject[acmag] = 1" for name in drivers[node]]
         # The series source's current flows from gates to trim, so the current
         # that returns from the cmfb is its negative and the load takes the rest.
-        lines += [SWEEP,
-                  f"let ireturn{node} = -i(v.xdut.{first}.vinject)",
-                  f"let iload{node} = 1 + ireturn{node}",
-                  f"write cmloop{node}i.raw ireturn{node} iload{node}",
-                  "setplot const"]
+        lines += run(f"cmloop{node}i.raw", {f"ireturn{node}": f"-i(v.xdut.{first}.vinject)",
+                                             f"iload{node}": f"1 + ireturn{node}"})
         previous = drivers[node]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -51,7 +51,7 @@ outn      output     as outp
 vc        input      0.4 to 1.2 V at the pin, operated from 0.6 to 1.0 V, high impedance
 vcm       input      0.875 V common-mode reference, gate load only
 iref      input      10 µA ± 10%, sunk into the bias block at 1.19 to 1.37 V
-code3..0  input      capacitor code, static CMOS levels, reset value 1 from code_reg
+code3..0  input      capacitor code, static CMOS levels, reset value 8 from code_reg
 ========  =========  ==================================================================
 
 Vc may be driven anywhere from 0.4 to 1.2 V. From 0.6 to 1.0 V the bias loops regulate and
@@ -61,9 +61,9 @@ specified.
 
 After the supply ramps, the bias block drives its bn and bp lines by two start-up kicks that
 stay on until each line's diode carries most of its final current, and are off in operation.
-With a 1 µs ramp the load bias bl moves by at most 0.37 mV from 5 to 8 µs at every corner
-(bias_ring row), and the filter's node common modes settle within 4.3 µs of the ramp
-(startup row, section 5). With the
+bl is still settling from 5 to 8 µs after a 1 µs ramp (bias_ring, section 9), and the
+filter's node common modes settle within 4.249 µs of the ramp at ss_hot (startup row,
+section 5). With the
 iref source at 0 (the biasring bench at tt, 20 MΩ to vdd left on the pin) both kicks are off
 20 µs after the ramp.
 
@@ -73,14 +73,14 @@ iref source at 0 (the biasring bench at tt, 20 MΩ to vdd left on the pin) both 
 The capacitor code is held in code_reg, a 4-bit register loaded over a three-wire serial
 interface. A word is shifted in MSB first on each rising edge of sclk while load is low, and a
 rising edge with load high copies the shift register to the code outputs. An asynchronous
-reset (rst_n low) sets the code to 1, the code chosen at tt, and clears the shift register.
+reset (rst_n low) sets the code to 8, the code chosen at tt, and clears the shift register.
 The ports are listed below.
 
 =========  =========  ===================================================
 Port       Direction  Description
 =========  =========  ===================================================
 sclk       input      serial clock, 10 MHz at most
-rst_n      input      asynchronous reset, active low, code to 1
+rst_n      input      asynchronous reset, active low, code to 8
 sdi        input      serial data, MSB first
 load       input      strobe, high at a rising edge of sclk to load
 code[3:0]  output     capacitor code, to code3..code0 of the filter
@@ -99,8 +99,8 @@ sclk edges to load, load high                   1
 
 Note that the shift register moves on every rising edge with load low. After a load the host
 must stop sclk or send a whole new word, and it must not drop load for one clock between two
-strobes. The register was routed on sky130hd with the kit's stock OpenROAD flow with 26.33 ns
-of setup and 0.186 ns of hold slack (flow bench of the clean-clone CI run of 2026-12-24, 5%
+strobes. The register was routed on sky130hd with the kit's stock OpenROAD flow with 26.32 ns
+of setup and 0.184 ns of hold slack (flow bench of the clean-clone CI run of section 5, 5%
 derates).
 
 5. Characteristics
@@ -110,7 +110,8 @@ Every figure below comes from ngspice on transistors. In the filter benches the 
 instances are simulated from their extracted netlist (Magic, capacitance only) and bias,
 vcbuf, vcbufi and capbank from their schematics with estimated wire loads. signoff writes
 "schematic" in the source column whenever any block of a bench is a schematic. The unit
-block benches (tcell_gm, headroom) and cmloop use the schematic unit. The model rows compare
+block benches (tcell_gm, headroom) and cmloop use the schematic unit, cmloop with every wire load
+of the extraction. The model rows compare
 the Verilog-A model gm_unit, fitted at each corner from block benches of the extracted core,
 with the transistor filter at the same corner and Vc.
 
@@ -130,23 +131,23 @@ The curves below are drawn from the raw files and logs of the run named in secti
 ----------
 
 gm_vc and edge_vc sweep Vc from 0.4 to 1.2 V at every corner outside CI (``make curves``,
-design/curves.toml), on the extracted core, the edge at the fixed code 1. The table below
-gives the run of 2026-12-24 made on the commit of the clean-clone CI run of section 5. The
-operating point of each edge point is checked against vcm as in the Vc search of the benches.
+design/curves.toml), on the extracted core, the edge at the fixed code 8. The table below
+gives the run made on the commit of the clean-clone CI run of section 5. The operating point
+of each edge point is checked against vcm as in the Vc search of the benches.
 
-=======  ===================  ======================  =============================
+=======  ===================  ======================  ================================
 Corner   gm at 0.6 / 1.0 V    gm monotonic 0.6-1.0 V  node common mode within 40 mV
-=======  ===================  ======================  =============================
-tt       181 / 30 µS          yes                     0.65 to 1.2 V
-ss_cold  213 / 42 µS          yes                     0.65 to 1.2 V
-ss_hot   158 / 30 µS          yes                     0.65 to 1.2 V
-ff_cold  209 / 29 µS          yes                     0.70 to 1.1 V
-ff_hot   154 / 27 µS          yes                     0.60 to 1.0 V
-=======  ===================  ======================  =============================
+=======  ===================  ======================  ================================
+tt       183 / 45 µS          yes                     0.70 to 1.2 V
+ss_cold  205 / 57 µS          yes                     0.70 to 1.2 V
+ss_hot   166 / 43 µS          yes                     0.60 to 1.0 V and 1.1 to 1.2 V
+ff_cold  202 / 45 µS          yes                     0.70 to 1.2 V
+ff_hot   161 / 42 µS          yes                     0.60 to 1.1 V
+=======  ===================  ======================  ================================
 
-Every tuned Vc lies inside the range of its corner where the node common modes hold. The Vc
-search of the benches halves its step near the low end, so the run at ss_hot with iref 10%
-low tunes at 0.622 V with every node within 12.3 mV of vcm.
+Every tuned Vc of that run (0.706 to 0.842 V) lies inside the range of its corner where the
+node common modes hold, and so does the run at ss_hot with iref 10% low, which tunes at
+0.660 V.
 
 7. Crossings
 ============
@@ -173,42 +174,47 @@ not drawn.
 9. Known limits
 ===============
 
-The offset-sized unit of the clean-clone CI run named in the README (offset 2.37 mV sigma
-over the 30 CI samples at tt, and 2.357 mV over 200 samples with the largest at 7.04 mV by
-``make mismatch`` on the commit named in doc/mismatch.rst, whose P1 was 640 µm wide) leaves
-four rows of that run unmet, and the common-mode loops, read by double injection in a later
-run, leave two more, and the notch row of a later run one more. They stand in
-signoff/pending, as listed below.
+The clean-clone CI run of section 5 (offset 1.90 mV sigma over the 30 CI samples at tt) leaves
+the rows below unmet. They stand in signoff/pending with their reasons. The 200-sample
+offset of doc/mismatch.rst (2.357 mV) was run on an earlier commit and not repeated.
 
-=============  ==================================================================================
-Row            State in that run
-=============  ==================================================================================
-ripple_iref    0.549 dB at ss_hot with iref 10% high against 0.5 dB, the two ends of the iref
-               range at ss_hot pulling the node 2 lag apart
-cm_hold        102 mV at ff_cold under the -0.3 V input shift, with the low clamp at half current
-bias_ring      bl still settling 5 to 8 µs after the supply ramp at every corner, with the larger
-               load units on bl
-model_edge     2.07% at ss_cold, with gm_unit not yet refitted to the resized core
-pm_cm          45.9° at ff_hot against 50°, node 2 read by double injection with the extracted
-               wire loads (a later run, doc/notes.rst 1.36)
-pm_cm_cross    44.3° at ff, 1.71 V, 85 °C, the same loop at the supply and temperature crossings
-notch          no local minimum of the gain from 8 to 40 MHz at any corner, since the unit lags
-               13.7° at 15 MHz at tt (doc/notes.rst 3.22)
-=============  ==================================================================================
+================  ===============================================================================
+Row               State in that run
+================  ===============================================================================
+pm_cm             45.9° at ff_hot and 49.7° at ff_cold against 50°, node 2, read by double
+                  injection with the extracted wire loads (doc/notes.rst 1.36)
+pm_cm_cross       44.3° at ff, 1.71 V, 85 °C, the same loop at the supply and temperature
+                  crossings, below 50° at all four ff crossings
+notch             no local minimum of the gain from 8 to 40 MHz at any corner, since the unit
+                  lags 13.7° at 15 MHz at tt (doc/notes.rst 3.22)
+ripple_incm_high  0.502 dB at ff_cold with the input common mode 50 mV high, once the gain at
+                  the ripple edge is read (doc/notes.rst 4.18)
+ripple_iref       0.552 dB at ss_hot with iref 10% high, and 0.514 and 0.510 dB at ff_cold at
+                  both ends of the iref range
+cm_hold           77 mV at ff_cold under the -0.3 V input shift, with the low clamp at half current
+bias_ring         bl still settling 5 to 8 µs after the supply ramp at every corner (32 to 229 mV),
+                  with the larger load units on bl
+model_edge        2.08% at ss_cold, with gm_unit not yet refitted to the resized core
+================  ===============================================================================
 
-Rows of that run that hold with less than 10% of their limit in hand, with their causes:
+Rows of that run that hold with less than 10% of their limit in hand:
 
-=============  ==================================================================================
-Row            State in that run
-=============  ==================================================================================
-im3_sum        -40.06 dBc at ff_cold against -40 dBc, from the node common modes at twice the
-               tone frequency, which modulate the gm of the units that read them
-im3            -42.89 dBc at ff_cold against -40 dBc, from the same common modes
-pm_bias        54.4° against 50° (75° before the unit grew), not yet traced; the load units on bl grew
-gm_series      1.03 against the 0.9 to 1.1 band, the unit's series gain
-bank_step      1.977% against the 1.9 to 2.1% band, the bank's mean step
-edge           5.017 MHz against 4.85 to 5.15 MHz, which is the Vc search's resolution inside
-               a 3% band
-=============  ================================================================================== The stretch rows are printed and gate nothing. At the crossing corners
-the ripple misses where the resistor corner is set against the transistor corner, and the
-table of section 7 was run on the cells before the final unit sizes.
+================  ===============================================================================
+Row               State in that run
+================  ===============================================================================
+im3_sum           -40.13 dBc at ff_cold against -40 dBc, from the node common modes at twice the
+                  tone frequency, which modulate the gm of the units that read them
+im3               -42.86 dBc at ff_cold against -40 dBc, from the same common modes
+noise             191.4 µVrms at ff_hot against 200 µVrms, read from 10 kHz to 5.000 MHz
+ripple            0.489 dB at ff_cold against 0.5 dB, with the gain at the ripple edge read
+ripple_incm_low   0.489 dB at ff_cold against 0.5 dB
+pm_bias           54.3° against 50°, not yet traced
+gm_series         1.03 against the 0.9 to 1.1 band, the unit's series gain
+bank_step         1.982% against the 1.9 to 2.1% band, the bank's mean step
+edge              5.008 MHz against 4.85 to 5.15 MHz, which is the Vc search's resolution inside
+                  a 3% band
+================  ===============================================================================
+
+The stretch rows are printed and gate nothing. At the crossing corners the ripple misses
+where the resistor corner is set against the transistor corner, and the table of section 7
+was run on the cells before the final unit sizes.

@@ -1464,6 +1464,18 @@ common modes are off vcm again with ngspice's transient operating point alone
 final analyses start from the same state. cmloop at tt, 1.71 V, -20 °C then tunes at
 0.839 V, in 2.6 minutes against 13 s where Newton converges.
 
+4.18 Noise and ripple read short of their bands
+-----------------------------------------------
+The noise bench swept 20 points a decade from 10 kHz, whose last point below 5 MHz is
+4.47 MHz, so its integral left out the top 0.53 MHz of the band, where the input-referred
+density is highest. The ripple measure took the gain at the grid points up to the ripple edge,
+the last of which can lie 2.3% short of it where the gain falls about 1 dB/MHz. The noise
+sweep now starts at 9.97635 kHz so that a point falls on 5.000 MHz, and the ripple includes the
+gain interpolated at the edge. In the clean-clone CI run named in the README, noise reads 149.6
+to 191.4 µVrms (171.2 at ff_hot in the earlier run), ripple 0.489 dB at ff_cold (0.397 before) and
+ripple_incm_high 0.502 dB at ff_cold against 0.5 dB, which stands in signoff/pending and is not
+yet mended. ripple_iref reads 0.514 and 0.510 dB at ff_cold as well as 0.552 dB at ss_hot.
+
 5. Layout
 =========
 

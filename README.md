@@ -42,7 +42,7 @@ The blocks are listed in the table below, one SPICE subcircuit a file in cells/.
 | vcbufi | cells/vcbufi.spice | the same follower with degenerated pairs and two half pairs on inp and inn, driving vcbi = vc plus the input common mode less vcm to the four P1 gates of Gin |
 | capbank | cells/capbank.spice | 4-bit binary cap_mim_m3_1 bank, p-n and to-vss branches, each step 2% of its node's whole capacitance |
 | yamgmc | cells/yamgmc.spice | the top: eight gm_core, three capbank, fixed MIM, C2, the node 2 lag resistors of G21 and G23, bias, vcbuf and vcbufi |
-| code_reg | rtl/code_reg.sv | 4-bit capacitor code register with a three-wire serial load, reset to code 1 |
+| code_reg | rtl/code_reg.sv | 4-bit capacitor code register with a three-wire serial load, reset to code 8 |
 | gm_unit | model/gm_unit.va | Verilog-A model of one unit for OpenVAF, fitted at each corner by the model bench |
 
 The top-level ports are listed below.
@@ -59,98 +59,97 @@ The top-level ports are listed below.
 
 ## 2. Results
 
-The table below comes from the run of 2026-12-24 of `.ci/run` on a clean clone of main with an
-empty HOME (commit "Pending: ripple_iref, cm_hold, bias_ring and model_edge on the
-offset-sized unit, with their figures and reasons; notes on the code and the node 2 lag"),
-printed by `design/results_table.py` from its `build/signoff/yamgmc/spec`. The netlist column
-names what each row simulates: the extracted gm_core (Magic, fingers merged, `make extract`)
-with bias, vcbuf, vcbufi and capbank on their schematics, the schematic alone, or the model,
-logic or flow. The margin column gives the worst figure's distance from its limit in percent
-of the limit. The code is 8, from the code search named in benches/code.sp. The run ended
-`SIGNOFF OPEN`: ripple_iref, cm_hold, bias_ring and model_edge miss on the offset-sized unit
-and stand in signoff/pending with their reasons, with the planted fault that aims at
-model_edge. The gm_core configuration ended `SIGNOFF PASS` (DRC in KLayout and Magic, LVS,
-pex, gm_5mhz and its layout fault) with a core area of 122030 µm². The offset over 200
-mismatch samples outside CI is 2.357 mV (`make mismatch`, doc/mismatch.rst, on the commit
-that it names, before P1 went from 640 to 800 µm).
+The table below comes from the run of `.ci/run` on a clean clone of main with an empty HOME
+named in section 5 of the datasheet, printed by `design/results_table.py` from its
+`build/signoff/yamgmc/spec`. The netlist column names what each row simulates: the extracted
+gm_core (Magic, fingers merged, `make extract`) with bias, vcbuf, vcbufi and capbank on their
+schematics, the schematic alone, or the model, logic or flow. The margin column gives the
+worst figure's distance from its limit in percent of the limit. The code is 8, from the code
+search named in benches/code.sp. The run ended `SIGNOFF OPEN`: pm_cm, pm_cm_cross, notch,
+ripple_incm_high, ripple_iref, cm_hold, bias_ring and model_edge miss and stand in
+signoff/pending with their reasons, with the planted fault that aims at model_edge. The
+gm_core configuration ended `SIGNOFF PASS` (DRC in KLayout and Magic, LVS, pex, gm_5mhz and
+its layout fault) with a core area of 120461 µm². The offset over 200 mismatch samples outside
+CI is 2.357 mV (`make mismatch`, doc/mismatch.rst, on the commit that it names, before the
+CMFB nets were jumpered and P1 went from 640 to 800 µm).
 
 | row | unit | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot | other | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| edge | MHz | 4.85 to 5.15 | extracted gm_core, other blocks schematic | 4.993 | 5.013 | 5.004 | 5.017 | 5.012 |  | 5.017 | 2.6 % |
-| tuning | V | 0.4 to 1.2 | extracted gm_core, other blocks schematic | 0.7902 | 0.8058 | 0.7073 | 0.8417 | 0.7667 |  | 0.8417 | 29.9 % |
-| offset | mV | sigma at most 3 | extracted gm_core, other blocks schematic |  |  |  |  |  | tt sigma of 30 samples 2.367 | 2.367 | 21.1 % |
-| im3 | dBc | at most -40 | extracted gm_core, other blocks schematic | -48.12 | -46.3 | -54.13 | -42.89 | -49.59 |  | -42.89 | 7.2 % |
-| noise | uVrms | at most 200 | extracted gm_core, other blocks schematic | 152.1 | 133.6 | 149 | 152.1 | 171.2 |  | 171.2 | 14.4 % |
-| stopband | dB | at least 30 | extracted gm_core, other blocks schematic | 34.12 | 33.49 | 33.19 | 33.75 | 34.25 |  | 33.19 | 10.6 % |
-| pm_vc | deg | at least 50 | extracted gm_core, other blocks schematic | 80.09 | 80.72 | 81.17 | 79.08 | 77.97 |  | 77.97 | 55.9 % |
-| pm_cm | deg | at least 50 | schematic | 58.01 | 60.51 | 58.44 | 55.63 | 50.03 |  | 50.03 | 0.1 % |
-| power | mW | at most 5.5 | extracted gm_core, other blocks schematic | 4.888 |  |  |  |  |  | 4.888 | 11.1 % |
-| function_tt | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.3324 |  |  |  |  |  | -0.3324 | 66.8 % |
-| function | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.3324 | -0.2685 | -0.4562 | -0.2941 | -0.4011 |  | -0.4562 | 54.4 % |
-| startup | us | at most 20 | extracted gm_core, other blocks schematic | 3.087 | 3.849 | 4.179 | 2.406 | 2.29 |  | 4.179 | 79.1 % |
-| model_edge | % | at most 2 | model (gm_unit), against the extracted gm_core filter | 1.985 | 2.068 | 1.644 | 1.59 | 2.058 |  | 2.068 | -3.4 % |
+| edge | MHz | 4.85 to 5.15 | extracted gm_core, other blocks schematic | 5.008 | 4.997 | 5.008 | 5.007 | 5.002 |  | 5.008 | 2.8 % |
+| tuning | V | 0.4 to 1.2 | extracted gm_core, other blocks schematic | 0.7886 | 0.8058 | 0.7058 | 0.8417 | 0.7667 |  | 0.8417 | 29.9 % |
+| offset | mV | sigma at most 3 | extracted gm_core, other blocks schematic |  |  |  |  |  | tt sigma of 30 samples 1.903 | 1.903 | 36.6 % |
+| im3 | dBc | at most -40 | extracted gm_core, other blocks schematic | -48.18 | -46.26 | -54.08 | -42.86 | -49.44 |  | -42.86 | 7.2 % |
+| noise | uVrms | at most 200 | extracted gm_core, other blocks schematic | 169.4 | 149.6 | 166.9 | 169.1 | 191.4 |  | 191.4 | 4.3 % |
+| stopband | dB | at least 30 | extracted gm_core, other blocks schematic | 34.09 | 33.57 | 33.19 | 33.81 | 34.31 |  | 33.19 | 10.6 % |
+| pm_vc | deg | at least 50 | extracted gm_core, other blocks schematic | 80.23 | 80.73 | 81.2 | 78.79 | 77.87 |  | 77.87 | 55.7 % |
+| pm_cm | deg | at least 50 | schematic | 53.01 | 55.55 | 53.12 | 49.66 | 45.9 |  | 45.9 | -8.2 % |
+| power | mW | at most 5.5 | extracted gm_core, other blocks schematic | 4.897 |  |  |  |  |  | 4.897 | 11.0 % |
+| function_tt | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.3336 |  |  |  |  |  | -0.3336 | 66.6 % |
+| function | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.3336 | -0.2691 | -0.4597 | -0.2945 | -0.4014 |  | -0.4597 | 54.0 % |
+| startup | us | at most 20 | extracted gm_core, other blocks schematic | 2.949 | 3.834 | 4.249 | 2.428 | 2.766 |  | 4.249 | 78.8 % |
+| model_edge | % | at most 2 | model (gm_unit), against the extracted gm_core filter | 1.93 | 2.081 | 1.614 | 1.596 | 2.054 |  | 2.081 | -4.0 % |
 | logic_bench |  | at most 0 | RTL in Icarus | 0 |  |  |  |  |  | 0 | 0 |
 | logic_setup | ns | at least 0 | routed netlist (OpenROAD) | 26.32 |  |  |  |  |  | 26.32 | 26.32 ns |
 | logic_hold | ns | at least 0 | routed netlist (OpenROAD) | 0.1836 |  |  |  |  |  | 0.1836 | 0.1836 ns |
 | logic_route |  | at most 0 | routed netlist (OpenROAD) | 0 |  |  |  |  |  | 0 | 0 |
-| im3_stretch | dBc | at most -50 | extracted gm_core, other blocks schematic | -48.12 | -46.3 | -54.13 | -42.89 | -49.59 |  | -42.89 | -14.2 % (stretch) |
-| sfdr_model | dB | at least 50 | model (gm_unit), against the extracted gm_core filter | 43.64 | 42.3 | 48.32 | 40.65 | 45.37 |  | 40.65 | -18.7 % (stretch) |
-| ripple | dB | at most 0.5 | extracted gm_core, other blocks schematic | 0.3275 | 0.3067 | 0.4262 | 0.3974 | 0.27 |  | 0.4262 | 14.8 % |
-| latch | us | at most 20 | extracted gm_core, other blocks schematic | 1.646 | 1.903 | 1.956 | 1.302 | 1.34 |  | 1.956 | 90.2 % |
+| im3_stretch | dBc | at most -50 | extracted gm_core, other blocks schematic | -48.18 | -46.26 | -54.08 | -42.86 | -49.44 |  | -42.86 | -14.3 % (stretch) |
+| sfdr_model | dB | at least 50 | model (gm_unit), against the extracted gm_core filter | 43.68 | 42.27 | 48.39 | 40.64 | 45.36 |  | 40.64 | -18.7 % (stretch) |
+| ripple | dB | at most 0.5 | extracted gm_core, other blocks schematic | 0.3426 | 0.3439 | 0.4255 | 0.4892 | 0.3601 |  | 0.4892 | 2.2 % |
+| notch | dB | at least 3 | extracted gm_core, other blocks schematic | 0 | 0 | 0 | 0.002839 | 0 |  | 0 | -100.0 % |
+| latch | us | at most 20 | extracted gm_core, other blocks schematic | 1.646 | 1.901 | 2.033 | 1.297 | 1.339 |  | 2.033 | 89.8 % |
 | x_margin | V | at least 0.02 | schematic | 0.06947 | 0.06881 | 0.03071 | 0.102 | 0.06089 |  | 0.03071 | 53.6 % |
 | z_margin | V | at least 0.02 | schematic | 0.3518 | 0.07737 | 0.3097 | 0.4199 | 0.6547 |  | 0.07737 | 286.8 % |
 | gm_series |  | 0.9 to 1.1 | schematic | 1.016 | 1.027 | 1.03 | 1.013 | 1.017 |  | 1.03 | 6.4 % |
-| switch_corner | MHz | at least 200 | schematic | 1939 | 780.8 | 996.1 | 2583 | 1946 |  | 780.8 | 290.4 % |
+| switch_corner | MHz | at least 200 | schematic | 1931 | 782.2 | 998.5 | 2568 | 1934 |  | 782.2 | 291.1 % |
 | vc_follow | mV | at most 2 | schematic | 0.03857 | 0.02664 | 0.04959 | 0.03293 | 0.0581 |  | 0.0581 | 97.1 % |
 | vc_dc_follow | mV | at most 5 | extracted gm_core, other blocks schematic | 0.03877 | 0.02734 | 0.05009 | 0.03293 | 0.05753 |  | 0.05753 | 98.8 % |
-| ripple_incm_high | dB | at most 0.5 | extracted gm_core, other blocks schematic | 0.305 | 0.2802 | 0.3682 | 0.4201 | 0.2794 |  | 0.4201 | 16.0 % |
-| ripple_incm_low | dB | at most 0.5 | extracted gm_core, other blocks schematic | 0.3675 | 0.3531 | 0.4346 | 0.3942 | 0.2878 |  | 0.4346 | 13.1 % |
-| function_incm_high | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.3604 | -0.2229 | -0.6227 | -0.2773 | -0.4684 |  | -0.6227 | 37.7 % |
-| function_incm_low | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.2143 | -0.17 | -0.04613 | -0.2751 | -0.2583 |  | -0.2751 | 72.5 % |
-| tuning_iref | V | 0.4 to 1.2 | extracted gm_core, other blocks schematic |  |  |  |  |  | ss_hot iref_scale=0.9 0.662; ss_hot iref_scale=1.1 0.737; ff_cold iref_scale=0.9 0.8261; ff_cold iref_scale=1.1 0.8542 | 0.8542 | 28.8 % |
-| ripple_iref | dB | at most 0.5 | extracted gm_core, other blocks schematic |  |  |  |  |  | tt iref_scale=0.9 0.286; tt iref_scale=1.1 0.3592; ss_cold iref_scale=0.9 0.2946; ss_cold iref_scale=1.1 0.3194; ss_hot iref_scale=0.9 0.3255; ss_hot iref_scale=1.1 0.5489; ff_cold iref_scale=0.9 0.4285; ff_cold iref_scale=1.1 0.4155; ff_hot iref_scale=0.9 0.2919; ff_hot iref_scale=1.1 0.2851 | 0.5489 | -9.8 % |
-| im3_sum | dBc | at most -40 | extracted gm_core, other blocks schematic | -43.44 | -42.3 | -46.91 | -40.06 | -45.09 |  | -40.06 | 0.2 % |
-| even_order | dBc | at most -60 | extracted gm_core, other blocks schematic | -80.81 | -80.23 | -84.43 | -79.31 | -81.01 |  | -79.31 | 32.2 % |
-| cm_hold | mV | at most 20 | extracted gm_core, other blocks schematic | 0.1299 | 0.07091 | 0.1869 | 102 | 5.341 |  | 102 | -410.0 % |
-| pm_bias | deg | at least 50 | extracted gm_core, other blocks schematic | 57.51 | 57.43 | 61.56 | 54.38 | 58.57 |  | 54.38 | 8.8 % |
-| bias_ring | mV | at most 1 | extracted gm_core, other blocks schematic | 85.43 | 228.2 | 90.48 | 89.79 | 32.59 |  | 228.2 | -22723.0 % |
-| pm_vcbi | deg | at least 50 | extracted gm_core, other blocks schematic | 91.75 | 92.23 | 91.85 | 91.67 | 91.31 |  | 91.31 | 82.6 % |
-| vcbi_follow | mV | at most 10 | extracted gm_core, other blocks schematic | 0.7482 | 2.256 | 0.9385 | 0.6169 | 0.8224 |  | 2.256 | 77.4 % |
-| bank_step | % | 1.9 to 2.1 | schematic | 1.977 |  |  |  |  |  | 1.977 | 4.1 % |
-| bank_step_spread | % | at most 5 | schematic | 2.542 | 1.996 | 1.879 | 3.652 | 3.579 |  | 3.652 | 27.0 % |
+| ripple_incm_high | dB | at most 0.5 | extracted gm_core, other blocks schematic | 0.3366 | 0.335 | 0.3678 | 0.5025 | 0.3563 |  | 0.5025 | -0.5 % |
+| ripple_incm_low | dB | at most 0.5 | extracted gm_core, other blocks schematic | 0.3737 | 0.3558 | 0.4337 | 0.4892 | 0.3666 |  | 0.4892 | 2.2 % |
+| function_incm_high | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.3624 | -0.2235 | -0.6289 | -0.2776 | -0.4686 |  | -0.6289 | 37.1 % |
+| function_incm_low | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.2133 | -0.1707 | -0.04465 | -0.2754 | -0.2585 |  | -0.2754 | 72.5 % |
+| tuning_iref | V | 0.4 to 1.2 | extracted gm_core, other blocks schematic |  |  |  |  |  | ss_hot iref_scale=0.9 0.6605; ss_hot iref_scale=1.1 0.7355; ff_cold iref_scale=0.9 0.8261; ff_cold iref_scale=1.1 0.8542 | 0.8542 | 28.8 % |
+| ripple_iref | dB | at most 0.5 | extracted gm_core, other blocks schematic |  |  |  |  |  | tt iref_scale=0.9 0.3492; tt iref_scale=1.1 0.359; ss_cold iref_scale=0.9 0.3431; ss_cold iref_scale=1.1 0.344; ss_hot iref_scale=0.9 0.4171; ss_hot iref_scale=1.1 0.5525; ff_cold iref_scale=0.9 0.5143; ff_cold iref_scale=1.1 0.5105; ff_hot iref_scale=0.9 0.3691; ff_hot iref_scale=1.1 0.3543 | 0.5525 | -10.5 % |
+| im3_sum | dBc | at most -40 | extracted gm_core, other blocks schematic | -43.43 | -42.26 | -46.76 | -40.13 | -44.95 |  | -40.13 | 0.3 % |
+| even_order | dBc | at most -60 | extracted gm_core, other blocks schematic | -80.25 | -79.62 | -83.9 | -78.43 | -80.3 |  | -78.43 | 30.7 % |
+| cm_hold | mV | at most 20 | extracted gm_core, other blocks schematic | 0.1397 | 0.07058 | 0.1959 | 76.97 | 5.32 |  | 76.97 | -284.9 % |
+| pm_cm_cross | deg | at least 50 | schematic |  |  |  |  |  | tt temp=-20 vdd=1.71 52.64; tt temp=-20 vdd=1.89 53.35; tt temp=85 vdd=1.71 50.4; tt temp=85 vdd=1.89 51.81; ss_cold temp=-20 vdd=1.71 55.55; ss_cold temp=-20 vdd=1.89 56.25; ss_cold temp=85 vdd=1.71 53.12; ss_cold temp=85 vdd=1.89 54.68; ff_cold temp=-20 vdd=1.71 48.85; ff_cold temp=-20 vdd=1.89 49.66; ff_cold temp=85 vdd=1.71 44.34; ff_cold temp=85 vdd=1.89 45.9 | 44.34 | -11.3 % |
+| pm_bias | deg | at least 50 | extracted gm_core, other blocks schematic | 57.42 | 57.36 | 61.48 | 54.32 | 58.5 |  | 54.32 | 8.6 % |
+| bias_ring | mV | at most 1 | extracted gm_core, other blocks schematic | 84.24 | 229.2 | 89.2 | 88.66 | 31.59 |  | 229.2 | -22822.3 % |
+| pm_vcbi | deg | at least 50 | extracted gm_core, other blocks schematic | 91.79 | 92.23 | 91.85 | 91.61 | 91.31 |  | 91.31 | 82.6 % |
+| vcbi_follow | mV | at most 10 | extracted gm_core, other blocks schematic | 0.7482 | 2.256 | 0.9384 | 0.6169 | 0.8224 |  | 2.256 | 77.4 % |
+| bank_step | % | 1.9 to 2.1 | schematic | 1.982 |  |  |  |  |  | 1.982 | 4.3 % |
+| bank_step_spread | % | at most 5 | schematic | 2.309 | 1.795 | 2.097 | 3.407 | 3.332 |  | 3.407 | 31.9 % |
 | code_monotonic |  | at least 1 | extracted gm_core, other blocks schematic | 1 | 1 | 1 | 1 | 1 |  | 1 | -0.0 % |
 
-The run took 1291 s (21 min 31 s) on 8 cores from `make test` to the last verdict, as
-`.ci/run` printed it. The CPU table below is from an earlier clean-clone run and was not
-regenerated for the larger unit.
-
+The CPU time of each bench in that run is given below (`design/cpu_table.py`).
 
 | bench | runs | CPU (s) | per run (s) |
 |---|---|---|---|
-| tone | 5 | 879 | 176 |
-| offset | 30 | 706 | 24 |
-| twotone | 5 | 465 | 93 |
-| ac | 15 | 353 | 24 |
-| startup | 5 | 261 | 52 |
-| latch | 5 | 173 | 35 |
-| codesweep | 5 | 130 | 26 |
-| biasring | 5 | 119 | 24 |
-| vcbiloop | 5 | 93 | 19 |
-| noise | 5 | 86 | 17 |
-| vcloop | 5 | 59 | 12 |
-| cmloop | 5 | 52 | 10 |
+| tone | 5 | 1497 | 299 |
+| offset | 30 | 1267 | 42 |
+| twotone | 5 | 930 | 186 |
+| cmloop | 17 | 523 | 31 |
+| ac | 15 | 461 | 31 |
+| startup | 5 | 443 | 89 |
+| latch | 5 | 210 | 42 |
+| codesweep | 5 | 166 | 33 |
+| noise | 5 | 161 | 32 |
+| biasring | 5 | 158 | 32 |
+| vcloop | 5 | 115 | 23 |
+| vcbiloop | 5 | 115 | 23 |
+| power | 1 | 41 | 41 |
 | biasloop | 5 | 33 | 7 |
-| power | 1 | 20 | 20 |
 | capbank | 5 | 8 | 2 |
+| vcfollow | 5 | 8 | 2 |
 | headroom | 5 | 7 | 1 |
-| vcfollow | 5 | 7 | 1 |
 | tcell_gm | 5 | 6 | 1 |
-| all | 121 | 3457 | |
+| all | 133 | 6148 | |
 
 The datasheet is doc/datasheet.rst, with its characteristics tables and plots generated from
-that earlier run and from `make curves` on its commit (`make datasheet`), and doc/crossings.rst
+the same run and from `make curves` on its commit (`make datasheet`), and doc/crossings.rst
 holds the crossing corners of `make crossings`, run on the commit "Ripple row at both ends of
-the iref range", whose cells differ from the named run only in the vcbufi degeneration units.
+the iref range", whose cells differ from the present ones in the unit sizes, the CMFB layout
+and the vcbufi degeneration.
 
 ## 3. Use
 
