@@ -60,7 +60,7 @@ The top-level ports are listed below.
 ## 2. Results
 
 The table below comes from the run of `.ci/run` on a clean clone of main with an empty HOME
-named in section 5 of the datasheet, printed by `design/results_table.py` from its
+on commit 3356d71 ("Datasheet and README from the clean-clone run of the jumpered core"), printed by `design/results_table.py` from its
 `build/signoff/yamgmc/spec`. The netlist column names what each row simulates: the extracted
 gm_core (Magic, fingers merged, `make extract`) with bias, vcbuf, vcbufi and capbank on their
 schematics, the schematic alone, or the model, logic or flow. The margin column gives the
@@ -121,29 +121,31 @@ CMFB nets were jumpered and P1 went from 640 to 800 µm).
 | bank_step_spread | % | at most 5 | schematic | 2.309 | 1.795 | 2.097 | 3.407 | 3.332 |  | 3.407 | 31.9 % |
 | code_monotonic |  | at least 1 | extracted gm_core, other blocks schematic | 1 | 1 | 1 | 1 | 1 |  | 1 | -0.0 % |
 
-The CPU time of each bench in that run is given below (`design/cpu_table.py`).
+The run took 980 s (16 min 20 s) on 8 cores from `make test` to the last verdict, as
+`.ci/run` printed it, and exited 0. The CPU time of each bench in that run is given below
+(`design/cpu_table.py`).
 
 | bench | runs | CPU (s) | per run (s) |
 |---|---|---|---|
-| tone | 5 | 1497 | 299 |
-| offset | 30 | 1267 | 42 |
-| twotone | 5 | 930 | 186 |
-| cmloop | 17 | 523 | 31 |
-| ac | 15 | 461 | 31 |
-| startup | 5 | 443 | 89 |
-| latch | 5 | 210 | 42 |
-| codesweep | 5 | 166 | 33 |
-| noise | 5 | 161 | 32 |
-| biasring | 5 | 158 | 32 |
-| vcloop | 5 | 115 | 23 |
-| vcbiloop | 5 | 115 | 23 |
-| power | 1 | 41 | 41 |
-| biasloop | 5 | 33 | 7 |
-| capbank | 5 | 8 | 2 |
-| vcfollow | 5 | 8 | 2 |
-| headroom | 5 | 7 | 1 |
-| tcell_gm | 5 | 6 | 1 |
-| all | 133 | 6148 | |
+| tone | 5 | 1131 | 226 |
+| offset | 30 | 885 | 30 |
+| twotone | 5 | 589 | 118 |
+| cmloop | 17 | 549 | 32 |
+| ac | 15 | 423 | 28 |
+| startup | 5 | 310 | 62 |
+| latch | 5 | 254 | 51 |
+| biasring | 5 | 201 | 40 |
+| codesweep | 5 | 167 | 33 |
+| vcbiloop | 5 | 126 | 25 |
+| noise | 5 | 104 | 21 |
+| vcloop | 5 | 76 | 15 |
+| biasloop | 5 | 38 | 8 |
+| power | 1 | 28 | 28 |
+| capbank | 5 | 10 | 2 |
+| headroom | 5 | 10 | 2 |
+| tcell_gm | 5 | 9 | 2 |
+| vcfollow | 5 | 7 | 1 |
+| all | 133 | 4918 | |
 
 The datasheet is doc/datasheet.rst, with its characteristics tables and plots generated from
 the same run and from `make curves` on its commit (`make datasheet`), and doc/crossings.rst
