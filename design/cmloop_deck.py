@@ -13,7 +13,7 @@ measured twice with every unit that drives it injecting together, so every CMFB
 loop of the node is opened at once: with the series sources at AC 1, which gives
 the voltage return ratio -v(trim)/v(gates) of its first unit, and with the
 shunt sources at AC 1, which gives the current return ratio from the current
-through the series source. python -m yamgmc loop --double combines the two.
+through the series source. python -m yamgmc loop --current combines the two.
 At ff the trim line's output and load impedances are close enough that the
 voltage ratio alone reads 2 to 3 degrees high.
 
@@ -126,16 +126,22 @@ def load_lines(nets, loads, prefix=""):
     return out
 
 
+def body_nets(body):
+    """Every net of a subcircuit body, in order of first use."""
+    nets = []
+    for line in body:
+        if line[0].lower() in "xmrc":
+            for net in instance(line)[1]:
+                if net not in nets:
+                    nets.append(net)
+    return nets
+
+
 def wired_cell(text, name, loads):
     """A copy of tcell or cmfb with the wire loads of its inner nets."""
     header, body = subcircuit(text, name)
     ports = {net.lower() for net in header[2:]}
-    inner = []
-    for line in body:
-        if line[0].lower() in "xmrc":
-            for net in instance(line)[1]:
-                if net.lower() not in ports and net not in inner:
-                    inner.append(net)
+    inner = [net for net in body_nets(body) if net.lower() not in ports]
     out = [f".subckt {name}_wired {' '.join(header[2:])}"]
     out += [line for line in body if not line.lower().startswith(".include")]
     out += load_lines(inner, loads, INNER[name])
@@ -148,8 +154,6 @@ def wired_cell(text, name, loads):
 # ----------------------------------------------------------------------------
 def open_core(core_text, loads):
     header, body = subcircuit(core_text, "gm_core")
-    ports = {net.lower() for net in header[2:]}
-    nets = []
     out = [f".subckt gm_core_open {' '.join(header[2:])}"]
     opened = 0
     for line in body:
@@ -157,9 +161,6 @@ def open_core(core_text, loads):
             continue
         if line[0].lower() == "x":
             name, terminals, cell, params = instance(line)
-            for net in terminals:
-                if net not in nets:
-                    nets.append(net)
             if cell.lower() in INNER:
                 line = " ".join([name] + terminals + [cell + "_wired"] + params)
             if cell.lower() == "tcell":
@@ -172,17 +173,13 @@ def open_core(core_text, loads):
                     out.append(f"vtrim trim {trim} 0")
                 opened += 1
                 continue
-        elif line[0].lower() in "mrc":
-            for net in instance(line)[1]:
-                if net not in nets:
-                    nets.append(net)
         out.append(line)
     if opened != 1:
         raise SystemExit(f"error: gm_core holds {opened} tcell instances, expected one")
 
     # The trim line's wire stays on the cmfb side of the break, the gates side
     # holding the trim gates alone.
-    out += load_lines([net for net in nets if net.lower() not in UNLOADED or net.lower() in ports], loads)
+    out += load_lines(body_nets(body), loads)
     out.append(".ends gm_core_open")
     return out
 
