@@ -205,14 +205,18 @@ Row               State in that run
 im3_sum           -40.13 dBc at ff_cold against -40 dBc, from the node common modes at twice the
                   tone frequency, which modulate the gm of the units that read them
 im3               -42.86 dBc at ff_cold against -40 dBc, from the same common modes
-noise             191.4 µVrms at ff_hot against 200 µVrms, read from 10 kHz to 5.000 MHz
-ripple            0.489 dB at ff_cold against 0.5 dB, with the gain at the ripple edge read
-ripple_incm_low   0.489 dB at ff_cold against 0.5 dB
+noise             191.4 µVrms at ff_hot against 200 µVrms, led by the sink and source IB
+                  devices and N1 (doc/notes.rst 1.20), now read up to 5.000 MHz
+ripple            0.489 dB at ff_cold against 0.5 dB, where the unit's phase at 5 MHz leads
+                  most against the node 2 lag set for ss_hot (doc/notes.rst 3.14 and 3.21)
+ripple_incm_low   0.489 dB at ff_cold against 0.5 dB, the same cause
 pm_bias           54.3° against 50°, not yet traced
 gm_series         1.03 against the 0.9 to 1.1 band, the unit's series gain
 bank_step         1.982% against the 1.9 to 2.1% band, the bank's mean step
 edge              5.008 MHz against 4.85 to 5.15 MHz, which is the Vc search's resolution inside
                   a 3% band
+code_monotonic    1 at every corner against at least 1, a pass or fail figure whose margin reads
+                  0 by construction
 ================  ===============================================================================
 
 The stretch rows are printed and gate nothing. At the crossing corners the ripple misses

@@ -1462,7 +1462,10 @@ A transient from the same guesses settles at vcm. The search now solves a point 
 common modes are off vcm again with ngspice's transient operating point alone
 (``optran 0 0 0 100n 10u 0``) and keeps that setting for the rest of the run, so that the
 final analyses start from the same state. cmloop at tt, 1.71 V, -20 °C then tunes at
-0.839 V, in 2.6 minutes against 13 s where Newton converges.
+0.839 V, in 2.6 minutes against 13 s where Newton converges. In the clean-clone CI run both
+crossings at 1.71 V and -20 °C take this path, which signoff notes as a transient fallback of
+the cmloop bench, and their node common modes sit 6.8 to 9.8 mV below vcm, as at tt (6.9 to
+9.7 mV), so the loops are read at the same DC state.
 
 4.18 Noise and ripple read short of their bands
 -----------------------------------------------

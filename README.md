@@ -71,7 +71,10 @@ signoff/pending with their reasons, with the planted fault that aims at model_ed
 gm_core configuration ended `SIGNOFF PASS` (DRC in KLayout and Magic, LVS, pex, gm_5mhz and
 its layout fault) with a core area of 120461 µm². The offset over 200 mismatch samples outside
 CI is 2.357 mV (`make mismatch`, doc/mismatch.rst, on the commit that it names, before the
-CMFB nets were jumpered and P1 went from 640 to 800 µm).
+CMFB nets were jumpered and P1 went from 640 to 800 µm). signoff notes that an operating point of
+cmloop came from ngspice's transient fallback: that is the Vc search solving its points by the
+transient alone at tt and ff with 1.71 V and -20 °C, where the node common modes settle 7 to
+10 mV below vcm as at tt (doc/notes.rst 4.17).
 
 | row | unit | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot | other | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
