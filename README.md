@@ -60,7 +60,7 @@ The top-level ports are listed below.
 ## 2. Results
 
 The table below comes from the run of `.ci/run` on a clean clone of main with an empty HOME
-on commit 3356d71 ("Datasheet and README from the clean-clone run of the jumpered core"), printed by `design/results_table.py` from its
+on commit dddba40 ("Datasheet known limits give causes for every row within 10%"), printed by `design/results_table.py` from its
 `build/signoff/yamgmc/spec`. The netlist column names what each row simulates: the extracted
 gm_core (Magic, fingers merged, `make extract`) with bias, vcbuf, vcbufi and capbank on their
 schematics, the schematic alone, or the model, logic or flow. The margin column gives the
@@ -124,31 +124,31 @@ transient alone at tt and ff with 1.71 V and -20 °C, where the node common mode
 | bank_step_spread | % | at most 5 | schematic | 2.309 | 1.795 | 2.097 | 3.407 | 3.332 |  | 3.407 | 31.9 % |
 | code_monotonic |  | at least 1 | extracted gm_core, other blocks schematic | 1 | 1 | 1 | 1 | 1 |  | 1 | -0.0 % |
 
-The run took 980 s (16 min 20 s) on 8 cores from `make test` to the last verdict, as
+The run took 1149 s (19 min 9 s) on 8 cores from `make test` to the last verdict, as
 `.ci/run` printed it, and exited 0. The CPU time of each bench in that run is given below
 (`design/cpu_table.py`).
 
 | bench | runs | CPU (s) | per run (s) |
 |---|---|---|---|
-| tone | 5 | 1131 | 226 |
-| offset | 30 | 885 | 30 |
-| twotone | 5 | 589 | 118 |
-| cmloop | 17 | 549 | 32 |
-| ac | 15 | 423 | 28 |
-| startup | 5 | 310 | 62 |
-| latch | 5 | 254 | 51 |
-| biasring | 5 | 201 | 40 |
-| codesweep | 5 | 167 | 33 |
-| vcbiloop | 5 | 126 | 25 |
-| noise | 5 | 104 | 21 |
-| vcloop | 5 | 76 | 15 |
-| biasloop | 5 | 38 | 8 |
-| power | 1 | 28 | 28 |
-| capbank | 5 | 10 | 2 |
-| headroom | 5 | 10 | 2 |
-| tcell_gm | 5 | 9 | 2 |
+| tone | 5 | 1389 | 278 |
+| offset | 30 | 1320 | 44 |
+| twotone | 5 | 840 | 168 |
+| ac | 15 | 599 | 40 |
+| cmloop | 17 | 597 | 35 |
+| startup | 5 | 384 | 77 |
+| latch | 5 | 237 | 47 |
+| biasring | 5 | 228 | 46 |
+| codesweep | 5 | 174 | 35 |
+| vcbiloop | 5 | 123 | 25 |
+| noise | 5 | 113 | 23 |
+| vcloop | 5 | 93 | 19 |
+| biasloop | 5 | 45 | 9 |
+| power | 1 | 40 | 40 |
+| headroom | 5 | 9 | 2 |
+| capbank | 5 | 8 | 2 |
 | vcfollow | 5 | 7 | 1 |
-| all | 133 | 4918 | |
+| tcell_gm | 5 | 7 | 1 |
+| all | 133 | 6213 | |
 
 The datasheet is doc/datasheet.rst, with its characteristics tables and plots generated from
 the same run and from `make curves` on its commit (`make datasheet`), and doc/crossings.rst
@@ -160,7 +160,9 @@ and the vcbufi degeneration.
 
 Two commands do the whole set-up on a fresh machine with the PDK, ngspice and signoff
 installed. `make run` builds the Python environment and simulates the filter at the typical
-corner, printing its figures. `make test` runs the tests of the measurement package and then
+corner, printing its figures. It exits non-zero whenever one of the rows it prints misses,
+today the notch row of signoff/pending, after printing every figure (tried from a fresh clone
+with an empty HOME). `make test` runs the tests of the measurement package and then
 `signoff run signoff/yamgmc.toml`, every bench at every corner.
 
 | target | action |
