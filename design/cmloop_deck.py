@@ -36,9 +36,14 @@ SWEEP = "ac dec 50 10k 1g"
 
 # The schematic cells carry no wire loads, so every signal net of the opened
 # copy gets the capacitance that the extraction of the drawn core gives it
-# (make extract), as a load to vss. Without them the trim line read a crossing
-# near 300 MHz.
+# (make extract). Without them the trim line read a crossing near 300 MHz.
+# A coupling of at least COUPLED fF between two signal nets that one subcircuit
+# of the opened unit holds is kept between those nets; every other coupling,
+# and all of a net's capacitance to supplies and bias lines, loads it to vss.
+# Lumped to vss, the sense tap's 65 fF to the outputs (which it follows) had
+# counted as load rather than as sense capacitance.
 EXTRACTED = ROOT / "build" / "extracted" / "gm_core_merged.spice"
+COUPLED = 1.0
 
 # Supplies and bias lines, which the bias block and the supplies hold, and the
 # joins inside the sense resistors, which the schematic resistor does not have
@@ -92,12 +97,12 @@ def instance(line):
 # ----------------------------------------------------------------------------
 # Wire loads
 # ----------------------------------------------------------------------------
-def wire_loads(path=EXTRACTED):
-    """Capacitance of each extracted net (fF), its partner's coupling left out."""
+def extracted_caps(path=EXTRACTED):
+    """Every capacitor of the extraction as (net, net, fF), partner couplings left out."""
     if not path.is_file():
         raise SystemExit(f"error: no {path.relative_to(ROOT)}; run make extract first")
     partner = {**PARTNERS, **{b: a for a, b in PARTNERS.items()}}
-    loads = {}
+    caps = []
     for line in path.read_text().splitlines():
         tokens = line.split()
         if not tokens or tokens[0][0].upper() != "C":
@@ -105,15 +110,40 @@ def wire_loads(path=EXTRACTED):
         if len(tokens) < 4:
             raise SystemExit(f"error: unreadable capacitor in {path.relative_to(ROOT)}: {line}")
         first, second = tokens[1].lower(), tokens[2].lower()
-        value = float(tokens[3]) * 1e15
         if partner.get(first) == second:
             continue
-        for net in (first, second):
-            loads[net] = loads.get(net, 0.0) + value
-    if not loads:
+        caps.append((first, second, float(tokens[3]) * 1e15))
+    if not caps:
         raise SystemExit(f"error: no capacitors in {path.relative_to(ROOT)}")
-    return {net: value for net, value in loads.items()
-            if net not in UNLOADED and not net.startswith("net_")}
+    return caps
+
+
+def signal(net):
+    return net not in UNLOADED and not net.startswith("net_")
+
+
+def wire_loads(scopes, caps):
+    """Loads to vss of each extracted net (fF), and the couplings kept in each scope.
+
+    scopes maps a subcircuit to {extracted net: its name there}; the first scope
+    that holds both nets of a coupling keeps it.
+    """
+    ground, coupled = {}, {scope: {} for scope in scopes}
+    for first, second, value in caps:
+        if value >= COUPLED and signal(first) and signal(second):
+            for scope, names in scopes.items():
+                if first in names and second in names:
+                    key = tuple(sorted((names[first], names[second])))
+                    coupled[scope][key] = coupled[scope].get(key, 0.0) + value
+                    break
+            else:
+                for net in (first, second):
+                    ground[net] = ground.get(net, 0.0) + value
+            continue
+        for net in (first, second):
+            if signal(net):
+                ground[net] = ground.get(net, 0.0) + value
+    return ground, coupled
 
 
 def load_lines(nets, loads, prefix=""):
@@ -124,6 +154,41 @@ def load_lines(nets, loads, prefix=""):
         if value is not None and round(value) > 0:
             out.append(f"cw{net} {net} vss {round(value)}f")
     return out
+
+
+def coupling_lines(couplings):
+    """One capacitor between each pair of nets that a coupling joins."""
+    return [f"cc{first}_{second} {first} {second} {round(value)}f"
+            for (first, second), value in sorted(couplings.items()) if round(value) > 0]
+
+
+def scopes(core_text):
+    """Each subcircuit of the opened unit with its nets in the extraction's names.
+
+    The trim line belongs to the cmfb side of the break, so the tcell's trim port,
+    which holds the gates alone, is left out.
+    """
+    header, body = subcircuit(core_text, "gm_core")
+    found = {"gm_core_open": {net.lower(): net for net in header[2:] + body_nets(body)}}
+    for line in body:
+        if line[0].lower() != "x":
+            continue
+        _, terminals, cell, _ = instance(line)
+        cell = cell.lower()
+        if cell not in INNER:
+            continue
+        cell_header, cell_body = subcircuit((CELLS / f"{cell}.spice").read_text(), cell)
+        ports = cell_header[2:]
+        names = {}
+        for net in body_nets(cell_body):
+            if net.lower() not in {port.lower() for port in ports}:
+                names[INNER[cell] + net.lower()] = net
+        for port, net in zip(ports, terminals):
+            if cell == "tcell" and net.lower() == "trim":
+                continue
+            names.setdefault(net.lower(), port)
+        found[cell] = names
+    return found
 
 
 def body_nets(body):
@@ -137,14 +202,15 @@ def body_nets(body):
     return nets
 
 
-def wired_cell(text, name, loads):
-    """A copy of tcell or cmfb with the wire loads of its inner nets."""
+def wired_cell(text, name, loads, couplings):
+    """A copy of tcell or cmfb with the wire loads of its inner nets and its couplings."""
     header, body = subcircuit(text, name)
     ports = {net.lower() for net in header[2:]}
     inner = [net for net in body_nets(body) if net.lower() not in ports]
     out = [f".subckt {name}_wired {' '.join(header[2:])}"]
     out += [line for line in body if not line.lower().startswith(".include")]
     out += load_lines(inner, loads, INNER[name])
+    out += coupling_lines(couplings)
     out.append(f".ends {name}_wired")
     return out
 
@@ -152,7 +218,7 @@ def wired_cell(text, name, loads):
 # ----------------------------------------------------------------------------
 # Opened unit and top
 # ----------------------------------------------------------------------------
-def open_core(core_text, loads):
+def open_core(core_text, loads, couplings):
     header, body = subcircuit(core_text, "gm_core")
     out = [f".subckt gm_core_open {' '.join(header[2:])}"]
     opened = 0
@@ -180,6 +246,7 @@ def open_core(core_text, loads):
     # The trim line's wire stays on the cmfb side of the break, the gates side
     # holding the trim gates alone.
     out += load_lines(body_nets(body), loads)
+    out += coupling_lines(couplings)
     out.append(".ends gm_core_open")
     return out
 
@@ -259,7 +326,7 @@ def deck():
     core_text = (CELLS / "gm_core.spice").read_text()
     top_text = (CELLS / "yamgmc.spice").read_text()
     top, drivers = open_top(top_text)
-    loads = wire_loads()
+    loads, couplings = wire_loads(scopes(core_text), extracted_caps())
 
     lines = ["yamgmc common-mode loop gain of nodes 1, 2 and 3",
              "* " + "-" * 76,
@@ -284,9 +351,9 @@ def deck():
               "* " + "-" * 76,
               "* Opened unit and top",
               "* " + "-" * 76]
-    lines += wired_cell((CELLS / "tcell.spice").read_text(), "tcell", loads)
-    lines += [""] + wired_cell((CELLS / "cmfb.spice").read_text(), "cmfb", loads)
-    lines += [""] + open_core(core_text, loads)
+    lines += wired_cell((CELLS / "tcell.spice").read_text(), "tcell", loads, couplings["tcell"])
+    lines += [""] + wired_cell((CELLS / "cmfb.spice").read_text(), "cmfb", loads, couplings["cmfb"])
+    lines += [""] + open_core(core_text, loads, couplings["gm_core_open"])
     lines += [""] + top
 
     saves = []

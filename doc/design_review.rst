@@ -255,11 +255,12 @@ from a reading of the first transistor-level filter and of the plan for the layo
        other rows are listed in signoff/pending.
      - margin column of the README's results table.
    * - R37
-     - cmloop opened the trim line by voltage alone and carried half the extracted wire
-       loads; node 2 reads 44.3° at ff, 1.71 V, 85 °C.
+     - Voltage-only injection and half the wire loads hid node 2 at 44.3° (ff, 1.71 V,
+       85 °C).
      - serious
-     - Double injection, every extracted load, jumpered CMFB nets; still open (note 1.36).
-     - rows pm_cm and pm_cm_cross (cmloop).
+     - Double injection, extracted loads; faster sd, adjacent CMFB rows, 0.7 I1 trim top:
+       51.7° worst (note 1.37).
+     - rows pm_cm, pm_cm_cross (cmloop).
    * - R38
      - No transmission zero on the offset-sized unit: the unit lags 13.7° at 15 MHz, and the
        gain has no minimum from 8 to 40 MHz.

@@ -509,6 +509,74 @@ im3_sum read -39.81 dBc and ripple_incm_high 0.502 dB at ff_cold, and model_edge
 amplifier was therefore left as it was, and pm_cm and pm_cm_cross stay in signoff/pending.
 A pair in weak inversion gives a trim current swing in proportion to its gain, so the
 amplifier that holds 0.6 I1 of range needs its dead zone, and the dead zone needs the slow node.
+Note 1.37 keeps the dead zone and makes the slow node faster.
+
+1.37 Node 2 common-mode loop mended at the slow node
+-----------------------------------------------------
+The operating point at ff, 1.71 V, 85 °C showed where the node 2 loop lost its phase. The
+dead-zone source xmoff, 12/6 µm at the edge of saturation (0.28 V across it), hung 71 fF of
+its drain on sd, which the LVT diode at 2.3 µA holds at 25 µS: with the wire, sd had its
+pole near 30 MHz and cost about 9° at the 5.6 MHz crossover. An ideal current source in
+place of xmoff gave +5.1°, and taking the wire of sd, trim or the load cascode sources
+nearly to zero gave +3.6°, +2.5° and +0.7°.
+
+The cmloop deck had also lumped every coupling of the extraction to vss. The sense tap's
+65 fF to the two outputs, which it follows, then counted as load on the tap instead of as
+sense capacitance, and the 21 and 17 fF from the tap to the clamp mirror nodes, which move
+against it, counted once instead of with their swing. The deck now keeps each coupling of at
+least 1 fF between two signal nets of one subcircuit of the opened unit; on the earlier
+cells this read node 2 at 45.5° at ff, 1.71 V, 85 °C (44.3° before), 46.4° at ff_hot and
+52.6° at tt.
+
+Each attempt below was run with the cmloop bench at the corners named
+(``signoff sim signoff/yamgmc.toml cmloop --corner ff_cold --at vdd=1.71 --at temp=85``,
+and the same with temp=-20), node 2, on copies of the cells; the first five before the deck
+kept its couplings, and from the sixth on the drawn core with xmoff resized.
+
+=============================================  ================  ==============================
+change                                         85 °C / -20 °C    other effect
+=============================================  ================  ==============================
+xmoff 3/1.5 µm                                 37.7°             crossover 3.1 MHz
+xmoff 4/2 µm                                   44.5°             dead zone 16% larger at tt
+xmoff 3.5/2 µm                                 47.1°
+xmoff 3/2 µm                                   48.4°             current within 5% of 12/6 µm
+xmsd and xmcp at L = 0.35 µm                   no figure         node common modes off vcm
+xmoff 3/2 µm, couplings kept, drawn            51.1° / 50.4°
+tail, top and diode at L = 1 µm                -0.4° / -0.1°
+xmsd 3 µm, xmcp 9 µm                           -0.1° / +0.6°
+CMFB rows beside the band gap                  52.4° / 52.4°     sd 19 to 12 fF, tg 33 to 26 fF
+trim diode and loads in one finger             +0.3° / 0°        not taken
+xmoff 3.7/2 µm                                 51.0° / 51.2°     model_edge 1.24 to 1.68%
+xmtop 0.7 I1, xmoff 3.4/2 µm                   52.5° / 54.1°     output CM within 4.5 mV of vcm
+xmtop 0.8 I1, xmoff 3/2 µm                     53.2° / 56.0°     trim range 0.8 I1, not taken
+=============================================  ================  ==============================
+
+xmoff at 3/2 µm keeps the W/L of the two load units and carries within 5% of their current
+at every corner, and in ``signoff run signoff/yamgmc.toml`` with the CMFB rows moved it met
+pm_cm, pm_cm_cross and cm_hold. But model_edge read 2.30% at ff_hot (2.05% before). The
+model bench fitted the output common mode 24 mV below vcm at ff_hot (18 mV before), and the
+model_edge error followed it: 2.17% with xmoff at 3.2/2 µm (20 mV), 2.60% at 4.5/3 µm (29 mV).
+The pair had never balanced at vcm, since the dead zone and the trim diode's share did not
+add up to half the tail. A larger xmoff centred the output common mode, but its extra
+current came out of sd, whose pole then cost 1.3°. The trim top xmtop at 0.7 I1 in place of
+0.6 I1 gives sd that current back, and xmoff at 3.4/2 µm centres the pair on it: the model
+bench fits the output common mode within 4.5 mV of vcm at every corner, and the trim range
+is 0 to 0.7 I1.
+
+The layout puts the CMFB devices on the two rows beside the gap between the NMOS and PMOS
+bands, so that the jumpers of trim, sd, sb and tg cross only that gap, and the sense
+capacitors beside the sense resistors, which took about 10 fF each off cm, outp and outn.
+The unit pins fell to 0.775 pF out and 0.695 pF in per side, ``make code`` resized the nodes
+and chose code 10, 0.787 V at tt (code 9 tunes at 0.793 V), and the register resets to
+code 10.
+
+``signoff run signoff/yamgmc.toml`` on these cells read pm_cm 53.7 to 60.8° (node 2, ff_hot
+least) and pm_cm_cross 51.7° at ff, 1.71 V, 85 °C and 55.0° at ff, 1.71 V, -20 °C. Of the
+listed misses, cm_hold read 0.14 to 5.5 mV (77 mV at ff_cold before), model_edge 0.78 to
+1.42% (2.08%), bias_ring 162 mV at ss_cold (229 mV) with the smaller xmoff on bl, and ripple_iref
+0.585 dB at ss_hot with iref 10% high (0.552 dB), within a tenth of its figure. The planted
+fault vcbuf_source_narrow is now caught by model_edge. ripple_incm_high read 0.437 dB at
+ff_cold (note 4.18), and ripple and ripple_incm_low 0.427 dB at most.
 
 2. Vc buffer
 ============
@@ -1478,6 +1546,8 @@ gain interpolated at the edge. In the clean-clone CI run named in the README, no
 to 191.4 µVrms (171.2 at ff_hot in the earlier run), ripple 0.489 dB at ff_cold (0.397 before) and
 ripple_incm_high 0.502 dB at ff_cold against 0.5 dB, which stands in signoff/pending and is not
 yet mended. ripple_iref reads 0.514 and 0.510 dB at ff_cold as well as 0.552 dB at ss_hot.
+With the output common modes centred on vcm (note 1.37), ripple_incm_high reads 0.437 dB at
+ff_cold and ripple_iref 0.446 dB at ff_cold, and ripple_iref stays over 0.5 dB only at ss_hot.
 
 5. Layout
 =========

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -113,3 +115,37 @@ def test_every_bank_switch_node_follows_its_code_bit():
     assert not missing, f"bank switch nodes without a guess: {missing[:10]}"
     assert not fixed, f"switch nodes whose guess ignores their code bit: {fixed[:10]}"
     assert not coded, f"p-n plates whose guess depends on the code: {coded[:10]}"
+
+
+def load_cmloop_deck():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("cmloop_deck", ROOT / "design" / "cmloop_deck.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_cmloop_couplings_stay_between_nets_of_one_subcircuit():
+    deck = load_cmloop_deck()
+    scopes = {"gm_core_open": {"cm": "cm", "outp": "outp", "outn": "outn", "kd1": "kd1"},
+              "cmfb": {"xcmfb_sd": "sd", "xcmfb_tail": "tail", "cm": "cm", "trim": "trim"}}
+    caps = [("cm", "outp", 30.0),          # both in the top: kept there
+            ("xcmfb_sd", "xcmfb_tail", 8.0),  # both in the cmfb: kept there
+            ("trim", "xcmfb_sd", 3.0),     # trim is a port of the cmfb: kept there
+            ("cm", "vcm", 20.0),           # a bias line holds vcm: load on cm
+            ("kd1", "xcmfb_sd", 2.0),      # no subcircuit holds both: load on each
+            ("cm", "kd1", 0.5)]            # below the least coupling kept: load on each
+    ground, coupled = deck.wire_loads(scopes, caps)
+    assert coupled["gm_core_open"] == {("cm", "outp"): 30.0}
+    assert coupled["cmfb"] == {("sd", "tail"): 8.0, ("sd", "trim"): 3.0}
+    assert ground == {"cm": 20.5, "kd1": 2.5, "xcmfb_sd": 2.0}
+
+
+def test_cmloop_deck_drops_the_coupling_of_partner_nets(tmp_path):
+    deck = load_cmloop_deck()
+    extracted = tmp_path / "core.spice"
+    extracted.write_text("* test core\nC1 outp outn 12e-15\nC2 outp vss 5e-15\n")
+    deck.ROOT = tmp_path
+    caps = deck.extracted_caps(extracted)
+    assert [(first, second) for first, second, _ in caps] == [("outp", "vss")]
+    assert caps[0][2] == pytest.approx(5.0)
