@@ -8,17 +8,28 @@ from yamgmc import measure
 from yamgmc.__main__ import main
 from yamgmc.raw import RawError, read
 
-from conftest import CASES
-
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(RawError, match="no such raw file"):
         read(tmp_path / "absent.raw", ["v(out)"])
 
 
-def test_garbled_file_fails():
-    with pytest.raises(RawError):
-        read(CASES / "garbled.raw", ["v(out)"])
+GARBLED = (b"Title: garbled\nDate: now\nPlotname: AC Analysis\nFlags: complex\n"
+           b"No. Variables: 2\nNo. Points: 5\nVariables:\n"
+           b"\t0\tfrequency\tfrequency\n\t1\tv(out)\tvoltage\nBinary:\n\x00\x01\x02")
+
+
+@pytest.fixture
+def garbled_raw(tmp_path):
+    """A raw file whose header promises five points and whose data stops after three bytes."""
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(GARBLED)
+    return path
+
+
+def test_garbled_file_fails(garbled_raw):
+    with pytest.raises(RawError, match="not a readable|cannot be read"):
+        read(garbled_raw, ["v(out)"])
 
 
 def test_missing_trace_fails(rc_raw):
@@ -47,7 +58,12 @@ def test_command_line_prints_figures(rc_raw, capsys):
     assert float(printed["stopband_db"]) == pytest.approx(10 * np.log10(1 + (1e6 / 159.155e3) ** 2), abs=0.05)
 
 
-@pytest.mark.parametrize("raw", ["absent.raw", "garbled.raw"])
-def test_command_line_fails_on_bad_input(raw, capsys):
-    assert main(["ac", str(CASES / raw)]) == 1
-    assert "error:" in capsys.readouterr().err
+def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
+    assert main(["ac", str(tmp_path / "absent.raw")]) == 1
+    assert "no such raw file" in capsys.readouterr().err
+
+
+def test_command_line_fails_on_a_garbled_file(garbled_raw, capsys):
+    assert main(["ac", str(garbled_raw)]) == 1
+    error = capsys.readouterr().err
+    assert "error:" in error and "no such raw file" not in error
