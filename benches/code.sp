@@ -4,7 +4,7 @@
 * Written by design/code_search.py (make code); do not edit by hand.
 * Chosen on 2026-12-25 by `signoff sim signoff/yamgmc.toml ac --corner tt --at iref_scale=1`
 * at each code of a bisection over codes 0 to 15: code 10 tunes at
-* vc_v = 0.7870 V, nearest the 0.7878 V at which
+* vc_v = 0.7855 V, nearest the 0.7877 V at which
 * `signoff sim signoff/yamgmc.toml tcell_gm --corner tt` gives 130 uS.
 .param code3=1 code2=0 code1=1 code0=0
-.param vc_code=0.7870
+.param vc_code=0.7855

@@ -19,7 +19,7 @@ xmtref  tc    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=12    l=6    nf=2 
 xmtcas  tg    bc    tc    vdd   sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode at tcell density
 xmtd    tg    tg    vss   vss   sky130_fd_pr__nfet_01v8     w=4   l=2    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ mirror diode
 xmtail  tail  tg    vss   vss   sky130_fd_pr__nfet_01v8     w=12  l=2    nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16 $ 0.6 I1 tail
-xmtop   trim  tg    vss   vss   sky130_fd_pr__nfet_01v8     w=14  l=2    nf=3  ad=2.707 as=2.707 pd=19.83 ps=19.83 $ 0.7 I1, top of the trim range; the 0.1 I1 above the trim diode's share speeds sd
+xmtop   trim  tg    vss   vss   sky130_fd_pr__nfet_01v8     w=14  l=2    nf=4  ad=2.538 as=2.538 pd=18.95 ps=18.95 $ 0.7 I1, top of the trim range; the 0.1 I1 above the trim diode's share speeds sd
 
 * ---------------------------------------------------------------- amplifier
 * xmoff takes the first 0.2 I1 of the tap side, and xmcp returns three times

@@ -9,7 +9,7 @@
 * measures on the extracted core (0.775 pF out, 0.695 pF in, per side).
 * Per node: fixed p-n squares, common-mode squares to vss, and the bank's p-n
 * and vss unit squares with their switch widths (um).
-.param c1_fixed_w = 4.26   c1_cm_w  = 14.64  c1_pn_w = 1.00  c1_gnd_w = 7.49  c1_tg_w = 0.42  c1_sw_w = 1.17
+.param c1_fixed_w = 4.27   c1_cm_w  = 14.64  c1_pn_w = 1.00  c1_gnd_w = 7.49  c1_tg_w = 0.42  c1_sw_w = 1.17
 .param c1_total = 6.3987p
 .param cl_fixed_w = 3.69   cl_cm_w  = 20.53  cl_pn_w = 1.00  cl_gnd_w = 6.87  cl_tg_w = 0.42  cl_sw_w = 0.99
 .param cl_total = 5.5187p

@@ -1572,6 +1572,15 @@ every item in KLayout and Magic (licon, mcon, li.5 and LU.2 among them). The sin
 core passes DRC, LVS and its gm_5mhz row. It grew from 48708 to 122030 µm² with the offset
 sizes of note 1.31.
 
+5.3 Trim top in fingers of a third of a micron
+----------------------------------------------
+xmtop at 14 µm in 3 fingers of note 1.37 put 4.667 µm fingers in the CMFB row, and the
+clean-clone CI run of that commit failed gm_core's DRC with 15 licon.2 items in KLayout and
+Magic, in the same way as note 5.2. The working tree had been run through
+``signoff run signoff/yamgmc.toml`` only, whose benches read the extraction and do not check
+it. xmtop now has 4 fingers of 3.5 µm, ``signoff run signoff/gm_core.toml --only drc,lvs``
+passes, and the cmloop bench reads node 2 at 51.7° at ff, 1.71 V, 85 °C as before.
+
 6. Model
 ========
 
