@@ -29,7 +29,7 @@ xmtop   trim  tg    vss   vss   sky130_fd_pr__nfet_01v8     w=14  l=2    nf=4  a
 * trim diode carries about 0.3 I1 and xmcp the other 0.4 I1.
 xmin1   sd    cm    tail  vss   sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5  nf=6  ad=5.075 as=5.075 pd=37.03 ps=37.03 $ weak inversion, gm/ID near 23
 xmin2   sb    vcm   tail  vss   sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5  nf=6  ad=5.075 as=5.075 pd=37.03 ps=37.03 $ matches xmin1
-xmoff   sd    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=3.4   l=2    nf=1  ad=0.986  as=0.986  pd=7.38   ps=7.38   $ 0.2 I1 dead zone, sized so the pair balances at vcm; short, so sd keeps its pole
+xmoff   sd    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=3.2   l=2    nf=1  ad=0.928  as=0.928  pd=6.98   ps=6.98   $ 0.2 I1 dead zone, the pair near balance at vcm; short, so sd keeps its pole
 xmsd    sd    sd    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=4   l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ LVT keeps the pair out of triode at ss_cold
 xmcp    trim  sd    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=12  l=0.5  nf=3  ad=2.32  as=2.32  pd=17.16 ps=17.16 $ three times xmsd, crossover below the sd pole
 xmsb    sb    sb    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5  nf=2  ad=1.74  as=1.74  pd=12.87 ps=12.87 $ balances the drains of the pair
