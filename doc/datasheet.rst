@@ -51,7 +51,7 @@ outn      output     as outp
 vc        input      0.4 to 1.2 V at the pin, operated from 0.6 to 1.0 V, high impedance
 vcm       input      0.875 V common-mode reference, gate load only
 iref      input      10 µA ± 10%, sunk into the bias block at 1.19 to 1.37 V
-code3..0  input      capacitor code, static CMOS levels, reset value 10 from code_reg
+code3..0  input      capacitor code, static CMOS levels, reset value 8 from code_reg
 ========  =========  ==================================================================
 
 Vc may be driven anywhere from 0.4 to 1.2 V. From 0.6 to 1.0 V the bias loops regulate and
@@ -73,14 +73,14 @@ iref source at 0 (the biasring bench at tt, 20 MΩ to vdd left on the pin) both 
 The capacitor code is held in code_reg, a 4-bit register loaded over a three-wire serial
 interface. A word is shifted in MSB first on each rising edge of sclk while load is low, and a
 rising edge with load high copies the shift register to the code outputs. An asynchronous
-reset (rst_n low) sets the code to 10, the code chosen at tt, and clears the shift register.
+reset (rst_n low) sets the code to 8, the code chosen at tt, and clears the shift register.
 The ports are listed below.
 
 =========  =========  ===================================================
 Port       Direction  Description
 =========  =========  ===================================================
 sclk       input      serial clock, 10 MHz at most
-rst_n      input      asynchronous reset, active low, code to 10
+rst_n      input      asynchronous reset, active low, code to 8
 sdi        input      serial data, MSB first
 load       input      strobe, high at a rising edge of sclk to load
 code[3:0]  output     capacitor code, to code3..code0 of the filter
@@ -111,7 +111,7 @@ instances are simulated from their extracted netlist (Magic, capacitance only) a
 vcbuf, vcbufi and capbank from their schematics with estimated wire loads. signoff writes
 "schematic" in the source column whenever any block of a bench is a schematic. The unit
 block benches (tcell_gm, headroom) and cmloop use the schematic unit, cmloop with every wire load
-and coupling of the extraction. The model rows compare
+of the extraction. The model rows compare
 the Verilog-A model gm_unit, fitted at each corner from block benches of the extracted core,
 with the transistor filter at the same corner and Vc.
 
@@ -131,18 +131,18 @@ The curves below are drawn from the raw files and logs of the run named in secti
 ----------
 
 gm_vc and edge_vc sweep Vc from 0.4 to 1.2 V at every corner outside CI (``make curves``,
-design/curves.toml), on the extracted core, the edge at the fixed code 10. The table below
+design/curves.toml), on the extracted core, the edge at the fixed code 8. The table below
 gives the run made on the commit of the clean-clone CI run of section 5. The operating point
 of each edge point is checked against vcm as in the Vc search of the benches.
 
 =======  ===================  ======================  ================================
 Corner   gm at 0.6 / 1.0 V    gm monotonic 0.6-1.0 V  node common mode within 40 mV
 =======  ===================  ======================  ================================
-tt       183 / 45 µS          yes                     0.65 to 1.15 V
+tt       183 / 45 µS          yes                     0.70 to 1.2 V
 ss_cold  205 / 57 µS          yes                     0.70 to 1.2 V
-ss_hot   166 / 43 µS          yes                     0.60 to 1.05 V and 1.15 to 1.2 V
+ss_hot   166 / 43 µS          yes                     0.60 to 1.0 V and 1.1 to 1.2 V
 ff_cold  202 / 45 µS          yes                     0.70 to 1.2 V
-ff_hot   161 / 42 µS          yes                     0.70 to 1.05 V, and 0.60 and 1.15 V
+ff_hot   161 / 42 µS          yes                     0.60 to 1.1 V
 =======  ===================  ======================  ================================
 
 Every tuned Vc of that run (0.706 to 0.842 V) lies inside the range of its corner where the
