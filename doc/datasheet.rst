@@ -111,7 +111,7 @@ instances are simulated from their extracted netlist (Magic, capacitance only) a
 vcbuf, vcbufi and capbank from their schematics with estimated wire loads. signoff writes
 "schematic" in the source column whenever any block of a bench is a schematic. The unit
 block benches (tcell_gm, headroom) and cmloop use the schematic unit, cmloop with every wire load
-of the extraction. The model rows compare
+and coupling of the extraction. The model rows compare
 the Verilog-A model gm_unit, fitted at each corner from block benches of the extracted core,
 with the transistor filter at the same corner and Vc.
 
@@ -181,9 +181,10 @@ offset of doc/mismatch.rst (2.357 mV) was run on an earlier commit and not repea
 ================  ===============================================================================
 Row               State in that run
 ================  ===============================================================================
-pm_cm             45.9° at ff_hot and 49.7° at ff_cold against 50°, node 2, read by double
-                  injection with the extracted wire loads (doc/notes.rst 1.36)
-pm_cm_cross       44.3° at ff, 1.71 V, 85 °C, the same loop at the supply and temperature
+pm_cm             46.4° at ff_hot and 48.9° at ff_cold against 50°, node 2, read by double
+                  injection with the extracted wire loads and couplings (doc/notes.rst 1.36
+                  and 1.37)
+pm_cm_cross       45.5° at ff, 1.71 V, 85 °C, the same loop at the supply and temperature
                   crossings, below 50° at all four ff crossings
 notch             no local minimum of the gain from 8 to 40 MHz at any corner, since the unit
                   lags 13.7° at 15 MHz at tt (doc/notes.rst 3.22)
@@ -194,7 +195,8 @@ ripple_iref       0.552 dB at ss_hot with iref 10% high, and 0.514 and 0.510 dB 
 cm_hold           77 mV at ff_cold under the -0.3 V input shift, with the low clamp at half current
 bias_ring         bl still settling 5 to 8 µs after the supply ramp at every corner (32 to 229 mV),
                   with the larger load units on bl
-model_edge        2.08% at ss_cold, with gm_unit not yet refitted to the resized core
+model_edge        2.08% at ss_cold, an error that follows the output common mode, which the CMFB
+                  holds 11 to 18 mV below vcm (doc/notes.rst 1.37)
 ================  ===============================================================================
 
 Rows of that run that hold with less than 10% of their limit in hand:

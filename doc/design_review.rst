@@ -255,11 +255,11 @@ from a reading of the first transistor-level filter and of the plan for the layo
        other rows are listed in signoff/pending.
      - margin column of the README's results table.
    * - R37
-     - Voltage-only injection and half the wire loads hid node 2 at 44.3° (ff, 1.71 V,
+     - Voltage-only injection and half the wire loads hid node 2 below 50° (ff, 1.71 V,
        85 °C).
      - serious
-     - Double injection, extracted loads; faster sd, adjacent CMFB rows, 0.7 I1 trim top:
-       51.7° worst (note 1.37).
+     - Double injection, extracted loads and couplings, jumpered CMFB nets; a faster amplifier
+       failed cm_hold (note 1.37). Still open.
      - rows pm_cm, pm_cm_cross (cmloop).
    * - R38
      - No transmission zero on the offset-sized unit: the unit lags 13.7° at 15 MHz, and the

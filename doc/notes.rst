@@ -509,9 +509,9 @@ im3_sum read -39.81 dBc and ripple_incm_high 0.502 dB at ff_cold, and model_edge
 amplifier was therefore left as it was, and pm_cm and pm_cm_cross stay in signoff/pending.
 A pair in weak inversion gives a trim current swing in proportion to its gain, so the
 amplifier that holds 0.6 I1 of range needs its dead zone, and the dead zone needs the slow node.
-Note 1.37 keeps the dead zone and makes the slow node faster.
+Note 1.37 keeps the dead zone and makes the slow node faster, which was left out as well.
 
-1.37 Node 2 common-mode loop mended at the slow node
+1.37 Faster slow node of the trim amplifier, left out
 -----------------------------------------------------
 The operating point at ff, 1.71 V, 85 °C showed where the node 2 loop lost its phase. The
 dead-zone source xmoff, 12/6 µm at the edge of saturation (0.28 V across it), hung 71 fF of
@@ -524,8 +524,8 @@ The cmloop deck had also lumped every coupling of the extraction to vss. The sen
 65 fF to the two outputs, which it follows, then counted as load on the tap instead of as
 sense capacitance, and the 21 and 17 fF from the tap to the clamp mirror nodes, which move
 against it, counted once instead of with their swing. The deck now keeps each coupling of at
-least 1 fF between two signal nets of one subcircuit of the opened unit; on the earlier
-cells this read node 2 at 45.5° at ff, 1.71 V, 85 °C (44.3° before), 46.4° at ff_hot and
+least 1 fF between two signal nets of one subcircuit of the opened unit; on the cells of
+note 1.36 this read node 2 at 45.5° at ff, 1.71 V, 85 °C (44.3° before), 46.4° at ff_hot and
 52.6° at tt.
 
 Each attempt below was run with the cmloop bench at the corners named
@@ -559,24 +559,54 @@ model_edge error followed it: 2.17% with xmoff at 3.2/2 µm (20 mV), 2.60% at 4.
 The pair had never balanced at vcm, since the dead zone and the trim diode's share did not
 add up to half the tail. A larger xmoff centred the output common mode, but its extra
 current came out of sd, whose pole then cost 1.3°. The trim top xmtop at 0.7 I1 in place of
-0.6 I1 gives sd that current back, and xmoff at 3.4/2 µm centres the pair on it: the model
-bench fits the output common mode within 4.5 mV of vcm at every corner, and the trim range
-is 0 to 0.7 I1.
+0.6 I1 gave sd that current back, and with xmoff at 3.4/2 µm the model bench fitted the
+output common mode within 4.5 mV of vcm at every corner, with the trim range 0 to 0.7 I1.
 
-The layout puts the CMFB devices on the two rows beside the gap between the NMOS and PMOS
-bands, so that the jumpers of trim, sd, sb and tg cross only that gap, and the sense
+Those cells met every row but ripple_iref, bias_ring and notch in ``signoff run
+signoff/yamgmc.toml`` on the working tree, but their clean-clone CI run gave no figure for
+the ac bench at ss_hot with iref 10% low. Its Vc search bisected at 0.636 V, where both the
+operating point and the transient operating point put node 2 112 mV below vcm. A power-up
+transient of 40 µs at a fixed Vc (plain ngspice on the bench's netlist at ss_hot with iref
+10% low; 3.0/2 µm on the extraction of 3.4/2 µm at code 10 with the width of xmoff edited,
+the others on their own extraction and code) shows that below some Vc the filter powers up
+with node 2 about 115 mV low and nodes 1 and 3 15 to 35 mV high, and stays there. A larger
+dead zone raises that Vc:
+
+==============  ====================  ==================
+xmoff           latched at and below  settled at vcm at
+==============  ====================  ==================
+12/6 µm, old    0.625 V               0.636 V
+3.0/2 µm        0.615 V               0.625 V
+3.2/2 µm        0.624 V               0.632 V
+3.4/2 µm        0.636 V               not run
+3.6/2 µm        0.640 V               0.648 V
+==============  ====================  ==================
+
+With xmoff at 3.0/2 µm the node common modes rang at 137.8 mV under the -0.3 V input shift at
+ff_hot (cm_hold), where 3.2/2 µm gave 8.3 mV and 3.6/2 µm 5.3 mV in single runs. xmoff was
+therefore set to 3.2/2 µm. The model bench fitted the output common mode 11 mV below vcm at
+ff_hot, and the filter tuned at 0.648 V at ss_hot with iref 10% low, 24 mV above the last
+latched point (the old cells tune there at 0.660 V, 35 mV above theirs).
+
+The layout put the CMFB devices on the two rows beside the gap between the NMOS and PMOS
+bands, so that the jumpers of trim, sd, sb and tg crossed only that gap, and the sense
 capacitors beside the sense resistors, which took about 10 fF each off cm, outp and outn.
-The unit pins fell to 0.775 pF out and 0.695 pF in per side, ``make code`` resized the nodes
-and chose code 10, 0.787 V at tt (code 9 tunes at 0.793 V), and the register resets to
-code 10.
+xmtop had 4 fingers of 3.5 µm (note 5.3). The unit pins fell to 0.775 pF out and 0.695 pF
+in per side, and ``make code`` resized the nodes and chose code 9.
 
-``signoff run signoff/yamgmc.toml`` on these cells read pm_cm 53.7 to 60.8° (node 2, ff_hot
-least) and pm_cm_cross 51.7° at ff, 1.71 V, 85 °C and 55.0° at ff, 1.71 V, -20 °C. Of the
-listed misses, cm_hold read 0.14 to 5.5 mV (77 mV at ff_cold before), model_edge 0.78 to
-1.42% (2.08%), bias_ring 162 mV at ss_cold (229 mV) with the smaller xmoff on bl, and ripple_iref
-0.585 dB at ss_hot with iref 10% high (0.552 dB), within a tenth of its figure. The planted
-fault vcbuf_source_narrow is now caught by model_edge. ripple_incm_high read 0.437 dB at
-ff_cold (note 4.18), and ripple and ripple_incm_low 0.427 dB at most.
+The clean-clone CI run of these cells (``.ci/run``, 2026-12-25) read pm_cm 54.0 to 60.0°
+(node 2, ff_hot least), pm_cm_cross 52.4° at ff, 1.71 V, 85 °C, model_edge 0.99 to 1.68%,
+ripple_incm_high 0.470 dB at ff_cold, ripple_iref 0.570 dB at ss_hot with iref 10% high
+(0.483 dB with iref 10% low), and bias_ring 162 mV at ss_cold (229 mV before). But cm_hold
+read 139.9 mV at ff_hot, against 77 mV at ff_cold in the listed miss, so the node common
+modes rang under the -0.3 V shift as with 3.0/2 µm, although a single startup run on the
+working tree before ``make code`` and the nodesets were redone had read 8.3 mV. The two
+hazards leave no dead zone with margin on either side: the latch wants a smaller xmoff and
+the ringing a larger one. Since cm_hold grew by more than a tenth of its listed figure, the
+cells, layout, code and register went back to those of note 1.36, and pm_cm and pm_cm_cross
+stay in signoff/pending. The deck's couplings were kept. The next step is the full low clamp
+of note 1.33 (0.28 mW more), which held cm_hold at every corner, together with this amplifier,
+and a start-up check of the latch at the low end of the tuning range.
 
 2. Vc buffer
 ============
@@ -1546,8 +1576,6 @@ gain interpolated at the edge. In the clean-clone CI run named in the README, no
 to 191.4 µVrms (171.2 at ff_hot in the earlier run), ripple 0.489 dB at ff_cold (0.397 before) and
 ripple_incm_high 0.502 dB at ff_cold against 0.5 dB, which stands in signoff/pending and is not
 yet mended. ripple_iref reads 0.514 and 0.510 dB at ff_cold as well as 0.552 dB at ss_hot.
-With the output common modes centred on vcm (note 1.37), ripple_incm_high reads 0.437 dB at
-ff_cold and ripple_iref 0.446 dB at ff_cold, and ripple_iref stays over 0.5 dB only at ss_hot.
 
 5. Layout
 =========
@@ -1578,8 +1606,9 @@ xmtop at 14 µm in 3 fingers of note 1.37 put 4.667 µm fingers in the CMFB row,
 clean-clone CI run of that commit failed gm_core's DRC with 15 licon.2 items in KLayout and
 Magic, in the same way as note 5.2. The working tree had been run through
 ``signoff run signoff/yamgmc.toml`` only, whose benches read the extraction and do not check
-it. xmtop now has 4 fingers of 3.5 µm, ``signoff run signoff/gm_core.toml --only drc,lvs``
-passes, and the cmloop bench reads node 2 at 51.7° at ff, 1.71 V, 85 °C as before.
+it. With 4 fingers of 3.5 µm ``signoff run signoff/gm_core.toml --only drc,lvs`` passed,
+and the cmloop bench read node 2 at 51.7° at ff, 1.71 V, 85 °C as before. Those cells were
+left out later (note 1.37), and xmtop is again 12 µm in 3 fingers of 4 µm.
 
 6. Model
 ========

@@ -60,7 +60,7 @@ The top-level ports are listed below.
 ## 2. Results
 
 The table below comes from the run of `.ci/run` on a clean clone of main with an empty HOME
-on commit dddba40 ("Datasheet known limits give causes for every row within 10%"), printed by `design/results_table.py` from its
+on commit deb7a4e ("CMFB, layout, code and register back to e3517d1"), printed by `design/results_table.py` from its
 `build/signoff/yamgmc/spec`. The netlist column names what each row simulates: the extracted
 gm_core (Magic, fingers merged, `make extract`) with bias, vcbuf, vcbufi and capbank on their
 schematics, the schematic alone, or the model, logic or flow. The margin column gives the
@@ -74,7 +74,9 @@ CI is 2.357 mV (`make mismatch`, doc/mismatch.rst, on the commit that it names, 
 CMFB nets were jumpered and P1 went from 640 to 800 µm). signoff notes that an operating point of
 cmloop came from ngspice's transient fallback: that is the Vc search solving its points by the
 transient alone at tt and ff with 1.71 V and -20 °C, where the node common modes settle 7 to
-10 mV below vcm as at tt (doc/notes.rst 4.17).
+10 mV below vcm as at tt (doc/notes.rst 4.17). cmloop loads its schematic units with the
+extraction's wire loads and keeps the extraction's couplings between nets of one subcircuit
+(doc/notes.rst 1.37).
 
 | row | unit | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot | other | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -85,7 +87,7 @@ transient alone at tt and ff with 1.71 V and -20 °C, where the node common mode
 | noise | uVrms | at most 200 | extracted gm_core, other blocks schematic | 169.4 | 149.6 | 166.9 | 169.1 | 191.4 |  | 191.4 | 4.3 % |
 | stopband | dB | at least 30 | extracted gm_core, other blocks schematic | 34.09 | 33.57 | 33.19 | 33.81 | 34.31 |  | 33.19 | 10.6 % |
 | pm_vc | deg | at least 50 | extracted gm_core, other blocks schematic | 80.23 | 80.73 | 81.2 | 78.79 | 77.87 |  | 77.87 | 55.7 % |
-| pm_cm | deg | at least 50 | schematic | 53.01 | 55.55 | 53.12 | 49.66 | 45.9 |  | 45.9 | -8.2 % |
+| pm_cm | deg | at least 50 | schematic | 52.57 | 54.93 | 54.11 | 48.88 | 46.39 |  | 46.39 | -7.2 % |
 | power | mW | at most 5.5 | extracted gm_core, other blocks schematic | 4.897 |  |  |  |  |  | 4.897 | 11.0 % |
 | function_tt | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.3336 |  |  |  |  |  | -0.3336 | 66.6 % |
 | function | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.3336 | -0.2691 | -0.4597 | -0.2945 | -0.4014 |  | -0.4597 | 54.0 % |
@@ -115,7 +117,7 @@ transient alone at tt and ff with 1.71 V and -20 °C, where the node common mode
 | im3_sum | dBc | at most -40 | extracted gm_core, other blocks schematic | -43.43 | -42.26 | -46.76 | -40.13 | -44.95 |  | -40.13 | 0.3 % |
 | even_order | dBc | at most -60 | extracted gm_core, other blocks schematic | -80.25 | -79.62 | -83.9 | -78.43 | -80.3 |  | -78.43 | 30.7 % |
 | cm_hold | mV | at most 20 | extracted gm_core, other blocks schematic | 0.1397 | 0.07058 | 0.1959 | 76.97 | 5.32 |  | 76.97 | -284.9 % |
-| pm_cm_cross | deg | at least 50 | schematic |  |  |  |  |  | tt temp=-20 vdd=1.71 52.64; tt temp=-20 vdd=1.89 53.35; tt temp=85 vdd=1.71 50.4; tt temp=85 vdd=1.89 51.81; ss_cold temp=-20 vdd=1.71 55.55; ss_cold temp=-20 vdd=1.89 56.25; ss_cold temp=85 vdd=1.71 53.12; ss_cold temp=85 vdd=1.89 54.68; ff_cold temp=-20 vdd=1.71 48.85; ff_cold temp=-20 vdd=1.89 49.66; ff_cold temp=85 vdd=1.71 44.34; ff_cold temp=85 vdd=1.89 45.9 | 44.34 | -11.3 % |
+| pm_cm_cross | deg | at least 50 | schematic |  |  |  |  |  | tt temp=-20 vdd=1.71 51.93; tt temp=-20 vdd=1.89 52.58; tt temp=85 vdd=1.71 51.29; tt temp=85 vdd=1.89 52.17; ss_cold temp=-20 vdd=1.71 54.93; ss_cold temp=-20 vdd=1.89 55.5; ss_cold temp=85 vdd=1.71 54.11; ss_cold temp=85 vdd=1.89 55.25; ff_cold temp=-20 vdd=1.71 48.07; ff_cold temp=-20 vdd=1.89 48.88; ff_cold temp=85 vdd=1.71 45.49; ff_cold temp=85 vdd=1.89 46.39 | 45.49 | -9.0 % |
 | pm_bias | deg | at least 50 | extracted gm_core, other blocks schematic | 57.42 | 57.36 | 61.48 | 54.32 | 58.5 |  | 54.32 | 8.6 % |
 | bias_ring | mV | at most 1 | extracted gm_core, other blocks schematic | 84.24 | 229.2 | 89.2 | 88.66 | 31.59 |  | 229.2 | -22822.3 % |
 | pm_vcbi | deg | at least 50 | extracted gm_core, other blocks schematic | 91.79 | 92.23 | 91.85 | 91.61 | 91.31 |  | 91.31 | 82.6 % |
@@ -124,31 +126,31 @@ transient alone at tt and ff with 1.71 V and -20 °C, where the node common mode
 | bank_step_spread | % | at most 5 | schematic | 2.309 | 1.795 | 2.097 | 3.407 | 3.332 |  | 3.407 | 31.9 % |
 | code_monotonic |  | at least 1 | extracted gm_core, other blocks schematic | 1 | 1 | 1 | 1 | 1 |  | 1 | -0.0 % |
 
-The run took 1149 s (19 min 9 s) on 8 cores from `make test` to the last verdict, as
+The run took 1059 s (17 min 39 s) on 8 cores from `make test` to the last verdict, as
 `.ci/run` printed it, and exited 0. The CPU time of each bench in that run is given below
 (`design/cpu_table.py`).
 
 | bench | runs | CPU (s) | per run (s) |
 |---|---|---|---|
-| tone | 5 | 1389 | 278 |
-| offset | 30 | 1320 | 44 |
-| twotone | 5 | 840 | 168 |
-| ac | 15 | 599 | 40 |
-| cmloop | 17 | 597 | 35 |
-| startup | 5 | 384 | 77 |
-| latch | 5 | 237 | 47 |
-| biasring | 5 | 228 | 46 |
-| codesweep | 5 | 174 | 35 |
-| vcbiloop | 5 | 123 | 25 |
-| noise | 5 | 113 | 23 |
-| vcloop | 5 | 93 | 19 |
-| biasloop | 5 | 45 | 9 |
+| tone | 5 | 1258 | 252 |
+| offset | 30 | 1021 | 34 |
+| twotone | 5 | 750 | 150 |
+| cmloop | 17 | 581 | 34 |
+| ac | 15 | 419 | 28 |
+| startup | 5 | 351 | 70 |
+| latch | 5 | 227 | 45 |
+| biasring | 5 | 186 | 37 |
+| codesweep | 5 | 171 | 34 |
+| noise | 5 | 121 | 24 |
+| vcbiloop | 5 | 117 | 23 |
+| vcloop | 5 | 85 | 17 |
 | power | 1 | 40 | 40 |
+| biasloop | 5 | 36 | 7 |
 | headroom | 5 | 9 | 2 |
-| capbank | 5 | 8 | 2 |
+| capbank | 5 | 9 | 2 |
 | vcfollow | 5 | 7 | 1 |
 | tcell_gm | 5 | 7 | 1 |
-| all | 133 | 6213 | |
+| all | 133 | 5394 | |
 
 The datasheet is doc/datasheet.rst, with its characteristics tables and plots generated from
 the same run and from `make curves` on its commit (`make datasheet`), and doc/crossings.rst
