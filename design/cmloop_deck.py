@@ -179,10 +179,7 @@ def scopes(core_text):
             continue
         cell_header, cell_body = subcircuit((CELLS / f"{cell}.spice").read_text(), cell)
         ports = cell_header[2:]
-        names = {}
-        for net in body_nets(cell_body):
-            if net.lower() not in {port.lower() for port in ports}:
-                names[INNER[cell] + net.lower()] = net
+        names = {INNER[cell] + net.lower(): net for net in inner_nets(cell_header, cell_body)}
         for port, net in zip(ports, terminals):
             if cell == "tcell" and net.lower() == "trim":
                 continue
@@ -202,11 +199,16 @@ def body_nets(body):
     return nets
 
 
+def inner_nets(header, body):
+    """The nets of a subcircuit body that are not its ports."""
+    ports = {net.lower() for net in header[2:]}
+    return [net for net in body_nets(body) if net.lower() not in ports]
+
+
 def wired_cell(text, name, loads, couplings):
     """A copy of tcell or cmfb with the wire loads of its inner nets and its couplings."""
     header, body = subcircuit(text, name)
-    ports = {net.lower() for net in header[2:]}
-    inner = [net for net in body_nets(body) if net.lower() not in ports]
+    inner = inner_nets(header, body)
     out = [f".subckt {name}_wired {' '.join(header[2:])}"]
     out += [line for line in body if not line.lower().startswith(".include")]
     out += load_lines(inner, loads, INNER[name])

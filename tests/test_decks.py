@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_decks.py  generated benches match their generators
 # ----------------------------------------------------------------------------
+import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +9,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("cmloop_deck", ROOT / "design" / "cmloop_deck.py")
+deck = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(deck)
 
 
 def test_cmloop_deck_is_current():
@@ -117,16 +121,7 @@ def test_every_bank_switch_node_follows_its_code_bit():
     assert not coded, f"p-n plates whose guess depends on the code: {coded[:10]}"
 
 
-def load_cmloop_deck():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("cmloop_deck", ROOT / "design" / "cmloop_deck.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_cmloop_couplings_stay_between_nets_of_one_subcircuit():
-    deck = load_cmloop_deck()
     scopes = {"gm_core_open": {"cm": "cm", "outp": "outp", "outn": "outn", "kd1": "kd1"},
               "cmfb": {"xcmfb_sd": "sd", "xcmfb_tail": "tail", "cm": "cm", "trim": "trim"}}
     caps = [("cm", "outp", 30.0),          # both in the top: kept there
@@ -142,10 +137,8 @@ def test_cmloop_couplings_stay_between_nets_of_one_subcircuit():
 
 
 def test_cmloop_deck_drops_the_coupling_of_partner_nets(tmp_path):
-    deck = load_cmloop_deck()
     extracted = tmp_path / "core.spice"
     extracted.write_text("* test core\nC1 outp outn 12e-15\nC2 outp vss 5e-15\n")
-    deck.ROOT = tmp_path
     caps = deck.extracted_caps(extracted)
     assert [(first, second) for first, second, _ in caps] == [("outp", "vss")]
     assert caps[0][2] == pytest.approx(5.0)
