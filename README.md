@@ -60,7 +60,7 @@ The top-level ports are listed below.
 ## 2. Results
 
 The table below comes from the run of `.ci/run` on a clean clone of main with an empty HOME
-on commit deb7a4e ("CMFB, layout, code and register back to e3517d1"), printed by `design/results_table.py` from its
+on commit 30431df ("cmloop generator: one helper lists a subcircuit's inner nets"), printed by `design/results_table.py` from its
 `build/signoff/yamgmc/spec`. The netlist column names what each row simulates: the extracted
 gm_core (Magic, fingers merged, `make extract`) with bias, vcbuf, vcbufi and capbank on their
 schematics, the schematic alone, or the model, logic or flow. The margin column gives the
@@ -126,31 +126,31 @@ extraction's wire loads and keeps the extraction's couplings between nets of one
 | bank_step_spread | % | at most 5 | schematic | 2.309 | 1.795 | 2.097 | 3.407 | 3.332 |  | 3.407 | 31.9 % |
 | code_monotonic |  | at least 1 | extracted gm_core, other blocks schematic | 1 | 1 | 1 | 1 | 1 |  | 1 | -0.0 % |
 
-The run took 1059 s (17 min 39 s) on 8 cores from `make test` to the last verdict, as
+The run took 1136 s (18 min 56 s) on 8 cores from `make test` to the last verdict, as
 `.ci/run` printed it, and exited 0. The CPU time of each bench in that run is given below
 (`design/cpu_table.py`).
 
 | bench | runs | CPU (s) | per run (s) |
 |---|---|---|---|
-| tone | 5 | 1258 | 252 |
-| offset | 30 | 1021 | 34 |
-| twotone | 5 | 750 | 150 |
-| cmloop | 17 | 581 | 34 |
-| ac | 15 | 419 | 28 |
-| startup | 5 | 351 | 70 |
-| latch | 5 | 227 | 45 |
-| biasring | 5 | 186 | 37 |
-| codesweep | 5 | 171 | 34 |
-| noise | 5 | 121 | 24 |
-| vcbiloop | 5 | 117 | 23 |
-| vcloop | 5 | 85 | 17 |
-| power | 1 | 40 | 40 |
+| offset | 30 | 1281 | 43 |
+| tone | 5 | 1266 | 253 |
+| twotone | 5 | 755 | 151 |
+| cmloop | 17 | 593 | 35 |
+| ac | 15 | 575 | 38 |
+| startup | 5 | 341 | 68 |
+| latch | 5 | 229 | 46 |
+| biasring | 5 | 228 | 46 |
+| codesweep | 5 | 165 | 33 |
+| vcbiloop | 5 | 128 | 26 |
+| noise | 5 | 127 | 25 |
+| vcloop | 5 | 83 | 17 |
 | biasloop | 5 | 36 | 7 |
-| headroom | 5 | 9 | 2 |
+| power | 1 | 30 | 30 |
 | capbank | 5 | 9 | 2 |
-| vcfollow | 5 | 7 | 1 |
+| headroom | 5 | 8 | 2 |
 | tcell_gm | 5 | 7 | 1 |
-| all | 133 | 5394 | |
+| vcfollow | 5 | 6 | 1 |
+| all | 133 | 5868 | |
 
 The datasheet is doc/datasheet.rst, with its characteristics tables and plots generated from
 the same run and from `make curves` on its commit (`make datasheet`), and doc/crossings.rst
