@@ -32,18 +32,22 @@ xmdnn   outn  qa    vss   vss   sky130_fd_pr__nfet_01v8     w=25  l=0.5  nf=5  a
 * ---------------------------------------------------------------- low clamp
 * Complement of the high clamp with a PMOS pair. Its tail starves near vdd at
 * the slow cold corner only while the tap is high, where this clamp is off.
-* The mirror at qd is 8 to 1. At 12 to 1 the qd pole let the common modes ring
-* at 172 mV peak to peak at ff_hot under a -0.3 V input shift, and at 6 to 1
-* the 15 uA clamp let them ring at 98 mV at ff_cold.
-xmlt    lt    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=22.5  l=4    nf=3  ad=4.35  as=4.35  pd=31.16 ps=31.16 $ 12.5 uA tail
-xml1    ld1   cm    lt    lt    sky130_fd_pr__pfet_01v8_lvt w=20    l=0.5  nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74 $ own well, dead zone near 0.1 V, small tap load
-xml2    ld2   vcm   lt    lt    sky130_fd_pr__pfet_01v8_lvt w=20    l=0.5  nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74 $ matches xml1
-xmld1   ld1   ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=5     l=2    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ mirror diode
-xmld2   ld2   ld2   vss   vss   sky130_fd_pr__nfet_01v8     w=5     l=2    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ balances the drains of the pair
-xmlc1   qd    ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=5     l=2    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ copy of the tap side
-xmlr1   qd    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=18    l=4    nf=3  ad=3.48  as=3.48  pd=25.16 ps=25.16 $ 10 uA, 0.8 of the tail
-xmlq    qd    qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=3.75  l=0.5  nf=1  ad=1.087  as=1.087  pd=8.08   ps=8.08 $ takes the excess, up to 2.5 uA
-xmupp   outp  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=30  l=0.5  nf=15 ad=4.64  as=4.64  pd=36.64 ps=36.64 $ eight times xmlq, 20 uA
+* The reference takes 0.7 of the tail, so the clamp begins about 50 mV below
+* vcm, before the CMFB's trim range runs out. With 0.8 of the tail, node 2
+* held a second state 0.1 V low at ss_hot with iref 10% low, for Vc up to
+* 0.645 V, where the units' common-mode cross gain outweighs the CMFB.
+* The mirror at qd is 6 to 1: up to 7.5 uA of excess, 45 uA into each output.
+* At half current (12.5 uA tail, 8 to 1) the node common modes rang at 77 to
+* 140 mV under a -0.3 V input shift at ff_cold and ff_hot.
+xmlt    lt    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=45    l=4    nf=3  ad=8.7   as=8.7   pd=61.16 ps=61.16 $ 25 uA tail
+xml1    ld1   cm    lt    lt    sky130_fd_pr__pfet_01v8_lvt w=40    l=0.5  nf=10 ad=6.38  as=6.38  pd=47.19 ps=47.19 $ own well, dead zone near 0.1 V, small tap load
+xml2    ld2   vcm   lt    lt    sky130_fd_pr__pfet_01v8_lvt w=40    l=0.5  nf=10 ad=6.38  as=6.38  pd=47.19 ps=47.19 $ matches xml1
+xmld1   ld1   ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=10    l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ mirror diode
+xmld2   ld2   ld2   vss   vss   sky130_fd_pr__nfet_01v8     w=10    l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ balances the drains of the pair
+xmlc1   qd    ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=10    l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ copy of the tap side
+xmlr1   qd    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=31.5  l=4    nf=3  ad=6.09  as=6.09  pd=43.16 ps=43.16 $ 17.5 uA, 0.7 of the tail
+xmlq    qd    qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=5     l=0.5  nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ takes the excess, up to 7.5 uA
+xmupp   outp  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=30  l=0.5  nf=15 ad=4.64  as=4.64  pd=36.64 ps=36.64 $ six times xmlq, up to 45 uA
 xmupn   outn  qd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=30  l=0.5  nf=15 ad=4.64  as=4.64  pd=36.64 ps=36.64 $ matches xmupp
 
 .ends gm_core

@@ -34,7 +34,7 @@ xrgb    inn   gb    vss         sky130_fd_pr__res_high_po_0p35 l=3.0            
 * Load unit is pfet_01v8 w=6 l=6, a tenth of I1 on bl. Seven units are fixed,
 * and the trim device copies the trim diode of the CMFB.
 xmfixa  ca    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=42    l=6    nf=7  ad=6.96   as=6.96   pd=50.32  ps=50.32  $ 0.7 I1, gm/ID near 7 for noise, L = 6 for offset
-xmtrma  ca    trim  vdd   vdd   sky130_fd_pr__pfet_01v8     w=3     l=1.5  nf=3  ad=0.58   as=0.58   pd=5.16   ps=5.16   $ 0 to 0.6 I1 from the CMFB, L = 1.5 trades offset for the trim pole
+xmtrma  ca    trim  vdd   vdd   sky130_fd_pr__pfet_01v8     w=3     l=1.5  nf=3  ad=0.58   as=0.58   pd=5.16   ps=5.16   $ 0 to 0.7 I1 from the CMFB, L = 1.5 trades offset for the trim pole
 xmcasa  outn  bc    ca    vdd   sky130_fd_pr__pfet_01v8     w=10  l=0.5  nf=2  ad=2.175 as=2.175 pd=15.87 ps=15.87 $ cascode, small drain at the output
 xmfixb  cb    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=42    l=6    nf=7  ad=6.96   as=6.96   pd=50.32  ps=50.32  $ matches xmfixa
 xmtrmb  cb    trim  vdd   vdd   sky130_fd_pr__pfet_01v8     w=3     l=1.5  nf=3  ad=0.58   as=0.58   pd=5.16   ps=5.16   $ matches xmtrma

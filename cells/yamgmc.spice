@@ -6,14 +6,14 @@
 * Capacitor sizes from design/ladder.py
 * ============================================================================
 * Written by design/ladder.py --write from the unit pins that design/unit_caps.py
-* measures on the extracted core (0.793 pF out, 0.702 pF in, per side).
+* measures on the extracted core (0.777 pF out, 0.696 pF in, per side).
 * Per node: fixed p-n squares, common-mode squares to vss, and the bank's p-n
 * and vss unit squares with their switch widths (um).
-.param c1_fixed_w = 3.62   c1_cm_w  = 14.64  c1_pn_w = 1.00  c1_gnd_w = 7.49  c1_tg_w = 0.42  c1_sw_w = 1.17
+.param c1_fixed_w = 4.21   c1_cm_w  = 14.64  c1_pn_w = 1.00  c1_gnd_w = 7.49  c1_tg_w = 0.42  c1_sw_w = 1.17
 .param c1_total = 6.3987p
-.param cl_fixed_w = 3.27   cl_cm_w  = 20.53  cl_pn_w = 1.00  cl_gnd_w = 6.87  cl_tg_w = 0.42  cl_sw_w = 0.99
+.param cl_fixed_w = 3.65   cl_cm_w  = 20.53  cl_pn_w = 1.00  cl_gnd_w = 6.87  cl_tg_w = 0.42  cl_sw_w = 0.99
 .param cl_total = 5.5187p
-.param c3_fixed_w = 9.99   c3_cm_w  = 15.59  c3_pn_w = 3.19  c3_gnd_w = 3.72  c3_tg_w = 1.34  c3_sw_w = 0.42
+.param c3_fixed_w = 10.11  c3_cm_w  = 15.64  c3_pn_w = 3.20  c3_gnd_w = 3.69  c3_tg_w = 1.35  c3_sw_w = 0.42
 .param c3_total = 6.3987p
 .param c2_w       = 12.98
 .param lag2_l     = 2.30

@@ -51,13 +51,16 @@ outn      output     as outp
 vc        input      0.4 to 1.2 V at the pin, operated from 0.6 to 1.0 V, high impedance
 vcm       input      0.875 V common-mode reference, gate load only
 iref      input      10 µA ± 10%, sunk into the bias block at 1.19 to 1.37 V
-code3..0  input      capacitor code, static CMOS levels, reset value 8 from code_reg
+code3..0  input      capacitor code, static CMOS levels, reset value 9 from code_reg
 ========  =========  ==================================================================
 
 Vc may be driven anywhere from 0.4 to 1.2 V. From 0.6 to 1.0 V the bias loops regulate and
 the unit's gm falls monotonically with Vc at every corner (section 6.2), and the five corners
 tune to 5.0 MHz inside this range. Outside it the filter stays biased but its edge is not
-specified.
+specified. Below each corner's range of section 6.2 the node common modes may settle off vcm:
+at ss_hot with iref 10% low, where the filter tunes at 0.648 V, a start with Vc held at 0.60 V
+leaves node 2 about 0.1 V low, and it returns to vcm once Vc rises past 0.625 V (doc/notes.rst
+1.38, plain ngspice runs outside CI).
 
 After the supply ramps, the bias block drives its bn and bp lines by two start-up kicks that
 stay on until each line's diode carries most of its final current, and are off in operation.
@@ -73,14 +76,14 @@ iref source at 0 (the biasring bench at tt, 20 MΩ to vdd left on the pin) both 
 The capacitor code is held in code_reg, a 4-bit register loaded over a three-wire serial
 interface. A word is shifted in MSB first on each rising edge of sclk while load is low, and a
 rising edge with load high copies the shift register to the code outputs. An asynchronous
-reset (rst_n low) sets the code to 8, the code chosen at tt, and clears the shift register.
+reset (rst_n low) sets the code to 9, the code chosen at tt, and clears the shift register.
 The ports are listed below.
 
 =========  =========  ===================================================
 Port       Direction  Description
 =========  =========  ===================================================
 sclk       input      serial clock, 10 MHz at most
-rst_n      input      asynchronous reset, active low, code to 8
+rst_n      input      asynchronous reset, active low, code to 9
 sdi        input      serial data, MSB first
 load       input      strobe, high at a rising edge of sclk to load
 code[3:0]  output     capacitor code, to code3..code0 of the filter
@@ -131,7 +134,7 @@ The curves below are drawn from the raw files and logs of the run named in secti
 ----------
 
 gm_vc and edge_vc sweep Vc from 0.4 to 1.2 V at every corner outside CI (``make curves``,
-design/curves.toml), on the extracted core, the edge at the fixed code 8. The table below
+design/curves.toml), on the extracted core, the edge at the fixed code 9. The table below
 gives the run made on the commit of the clean-clone CI run of section 5. The operating point
 of each edge point is checked against vcm as in the Vc search of the benches.
 

@@ -234,7 +234,7 @@ from a reading of the first transistor-level filter and of the plan for the layo
      - moderate
      - Nodes sized from the extracted pins with a measured 2.7-step calibration, search over
        all sixteen codes (note 3.19).
-     - benches/code.sp, code 8.
+     - benches/code.sp, code 9.
    * - R29
      - The in-band sum products read up to -39.7 dBc at ff_cold while the im3 row read only
        the difference products.
@@ -258,8 +258,8 @@ from a reading of the first transistor-level filter and of the plan for the layo
      - Voltage-only injection and half the wire loads hid node 2 below 50° (ff, 1.71 V,
        85 °C).
      - serious
-     - Double injection, extracted loads and couplings, jumpered CMFB nets; a faster amplifier
-       failed cm_hold (note 1.37). Still open.
+     - Double injection, extracted loads and couplings; short dead-zone source, 0.7 I1 trim
+       top, full low clamp engaging at 0.7 of its tail (notes 1.37 and 1.38).
      - rows pm_cm, pm_cm_cross (cmloop).
    * - R38
      - No transmission zero on the offset-sized unit: the unit lags 13.7° at 15 MHz, and the

@@ -604,9 +604,63 @@ working tree before ``make code`` and the nodesets were redone had read 8.3 mV. 
 hazards leave no dead zone with margin on either side: the latch wants a smaller xmoff and
 the ringing a larger one. Since cm_hold grew by more than a tenth of its listed figure, the
 cells, layout, code and register went back to those of note 1.36, and pm_cm and pm_cm_cross
-stay in signoff/pending. The deck's couplings were kept. The next step is the full low clamp
-of note 1.33 (0.28 mW more), which held cm_hold at every corner, together with this amplifier,
-and a start-up check of the latch at the low end of the tuning range.
+stay in signoff/pending. The deck's couplings were kept. Note 1.38 takes this amplifier again
+with the full low clamp of note 1.33.
+
+1.38 Faster trim amplifier with the full low clamp
+--------------------------------------------------
+The cells of note 1.37 with xmoff at 3.2/2 µm (xmtop 0.7 I1 in 4 fingers of 3.5 µm, the CMFB
+rows beside the band gap, the sense capacitors beside the resistors) were taken again, and the
+low clamp went back to its full current of note 1.33: a 25 µA tail and pair, 10/2 µm diodes
+and a 6 to 1 excess mirror. ``make code`` chose code 9 (unit pins 0.777 pF out and 0.696 pF
+in per side), and the nodesets and the cmloop deck were regenerated. With the clamp reference
+at 0.8 of the tail, ``signoff sim signoff/yamgmc.toml startup`` read cm_hold 10.0 mV at ff_hot
+and at most 0.24 mV elsewhere: under the -0.3 V shift node 2 sat 104 mV low and node 1 50 mV
+high, still drifting by about 4 mV/µs at the end of the window, a slow settle and not a ring.
+The cmloop bench read pm_cm 53.7 to 60.1° and pm_cm_cross 52.2° at ff, 1.71 V, 85 °C, and the
+ac bench at ss_hot with iref 10% low tuned at 0.648 V.
+
+The power-up latch of note 1.37 was then traced with plain ngspice on the ac bench's netlist at
+ss_hot with iref 10% low: a transient operating point of 40 µs at a fixed Vc, and, from such a
+start, Vc ramped over 60 µs. With the 0.8 reference a start at 0.625 V or below left node 2
+107 mV low and nodes 1 and 3 12 and 27 mV high. A ramp up from a latched start at 0.60 V held
+that state up to 0.642 V and left it only between 0.642 and 0.650 V, past the tuned 0.648 V,
+while a ramp down from 0.66 V held node 2 near vcm down to 0.585 V: the filter has two states
+from about 0.585 to 0.645 V. In the low state the trim line of x12 and x32 sat at 0.147 V,
+with xmtop in triode and the trim range spent, and the low clamp had only begun (qd at 0.95 V).
+Node 2's common-mode conductance is then the clamp's alone, and the positive common-mode loops
+of note 1.6 through nodes 1 and 3 hold the state. A clamp that takes over where the trim range
+ends closes that gap. The table gives the clamp reference (xmlr1) against the latch; the first
+four rows edit the extraction's xmlr1, the last is the extraction of the drawn 0.7 reference.
+
+========================  ==============================  ========================================
+clamp reference           fixed-Vc start at ss_hot,       other effect
+                          iref 10% low
+========================  ==============================  ========================================
+0.8 of the tail           node 2 low at 0.625 V and below  ramp up leaves the latch at 0.642-0.650 V
+0.7 of the tail           node 2 low at 0.60 V and below   ramp up leaves the latch at 0.600-0.613 V
+0.65 of the tail          holds down to 0.60 V             node 2 30 to 70 mV high from 0.58 V down
+0.6 of the tail           holds down to 0.60 V             node 2 23 to 45 mV high from 0.58 V down
+0.5 of the tail           node 2 low at 0.56 and 0.50 V    clamp on at balance
+0.7, drawn and extracted  node 2 99 mV low at 0.60 V,      ramp up leaves the latch at 0.600-0.625 V,
+                          held at 0.605 V and above        ramp down holds to 0.593 V
+========================  ==============================  ========================================
+
+Below 0.7 of the tail node 2 is pushed to the high side at low Vc, where the high clamp, at 0.8
+of its own tail, holds it. At 0.7 the clamp begins about ln(7/3)·n·UT, some 35 mV in weak
+inversion, below vcm, and is off at every tuned operating point, where the node common modes
+sit within 12 mV of vcm; its excess reaches 7.5 µA, 45 µA into each output. The fixed-Vc
+starts and the ramps were run outside CI, on copies of the ac bench's netlist. At tt, ss_cold,
+ff_cold and ff_hot with iref 10% low the same fixed-Vc start at 0.60 V left node 2 63 to
+103 mV low, well below where those cases tune (0.740 to 0.829 V), in line with the common-mode
+ranges of the datasheet's section on tuning.
+
+``signoff run signoff/yamgmc.toml`` on the working tree with the 0.7 reference read pm_cm
+53.65 to 60.02° (node 2, ff_hot least), pm_cm_cross 52.07° at ff, 1.71 V, 85 °C, cm_hold 0.02
+to 1.18 mV, model_edge 1.00 to 1.69%, ripple_incm_high 0.469 dB at ff_cold, ripple_iref
+0.572 dB at ss_hot with iref 10% high (0.552 dB listed before), bias_ring 156 mV at ss_cold
+and power 5.20 mW at tt, against 4.90 mW with the half clamp. The planted fault aimed at
+model_edge now fails its row.
 
 2. Vc buffer
 ============
@@ -1608,7 +1662,8 @@ Magic, in the same way as note 5.2. The working tree had been run through
 ``signoff run signoff/yamgmc.toml`` only, whose benches read the extraction and do not check
 it. With 4 fingers of 3.5 µm ``signoff run signoff/gm_core.toml --only drc,lvs`` passed,
 and the cmloop bench read node 2 at 51.7° at ff, 1.71 V, 85 °C as before. Those cells were
-left out later (note 1.37), and xmtop is again 12 µm in 3 fingers of 4 µm.
+left out (note 1.37) and then taken again with the full low clamp (note 1.38), so xmtop is
+14 µm in 4 fingers of 3.5 µm.
 
 6. Model
 ========

@@ -24,9 +24,9 @@ SIZES = {
     "mtcas": (2,    0.5,  1),
     "mtd":   (4,    2,    1),
     "mtail": (12,   2,    3),
-    "mtop":  (12,   2,    3),
+    "mtop":  (14,   2,    4),
     "min":   (30,   0.5,  6),
-    "moff":  (12,   6,    1),
+    "moff":  (3.2,  2,    1),
     "msd":   (4,    0.5,  1),
     "mcp":   (12,   0.5,  3),
     "msb":   (8,    0.5,  2),
@@ -38,12 +38,12 @@ SIZES = {
     "mkr1":  (32,   8,    2),
     "mkq":   (1.25, 0.5,  1),
     "mdn":   (25,   0.5,  5),
-    "mlt":   (22.5, 4,    3),
-    "ml":    (20,   0.5,  5),
-    "mld":   (5,    2,    1),
-    "mlc1":  (5,    2,    1),
-    "mlr1":  (18,   4,    3),
-    "mlq":   (3.75, 0.5,  1),
+    "mlt":   (45,   4,    3),
+    "ml":    (40,   0.5,  10),
+    "mld":   (10,   2,    1),
+    "mlc1":  (10,   2,    1),
+    "mlr1":  (31.5, 4,    3),
+    "mlq":   (5,    0.5,  1),
     "mup":   (30,   0.5,  15),
 }
 RG_L       = 3.0      # gate resistors, res_high_po_0p35
@@ -272,10 +272,11 @@ def whole(*names):
 
 # Each band is one guard ring, its tap type and net (the well net for PMOS),
 # with its rows bottom to top. The P1 and P2 wells of the two halves stack
-# za, zb, za so that both halves share one centroid. The CMFB devices of the
-# first ptap device row and of the third ntap row stand at the same x, under
-# the jumpers of trim, sd, sb and tg. The cascodes and trim loads of the tcell
-# keep the left end of their row, nearest the spines.
+# za, zb, za so that both halves share one centroid. The CMFB devices take the
+# top row of the NMOS band and the bottom row of the PMOS band, at the same x,
+# so that the jumpers of trim, sd, sb and tg cross only the gap between the
+# bands. The cascodes and trim loads of the tcell keep the left end of their
+# row, nearest the spines.
 RCM_PATTERN = "ABBA" * (RCM_SEGS // 2)
 BANDS = [
     ("ptap", "vss", [
@@ -283,18 +284,18 @@ BANDS = [
          ("res", "AABB", {"A": ("inp", "ga"), "B": ("inn", "gb")}, RG_L / 2)],
     ]),
     ("ptap", "vss", [
-        whole("mkr1", "mkq", "mkt", "mk2", "mk1") + split("ABBA", {"A": "min1", "B": "min2"})
-        + split("ABBA", {"A": "mtail", "B": "mtop"}) + whole("mtd"),
         split("ABBA", {"A": "mdnp", "B": "mdnn"}) + whole("mld1", "mld2", "mlc1"),
         [dummy("mn1a", "vss")] + split("ABBA", {"A": "mn1a", "B": "mn1b"}) + [dummy("mn1a", "vss")],
         [dummy("mn2a", "vss")] + split("ABBA", {"A": "mn2a", "B": "mn2b"}) + [dummy("mn2a", "vss")],
         split("ABBA", {"A": "msnka", "B": "msnkb"}),
+        whole("mkr1", "mkq", "mkt", "mk2", "mk1") + split("ABBA", {"A": "min1", "B": "min2"})
+        + split("ABBA", {"A": "mtail", "B": "mtop"}) + whole("mtd"),
     ]),
     ("ntap", "vdd", [
-        split("ABBA", {"A": "msrca", "B": "msrcb"}),
-        split("ABBAABBA", {"A": "mfixa", "B": "mfixb"}),
         split("ABBA", {"A": "mcasa", "B": "mcasb"}) + split("AB", {"A": "mtrma", "B": "mtrmb"})
         + whole("mtrd", "mcp", "msd", "moff", "msb", "mtcas", "mtref"),
+        split("ABBA", {"A": "msrca", "B": "msrcb"}),
+        split("ABBAABBA", {"A": "mfixa", "B": "mfixb"}),
         whole("mkd1", "mkd2", "mkc1", "mlt", "mlr1", "mlq"),
         split("AB", {"A": "mupp", "B": "mupn"}),
     ]),
@@ -383,6 +384,7 @@ axis = max(row_width(row) for _, _, rows in BANDS for row in rows) / 2
 connections = []      # (net, x, y) on met2, to be joined at the net's spine
 labels = {}
 bands_out = []
+rings = []            # guard ring extents, bottom band first
 
 band_y = 0.0
 for ring, well, rows in BANDS:
@@ -464,17 +466,22 @@ for ring, well, rows in BANDS:
     connections.append((well, x0 + RING_W / 2, y0 + RING_W / 2))
 
     bands_out.append(channels)
+    rings.append((x0, y0, x1, y1))
     band_y = y1 + BAND_GAP
 
 # ----------------------------------------------------------------------------
 # Sense capacitors
 # ----------------------------------------------------------------------------
 # One met3 plate under both capm; each top plate leaves on met4, one upward
-# and one downward, so that they never cross.
-cap_y = band_y + 3.0
+# and one downward, so that they never cross. The plate stands left of the
+# resistor band, beside the sense resistors, so that the spines of cm, outp and
+# outn stop at the highest of their devices. Above the top band the plate
+# added about 10 fF of spine to cm and to each output.
 cap_x = 2.0
 gap = 1.5
+cap_y = snap((rings[0][1] + rings[0][3] - CAP_L - 1.0) / 2)
 plate = (cap_x - 2.0, cap_y, cap_x + 2 * CAP_W + gap + 1.0, cap_y + CAP_L + 1.0)
+assert plate[2] + 5.0 < rings[0][0] and plate[3] + 3.0 < rings[1][1], "sense capacitors overlap a band"
 rect("m3", *plate)
 cap_wires = []
 for index, net in enumerate(("outp", "outn")):

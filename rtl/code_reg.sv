@@ -5,7 +5,7 @@
 // The reset value is the code that the code search chose at tt, which
 // benches/code.sp holds. The logic bench compares the two.
 module code_reg #(
-  parameter logic [3:0] RESET_CODE = 4'd8
+  parameter logic [3:0] RESET_CODE = 4'd9
 ) (
   input  logic       sclk,
   input  logic       rst_n,

@@ -26,7 +26,7 @@ def test_reset_code_in_either_bit_order():
 
 
 def test_chosen_code_is_read():
-    assert bench.reset_code(ROOT / "benches" / "code.sp") == 8
+    assert bench.reset_code(ROOT / "benches" / "code.sp") == 9
 
 
 @pytest.mark.parametrize("case", ["code_garbled.sp", "code_short.sp", "missing.sp"])

@@ -42,7 +42,7 @@ The blocks are listed in the table below, one SPICE subcircuit a file in cells/.
 | vcbufi | cells/vcbufi.spice | the same follower with degenerated pairs and two half pairs on inp and inn, driving vcbi = vc plus the input common mode less vcm to the four P1 gates of Gin |
 | capbank | cells/capbank.spice | 4-bit binary cap_mim_m3_1 bank, p-n and to-vss branches, each step 2% of its node's whole capacitance |
 | yamgmc | cells/yamgmc.spice | the top: eight gm_core, three capbank, fixed MIM, C2, the node 2 lag resistors of G21 and G23, bias, vcbuf and vcbufi |
-| code_reg | rtl/code_reg.sv | 4-bit capacitor code register with a three-wire serial load, reset to code 8 |
+| code_reg | rtl/code_reg.sv | 4-bit capacitor code register with a three-wire serial load, reset to code 9 |
 | gm_unit | model/gm_unit.va | Verilog-A model of one unit for OpenVAF, fitted at each corner by the model bench |
 
 The top-level ports are listed below.
