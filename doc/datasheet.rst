@@ -57,15 +57,16 @@ code3..0  input      capacitor code, static CMOS levels, reset value 9 from code
 Vc may be driven anywhere from 0.4 to 1.2 V. From 0.6 to 1.0 V the bias loops regulate and
 the unit's gm falls monotonically with Vc at every corner (section 6.2), and the five corners
 tune to 5.0 MHz inside this range. Outside it the filter stays biased but its edge is not
-specified. Below each corner's range of section 6.2 the node common modes may settle off vcm:
-at ss_hot with iref 10% low, where the filter tunes at 0.648 V, a start with Vc held at 0.60 V
-leaves node 2 about 0.1 V low, and it returns to vcm once Vc rises past 0.625 V (doc/notes.rst
-1.38, plain ngspice runs outside CI).
+specified. The node common modes hold within 40 mV of vcm over the Vc range of each corner
+given in section 6.2. A start at a low Vc can also settle off vcm: at ss_hot with iref 10% low,
+where the filter tunes at 0.648 V, a start with Vc held at 0.60 V leaves node 2 about 0.1 V
+low, and node 2 returns to vcm once Vc rises past 0.625 V (doc/notes.rst 1.38, plain ngspice
+runs outside CI).
 
 After the supply ramps, the bias block drives its bn and bp lines by two start-up kicks that
 stay on until each line's diode carries most of its final current, and are off in operation.
 bl is still settling from 5 to 8 µs after a 1 µs ramp (bias_ring, section 9), and the
-filter's node common modes settle within 4.249 µs of the ramp at ss_hot (startup row,
+filter's node common modes settle within 2.916 µs of the ramp at ss_cold (startup row,
 section 5). With the
 iref source at 0 (the biasring bench at tt, 20 MΩ to vdd left on the pin) both kicks are off
 20 µs after the ramp.
@@ -141,16 +142,16 @@ of each edge point is checked against vcm as in the Vc search of the benches.
 =======  ===================  ======================  ================================
 Corner   gm at 0.6 / 1.0 V    gm monotonic 0.6-1.0 V  node common mode within 40 mV
 =======  ===================  ======================  ================================
-tt       183 / 45 µS          yes                     0.70 to 1.2 V
-ss_cold  205 / 57 µS          yes                     0.70 to 1.2 V
-ss_hot   166 / 43 µS          yes                     0.60 to 1.0 V and 1.1 to 1.2 V
+tt       183 / 45 µS          yes                     0.55 to 1.2 V
+ss_cold  205 / 57 µS          yes                     0.60 V and 0.70 to 1.2 V
+ss_hot   166 / 43 µS          yes                     0.50 to 1.2 V
 ff_cold  202 / 45 µS          yes                     0.70 to 1.2 V
-ff_hot   161 / 42 µS          yes                     0.60 to 1.1 V
+ff_hot   161 / 42 µS          yes                     0.60 to 1.15 V
 =======  ===================  ======================  ================================
 
-Every tuned Vc of that run (0.706 to 0.842 V) lies inside the range of its corner where the
+Every tuned Vc of that run (0.698 to 0.846 V) lies inside the range of its corner where the
 node common modes hold, and so does the run at ss_hot with iref 10% low, which tunes at
-0.660 V.
+0.648 V.
 
 7. Crossings
 ============
@@ -164,11 +165,12 @@ figures included, are kept in the table "yamgmc crossings", written by ``make cr
 =========
 
 gm_core is drawn by layout/gm_core.py with the composite pairs common-centroid, and measures
-308.0 by 391.1 µm, an area of 120461 µm² (``signoff run signoff/gm_core.toml``, which passed
+308.0 by 372.8 µm, an area of 114820 µm² (``signoff run signoff/gm_core.toml``, which passed
 DRC in KLayout and Magic, LVS in netgen, the gm_5mhz row and its planted layout fault). The
-CMFB nets that cross from the NMOS to the PMOS devices (trim, sd, sb and tg) are joined by
-met4 jumpers over their own devices, which keeps each near 40 fF. The rest of the filter is
-not drawn.
+CMFB devices stand on the rows either side of the gap between the NMOS and PMOS bands, and
+the nets that cross it (trim, sd, sb and tg) are joined by met4 jumpers over their own
+devices, which keeps each at 10 to 27 fF to ground. The sense capacitors stand beside the
+sense resistors. The rest of the filter is not drawn.
 
 .. figure:: gm_core_layout.png
 
@@ -177,29 +179,19 @@ not drawn.
 9. Known limits
 ===============
 
-The clean-clone CI run of section 5 (offset 1.90 mV sigma over the 30 CI samples at tt) leaves
+The clean-clone CI run of section 5 (offset 2.116 mV sigma over the 30 CI samples at tt) leaves
 the rows below unmet. They stand in signoff/pending with their reasons. The 200-sample
 offset of doc/mismatch.rst (2.357 mV) was run on an earlier commit and not repeated.
 
 ================  ===============================================================================
 Row               State in that run
 ================  ===============================================================================
-pm_cm             46.4° at ff_hot and 48.9° at ff_cold against 50°, node 2, read by double
-                  injection with the extracted wire loads and couplings (doc/notes.rst 1.36
-                  and 1.37)
-pm_cm_cross       45.5° at ff, 1.71 V, 85 °C, the same loop at the supply and temperature
-                  crossings, below 50° at all four ff crossings
 notch             no local minimum of the gain from 8 to 40 MHz at any corner, since the unit
                   lags 13.7° at 15 MHz at tt (doc/notes.rst 3.22)
-ripple_incm_high  0.502 dB at ff_cold with the input common mode 50 mV high, once the gain at
-                  the ripple edge is read (doc/notes.rst 4.18)
-ripple_iref       0.552 dB at ss_hot with iref 10% high, and 0.514 and 0.510 dB at ff_cold at
-                  both ends of the iref range
-cm_hold           77 mV at ff_cold under the -0.3 V input shift, with the low clamp at half current
-bias_ring         bl still settling 5 to 8 µs after the supply ramp at every corner (32 to 229 mV),
+ripple_iref       0.572 dB at ss_hot with iref 10% high (0.481 dB with iref 10% low); the other
+                  corners hold at both ends of the iref range, ff_cold least (0.478 dB)
+bias_ring         bl still settling 5 to 8 µs after the supply ramp at every corner (12 to 156 mV),
                   with the larger load units on bl
-model_edge        2.08% at ss_cold, an error that follows the output common mode, which the CMFB
-                  holds 11 to 18 mV below vcm (doc/notes.rst 1.37)
 ================  ===============================================================================
 
 Rows of that run that hold with less than 10% of their limit in hand:
@@ -207,18 +199,24 @@ Rows of that run that hold with less than 10% of their limit in hand:
 ================  ===============================================================================
 Row               State in that run
 ================  ===============================================================================
-im3_sum           -40.13 dBc at ff_cold against -40 dBc, from the node common modes at twice the
+im3_sum           -40.58 dBc at ff_cold against -40 dBc, from the node common modes at twice the
                   tone frequency, which modulate the gm of the units that read them
-im3               -42.86 dBc at ff_cold against -40 dBc, from the same common modes
-noise             191.4 µVrms at ff_hot against 200 µVrms, led by the sink and source IB
-                  devices and N1 (doc/notes.rst 1.20), now read up to 5.000 MHz
-ripple            0.489 dB at ff_cold against 0.5 dB, where the unit's phase at 5 MHz leads
+im3               -42.96 dBc at ff_cold against -40 dBc, from the same common modes
+noise             192.1 µVrms at ff_hot against 200 µVrms, led by the sink and source IB
+                  devices and N1 (doc/notes.rst 1.20), read up to 5.000 MHz
+pm_cm_cross       52.07° at ff, 1.71 V, 85 °C against 50°, node 2, read by double injection with
+                  the extraction's wire loads and couplings (doc/notes.rst 1.36 to 1.38)
+pm_cm             53.65° at ff_hot against 50°, the same loop
+power             5.203 mW at tt against 5.5 mW, with the low clamp at its full current
+                  (doc/notes.rst 1.33 and 1.38)
+ripple_incm_high  0.469 dB at ff_cold against 0.5 dB with the input common mode 50 mV high
+ripple_incm_low   0.459 dB at ff_cold against 0.5 dB with the input common mode 50 mV low
+ripple            0.457 dB at ff_cold against 0.5 dB, where the unit's phase at 5 MHz leads
                   most against the node 2 lag set for ss_hot (doc/notes.rst 3.14 and 3.21)
-ripple_incm_low   0.489 dB at ff_cold against 0.5 dB, the same cause
 pm_bias           54.3° against 50°, not yet traced
 gm_series         1.03 against the 0.9 to 1.1 band, the unit's series gain
-bank_step         1.982% against the 1.9 to 2.1% band, the bank's mean step
-edge              5.008 MHz against 4.85 to 5.15 MHz, which is the Vc search's resolution inside
+bank_step         1.983% against the 1.9 to 2.1% band, the bank's mean step
+edge              5.011 MHz against 4.85 to 5.15 MHz, which is the Vc search's resolution inside
                   a 3% band
 code_monotonic    1 at every corner against at least 1, a pass or fail figure whose margin reads
                   0 by construction

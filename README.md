@@ -60,103 +60,105 @@ The top-level ports are listed below.
 ## 2. Results
 
 The table below comes from the run of `.ci/run` on a clean clone of main with an empty HOME
-on commit 30431df ("cmloop generator: one helper lists a subcircuit's inner nets"), printed by `design/results_table.py` from its
+on commit 17bd158 ("CMFB: short dead-zone source, 0.7 I1 trim top and the full low clamp at a
+0.7 reference"), printed by `design/results_table.py` from its
 `build/signoff/yamgmc/spec`. The netlist column names what each row simulates: the extracted
 gm_core (Magic, fingers merged, `make extract`) with bias, vcbuf, vcbufi and capbank on their
 schematics, the schematic alone, or the model, logic or flow. The margin column gives the
-worst figure's distance from its limit in percent of the limit. The code is 8, from the code
-search named in benches/code.sp. The run ended `SIGNOFF OPEN`: pm_cm, pm_cm_cross, notch,
-ripple_incm_high, ripple_iref, cm_hold, bias_ring and model_edge miss and stand in
-signoff/pending with their reasons, with the planted fault that aims at model_edge. The
-gm_core configuration ended `SIGNOFF PASS` (DRC in KLayout and Magic, LVS, pex, gm_5mhz and
-its layout fault) with a core area of 120461 µm². The offset over 200 mismatch samples outside
-CI is 2.357 mV (`make mismatch`, doc/mismatch.rst, on the commit that it names, before the
-CMFB nets were jumpered and P1 went from 640 to 800 µm). signoff notes that an operating point of
+worst figure's distance from its limit in percent of the limit. The code is 9, from the code
+search named in benches/code.sp. The run ended `SIGNOFF OPEN`: notch, ripple_iref and
+bias_ring miss and stand in signoff/pending with their reasons, and every planted fault was
+caught. The gm_core configuration ended `SIGNOFF PASS` (DRC in KLayout and Magic, LVS, pex,
+gm_5mhz and its layout fault) with a core area of 114820 µm². The offset over 200 mismatch
+samples outside CI is 2.357 mV (`make mismatch`, doc/mismatch.rst, on the commit that it
+names, before the CMFB nets were jumpered, P1 went from 640 to 800 µm and the CMFB and low
+clamp took their present sizes). signoff notes that an operating point of
 cmloop came from ngspice's transient fallback: that is the Vc search solving its points by the
-transient alone at tt and ff with 1.71 V and -20 °C, where the node common modes settle 7 to
-10 mV below vcm as at tt (doc/notes.rst 4.17). cmloop loads its schematic units with the
+transient alone at tt and ff with 1.71 V and -20 °C, where the node common modes settle 1.5 to
+2.9 mV below vcm, as at tt (2.6 to 3.8 mV below; doc/notes.rst 4.17). cmloop loads its schematic units with the
 extraction's wire loads and keeps the extraction's couplings between nets of one subcircuit
 (doc/notes.rst 1.37).
 
 | row | unit | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot | other | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| edge | MHz | 4.85 to 5.15 | extracted gm_core, other blocks schematic | 5.008 | 4.997 | 5.008 | 5.007 | 5.002 |  | 5.008 | 2.8 % |
-| tuning | V | 0.4 to 1.2 | extracted gm_core, other blocks schematic | 0.7886 | 0.8058 | 0.7058 | 0.8417 | 0.7667 |  | 0.8417 | 29.9 % |
-| offset | mV | sigma at most 3 | extracted gm_core, other blocks schematic |  |  |  |  |  | tt sigma of 30 samples 1.903 | 1.903 | 36.6 % |
-| im3 | dBc | at most -40 | extracted gm_core, other blocks schematic | -48.18 | -46.26 | -54.08 | -42.86 | -49.44 |  | -42.86 | 7.2 % |
-| noise | uVrms | at most 200 | extracted gm_core, other blocks schematic | 169.4 | 149.6 | 166.9 | 169.1 | 191.4 |  | 191.4 | 4.3 % |
-| stopband | dB | at least 30 | extracted gm_core, other blocks schematic | 34.09 | 33.57 | 33.19 | 33.81 | 34.31 |  | 33.19 | 10.6 % |
-| pm_vc | deg | at least 50 | extracted gm_core, other blocks schematic | 80.23 | 80.73 | 81.2 | 78.79 | 77.87 |  | 77.87 | 55.7 % |
-| pm_cm | deg | at least 50 | schematic | 52.57 | 54.93 | 54.11 | 48.88 | 46.39 |  | 46.39 | -7.2 % |
-| power | mW | at most 5.5 | extracted gm_core, other blocks schematic | 4.897 |  |  |  |  |  | 4.897 | 11.0 % |
-| function_tt | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.3336 |  |  |  |  |  | -0.3336 | 66.6 % |
-| function | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.3336 | -0.2691 | -0.4597 | -0.2945 | -0.4014 |  | -0.4597 | 54.0 % |
-| startup | us | at most 20 | extracted gm_core, other blocks schematic | 2.949 | 3.834 | 4.249 | 2.428 | 2.766 |  | 4.249 | 78.8 % |
-| model_edge | % | at most 2 | model (gm_unit), against the extracted gm_core filter | 1.93 | 2.081 | 1.614 | 1.596 | 2.054 |  | 2.081 | -4.0 % |
+| edge | MHz | 4.85 to 5.15 | extracted gm_core, other blocks schematic | 5.003 | 5.011 | 5.008 | 4.99 | 4.992 |  | 5.011 | 2.7 % |
+| tuning | V | 0.4 to 1.2 | extracted gm_core, other blocks schematic | 0.7886 | 0.8042 | 0.698 | 0.8464 | 0.7667 |  | 0.8464 | 29.5 % |
+| offset | mV | sigma at most 3 | extracted gm_core, other blocks schematic |  |  |  |  |  | tt sigma of 30 samples 2.116 | 2.116 | 29.5 % |
+| im3 | dBc | at most -40 | extracted gm_core, other blocks schematic | -48.25 | -46.43 | -54.35 | -42.96 | -49.27 |  | -42.96 | 7.4 % |
+| noise | uVrms | at most 200 | extracted gm_core, other blocks schematic | 170.1 | 149.3 | 165 | 173.1 | 192.1 |  | 192.1 | 3.9 % |
+| stopband | dB | at least 30 | extracted gm_core, other blocks schematic | 34.31 | 33.77 | 33.31 | 34.01 | 34.5 |  | 33.31 | 11.0 % |
+| pm_vc | deg | at least 50 | extracted gm_core, other blocks schematic | 80.06 | 80.71 | 81.1 | 78.01 | 77.05 |  | 77.05 | 54.1 % |
+| pm_cm | deg | at least 50 | schematic | 57.93 | 60.02 | 56.51 | 54.99 | 53.65 |  | 53.65 | 7.3 % |
+| power | mW | at most 5.5 | extracted gm_core, other blocks schematic | 5.203 |  |  |  |  |  | 5.203 | 5.4 % |
+| function_tt | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.4494 |  |  |  |  |  | -0.4494 | 55.1 % |
+| function | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.4494 | -0.3832 | -0.5021 | -0.5331 | -0.4911 |  | -0.5331 | 46.7 % |
+| startup | us | at most 20 | extracted gm_core, other blocks schematic | 1.875 | 2.916 | 2.631 | 1.746 | 1.904 |  | 2.916 | 85.4 % |
+| model_edge | % | at most 2 | model (gm_unit), against the extracted gm_core filter | 1.562 | 1.624 | 1.415 | 1 | 1.686 |  | 1.686 | 15.7 % |
 | logic_bench |  | at most 0 | RTL in Icarus | 0 |  |  |  |  |  | 0 | 0 |
 | logic_setup | ns | at least 0 | routed netlist (OpenROAD) | 26.32 |  |  |  |  |  | 26.32 | 26.32 ns |
-| logic_hold | ns | at least 0 | routed netlist (OpenROAD) | 0.1836 |  |  |  |  |  | 0.1836 | 0.1836 ns |
+| logic_hold | ns | at least 0 | routed netlist (OpenROAD) | 0.2191 |  |  |  |  |  | 0.2191 | 0.2191 ns |
 | logic_route |  | at most 0 | routed netlist (OpenROAD) | 0 |  |  |  |  |  | 0 | 0 |
-| im3_stretch | dBc | at most -50 | extracted gm_core, other blocks schematic | -48.18 | -46.26 | -54.08 | -42.86 | -49.44 |  | -42.86 | -14.3 % (stretch) |
-| sfdr_model | dB | at least 50 | model (gm_unit), against the extracted gm_core filter | 43.68 | 42.27 | 48.39 | 40.64 | 45.36 |  | 40.64 | -18.7 % (stretch) |
-| ripple | dB | at most 0.5 | extracted gm_core, other blocks schematic | 0.3426 | 0.3439 | 0.4255 | 0.4892 | 0.3601 |  | 0.4892 | 2.2 % |
-| notch | dB | at least 3 | extracted gm_core, other blocks schematic | 0 | 0 | 0 | 0.002839 | 0 |  | 0 | -100.0 % |
-| latch | us | at most 20 | extracted gm_core, other blocks schematic | 1.646 | 1.901 | 2.033 | 1.297 | 1.339 |  | 2.033 | 89.8 % |
-| x_margin | V | at least 0.02 | schematic | 0.06947 | 0.06881 | 0.03071 | 0.102 | 0.06089 |  | 0.03071 | 53.6 % |
-| z_margin | V | at least 0.02 | schematic | 0.3518 | 0.07737 | 0.3097 | 0.4199 | 0.6547 |  | 0.07737 | 286.8 % |
+| im3_stretch | dBc | at most -50 | extracted gm_core, other blocks schematic | -48.25 | -46.43 | -54.35 | -42.96 | -49.27 |  | -42.96 | -14.1 % (stretch) |
+| sfdr_model | dB | at least 50 | model (gm_unit), against the extracted gm_core filter | 43.55 | 42.09 | 48.71 | 41.27 | 45.08 |  | 41.27 | -17.5 % (stretch) |
+| ripple | dB | at most 0.5 | extracted gm_core, other blocks schematic | 0.3555 | 0.3423 | 0.4121 | 0.4568 | 0.3611 |  | 0.4568 | 8.6 % |
+| notch | dB | at least 3 | extracted gm_core, other blocks schematic | 0 | 0 | 0 | 0.0125 | 0.0001296 |  | 0 | -100.0 % |
+| latch | us | at most 20 | extracted gm_core, other blocks schematic | 1.604 | 1.859 | 1.891 | 1.269 | 1.337 |  | 1.891 | 90.5 % |
+| x_margin | V | at least 0.02 | schematic | 0.06922 | 0.06881 | 0.03048 | 0.1022 | 0.061 |  | 0.03048 | 52.4 % |
+| z_margin | V | at least 0.02 | schematic | 0.3521 | 0.07728 | 0.3101 | 0.4196 | 0.6546 |  | 0.07728 | 286.4 % |
 | gm_series |  | 0.9 to 1.1 | schematic | 1.016 | 1.027 | 1.03 | 1.013 | 1.017 |  | 1.03 | 6.4 % |
-| switch_corner | MHz | at least 200 | schematic | 1931 | 782.2 | 998.5 | 2568 | 1934 |  | 782.2 | 291.1 % |
+| switch_corner | MHz | at least 200 | schematic | 1925 | 783.6 | 1001 | 2553 | 1923 |  | 783.6 | 291.8 % |
 | vc_follow | mV | at most 2 | schematic | 0.03857 | 0.02664 | 0.04959 | 0.03293 | 0.0581 |  | 0.0581 | 97.1 % |
 | vc_dc_follow | mV | at most 5 | extracted gm_core, other blocks schematic | 0.03877 | 0.02734 | 0.05009 | 0.03293 | 0.05753 |  | 0.05753 | 98.8 % |
-| ripple_incm_high | dB | at most 0.5 | extracted gm_core, other blocks schematic | 0.3366 | 0.335 | 0.3678 | 0.5025 | 0.3563 |  | 0.5025 | -0.5 % |
-| ripple_incm_low | dB | at most 0.5 | extracted gm_core, other blocks schematic | 0.3737 | 0.3558 | 0.4337 | 0.4892 | 0.3666 |  | 0.4892 | 2.2 % |
-| function_incm_high | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.3624 | -0.2235 | -0.6289 | -0.2776 | -0.4686 |  | -0.6289 | 37.1 % |
-| function_incm_low | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.2133 | -0.1707 | -0.04465 | -0.2754 | -0.2585 |  | -0.2754 | 72.5 % |
-| tuning_iref | V | 0.4 to 1.2 | extracted gm_core, other blocks schematic |  |  |  |  |  | ss_hot iref_scale=0.9 0.6605; ss_hot iref_scale=1.1 0.7355; ff_cold iref_scale=0.9 0.8261; ff_cold iref_scale=1.1 0.8542 | 0.8542 | 28.8 % |
-| ripple_iref | dB | at most 0.5 | extracted gm_core, other blocks schematic |  |  |  |  |  | tt iref_scale=0.9 0.3492; tt iref_scale=1.1 0.359; ss_cold iref_scale=0.9 0.3431; ss_cold iref_scale=1.1 0.344; ss_hot iref_scale=0.9 0.4171; ss_hot iref_scale=1.1 0.5525; ff_cold iref_scale=0.9 0.5143; ff_cold iref_scale=1.1 0.5105; ff_hot iref_scale=0.9 0.3691; ff_hot iref_scale=1.1 0.3543 | 0.5525 | -10.5 % |
-| im3_sum | dBc | at most -40 | extracted gm_core, other blocks schematic | -43.43 | -42.26 | -46.76 | -40.13 | -44.95 |  | -40.13 | 0.3 % |
-| even_order | dBc | at most -60 | extracted gm_core, other blocks schematic | -80.25 | -79.62 | -83.9 | -78.43 | -80.3 |  | -78.43 | 30.7 % |
-| cm_hold | mV | at most 20 | extracted gm_core, other blocks schematic | 0.1397 | 0.07058 | 0.1959 | 76.97 | 5.32 |  | 76.97 | -284.9 % |
-| pm_cm_cross | deg | at least 50 | schematic |  |  |  |  |  | tt temp=-20 vdd=1.71 51.93; tt temp=-20 vdd=1.89 52.58; tt temp=85 vdd=1.71 51.29; tt temp=85 vdd=1.89 52.17; ss_cold temp=-20 vdd=1.71 54.93; ss_cold temp=-20 vdd=1.89 55.5; ss_cold temp=85 vdd=1.71 54.11; ss_cold temp=85 vdd=1.89 55.25; ff_cold temp=-20 vdd=1.71 48.07; ff_cold temp=-20 vdd=1.89 48.88; ff_cold temp=85 vdd=1.71 45.49; ff_cold temp=85 vdd=1.89 46.39 | 45.49 | -9.0 % |
-| pm_bias | deg | at least 50 | extracted gm_core, other blocks schematic | 57.42 | 57.36 | 61.48 | 54.32 | 58.5 |  | 54.32 | 8.6 % |
-| bias_ring | mV | at most 1 | extracted gm_core, other blocks schematic | 84.24 | 229.2 | 89.2 | 88.66 | 31.59 |  | 229.2 | -22822.3 % |
-| pm_vcbi | deg | at least 50 | extracted gm_core, other blocks schematic | 91.79 | 92.23 | 91.85 | 91.61 | 91.31 |  | 91.31 | 82.6 % |
-| vcbi_follow | mV | at most 10 | extracted gm_core, other blocks schematic | 0.7482 | 2.256 | 0.9384 | 0.6169 | 0.8224 |  | 2.256 | 77.4 % |
-| bank_step | % | 1.9 to 2.1 | schematic | 1.982 |  |  |  |  |  | 1.982 | 4.3 % |
-| bank_step_spread | % | at most 5 | schematic | 2.309 | 1.795 | 2.097 | 3.407 | 3.332 |  | 3.407 | 31.9 % |
+| ripple_incm_high | dB | at most 0.5 | extracted gm_core, other blocks schematic | 0.3368 | 0.334 | 0.3554 | 0.4692 | 0.357 |  | 0.4692 | 6.2 % |
+| ripple_incm_low | dB | at most 0.5 | extracted gm_core, other blocks schematic | 0.396 | 0.3853 | 0.4178 | 0.4593 | 0.3685 |  | 0.4593 | 8.1 % |
+| function_incm_high | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.4778 | -0.3401 | -0.6852 | -0.5147 | -0.558 |  | -0.6852 | 31.5 % |
+| function_incm_low | dB | -1 to 1 | extracted gm_core, other blocks schematic | -0.3295 | -0.2815 | -0.06299 | -0.517 | -0.349 |  | -0.517 | 48.3 % |
+| tuning_iref | V | 0.4 to 1.2 | extracted gm_core, other blocks schematic |  |  |  |  |  | ss_hot iref_scale=0.9 0.648; ss_hot iref_scale=1.1 0.7308; ff_cold iref_scale=0.9 0.8292; ff_cold iref_scale=1.1 0.8589 | 0.8589 | 28.4 % |
+| ripple_iref | dB | at most 0.5 | extracted gm_core, other blocks schematic |  |  |  |  |  | tt iref_scale=0.9 0.3499; tt iref_scale=1.1 0.3872; ss_cold iref_scale=0.9 0.3465; ss_cold iref_scale=1.1 0.3488; ss_hot iref_scale=0.9 0.4814; ss_hot iref_scale=1.1 0.5715; ff_cold iref_scale=0.9 0.4753; ff_cold iref_scale=1.1 0.478; ff_hot iref_scale=0.9 0.3705; ff_hot iref_scale=1.1 0.3551 | 0.5715 | -14.3 % |
+| im3_sum | dBc | at most -40 | extracted gm_core, other blocks schematic | -43.63 | -42.37 | -46.92 | -40.58 | -45.5 |  | -40.58 | 1.5 % |
+| even_order | dBc | at most -60 | extracted gm_core, other blocks schematic | -77.91 | -77.2 | -83.26 | -74.78 | -78.7 |  | -74.78 | 24.6 % |
+| cm_hold | mV | at most 20 | extracted gm_core, other blocks schematic | 0.7473 | 0.02495 | 0.2345 | 0.5294 | 1.176 |  | 1.176 | 94.1 % |
+| pm_cm_cross | deg | at least 50 | schematic |  |  |  |  |  | tt temp=-20 vdd=1.71 57.52; tt temp=-20 vdd=1.89 58.17; tt temp=85 vdd=1.71 55.49; tt temp=85 vdd=1.89 56.98; ss_cold temp=-20 vdd=1.71 60.02; ss_cold temp=-20 vdd=1.89 60.7; ss_cold temp=85 vdd=1.71 56.51; ss_cold temp=85 vdd=1.89 58.39; ff_cold temp=-20 vdd=1.71 54.23; ff_cold temp=-20 vdd=1.89 54.99; ff_cold temp=85 vdd=1.71 52.07; ff_cold temp=85 vdd=1.89 53.65 | 52.07 | 4.1 % |
+| pm_bias | deg | at least 50 | extracted gm_core, other blocks schematic | 57.42 | 57.36 | 61.47 | 54.31 | 58.48 |  | 54.31 | 8.6 % |
+| bias_ring | mV | at most 1 | extracted gm_core, other blocks schematic | 46.25 | 156.4 | 49.79 | 48.45 | 11.63 |  | 156.4 | -15543.7 % |
+| pm_vcbi | deg | at least 50 | extracted gm_core, other blocks schematic | 91.74 | 92.23 | 91.84 | 91.59 | 91.3 |  | 91.3 | 82.6 % |
+| vcbi_follow | mV | at most 10 | extracted gm_core, other blocks schematic | 0.7482 | 2.256 | 0.9385 | 0.6169 | 0.8224 |  | 2.256 | 77.4 % |
+| bank_step | % | 1.9 to 2.1 | schematic | 1.983 |  |  |  |  |  | 1.983 | 4.4 % |
+| bank_step_spread | % | at most 5 | schematic | 2.245 | 1.712 | 2.201 | 3.281 | 3.205 |  | 3.281 | 34.4 % |
 | code_monotonic |  | at least 1 | extracted gm_core, other blocks schematic | 1 | 1 | 1 | 1 | 1 |  | 1 | -0.0 % |
 
-The run took 1136 s (18 min 56 s) on 8 cores from `make test` to the last verdict, as
-`.ci/run` printed it, and exited 0. The CPU time of each bench in that run is given below
-(`design/cpu_table.py`).
+The run took 2635 s (43 min 55 s) on 8 cores from `make test` to the last verdict, as
+`.ci/run` printed it, and exited 0; for its first 26 minutes the sweeps of `make curves`
+(two ngspice jobs) ran on the same machine. The CPU time of each bench in that run is given
+below (`design/cpu_table.py`).
 
 | bench | runs | CPU (s) | per run (s) |
 |---|---|---|---|
-| offset | 30 | 1281 | 43 |
-| tone | 5 | 1266 | 253 |
-| twotone | 5 | 755 | 151 |
-| cmloop | 17 | 593 | 35 |
-| ac | 15 | 575 | 38 |
-| startup | 5 | 341 | 68 |
-| latch | 5 | 229 | 46 |
-| biasring | 5 | 228 | 46 |
-| codesweep | 5 | 165 | 33 |
-| vcbiloop | 5 | 128 | 26 |
-| noise | 5 | 127 | 25 |
-| vcloop | 5 | 83 | 17 |
-| biasloop | 5 | 36 | 7 |
-| power | 1 | 30 | 30 |
-| capbank | 5 | 9 | 2 |
-| headroom | 5 | 8 | 2 |
-| tcell_gm | 5 | 7 | 1 |
-| vcfollow | 5 | 6 | 1 |
-| all | 133 | 5868 | |
+| tone | 5 | 3485 | 697 |
+| offset | 30 | 2676 | 89 |
+| cmloop | 17 | 1913 | 113 |
+| twotone | 5 | 1704 | 341 |
+| startup | 5 | 983 | 197 |
+| ac | 15 | 900 | 60 |
+| latch | 5 | 457 | 91 |
+| biasring | 5 | 400 | 80 |
+| vcbiloop | 5 | 249 | 50 |
+| noise | 5 | 233 | 47 |
+| codesweep | 5 | 232 | 46 |
+| vcloop | 5 | 164 | 33 |
+| biasloop | 5 | 72 | 14 |
+| power | 1 | 68 | 68 |
+| capbank | 5 | 13 | 3 |
+| headroom | 5 | 12 | 2 |
+| vcfollow | 5 | 10 | 2 |
+| tcell_gm | 5 | 8 | 2 |
+| all | 133 | 13579 | |
 
 The datasheet is doc/datasheet.rst, with its characteristics tables and plots generated from
 the same run and from `make curves` on its commit (`make datasheet`), and doc/crossings.rst
 holds the crossing corners of `make crossings`, run on the commit "Ripple row at both ends of
-the iref range", whose cells differ from the present ones in the unit sizes, the CMFB layout
-and the vcbufi degeneration.
+the iref range", whose cells differ from the present ones in the unit, CMFB and low clamp
+sizes, the CMFB layout and the vcbufi degeneration.
 
 ## 3. Use
 
