@@ -25,8 +25,9 @@ xmtop   trim  tg    vss   vss   sky130_fd_pr__nfet_01v8     w=14  l=2    nf=4  a
 * xmoff takes the first 0.2 I1 of the tap side, and xmcp returns three times
 * the rest against xmtop. The trim diode then spans 0 to 0.7 I1 while the tap
 * moves about 30 mV, three times the gain of a plain pair of that span. The
-* gm_core clamps take over beyond about 0.1 V. At vcm the pair is balanced, the
-* trim diode carries about 0.3 I1 and xmcp the other 0.4 I1.
+* gm_core clamps take over beyond about 0.1 V above and 65 mV below vcm. Near
+* balance at vcm xmcp returns about 0.3 I1 and the trim diode takes the other
+* 0.4 I1.
 xmin1   sd    cm    tail  vss   sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5  nf=6  ad=5.075 as=5.075 pd=37.03 ps=37.03 $ weak inversion, gm/ID near 23
 xmin2   sb    vcm   tail  vss   sky130_fd_pr__nfet_01v8_lvt w=30  l=0.5  nf=6  ad=5.075 as=5.075 pd=37.03 ps=37.03 $ matches xmin1
 xmoff   sd    bl    vdd   vdd   sky130_fd_pr__pfet_01v8     w=3.2   l=2    nf=1  ad=0.928  as=0.928  pd=6.98   ps=6.98   $ 0.2 I1 dead zone, the pair near balance at vcm; short, so sd keeps its pole

@@ -32,15 +32,15 @@ xmdnn   outn  qa    vss   vss   sky130_fd_pr__nfet_01v8     w=25  l=0.5  nf=5  a
 * ---------------------------------------------------------------- low clamp
 * Complement of the high clamp with a PMOS pair. Its tail starves near vdd at
 * the slow cold corner only while the tap is high, where this clamp is off.
-* The reference takes 0.7 of the tail, so the clamp begins about 50 mV below
-* vcm, before the CMFB's trim range runs out. With 0.8 of the tail, node 2
+* The reference takes 0.7 of the tail, so the clamp begins about 65 mV below
+* vcm (0.1 V at 0.8 of the tail), before the CMFB's trim range runs out. With 0.8 of the tail, node 2
 * held a second state 0.1 V low at ss_hot with iref 10% low, for Vc up to
 * 0.645 V, where the units' common-mode cross gain outweighs the CMFB.
 * The mirror at qd is 6 to 1: up to 7.5 uA of excess, 45 uA into each output.
 * At half current (12.5 uA tail, 8 to 1) the node common modes rang at 77 to
 * 140 mV under a -0.3 V input shift at ff_cold and ff_hot.
 xmlt    lt    bp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=45    l=4    nf=3  ad=8.7   as=8.7   pd=61.16 ps=61.16 $ 25 uA tail
-xml1    ld1   cm    lt    lt    sky130_fd_pr__pfet_01v8_lvt w=40    l=0.5  nf=10 ad=6.38  as=6.38  pd=47.19 ps=47.19 $ own well, dead zone near 0.1 V, small tap load
+xml1    ld1   cm    lt    lt    sky130_fd_pr__pfet_01v8_lvt w=40    l=0.5  nf=10 ad=6.38  as=6.38  pd=47.19 ps=47.19 $ own well, dead zone near 65 mV, small tap load
 xml2    ld2   vcm   lt    lt    sky130_fd_pr__pfet_01v8_lvt w=40    l=0.5  nf=10 ad=6.38  as=6.38  pd=47.19 ps=47.19 $ matches xml1
 xmld1   ld1   ld1   vss   vss   sky130_fd_pr__nfet_01v8     w=10    l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ mirror diode
 xmld2   ld2   ld2   vss   vss   sky130_fd_pr__nfet_01v8     w=10    l=2    nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ balances the drains of the pair

@@ -630,8 +630,9 @@ from about 0.585 to 0.645 V. In the low state the trim line of x12 and x32 sat a
 with xmtop in triode and the trim range spent, and the low clamp had only begun (qd at 0.95 V).
 Node 2's common-mode conductance is then the clamp's alone, and the positive common-mode loops
 of note 1.6 through nodes 1 and 3 hold the state. A clamp that takes over where the trim range
-ends closes that gap. The table gives the clamp reference (xmlr1) against the latch; the first
-four rows edit the extraction's xmlr1, the last is the extraction of the drawn 0.7 reference.
+ends closes that gap. The table gives the clamp reference (xmlr1) against the latch. The 0.8
+row is the extraction of the drawn 0.8 reference, the next four edit its xmlr1, and the last is
+the extraction of the drawn 0.7 reference.
 
 ========================  ==============================  ========================================
 clamp reference           fixed-Vc start at ss_hot,       other effect
@@ -647,9 +648,11 @@ clamp reference           fixed-Vc start at ss_hot,       other effect
 ========================  ==============================  ========================================
 
 Below 0.7 of the tail node 2 is pushed to the high side at low Vc, where the high clamp, at 0.8
-of its own tail, holds it. At 0.7 the clamp begins about ln(7/3)·n·UT, some 35 mV in weak
-inversion, below vcm, and is off at every tuned operating point, where the node common modes
-sit within 12 mV of vcm; its excess reaches 7.5 µA, 45 µA into each output. The fixed-Vc
+of its own tail, holds it. A dc sweep of the low clamp alone at tt, with ideal tail and
+reference currents (plain ngspice), passes 0.5 µA of excess 65 mV below vcm at 27 °C and
+69 mV at 85 °C with the 0.7 reference, against 102 and 109 mV with 0.8. The clamp is thus
+off at every tuned operating point, where the node common modes sit within 12 mV of vcm; its
+excess reaches 7.5 µA, 45 µA into each output. The fixed-Vc
 starts and the ramps were run outside CI, on copies of the ac bench's netlist. At tt, ss_cold,
 ff_cold and ff_hot with iref 10% low the same fixed-Vc start at 0.60 V left node 2 63 to
 103 mV low, well below where those cases tune (0.740 to 0.829 V), in line with the common-mode
