@@ -127,32 +127,34 @@ extraction's wire loads and keeps the extraction's couplings between nets of one
 | bank_step_spread | % | at most 5 | schematic | 2.245 | 1.712 | 2.201 | 3.281 | 3.205 |  | 3.281 | 34.4 % |
 | code_monotonic |  | at least 1 | extracted gm_core, other blocks schematic | 1 | 1 | 1 | 1 | 1 |  | 1 | -0.0 % |
 
-The run took 2635 s (43 min 55 s) on 8 cores from `make test` to the last verdict, as
-`.ci/run` printed it, and exited 0; for its first 26 minutes the sweeps of `make curves`
-(two ngspice jobs) ran on the same machine. The CPU time of each bench in that run is given
-below (`design/cpu_table.py`).
+The run of 17bd158 took 2635 s on 8 cores, with the sweeps of `make curves` on the same machine
+for its first 26 minutes. A later clean-clone run of `.ci/run` on commit 7180890, which changes
+only comments and notes since, gave the same figures and verdicts, took 3083 s (51 min
+23 s) from `make test` to the last verdict as it printed, with `make run` from another
+fresh clone on the same machine for its first 13 minutes, and exited 0. The CPU time of each
+bench in that later run is given below (`design/cpu_table.py`).
 
 | bench | runs | CPU (s) | per run (s) |
 |---|---|---|---|
-| tone | 5 | 3485 | 697 |
-| offset | 30 | 2676 | 89 |
-| cmloop | 17 | 1913 | 113 |
-| twotone | 5 | 1704 | 341 |
-| startup | 5 | 983 | 197 |
-| ac | 15 | 900 | 60 |
-| latch | 5 | 457 | 91 |
-| biasring | 5 | 400 | 80 |
-| vcbiloop | 5 | 249 | 50 |
-| noise | 5 | 233 | 47 |
-| codesweep | 5 | 232 | 46 |
-| vcloop | 5 | 164 | 33 |
-| biasloop | 5 | 72 | 14 |
-| power | 1 | 68 | 68 |
-| capbank | 5 | 13 | 3 |
-| headroom | 5 | 12 | 2 |
-| vcfollow | 5 | 10 | 2 |
-| tcell_gm | 5 | 8 | 2 |
-| all | 133 | 13579 | |
+| tone | 5 | 2848 | 570 |
+| offset | 30 | 2603 | 87 |
+| cmloop | 17 | 2568 | 151 |
+| twotone | 5 | 1853 | 371 |
+| ac | 15 | 1307 | 87 |
+| startup | 5 | 741 | 148 |
+| biasring | 5 | 552 | 110 |
+| latch | 5 | 489 | 98 |
+| codesweep | 5 | 318 | 64 |
+| vcbiloop | 5 | 301 | 60 |
+| noise | 5 | 236 | 47 |
+| vcloop | 5 | 184 | 37 |
+| biasloop | 5 | 79 | 16 |
+| power | 1 | 77 | 77 |
+| capbank | 5 | 16 | 3 |
+| vcfollow | 5 | 13 | 3 |
+| headroom | 5 | 11 | 2 |
+| tcell_gm | 5 | 11 | 2 |
+| all | 133 | 14208 | |
 
 The datasheet is doc/datasheet.rst, with its characteristics tables and plots generated from
 the same run and from `make curves` on its commit (`make datasheet`), and doc/crossings.rst
